@@ -1,0 +1,135 @@
+.subckt comparator vdd vss en park sample iref icnv vc
+
+* nfet cascode bias
+* the foot resistor copies the supply ratio of the top one, so the mirror drains sit near 0.3 v at every corner
+xrbn vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=111
+xmbn vbn vbn nfoot_bias vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode replica at 1 ua
+xrfn nfoot_bias vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=46
+* holds vbn high while en is low, because 1 ua alone takes over 1 us to charge the cascode gates
+xmkick vbn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_vbn vbn vss 3f $ wire
+cw_nfoot_bias nfoot_bias vss 1f $ wire
+
+* pfet cascode bias
+xrfp vdd pfoot_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=42
+xmbp vbp vbp pfoot_bias vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode replica at 1 ua
+xrbp vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=49
+cw_vbp vbp vss 3f $ wire
+cw_pfoot_bias pfoot_bias vss 1f $ wire
+
+* iref input diode
+xmnr ref_foot iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for weak inversion, long for matching
+xmcr iref vbn ref_foot vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ long, wide cascode for gain
+cw_ref_foot ref_foot vss 1f $ wire
+
+* iref copy into the pfet diode
+xmnc copy_foot iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as input diode
+xmcc pgate vbn copy_foot vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as input cascode
+cw_copy_foot copy_foot vss 1f $ wire
+
+* pfet diode
+xmpd pdiode_foot pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for weak inversion, long for matching
+xmpdc pgate vbp pdiode_foot vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide cascode for gain
+cw_pgate pgate vss 5f $ wire
+cw_pdiode_foot pdiode_foot vss 1f $ wire
+
+* iref source into cc
+xmps source_foot pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as pfet diode
+xmpsc source_out vbp source_foot vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as diode cascode
+cw_source_foot source_foot vss 1f $ wire
+cw_source_out source_out vss 2f $ wire
+
+* icnv input diode
+xmnv cnv_foot icnv vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as iref diode
+xmcv icnv vbn cnv_foot vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as iref cascode
+cw_cnv_foot cnv_foot vss 1f $ wire
+
+* icnv sink from cc
+xmns sink_foot icnv vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as icnv diode
+xmnsc sink_out vbn sink_foot vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as icnv cascode
+cw_sink_foot sink_foot vss 1f $ wire
+cw_sink_out sink_out vss 2f $ wire
+
+* output switches, open while parked
+* they sit in series with the cascode outputs, where their resistance costs nothing
+xmosn source_out run cc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch
+xmosp source_out parked cc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, low drop at the window top
+xmoin sink_out run cc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch
+xmoip sink_out parked cc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as source switch
+
+* integrating capacitor, 1.9 pf
+xcc cc vss sky130_fd_pr__cap_mim_m3_1 w=30.67 l=30.67
+cw_cc cc vss 5f $ wire
+
+* mode and switch control
+xmip parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmipp parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+xmna1 parked en nand_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmna2 nand_mid parkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmnap1 parked en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmnap2 parked parkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmir run parked vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmirp run parked vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+xmno1 closeb sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmno2 closeb parked vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmnop1 nor_mid sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, wider
+xmnop2 closeb parked nor_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, wider
+xmic close closeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmicp close closeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+cw_parkb parkb vss 1f $ wire
+cw_nand_mid nand_mid vss 0.5f $ wire
+cw_parked parked vss 3f $ wire
+cw_run run vss 3f $ wire
+cw_nor_mid nor_mid vss 0.5f $ wire
+cw_closeb closeb vss 2f $ wire
+cw_close close vss 2f $ wire
+
+* track and hold
+xmtn cc close vc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt so mid-window conducts at ss, width for 5 ns settling
+xmtp cc closeb vc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nfet
+* half-size dummies on the hold side take back the charge that the switch releases into vc
+* the nfet dummy gate is a further inverter, so it turns on only after the switch is off
+xmdmn vc dummy_gate vc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdmp vc close vc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidn dummy_gate close vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmidp dummy_gate close vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+cw_dummy_gate dummy_gate vss 1f $ wire
+xch vc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+cw_vc vc vss 3f $ wire
+
+* park divider, on only while parked
+* switched at the top alone, so mid rests at vss and never floats
+xmdp divider_top run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, its drop shifts mid
+xrdt divider_top mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5
+xrdb mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5
+cw_mid mid vss 3f $ wire
+
+* park buffer reference current
+* left running at 2 ua, so the buffer starts within the park cycle
+xmpr pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom, l=4 so the copy tracks
+xrpk pbias nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, so its copy loses as much as the pfet copy
+cw_pbias pbias vss 2f $ wire
+cw_nbias nbias vss 2f $ wire
+
+* park buffer level shift chain
+xmps_up up_supply run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, mv drop
+xmpt gate_up pbias up_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of reference
+xmnd gate_up gate_up mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of pull-up follower
+* own nwell at mid removes the body effect that leaves no headroom
+xmpdn gate_down gate_down mid mid sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnbt gate_down nbias down_return vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of reference
+xmns_down down_return parked vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide switch, mv drop
+xmku gate_up run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clamp
+xmkd gate_down parked vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clamp
+cw_up_supply up_supply vss 1f $ wire
+cw_down_return down_return vss 1f $ wire
+cw_gate_up gate_up vss 2f $ wire
+cw_gate_down gate_down vss 2f $ wire
+
+* park followers onto cc
+xmfu vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x replica for quiescent current
+* own nwell at cc, as its replica
+xmfd vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends comparator

@@ -1,0 +1,296 @@
+"""Closed-loop bench on transistors.
+
+Run by signoff as the command of bench loop, once per corner, or by hand
+with --behavioural to swap blocks for their behavioural stand-ins.
+"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mekref import edges
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["bias", "comparator", "window", "ring", "div2", "div16",
+          "nonoverlap", "converter", "buffer"]
+
+# trim code that balances at each corner's passives (R Cs of 97.3 ns at tt,
+# -26% at ff, +31% at ss, steps of 0.495%), as the factory trim would leave it
+TRIM_CODE = {"tt": 58, "ss": 119, "ff": 7}
+
+TARGET = 320e6
+START_RATIO = 0.86
+HOLD_PERIODS = 12
+CONTROLS = ["en", "park", "narrow", "band0", "band1"] + [
+    f"trim{bit}" for bit in range(7)]
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def run_ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", str(path)], cwd=folder,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path}, see {name}.log")
+    for line in result.stdout.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
+            raise RuntimeError(f"ngspice reported '{line.strip()}' in {name}.log")
+
+
+def model_lines(corner, header, netlist, behavioural):
+    lines = []
+    if header:
+        lines.append(f".include {header}")
+    else:
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines.append(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}")
+        lines.append(".temp 27")
+        lines.append(".param vdd=1.8")
+    if netlist:
+        lines.append(f".include {netlist}")
+        if behavioural:
+            raise RuntimeError("behavioural blocks are for runs outside signoff")
+    else:
+        for block in BLOCKS:
+            folder = "benches/behavioural" if block in behavioural else "circuits"
+            lines.append(f".include {ROOT / folder / (block + '.spice')}")
+    return lines
+
+
+def control_sources(levels):
+    lines = []
+    for name in CONTROLS:
+        level = "{vdd}" if levels.get(name, 0) else "0"
+        lines.append(f"v{name} {name}_drive 0 {level}")
+        lines.append(f"r{name} {name}_drive {name} 1k")
+    return lines
+
+
+def code_levels(band, code):
+    levels = {"en": 1, "band0": band & 1, "band1": band >> 1}
+    for bit in range(7):
+        levels[f"trim{bit}"] = (code >> bit) & 1
+    return levels
+
+
+def tuning_run(folder, models, band, vdd):
+    """Ring with its div2 load, vc in steps over the wide window."""
+    fractions = [0.30, 0.40, 0.50, 0.60, 0.70]
+    dwell = 40e-9
+    steps = " ".join(
+        f"{index * dwell + 0.1e-9:.4g} {fraction * vdd:.4f} "
+        f"{(index + 1) * dwell:.4g} {fraction * vdd:.4f}"
+        for index, fraction in enumerate(fractions))
+    deck = "\n".join([
+        f"* ring tuning for band {band}",
+        *models,
+        "vdd vdd 0 {vdd}",
+        f"vvc vc 0 pwl(0 {fractions[0] * vdd:.4f} {steps})",
+        f"vband0 band0 0 {vdd if band & 1 else 0}",
+        f"vband1 band1 0 {vdd if band >> 1 else 0}",
+        "xring vdd 0 vc band0 band1 ring_out ring",
+        "xdiv2 vdd 0 ring_out clk160 clk160b div2",
+        "cload1 clk160 0 5f",
+        "cload2 clk160b 0 5f",
+        f".tran 20p {len(fractions) * dwell:.4g} 0 20p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata tuning{band}.dat v(ring_out)",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    run_ngspice(deck, folder, f"tuning{band}")
+    wave = edges.read_wrdata(folder / f"tuning{band}.dat", ["ring_out"])
+    rising = edges.crossings(wave["time"], wave["ring_out"], vdd / 2)
+    result = []
+    for index, fraction in enumerate(fractions):
+        inside = edges.window(rising, index * dwell + 10e-9, (index + 1) * dwell)
+        result.append((fraction * vdd, edges.frequency(inside, least=3)))
+    return result
+
+
+def preset(folder, models, vdd):
+    """Band that holds the target nearest mid-window, and a vc 13% low in it."""
+    best = None
+    for band in range(4):
+        curve = tuning_run(folder, models, band, vdd)
+        log(f"band {band}: " + ", ".join(
+            f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in curve))
+        volts = np.array([v for v, _ in curve])
+        freqs = np.array([f for _, f in curve])
+        if np.any(np.diff(freqs) <= 0):
+            raise RuntimeError(f"band {band} is not monotonic in vc")
+        distance = abs(np.log(freqs[2] / TARGET))
+        if freqs[0] <= START_RATIO * TARGET and TARGET <= freqs[-1]:
+            if best is None or distance < best[0]:
+                best = (distance, band, volts, freqs)
+    if best is None:
+        raise RuntimeError("no band holds both the target and the start point")
+    _, band, volts, freqs = best
+    start = float(np.interp(START_RATIO * TARGET, freqs, volts))
+    return band, start
+
+
+def loop_deck(models, levels, start, stop, ring_node, cc_node):
+    step = 1 / (TARGET * 50)
+    return "\n".join([
+        "* mekref closed loop from a preset vc",
+        *models,
+        f".include {ROOT / 'circuits' / 'mekref.spice'}",
+        "vdd vdd 0 {vdd}",
+        *control_sources(levels),
+        "xdut vdd 0 en park narrow band0 band1 trim0 trim1 trim2 trim3 "
+        "trim4 trim5 trim6 clk_out clk10 above below mekref",
+        "cpin clk_out 0 200f",
+        f".ic v(xdut.vc)={start:.4f} v({cc_node})={start:.4f} v({ring_node})=0",
+        ".save v(clk_out) v(clk10) i(vdd) v(xdut.vc)",
+        f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "wrdata loop.dat v(clk_out) v(clk10) i(vdd) v(xdut.vc)",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+def average(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise edges.MeasurementError("too few samples to average")
+    time, value = time[keep], value[keep]
+    area = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time))
+    return area / (time[-1] - time[0])
+
+
+def measure(wave, vdd, stop):
+    time = wave["time"]
+    if time[-1] < 0.999 * stop:
+        raise edges.MeasurementError(
+            f"run ended at {time[-1]:.4g} s, before {stop:.4g} s")
+    level = vdd / 2
+    rising = edges.crossings(time, wave["clk_out"], level)
+    falling = edges.crossings(time, wave["clk_out"], level, "fall")
+    marks = edges.crossings(time, wave["clk10"], level)
+    marks = marks[marks <= rising[-1]]
+
+    per_period = edges.grouped_frequencies(rising, marks)
+    if per_period.size < HOLD_PERIODS + 2:
+        raise edges.MeasurementError(
+            f"{per_period.size} converter periods, too few for the hold window")
+    hold = per_period[-HOLD_PERIODS:]
+    final = hold.mean()
+    hold_start = marks[-HOLD_PERIODS - 1]
+    hold_stop = marks[-1]
+
+    outside = np.flatnonzero(np.abs(per_period / final - 1) > 0.002)
+    settle_index = outside[-1] + 1 if outside.size else 0
+
+    spread = 0.0
+    for begin, end in zip(marks[-HOLD_PERIODS - 1:-1], marks[-HOLD_PERIODS:]):
+        inside = edges.window(rising, begin, end)
+        spread = max(spread, edges.deviation_pct(edges.periods(inside, least=4)))
+
+    hold_rising = edges.window(rising, hold_start, hold_stop)
+    hold_falling = edges.window(falling, hold_start, hold_stop)
+    # the preset holds until the first sample pulse, which can come within
+    # 30 ns of the start, so only the first few output periods show it
+    start = edges.frequency(rising[1:6], least=4)
+    figures = {
+        "start_offset_pct": 100 * abs(start / final - 1),
+        "hold_error_pct": edges.deviation_pct(hold),
+        "period_spread_pct": spread,
+        "duty_pct": edges.duty_pct(hold_rising, hold_falling, least=HOLD_PERIODS),
+        "power_mw": -1e3 * vdd * average(time, wave["i_vdd"], hold_start, hold_stop),
+        "settle_us": 1e6 * (marks[settle_index] - marks[0]),
+        "final_mhz": final / 1e6,
+    }
+    return figures, marks[1:], per_period
+
+
+def plot(folder, marks, per_period, wave, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    final = per_period[-HOLD_PERIODS:].mean()
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.step(marks * 1e6, per_period / 1e6, where="pre")
+    top.axhspan(final * 0.998 / 1e6, final * 1.002 / 1e6, alpha=0.2,
+                label="final +/- 0.2%")
+    top.set_ylabel("clk_out per clk10 period (MHz)")
+    top.legend(loc="lower right")
+    top.set_title(f"Mekref lock from a preset vc, transistors, {corner}")
+    bottom.plot(wave["time"] * 1e6, wave["vc"])
+    bottom.set_ylabel("vc (V)")
+    bottom.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(folder / "lock_transient.png", dpi=90)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks, or all (outside signoff)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--stop-us", type=float, default=4.0)
+    parser.add_argument("--ring-node", default="xdut.xring.n1")
+    parser.add_argument("--cc-node", default="xdut.xcomparator.cc")
+    args = parser.parse_args()
+
+    if not args.corner or not args.dir:
+        parser.error("needs a corner and a run folder (signoff sets both)")
+    behavioural = set(BLOCKS if args.behavioural == "all"
+                      else filter(None, args.behavioural.split(",")))
+    unknown = behavioural - set(BLOCKS)
+    if unknown:
+        parser.error(f"unknown blocks {sorted(unknown)}")
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if bool(header) != bool(netlist):
+        parser.error("SIGNOFF_HEADER and SIGNOFF_NETLIST go together")
+    models = model_lines(args.corner, header, netlist, behavioural)
+
+    band, start = preset(folder, models, vdd)
+    code = TRIM_CODE[args.corner]
+    stop = args.stop_us * 1e-6
+    log(f"preset band {band}, code {code}, vc {start:.3f} V")
+
+    run_ngspice(loop_deck(models, code_levels(band, code), start, stop,
+                          args.ring_node, args.cc_node), folder, "loop")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    wave = edges.read_wrdata(folder / "loop.dat", ["clk_out", "clk10", "i_vdd", "vc"])
+    figures, marks, per_period = measure(wave, vdd, stop)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["band"] = band
+    figures["code"] = code
+    plot(folder, marks, per_period, wave, args.corner)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
