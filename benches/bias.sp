@@ -25,10 +25,11 @@ xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vr iref bias
 vmeas iref diode 0
 xload diode diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tight tolerances for 0.005 % step resolution, starting guesses for the op amp loop
+* tight tolerances for 0.005 % step resolution. the op amp loop gets a starting guess
+* and gmin stepping straight away, because plain newton from zero can land in the
+* negative-resistance branch of the res_xhigh_po voltage model (hundreds of volts).
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 noopiter gminsteps=5
-.nodeset v(xbias.src)={0.278*vdd} v(xbias.gate)={0.62*vdd} v(xbias.pgate)={0.66*vdd} v(xbias.pcas)={0.53*vdd}
-+ v(xbias.x1)={0.37*vdd} v(xbias.x1d)={0.37*vdd} v(xbias.tail)={0.64*vdd} v(xbias.vbp)={0.64*vdd} v(diode)={0.42*vdd}
+.nodeset v(xbias.src)={0.278*vdd} v(xbias.gate)={0.62*vdd}
 
 .control
 set num_threads=1
@@ -56,24 +57,47 @@ while code < 128
     alter vt$&bit dc = $&level
     let bit = bit + 1
   end
-  let sample = -1
-  let device = 0
-  let regulation = 1
-  op
-  let sample = i(vmeas)
-  let device = @m.xload.msky130_fd_pr__nfet_01v8[id]
-  let regulation = abs(v(xbias.src) - v(xbias.sel))
-
-* a point counts only with the op amp in regulation and the source current matching the load
-  if sample <= 0
+* a point counts only with the op amp in regulation and the source current matching
+* the load. newton can stop early at tight reltol, so a point that fails is solved
+* once more at reltol 1e-4 and must then pass the same checks.
+  let attempt = 0
+  let good = 0
+  while attempt < 2
+    if attempt = 1
+      option reltol=1e-4
+    end
+    let sample = -1
+    let device = 0
+    let regulation = 1
+    op
+    let sample = i(vmeas)
+    let device = @m.xload.msky130_fd_pr__nfet_01v8[id]
+    let regulation = abs(v(xbias.src) - v(xbias.sel))
+    if attempt = 1
+      option reltol=1e-5
+    end
+    let good = 1
+    if sample <= 0
+      let good = 0
+    else
+      if abs(sample - device) > 1e-5 * sample
+        let good = 0
+      end
+      if regulation > 5e-3
+        let good = 0
+      end
+    end
+    if good = 1
+      let attempt = 2
+    else
+      let attempt = attempt + 1
+      if attempt < 2
+        destroy $curplot
+      end
+    end
+  end
+  if good = 0
     let failed = failed + 1
-  else
-    if abs(sample - device) > 1e-5 * sample
-      let failed = failed + 1
-    end
-    if regulation > 5e-3
-      let failed = failed + 1
-    end
   end
   let current[code] = sample
   if code = 64
@@ -84,7 +108,7 @@ while code < 128
 end
 
 if failed > 0
-  echo "error: $&failed checks failed, no valid operating point"
+  echo "error: $&failed codes without a valid operating point"
   quit 1
 end
 

@@ -2,18 +2,18 @@
 
 * nfet cascode bias
 * the foot resistor copies the supply ratio of the top one, so the mirror drains sit near 0.3 v at every corner
-xrbn vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=111
+xrbn vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=111 $ about 1 ua from vdd
 xmbn vbn vbn nfoot_bias vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode replica at 1 ua
-xrfn nfoot_bias vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=46
+xrfn nfoot_bias vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=46 $ 0.33 v at 1 ua
 * holds vbn high while en is low, because 1 ua alone takes over 1 us to charge the cascode gates
-xmkick vbn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkick vbn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the diode holds vbn near 1.2 v
 cw_vbn vbn vss 3f $ wire
 cw_nfoot_bias nfoot_bias vss 1f $ wire
 
 * pfet cascode bias
-xrfp vdd pfoot_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=42
+xrfp vdd pfoot_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=42 $ 0.3 v at 1 ua
 xmbp vbp vbp pfoot_bias vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode replica at 1 ua
-xrbp vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=49
+xrbp vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=49 $ about 1 ua from vbp
 cw_vbp vbp vss 3f $ wire
 cw_pfoot_bias pfoot_bias vss 1f $ wire
 
@@ -52,13 +52,16 @@ cw_sink_out sink_out vss 2f $ wire
 
 * output switches, open while parked
 * they sit in series with the cascode outputs, where their resistance costs nothing
+* while parked both outputs are steered to a rail, so the cascode sources hold their voltage and little charge moves at release
+xmdsn source_out parked vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l against hot leakage, as wide as the pfet to cancel release charge
+xmdsp sink_out run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l against hot leakage, wide for 5 ua at ss
 xmosn source_out run cc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch
 xmosp source_out parked cc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, low drop at the window top
 xmoin sink_out run cc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch
 xmoip sink_out parked cc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as source switch
 
-* integrating capacitor, 1.9 pf
-xcc cc vss sky130_fd_pr__cap_mim_m3_1 w=30.67 l=30.67
+* integrating capacitor
+xcc cc vss sky130_fd_pr__cap_mim_m3_1 w=30.67 l=30.67 $ 1.9 pf
 cw_cc cc vss 5f $ wire
 
 * mode and switch control
@@ -85,41 +88,41 @@ cw_closeb closeb vss 2f $ wire
 cw_close close vss 2f $ wire
 
 * track and hold
-xmtn cc close vc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt so mid-window conducts at ss, width for 5 ns settling
-xmtp cc closeb vc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nfet
-* half-size dummies on the hold side take back the charge that the switch releases into vc
-* the nfet dummy gate is a further inverter, so it turns on only after the switch is off
-xmdmn vc dummy_gate vc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdmp vc close vc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn cc close vc vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt so mid-window conducts, width for 5 ns settling
+xmtp cc closeb vc vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt, the 1.8 v pfet leaves a dead zone mid-window at ss and -40 c
+* half-size dummies take back the charge that the switch releases into vc
+* the nfet dummy is driven one inverter after the switch, so it turns on only once the switch is off
+xmdmn vc dummy_gate vc vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the switch
+xmdmp vc close vc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under half, since the pfet opens first and shares its charge with cc
 xmidn dummy_gate close vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
 xmidp dummy_gate close vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
 cw_dummy_gate dummy_gate vss 1f $ wire
-xch vc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xch vc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf, a tenth of cc
 cw_vc vc vss 3f $ wire
 
 * park divider, on only while parked
 * switched at the top alone, so mid rests at vss and never floats
 xmdp divider_top run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, its drop shifts mid
-xrdt divider_top mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5
-xrdb mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5
+xrdt divider_top mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5 $ 300k, 3 ua while parked
+xrdb mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5 $ as top
 cw_mid mid vss 3f $ wire
 
 * park buffer reference current
 * left running at 2 ua, so the buffer starts within the park cycle
 xmpr pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom, l=4 so the copy tracks
-xrpk pbias nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+xrpk pbias nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=52 $ 2 ua reference
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, so its copy loses as much as the pfet copy
 cw_pbias pbias vss 2f $ wire
 cw_nbias nbias vss 2f $ wire
 
 * park buffer level shift chain
-xmps_up up_supply run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, mv drop
+xmps_up up_supply run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, small drop
 xmpt gate_up pbias up_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of reference
 xmnd gate_up gate_up mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of pull-up follower
 * own nwell at mid removes the body effect that leaves no headroom
-xmpdn gate_down gate_down mid mid sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdn gate_down gate_down mid mid sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of pull-down follower
 xmnbt gate_down nbias down_return vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of reference
-xmns_down down_return parked vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide switch, mv drop
+xmns_down down_return parked vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide switch, small drop
 xmku gate_up run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clamp
 xmkd gate_down parked vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clamp
 cw_up_supply up_supply vss 1f $ wire
@@ -129,7 +132,7 @@ cw_gate_down gate_down vss 2f $ wire
 
 * park followers onto cc
 xmfu vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x replica for quiescent current
-* own nwell at cc, as its replica
-xmfd vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* own nwell at cc, like its replica
+xmfd vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x replica
 
 .ends comparator

@@ -1,21 +1,20 @@
 .subckt converter vdd vss vr ph1 ph1b ph2 ph2b icnv
 
 * switched capacitor
-* sized with the switch and wire parasitics for 0.973 pF effective
-xcs top vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92
-xs1n x ph1 top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settles cs within ph1, small injection
-xs1p x ph1b top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the nfet injection
-xs2n top ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ empties cs within ph2
-xs2p top ph2b vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the nfet injection
+xcs top vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92 $ 0.973 pf effective with the switch and wire parasitics
+xs1n x ph1 top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ wider switches move ceff more with temperature
+xs1p x ph1b top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ completes the gate, little use near 0.5 v
+xs2n top ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ empties cs well within ph2
+xs2p top ph2b vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ completes the gate, off near vss
 cw_top top vss 3f $ wire
 
 * regulated node
-xcb x vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ keeps the dump ripple on x near 0.06 vr
+xcb x vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf holds the dump ripple on x near 0.1 vr
 cw_x x vss 5f $ wire
 
 * regulating pfet and copy
 xrs1 vdd src1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=4 $ degeneration, its negative tc offsets the gm drop when hot
-xmp1 d1 gate src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vsg near 1.1 v keeps the gate inside the op amp range
+xmp1 d1 gate src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for vds headroom at ss and -40 c
 xmc1 x vcas d1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt leaves drain room above x
 xrs2 vdd src2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=4 $ same as xrs1
 xmp2 d2 gate src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xmp1 for a 1:1 copy
@@ -30,9 +29,9 @@ cw_gate gate vss 3f $ wire
 * pair bulks on the tail remove the body effect and keep the tail in saturation at 1.71 v
 xma fold1 x tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 v overdrive keeps the pair linear over the x ripple
 xmb fold2 vr tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 v overdrive keeps the pair linear over the x ripple
-xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the bias, 4 ua tail
-xms1 fold1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 ua sink, 1 ua left for the cascode
-xms2 fold2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 ua sink, 1 ua left for the cascode
+xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the bias, 4.4 ua tail
+xms1 fold1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.3 ua sink leaves 1.1 ua in the cascode
+xms2 fold2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.3 ua sink leaves 1.1 ua in the cascode
 xmnc1 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, folds the pair current
 xmnc2 gate vbnc fold2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, folds the pair current
 xml1 load1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vsg leaves room for its cascode
@@ -52,15 +51,15 @@ xmbn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4
 cw_vbnc vbnc vss 2f $ wire
 
 * proportional path
-* the zero sits a factor of three below the 2 mhz crossover
-xrz gate comp vss sky130_fd_pr__res_xhigh_po w=0.69 l=150 $ sets the proportional gain with the pair gm
-xcc comp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ integrator, zero near 0.7 mhz
+* the zero sits near 0.2 mhz, well below the 2 mhz crossover, which keeps the dump response under 10% overshoot
+xrz gate comp vss sky130_fd_pr__res_xhigh_po w=0.69 l=150 $ 470 kohm sets the proportional gain with the pair gm
+xcc comp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf integrator
 cw_comp comp vss 2f $ wire
 
 * cascode bias
-xrc vdd top_cas vss sky130_fd_pr__res_xhigh_po w=0.69 l=63 $ 0.35 v keeps xmp1 and xmp2 saturated
+xrc vdd top_cas vss sky130_fd_pr__res_xhigh_po w=0.69 l=63 $ drop keeps xmp1 and xmp2 saturated at ss and -40 c
 xmbc top_cas vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of the cascodes
-xmnc vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmna for 2 ua
+xmnc vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmna for 2.2 ua
 cw_vcas vcas vss 3f $ wire
 cw_top_cas top_cas vss 1f $ wire
 
@@ -69,15 +68,15 @@ xmpa nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 pfet mirror
 xmna nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit nfet
 xmnb pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units set the gm ratio
-xrb degen vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12 $ sets 2 ua, same type as xrz
+xrb degen vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12 $ sets 2.2 ua, same type as xrz so the pair gm tracks it
 cw_nbias nbias vss 2f $ wire
 cw_pbias pbias vss 2f $ wire
 cw_degen degen vss 1f $ wire
 
 * start-up
-* the weak pull-up drives start high until the bias turns on and xmu3 pulls it down
+* start is pulled high while nbias is low, so xmu1 turns the pfet mirror on, and xmu3 releases it once the bias runs
 xmu1 pbias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only kicks the mirror
-xmu2 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long l for a tens of na pull-up
+xmu2 start nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long l, and its gate on nbias nearly shuts it once biased
 xmu3 start nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers xmu2 once biased
 cw_start start vss 1f $ wire
 

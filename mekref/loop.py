@@ -24,8 +24,9 @@ BLOCKS = ["bias", "comparator", "window", "ring", "div2", "div16",
 TRIM_CODE = {"tt": 58, "ss": 119, "ff": 7}
 
 TARGET = 320e6
-START_RATIO = 0.86
-HOLD_PERIODS = 12
+START_OFFSET = 0.18
+HOLD_PERIODS = 10
+CONVERTER_NODES = ["x", "comp", "gate"]
 CONTROLS = ["en", "park", "narrow", "band0", "band1"] + [
     f"trim{bit}" for bit in range(7)]
 
@@ -124,7 +125,12 @@ def tuning_run(folder, models, band, vdd):
 
 
 def preset(folder, models, vdd):
-    """Band that holds the target nearest mid-window, and a vc 13% low in it."""
+    """Band that holds the target nearest mid-window, and a start vc in it.
+
+    The start is 18% below the target where the band reaches that low, and
+    18% above it otherwise. The final frequency at ss and ff lies a few
+    percent off the target, and the start must stay 10% off the final one.
+    """
     best = None
     for band in range(4):
         curve = tuning_run(folder, models, band, vdd)
@@ -134,18 +140,70 @@ def preset(folder, models, vdd):
         freqs = np.array([f for _, f in curve])
         if np.any(np.diff(freqs) <= 0):
             raise RuntimeError(f"band {band} is not monotonic in vc")
+        if not freqs[0] <= TARGET <= freqs[-1]:
+            continue
         distance = abs(np.log(freqs[2] / TARGET))
-        if freqs[0] <= START_RATIO * TARGET and TARGET <= freqs[-1]:
-            if best is None or distance < best[0]:
-                best = (distance, band, volts, freqs)
+        if best is None or distance < best[0]:
+            best = (distance, band, volts, freqs)
     if best is None:
-        raise RuntimeError("no band holds both the target and the start point")
+        raise RuntimeError("no band holds the target over the window")
+
     _, band, volts, freqs = best
-    start = float(np.interp(START_RATIO * TARGET, freqs, volts))
-    return band, start
+    for ratio in (1 - START_OFFSET, 1 + START_OFFSET):
+        if freqs[0] <= ratio * TARGET <= freqs[-1]:
+            return band, float(np.interp(ratio * TARGET, freqs, volts)), ratio
+    raise RuntimeError(f"band {band} reaches neither start point")
 
 
-def loop_deck(models, levels, start, stop, ring_node, cc_node):
+def converter_state(folder, models, ring_frequency):
+    """Cycle-averaged slow nodes of the converter, running at the preset rate.
+
+    The operating point holds the phases still, so it leaves the converter's
+    regulation idle while the loop starts. A short run of the converter and
+    its non-overlap generator alone gives the state it will have.
+    """
+    period = 32 / ring_frequency
+    stop = 80 * period
+    measures = []
+    for node in CONVERTER_NODES:
+        measures.append(
+            f"meas tran {node} avg v(xconverter.{node}) "
+            f"from={stop - period:.5g} to={stop:.5g}")
+        measures.append(f"print {node}")
+    deck = "\n".join([
+        "* converter running at the preset rate",
+        *models,
+        "vdd vdd 0 {vdd}",
+        "vvr vr 0 {0.278*vdd}",
+        f"vclk clk_drive 0 pulse(0 {{vdd}} 10n 100p 100p "
+        f"{period / 2 - 100e-12:.5g} {period:.5g})",
+        "rclk clk_drive clk 1k",
+        "xnonoverlap vdd 0 clk ph1 ph1b ph2 ph2b sample nonoverlap",
+        "xconverter vdd 0 vr ph1 ph1b ph2 ph2b icnv converter",
+        "xload icnv icnv 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4",
+        "csample sample 0 5f",
+        f".tran 0.2n {stop:.5g} 0 0.2n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        *measures,
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    run_ngspice(deck, folder, "converter")
+    state = {}
+    for line in (folder / "converter.log").read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in CONVERTER_NODES:
+            state[parts[0].strip()] = float(parts[1].split()[0])
+    missing = set(CONVERTER_NODES) - set(state)
+    if missing:
+        raise RuntimeError(f"converter run gave no value for {sorted(missing)}")
+    return state
+
+
+def loop_deck(models, levels, start, stop, ring_node, cc_node, source, state):
     step = 1 / (TARGET * 50)
     return "\n".join([
         "* mekref closed loop from a preset vc",
@@ -157,6 +215,14 @@ def loop_deck(models, levels, start, stop, ring_node, cc_node):
         "trim4 trim5 trim6 clk_out clk10 above below mekref",
         "cpin clk_out 0 200f",
         f".ic v(xdut.vc)={start:.4f} v({cc_node})={start:.4f} v({ring_node})=0",
+        ".ic " + " ".join(f"v(xdut.xconverter.{node})={value:.5f}"
+                          for node, value in state.items()),
+        # res_xhigh_po's voltage law has a false solution at hundreds of
+        # volts, so the bias loop gets a starting point
+        f".nodeset v(xdut.xbias.src)={source:.4f}",
+        # static blocks (the trim tree above all) skip evaluation while
+        # their terminals stand still
+        ".options klu bypass=1",
         ".save v(clk_out) v(clk10) i(vdd) v(xdut.vc)",
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
@@ -223,7 +289,7 @@ def measure(wave, vdd, stop):
     return figures, marks[1:], per_period
 
 
-def plot(folder, marks, per_period, wave, corner):
+def plot(folder, marks, per_period, wave, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -235,7 +301,7 @@ def plot(folder, marks, per_period, wave, corner):
                 label="final +/- 0.2%")
     top.set_ylabel("clk_out per clk10 period (MHz)")
     top.legend(loc="lower right")
-    top.set_title(f"Mekref lock from a preset vc, transistors, {corner}")
+    top.set_title(title)
     bottom.plot(wave["time"] * 1e6, wave["vc"])
     bottom.set_ylabel("vc (V)")
     bottom.set_xlabel("time (us)")
@@ -250,7 +316,7 @@ def main():
                         help="comma-separated blocks, or all (outside signoff)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop-us", type=float, default=4.0)
+    parser.add_argument("--stop-us", type=float, default=3.6)
     parser.add_argument("--ring-node", default="xdut.xring.n1")
     parser.add_argument("--cc-node", default="xdut.xcomparator.cc")
     args = parser.parse_args()
@@ -272,13 +338,17 @@ def main():
         parser.error("SIGNOFF_HEADER and SIGNOFF_NETLIST go together")
     models = model_lines(args.corner, header, netlist, behavioural)
 
-    band, start = preset(folder, models, vdd)
+    band, start, ratio = preset(folder, models, vdd)
+    state = converter_state(folder, models, ratio * TARGET)
+    log("converter state " + ", ".join(f"{k} {v:.4f} V" for k, v in state.items()))
     code = TRIM_CODE[args.corner]
     stop = args.stop_us * 1e-6
     log(f"preset band {band}, code {code}, vc {start:.3f} V")
 
+    source = 0.278 * vdd * (1 + 0.00495 * (code - 64))
     run_ngspice(loop_deck(models, code_levels(band, code), start, stop,
-                          args.ring_node, args.cc_node), folder, "loop")
+                          args.ring_node, args.cc_node, source, state),
+                folder, "loop")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     wave = edges.read_wrdata(folder / "loop.dat", ["clk_out", "clk10", "i_vdd", "vc"])
@@ -286,7 +356,9 @@ def main():
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["band"] = band
     figures["code"] = code
-    plot(folder, marks, per_period, wave, args.corner)
+    blocks = "behavioural " + ", ".join(sorted(behavioural)) if behavioural else "transistors"
+    plot(folder, marks, per_period, wave,
+         f"Mekref lock from a preset vc, {blocks}, {args.corner}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -20,7 +20,7 @@ BOTTOM_UNITS = 138
 TOP_SEGMENTS = 4
 TOP_UNIT = "w=0.5 l=519.325"
 
-# reference resistor, rn share 0.2825 of r
+# reference resistor, rn share 0.2825 of r for the flattest worst corner over -40 to 125 c
 RP_SEGMENTS = 4
 RP_SEGMENT = "w=1 l=350.85"
 RN = "w=1.41 l=19.16"
@@ -65,15 +65,16 @@ def divider():
 
 
 def tree():
+    # w=0.5 l=0.18 because the 0.42/0.15 bin warns on every instance at ss and ff and slows each op
     lines = ["* selection tree, lsb at the taps"]
     inputs = [tap_name(tap) for tap in range(TAPS)]
     for bit in range(BITS):
         outputs = ["sel" if bit == BITS - 1 else f"node{bit + 1}_{index}" for index in range(len(inputs) // 2)]
         for index, output in enumerate(outputs):
             lines.append(fet(f"mt{bit}_{2 * index}", inputs[2 * index], f"trim{bit}b", output, "vss",
-                             NFET, 0.5, 0.18, f"level {bit} pass, no current, small"))
+                             NFET, 0.5, 0.18, f"level {bit} pass, no current, small, quiet bin"))
             lines.append(fet(f"mt{bit}_{2 * index + 1}", inputs[2 * index + 1], f"trim{bit}", output, "vss",
-                             NFET, 0.5, 0.18, f"level {bit} pass, no current, small"))
+                             NFET, 0.5, 0.18, f"level {bit} pass, no current, small, quiet bin"))
         inputs = outputs
     lines.append("")
     lines.append("* tree wire")
@@ -100,7 +101,7 @@ ANALOG = f"""* enable
 {fet("mnie", "enb", "en", "vss", "vss", NFET, 0.5, 0.18, "enable inverter")}
 
 * op amp bias, resistor referenced so it has no zero-current state
-{fet("mpb", "vbp", "vbp", "vdd", "vdd", PLVT, 2, 2, "bias diode, long l for matching")}
+{fet("mpb", "vbp", "vbp", "vdd", "vdd", PLVT, 2, 2, "lvt bias diode, long l for matching")}
 xrbias vbp bias1 vss {XHIGH} w=0.35 l=150 $ about 1 ua from (vdd - vsg)
 {fet("mnbias", "bias1", "en", "vss", "vss", NFET, 1, 0.5, "enable switch in the bias leg")}
 {fet("mpbu", "vbp", "en", "vdd", "vdd", PFET, 0.42, 0.15, "pulls vbp high while disabled")}
@@ -109,26 +110,28 @@ xrbias vbp bias1 vss {XHIGH} w=0.35 l=150 $ about 1 ua from (vdd - vsg)
 {fet("mptail", "tail", "vbp", "vdd", "vdd", PLVT, 4, 2, "tail, 2 ua, twice the bias diode")}
 {fet("mpinn", "x1d", "src", "tail", "vdd", PLVT, 4, 2, "input, wide for offset and gm")}
 {fet("mpinp", "x1", "sel", "tail", "vdd", PLVT, 4, 2, "input, wide for offset and gm")}
-{fet("mnld", "x1d", "x1d", "vss", "vss", NFET, 1, 4, "load diode, long l for matching")}
-{fet("mnlo", "x1", "x1d", "vss", "vss", NFET, 1, 4, "load mirror, long l for matching")}
+{fet("mnld", "x1d", "x1d", "vss", "vss", NFET, 4, 2, "load diode, wide so the input pair stays saturated")}
+{fet("mnlo", "x1", "x1d", "vss", "vss", NFET, 4, 2, "load mirror, matches mnld")}
 
-* second stage, twice the load density so x1 rests at the diode voltage
-{fet("mn2", "gate", "x1", "vss", "vss", NFET, 2, 4, "gain stage, load density at 2 ua")}
+* second stage at the load density, so x1 rests at the diode voltage
+{fet("mn2", "gate", "x1", "vss", "vss", NFET, 8, 2, "gain stage, load density at 2 ua")}
 {fet("mp2", "gate", "vbp", "vdd", "vdd", PLVT, 4, 2, "gain stage load, 2 ua")}
 xrz gate comp {GENERIC} w=0.5 l=368 $ 40k, above 1/gm2, moves the zero left
-xcc comp x1 {MIM} w=14 l=14 $ miller cap, 0.4 pf sets the unity gain near 6 mhz
+xcc comp x1 {MIM} w=14 l=14 $ 0.4 pf miller cap, no overshoot at any corner
 {fet("mnoff", "gate", "enb", "vss", "vss", NFET, 0.5, 0.18, "holds the pass gate low while disabled")}
 
-* reference resistor, share of rn cancels the first-order tc
-{fet("mnpass", "pcas", "gate", "src", "vss", NLVT, 4, 1, "pass device, wide for low vgs at 8 ua")}
+* pass device and reference resistor
+{fet("mnpass", "pcas", "gate", "src", "vss", NLVT, 4, 1, "lvt pass device, low vgs at 8 ua")}
 """
 
-MIRROR = f"""* self-biased cascode mirror, rcas sets the main pfet vsd near 0.2 v
-{fet("mpm1", "p1", "pgate", "vdd", "vdd", PLVT, 32, 4, "mirror, lvt for headroom, long l for rout")}
-{fet("mpc1", "pgate", "pcas", "p1", "vdd", PLVT, 32, 2, "cascode, wide for low vdsat, l for gain")}
-xrcas pgate pcas {GENERIC} w=0.5 l=460 $ 50k, i times rcas is the main vsd
-{fet("mpm2", "p2", "pgate", "vdd", "vdd", PLVT, 32, 4, "mirror copy, matches mpm1")}
-{fet("mpc2", "iref", "pcas", "p2", "vdd", PLVT, 32, 2, "cascode copy, matches mpc1")}
+MIRROR = f"""* self-biased cascode mirror, rcas sets the main pfet vsd near 0.18 v. the input
+* cascode only gets vsg(main) - i rcas, so it is made very wide, else the mirror
+* ratio drifts about 1.5% over temperature at ff
+{fet("mpm1", "p1", "pgate", "vdd", "vdd", PLVT, 64, 4, "mirror, lvt and wide for low vsg when slow and cold")}
+{fet("mpc1", "pgate", "pcas", "p1", "vdd", PLVT, 128, 2, "cascode, very wide to stay saturated when fast and hot")}
+xrcas pgate pcas {GENERIC} w=0.5 l=322 $ 35k, i times rcas is the main vsd
+{fet("mpm2", "p2", "pgate", "vdd", "vdd", PLVT, 64, 4, "mirror copy, matches mpm1")}
+{fet("mpc2", "iref", "pcas", "p2", "vdd", PLVT, 128, 2, "cascode copy, matches mpc1")}
 {fet("mpoff", "pgate", "en", "vdd", "vdd", PFET, 0.42, 0.15, "shuts the mirror while disabled")}
 
 * analog wire
@@ -149,7 +152,8 @@ xrcas pgate pcas {GENERIC} w=0.5 l=460 $ 50k, i times rcas is the main vsd
 
 
 def reference():
-    lines = []
+    lines = ["* ngspice drops the body tc of res_xhigh_po because its r is an expression, so",
+             "* simulated r rises about 11% over temperature. the share follows the model's own tc1 and tc2."]
     for index in range(RP_SEGMENTS):
         top = "src" if index == 0 else f"rp{index}"
         bottom = "rmid" if index == RP_SEGMENTS - 1 else f"rp{index + 1}"
