@@ -125,13 +125,13 @@ def tuning_run(folder, models, band, vdd):
 
 
 def preset(folder, models, vdd):
-    """Band that holds the target nearest mid-window, and a start vc in it.
+    """Band and start vc: the band nearest mid-window that holds the target
+    and reaches a start 18% below it, or else 18% above it.
 
-    The start is 18% below the target where the band reaches that low, and
-    18% above it otherwise. The final frequency at ss and ff lies a few
-    percent off the target, and the start must stay 10% off the final one.
+    The final frequency at ss and ff lies a few percent off the target, and
+    the start must stay 10% off the final one.
     """
-    best = None
+    candidates = []
     for band in range(4):
         curve = tuning_run(folder, models, band, vdd)
         log(f"band {band}: " + ", ".join(
@@ -140,19 +140,14 @@ def preset(folder, models, vdd):
         freqs = np.array([f for _, f in curve])
         if np.any(np.diff(freqs) <= 0):
             raise RuntimeError(f"band {band} is not monotonic in vc")
-        if not freqs[0] <= TARGET <= freqs[-1]:
-            continue
-        distance = abs(np.log(freqs[2] / TARGET))
-        if best is None or distance < best[0]:
-            best = (distance, band, volts, freqs)
-    if best is None:
-        raise RuntimeError("no band holds the target over the window")
+        if freqs[0] <= TARGET <= freqs[-1]:
+            candidates.append((abs(np.log(freqs[2] / TARGET)), band, volts, freqs))
 
-    _, band, volts, freqs = best
-    for ratio in (1 - START_OFFSET, 1 + START_OFFSET):
-        if freqs[0] <= ratio * TARGET <= freqs[-1]:
-            return band, float(np.interp(ratio * TARGET, freqs, volts)), ratio
-    raise RuntimeError(f"band {band} reaches neither start point")
+    for _, band, volts, freqs in sorted(candidates, key=lambda item: item[0]):
+        for ratio in (1 - START_OFFSET, 1 + START_OFFSET):
+            if freqs[0] <= ratio * TARGET <= freqs[-1]:
+                return band, float(np.interp(ratio * TARGET, freqs, volts)), ratio
+    raise RuntimeError("no band holds the target and reaches a start point")
 
 
 def converter_state(folder, models, ring_frequency):
