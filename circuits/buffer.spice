@@ -1,7 +1,7 @@
 .subckt buffer vdd vss in out
 * stage 1, small to keep div2's load light
-xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min-l, about 2 fF on div2
-xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ p/n 2.4 for equal edges
+xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p/n 2.4 for equal edges
+xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, about 2 fF on div2
 cw_n1 n1 vss 1f $ wire
 
 * stage 2

@@ -35,6 +35,15 @@ Transistor loop railed at the start
    converter periods first, and starts the loop with the converter's slow
    nodes (x, the integrator and the pfet gate) at their running values.
 
+No start point at ss
+   The bench first picked the band nearest mid-window and asked for a start
+   14% below the target. At ss that band (band 3, 266 to 367 MHz over the
+   window) reaches neither 18% below nor 18% above, and at ss the final
+   frequency itself lies about 6% under the target, so a start 14% below
+   read only 8.8% off the final one. The start is now 18% off the target,
+   and the bench falls back to the next band that holds the target and
+   reaches a start point (band 2 at ss).
+
 Converter start-up too slow for the lock-time budget (open)
    From its operating point the converter needs about 5 us to reach its
    running state at tt, because the integrator capacitor slews on the
@@ -42,6 +51,23 @@ Converter start-up too slow for the lock-time budget (open)
    and nothing for the converter. A faster integrator path, or keeping the
    sequencer's park until the converter has settled, must come with the
    logic and the model.
+
+Cost of the transistor loop
+   The settling run (3.6 us of transient, about 17,000 time points a
+   microsecond at 4.4 Newton iterations each, on about 650 MOSFETs) took the
+   CPU seconds below in the CI run of ``signoff run``, with the other benches
+   sharing the 8 cores. The trim tree of the bias alone is about 40% of the
+   evaluation cost. KLU and device bypass are set in the loop deck (about a
+   third faster together in a 60 ns test). Run alone, the same run at tt took
+   1317 s.
+
+   ====== ============ ============
+   Corner CPU seconds  settle_us
+   ====== ============ ============
+   tt     1755         1.78
+   ss     1683         1.75
+   ff     1967         2.46
+   ====== ============ ============
 
 ring
 ----
@@ -256,6 +282,15 @@ Gap cell spread
    A minimum-length receiver behind a 90 um resistor made the ss to ff ratio
    of the gap 1.82, because the resistor's own capacitance and the receiver
    threshold dominated. The l = 1 um receiver gate is now the capacitor.
+
+buffer
+------
+
+Power over budget
+   The first cut (a 36/15 um pin driver, taper 3.5) gave 50 ps edges and drew
+   194 uW at tt, of which the 200 fF pin takes 104 uW. The stages were
+   shrunk to a 16/6.5 um driver with tapers of 2.4 to 2.7, which gives edges
+   of 85 to 121 ps and 148 uW, within the 150 uW budget.
 
 div16
 -----

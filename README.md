@@ -32,7 +32,41 @@ by 0.495% per code.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), taken
+from one `signoff run signoff/mekref.toml` of this revision, the run that CI
+makes (`make test`). The loop figures are from the whole transistor loop of
+bench loop. Rows marked pending are on `signoff/pending`, with the reason.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| lock_typical, hold error (loop) | at most 0.2% | 0.117% | | | met |
+| lock, hold error (loop) | at most 0.2% | 0.117% | 0.135% | 0.162% | met |
+| start_offset (loop) | at least 10% | 17.5% | 11.9% | 14.1% | met |
+| duty at the loaded pin (loop) | 48% to 52% | 49.88% | 49.69% | 49.64% | met |
+| power (loop) | at most 1.5 mW | 0.385 mW | | | met |
+| period_spread (loop, own row) | at most 0.5% | 0.544% | 0.172% | 0.467% | pending, missed at tt |
+| band_span (ring) | at most 2.0 | 1.775 | 1.675 | 1.891 | met |
+| band_overlap (ring) | at least 10% | 32.4% | 24.9% | 39.7% | met |
+| band_target (ring) | at least 10% | 17.7% | 14.8% | 13.0% | met |
+| narrow_overlap (ring, own row) | at least 4% | 11.5% | 6.8% | 15.1% | met |
+| drift_margin (ring, own row) | at least 0 mV | -11.7 mV | -215 mV | +74 mV | pending, missed at tt and ss |
+| ring_start, vc = 0 (ring, own row) | at least 10 MHz | 198 MHz | 144 MHz | 269 MHz | met |
+| trim_range_low (bias) | at most -30% | -31.58% | -31.59% | -31.57% | met |
+| trim_range_high (bias) | at least 30% | 31.12% | 31.13% | 31.11% | met |
+| trim_step (bias) | at most 0.5% | 0.494% | 0.495% | 0.494% | met |
+| comparator_output (comparator, own row) | at most 0.1% | 0.028% | 0.048% | 0.026% | met |
+| lock_detect, trim_loop, model_agreement | | | | | pending, the logic and the model are not built |
+| trim, lock_time, bandwidth, jitter | | | | | pending, the model is not built |
+| jitter_period, temp_span_stretch (stretch rows) | | | | | not measured, their benches are not built; stretch rows gate nothing |
+| temp_span, supply_shift | | | | | pending, the refpath bench is not built |
+| duty_mismatch | | | | | pending, the divbuf bench is not built |
+| logic_bench, logic_cases, logic_reset, flow_* | | | | | pending, the logic is not built |
+
+The ring runs at 320 MHz with a Kvco of 272, 178 and 314 MHz/V at tt, ss
+and ff. The loop settles from the preset in 1.8 us at tt, 1.7 us at ss
+and 2.5 us at ff (settle_us, the last converter period outside 0.2% of the
+final frequency). The lock transient at tt is in `doc/img/lock_transient_tt.png`
+and the tuning curves at tt in `doc/img/ring_tuning.png`.
 
 ## Sign-off
 
@@ -65,6 +99,9 @@ open items.
 make loop
 make test
 ```
+
+`make test` took 33 minutes of wall time on 8 cores, most of it the three
+loop runs (about 30 minutes of CPU each), which signoff runs in parallel.
 
 Both install the Python packages that the project needs with pip: numpy,
 scipy, control, matplotlib, pytest, cocotb and gdstk. `make loop CORNER=ss`
