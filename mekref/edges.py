@@ -97,23 +97,24 @@ def duty_pct(rising, falling, least=1):
     return 100.0 * np.sum(highs) / np.sum(period)
 
 
-def span_pct(values):
-    """Peak-to-peak spread of positive values, as a share of their mean."""
+def _positive(values, what):
     values = np.asarray(values, dtype=float)
     if values.size < 2:
-        raise MeasurementError("a span needs two values or more")
+        raise MeasurementError(f"a {what} needs two values or more")
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise MeasurementError("a span needs positive finite values")
+        raise MeasurementError(f"a {what} needs positive finite values")
+    return values
+
+
+def span_pct(values):
+    """Peak-to-peak spread of positive values, as a share of their mean."""
+    values = _positive(values, "span")
     return 100.0 * (values.max() - values.min()) / values.mean()
 
 
 def deviation_pct(values):
     """Largest deviation of values from their mean, as a share of the mean."""
-    values = np.asarray(values, dtype=float)
-    if values.size < 2:
-        raise MeasurementError("a deviation needs two values or more")
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise MeasurementError("a deviation needs positive finite values")
+    values = _positive(values, "deviation")
     mean = values.mean()
     return 100.0 * np.max(np.abs(values - mean)) / mean
 

@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -8,12 +9,14 @@ from mekref import edges
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def square(time, frequency, duty, vdd=1.8, edge=50e-12):
-    phase = (time * frequency) % 1.0
-    period = 1.0 / frequency
-    rise = np.clip(phase * period / edge, 0, 1)
-    fall = np.clip((phase * period - duty * period) / edge, 0, 1)
-    return vdd * (rise - fall)
+def _cases_module():
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+square = _cases_module().square
 
 
 @pytest.fixture
