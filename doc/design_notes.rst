@@ -79,6 +79,23 @@ carry the rest. The resistors keep the ring running at vc = 0 in every band,
 which the start-up case S1 of the design review needs, and they are what
 holds each band within 2:1 over the window.
 
+What the ring reaches, in MHz at vc of 0.30 and 0.70 vdd, with div2 as its
+load (ring bench deck run in plain ngspice on the schematic; the signoff run
+of the same deck gives the same band figures):
+
+====== ============ ============ ============ ============
+Corner band 0       band 1       band 2       band 3
+====== ============ ============ ============ ============
+tt     205 to 364   264 to 415   305 to 480   363 to 528
+ss     149 to 250   192 to 287   223 to 332   266 to 367
+ff     279 to 527   358 to 594   413 to 686   491 to 749
+====== ============ ============ ============ ============
+
+The fastest band reaches 367 MHz at ss (352 MHz needed) and the slowest
+comes down to 279 MHz at ff (288 MHz needed). The inverters and the output
+buffer use the minimum length for that ss figure, and the vc devices use
+1.35 and 2.37 um.
+
 Span of 2.5 to 4:1 with vc alone
    With vc-only starving the nfet threshold (about 0.65 V) sits near the
    bottom of the window, so the bottom of each band collapsed. The
