@@ -64,9 +64,9 @@ Cost of the transistor loop
    ====== ============ ============
    Corner CPU seconds  settle_us
    ====== ============ ============
-   tt     1755         1.78
-   ss     1683         1.75
-   ff     1967         2.46
+   tt     1757         1.78
+   ss     1688         1.75
+   ff     1993         2.46
    ====== ============ ============
 
 ring
