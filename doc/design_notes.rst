@@ -57,8 +57,9 @@ Cost of the transistor loop
    microsecond at 4.4 Newton iterations each, on about 650 MOSFETs) took the
    CPU seconds below in the CI run of ``signoff run``, with the other benches
    sharing the 8 cores. The trim tree of the bias alone is about 40% of the
-   evaluation cost. KLU and device bypass are set in the loop deck (about a
-   third faster together in a 60 ns test). Run alone, the same run at tt took
+   evaluation cost. KLU and device bypass are set in the loop deck; each
+   cut the analysis time of a 60 ns test by 15% and 21%, tried one at a
+   time. An earlier tt run with a 14% start, alone on the machine, took
    1317 s.
 
    ====== ============ ============
