@@ -143,22 +143,44 @@ def grouped_frequencies(edges, marks):
     return np.array(result)
 
 
-def read_wrdata(path, names):
+def time_average(time, value, start, stop):
+    """Mean of a waveform over [start, stop], trapezoidal in time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("too few samples to average")
+    time, value = time[keep], value[keep]
+    area = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time))
+    return area / (time[-1] - time[0])
+
+
+def read_wrdata(path, names, single_scale=False):
     """Columns of an ngspice wrdata file as a dict of arrays.
 
     wrdata writes a time column before every vector, so a file of n
-    vectors has 2n columns. Fails if the count does not match names.
+    vectors has 2n columns; with wr_singlescale it has one time column and
+    n + 1 in all. With wr_vecnames its first line names the vectors. Fails
+    if the count does not match the layout asked for.
     """
     try:
-        data = np.loadtxt(path, ndmin=2)
+        skip = 0
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                if line.strip() and not line.lstrip().startswith("#"):
+                    skip = number if line.split()[0] == "time" else 0
+                    break
+        data = np.loadtxt(path, ndmin=2, skiprows=skip)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
     if data.shape[0] < 2:
         raise MeasurementError(f"{path} holds fewer than two rows")
-    if data.shape[1] != 2 * len(names):
+    stride = 1 if single_scale else 2
+    expected = len(names) + 1 if single_scale else 2 * len(names)
+    if data.shape[1] != expected:
         raise MeasurementError(
-            f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+            f"{path} has {data.shape[1]} columns, expected {expected}")
     result = {"time": data[:, 0]}
     for index, name in enumerate(names):
-        result[name] = data[:, 2 * index + 1]
+        result[name] = data[:, stride * index + 1]
     return result

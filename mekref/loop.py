@@ -230,15 +230,6 @@ def loop_deck(models, levels, start, stop, ring_node, cc_node, source, state):
     ])
 
 
-def average(time, value, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 2:
-        raise edges.MeasurementError("too few samples to average")
-    time, value = time[keep], value[keep]
-    area = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time))
-    return area / (time[-1] - time[0])
-
-
 def measure(wave, vdd, stop):
     time = wave["time"]
     if time[-1] < 0.999 * stop:
@@ -277,7 +268,7 @@ def measure(wave, vdd, stop):
         "hold_error_pct": edges.deviation_pct(hold),
         "period_spread_pct": spread,
         "duty_pct": edges.duty_pct(hold_rising, hold_falling, least=HOLD_PERIODS),
-        "power_mw": -1e3 * vdd * average(time, wave["i_vdd"], hold_start, hold_stop),
+        "power_mw": -1e3 * vdd * edges.time_average(time, wave["i_vdd"], hold_start, hold_stop),
         "settle_us": 1e6 * (marks[settle_index] - marks[0]),
         "final_mhz": final / 1e6,
     }

@@ -56,8 +56,7 @@ def levels(data):
                 f"level {value} of vdd: time step {step:.3g} s is under "
                 f"{STEPS_PER_PERIOD} steps a period")
 
-        current = -np.trapezoid(data["idd"][span], time[span]) / (
-            time[span][-1] - time[span][0])
+        current = -edges.time_average(time, data["idd"], inside[0], inside[-1])
         result[value] = (frequency, current)
     return result
 
@@ -66,25 +65,9 @@ def read(name):
     path = os.path.join(os.environ["SIGNOFF_DIR"], name)
     if not os.path.exists(path):
         raise BenchError(f"{path} is missing")
-    with open(path) as handle:
-        first = handle.readline().split()
-    skip = 1 if first and not first[0][0].isdigit() and first[0][0] not in "+-." else 0
-    try:
-        table = np.loadtxt(path, ndmin=2, skiprows=skip)
-    except ValueError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if table.shape[0] < 1000:
-        raise BenchError(f"{path} holds only {table.shape[0]} rows")
-    if table.shape[1] == len(COLUMNS) + 1:
-        columns = {"time": table[:, 0]}
-        for position, column in enumerate(COLUMNS):
-            columns[column] = table[:, position + 1]
-    elif table.shape[1] == 2 * len(COLUMNS):
-        columns = {"time": table[:, 0]}
-        for position, column in enumerate(COLUMNS):
-            columns[column] = table[:, 2 * position + 1]
-    else:
-        raise BenchError(f"{path} has {table.shape[1]} columns")
+    columns = edges.read_wrdata(path, COLUMNS, single_scale=True)
+    if columns["time"].size < 1000:
+        raise BenchError(f"{path} holds only {columns['time'].size} rows")
     if np.any(np.diff(columns["time"]) <= 0):
         raise BenchError(f"{path}: time does not increase")
     return columns

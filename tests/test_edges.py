@@ -146,6 +146,30 @@ def test_read_wrdata_gives_named_columns():
     assert edges.frequency(rising) == pytest.approx(160e6, rel=1e-4)
 
 
+def test_read_wrdata_takes_one_time_column_and_names():
+    paired = edges.read_wrdata(CASES / "two_clocks.dat", ["clk_out", "clk10"])
+    single = edges.read_wrdata(CASES / "single_scale.dat", ["clk_out", "clk10"],
+                               single_scale=True)
+    assert single["time"].size == 200
+    for name in ("time", "clk_out", "clk10"):
+        assert np.allclose(single[name], paired[name][:200])
+
+
+def test_read_wrdata_refuses_the_other_layout():
+    with pytest.raises(edges.MeasurementError):
+        edges.read_wrdata(CASES / "single_scale.dat", ["clk_out", "clk10"])
+    with pytest.raises(edges.MeasurementError):
+        edges.read_wrdata(CASES / "two_clocks.dat", ["clk_out", "clk10"],
+                          single_scale=True)
+
+
+def test_time_average_of_a_ramp():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    assert edges.time_average(time, 2 * time, 0.0, 4.0) == pytest.approx(4.0)
+    with pytest.raises(edges.MeasurementError):
+        edges.time_average(time, time, 1.5, 1.7)
+
+
 @pytest.mark.parametrize("name, columns", [
     ("three_columns.dat", ["a", "b"]),
     ("two_clocks.dat", ["only_one"]),

@@ -29,6 +29,11 @@ def main():
         out.write(NOTE)
         np.savetxt(out, rows[:50, :3], fmt="%.6e")
 
+    with open(HERE / "single_scale.dat", "w") as out:
+        out.write(NOTE)
+        out.write(" time v(clk_out) v(clk10)\n")
+        np.savetxt(out, np.column_stack([time, clock, slow])[:200], fmt="%.5e")
+
     with open(HERE / "garbled.dat", "w") as out:
         out.write(NOTE)
         out.write("0.0 0.0 0.0 0.0\n1e-12 0.1 1e-12 0.0\nNo. of Data Rows : 2\n")
