@@ -81,8 +81,8 @@ which the start-up case S1 of the design review needs, and they are what
 holds each band within 2:1 over the window.
 
 What the ring reaches, in MHz at vc of 0.30 and 0.70 vdd, with div2 as its
-load (ring bench deck run in plain ngspice on the schematic; the signoff run
-of the same deck gives the same band figures):
+load (ring bench deck run in plain ngspice on the schematic; the band
+figures that the signoff run of the same deck prints are equal to this run's):
 
 ====== ============ ============ ============ ============
 Corner band 0       band 1       band 2       band 3
