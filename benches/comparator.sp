@@ -19,7 +19,7 @@ iicnv vdd icnv 5u
 vforce force 0 {0.5*vdd}
 vmeter vc force 0
 
-xcomparator vdd 0 en park sample iref icnv vc comparator
+xcomparator vdd 0 en park 0 sample iref icnv vc comparator
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt comparator vdd vss en park sample iref icnv vc
+.subckt comparator vdd vss en park parklow sample iref icnv vc
 
 * nfet cascode bias
 * the foot resistor copies the supply ratio of the top one, so the mirror drains sit near 0.3 v at every corner

@@ -1,4 +1,4 @@
-.subckt converter vdd vss vr ph1 ph1b ph2 ph2b icnv
+.subckt converter vdd vss vr ph1 ph1b ph2 ph2b start icnv
 
 * switched capacitor
 xcs top vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92 $ 0.973 pf effective with the switch and wire parasitics
@@ -74,10 +74,10 @@ cw_pbias pbias vss 2f $ wire
 cw_degen degen vss 1f $ wire
 
 * start-up
-* start is pulled high while nbias is low, so xmu1 turns the pfet mirror on, and xmu3 releases it once the bias runs
-xmu1 pbias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only kicks the mirror
-xmu2 start nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long l, and its gate on nbias nearly shuts it once biased
-xmu3 start nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers xmu2 once biased
-cw_start start vss 1f $ wire
+* kick is pulled high while nbias is low, so xmu1 turns the pfet mirror on, and xmu3 releases it once the bias runs
+xmu1 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only kicks the mirror
+xmu2 kick nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long l, and its gate on nbias nearly shuts it once biased
+xmu3 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers xmu2 once biased
+cw_kick kick vss 1f $ wire
 
 .ends

@@ -1,9 +1,9 @@
-.subckt mekref vdd vss en park narrow band0 band1 trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_out clk10 above below
+.subckt mekref vdd vss en park parklow start narrow band0 band1 trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_out clk10 above below
 
 * reference path
 xbias vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vr iref bias
-xconverter vdd vss vr ph1 ph1b ph2 ph2b icnv converter
-xcomparator vdd vss en park sample iref icnv vc comparator
+xconverter vdd vss vr ph1 ph1b ph2 ph2b start icnv converter
+xcomparator vdd vss en park parklow sample iref icnv vc comparator
 xwindow vdd vss clk10 narrow vc above below window
 
 * oscillator and dividers

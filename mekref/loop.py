@@ -27,7 +27,7 @@ TARGET = 320e6
 START_OFFSET = 0.18
 HOLD_PERIODS = 10
 CONVERTER_NODES = ["x", "comp", "gate"]
-CONTROLS = ["en", "park", "narrow", "band0", "band1"] + [
+CONTROLS = ["en", "park", "parklow", "start", "narrow", "band0", "band1"] + [
     f"trim{bit}" for bit in range(7)]
 
 
@@ -174,7 +174,8 @@ def converter_state(folder, models, ring_frequency):
         f"{period / 2 - 100e-12:.5g} {period:.5g})",
         "rclk clk_drive clk 1k",
         "xnonoverlap vdd 0 clk ph1 ph1b ph2 ph2b sample nonoverlap",
-        "xconverter vdd 0 vr ph1 ph1b ph2 ph2b icnv converter",
+        "vstart start 0 0",
+        "xconverter vdd 0 vr ph1 ph1b ph2 ph2b start icnv converter",
         "xload icnv icnv 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4",
         "csample sample 0 5f",
         f".tran 0.2n {stop:.5g} 0 0.2n",
@@ -206,7 +207,7 @@ def loop_deck(models, levels, start, stop, ring_node, cc_node, source, state):
         f".include {ROOT / 'circuits' / 'mekref.spice'}",
         "vdd vdd 0 {vdd}",
         *control_sources(levels),
-        "xdut vdd 0 en park narrow band0 band1 trim0 trim1 trim2 trim3 "
+        "xdut vdd 0 en park parklow start narrow band0 band1 trim0 trim1 trim2 trim3 "
         "trim4 trim5 trim6 clk_out clk10 above below mekref",
         "cpin clk_out 0 200f",
         f".ic v(xdut.vc)={start:.4f} v({cc_node})={start:.4f} v({ring_node})=0",
@@ -298,6 +299,9 @@ def plot(folder, marks, per_period, wave, title):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--stage", choices=["model", "loop"], default="loop",
+                        help="model: block runs and the model alone; loop: "
+                             "the same, then the transistor loop")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks, or all (outside signoff)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
@@ -323,6 +327,13 @@ def main():
     if bool(header) != bool(netlist):
         parser.error("SIGNOFF_HEADER and SIGNOFF_NETLIST go together")
     models = model_lines(args.corner, header, netlist, behavioural)
+
+    if args.stage == "model":
+        from mekref import model_bench
+        figures = model_bench.run(folder, models, args.corner, vdd)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     band, start, ratio = preset(folder, models, vdd)
     state = converter_state(folder, models, ratio * TARGET)

@@ -1,4 +1,4 @@
-.subckt comparator vdd vss en park sample iref icnv vc
+.subckt comparator vdd vss en park parklow sample iref icnv vc
 vref iref vss 0.7
 vcnv icnv vss 0.7
 bnet vss cc i = i(vref) - i(vcnv)

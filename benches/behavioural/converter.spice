@@ -1,4 +1,4 @@
-.subckt converter vdd vss vr ph1 ph1b ph2 ph2b icnv
+.subckt converter vdd vss vr ph1 ph1b ph2 ph2b start icnv
 * node x held at vr by an ideal source; its current, filtered, leaves at icnv
 vhold x0 vss 0
 ehold x vsense vr vss 1
