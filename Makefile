@@ -3,24 +3,35 @@ CORNER ?= tt
 CONFIG := signoff/mekref.toml
 PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 
-.PHONY: setup loop test pytest signoff pending ring bias comparator behavioural plots clean
+.PHONY: setup loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary behavioural plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
-# the typical transistor loop, its figures and its lock transient
+# the transistor loop at one corner, its figures and its lock transient
+# signoff sim exits 1 while any row is missed or unmeasured, so the run is
+# taken as complete when it has printed every figure and drawn the plot
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	mkdir -p doc/img
-	cp build/signoff/mekref.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/img/lock_transient_$(CORNER).png
+	@run=build/signoff/mekref.sim.loop/spec/loop/$(CORNER); \
+	rm -rf $$run; \
+	signoff sim $(CONFIG) loop --corner $(CORNER); \
+	test -s $$run/lock_transient.png || { echo "loop run drew no lock transient" >&2; exit 1; }; \
+	for figure in hold_error_pct start_offset_pct period_spread_pct duty_pct power_mw \
+	    settle_us final_mhz lock_flag trim_error_pct agreement_pct code band cpu_s; do \
+	  grep -q "^$$figure = " $$run/command.log || { echo "loop run printed no $$figure" >&2; exit 1; }; \
+	done; \
+	mkdir -p doc/img; \
+	cp $$run/lock_transient.png doc/img/lock_transient_$(CORNER).png
 
 # what CI runs
 test: setup
-	@$(MAKE) --no-print-directory pytest signoff pending
+	@$(MAKE) --no-print-directory pytest
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target refpath-primary signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; \
-	echo "wall time, pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	echo "wall time, pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff:
 	@for config in signoff/*.toml; do \
@@ -34,8 +45,22 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-ring bias comparator:
+# the refpath bench on the kit's primary model set, which applies res_xhigh_po's
+# temperature coefficient; it fails on a miss that signoff/pending does not list
+refpath-primary:
+	@start=$$(date +%s); $(PYTHON) -m mekref.refpath --primary --dir build/refpath/primary; status=$$?; \
+	echo "wall time, refpath on the primary set: $$(( $$(date +%s) - start )) s"; exit $$status
+
+ring bias comparator divbuf converter:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic bench runs at no corner
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
+
+# parameter sets of the loop model for the logic bench, fitted outside signoff
+params: setup
+	$(PYTHON) -m mekref.model_bench --params benches/logic/params
 
 # loop on behavioural stand-ins, outside signoff, at tt
 behavioural:

@@ -87,6 +87,17 @@ cw_nor_mid nor_mid vss 0.5f $ wire
 cw_closeb closeb vss 2f $ wire
 cw_close close vss 2f $ wire
 
+* low park select, park and parklow both high
+xmla1 lowb park low_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmla2 low_mid parklow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmlap1 lowb park vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmlap2 lowb parklow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmil low lowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
+xmilp low lowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+cw_low_mid low_mid vss 0.5f $ wire
+cw_lowb lowb vss 1f $ wire
+cw_low low vss 1f $ wire
+
 * track and hold
 xmtn cc close vc vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt so mid-window conducts, width for 5 ns settling
 xmtp cc closeb vc vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt, the 1.8 v pfet leaves a dead zone mid-window at ss and -40 c
@@ -101,27 +112,39 @@ xch vc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf, a tenth of cc
 cw_vc vc vss 3f $ wire
 
 * park divider, on only while parked
-* switched at the top alone, so mid rests at vss and never floats
-xmdp divider_top run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, its drop shifts mid
-xrdt divider_top mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5 $ 300k, 3 ua while parked
-xrdb mid vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.5 $ as top
+* switched at the bottom alone, so mid rests at vdd in run mode, where the
+* replica pfet's drain junction to its own well at mid stays off
+xrdt vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.2 $ 38k, 24 ua while parked, so the replicas' mismatch moves mid little
+xrdb mid divider_foot vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.2 $ as top
+xmdn divider_foot parked vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, its drop shifts mid
 cw_mid mid vss 3f $ wire
+cw_divider_foot divider_foot vss 1f $ wire
+
+* low park level
+* two more units across the bottom put mid at 0.4 vdd, the window's lower narrow tap
+xrdl1 mid low_leg vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.2 $ as top
+xrdl2 low_leg low_foot vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.2 $ as top
+xmdl low_foot low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the bottom switch, in series with twice its resistance
+cw_low_leg low_leg vss 1f $ wire
+cw_low_foot low_foot vss 1f $ wire
 
 * park buffer reference current
-* left running at 2 ua, so the buffer starts within the park cycle
+* left running at 1 ua, so the buffer starts within the park cycle
 xmpr pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom, l=4 so the copy tracks
-xrpk pbias nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=52 $ 2 ua reference
+xrpk pbias nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=52 $ 1 ua reference
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, so its copy loses as much as the pfet copy
 cw_pbias pbias vss 2f $ wire
 cw_nbias nbias vss 2f $ wire
 
 * park buffer level shift chain
 xmps_up up_supply run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, small drop
-xmpt gate_up pbias up_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of reference
+xmpt1 gate_up pbias up_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two copies of reference, to slew the follower gates within the park cycle
+xmpt2 gate_up pbias up_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two copies of reference
 xmnd gate_up gate_up mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of pull-up follower
 * own nwell at mid removes the body effect that leaves no headroom
-xmpdn gate_down gate_down mid mid sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of pull-down follower
-xmnbt gate_down nbias down_return vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of reference
+xmpdn gate_down gate_down mid mid sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of pull-down follower, l=0.75 evens its drain-voltage error with the nfet's
+xmnbt1 gate_down nbias down_return vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two copies of reference, as the pfet copies
+xmnbt2 gate_down nbias down_return vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two copies of reference
 xmns_down down_return parked vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide switch, small drop
 xmku gate_up run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clamp
 xmkd gate_down parked vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clamp
@@ -131,8 +154,11 @@ cw_gate_up gate_up vss 2f $ wire
 cw_gate_down gate_down vss 2f $ wire
 
 * park followers onto cc
-xmfu vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x replica for quiescent current
+* each is two devices of its replica's size, because a wider device falls in another model bin and offsets cc
+xmfu1 vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica size, two for quiescent current
+xmfu2 vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica size
 * own nwell at cc, like its replica
-xmfd vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x replica
+xmfd1 vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica size, two for quiescent current
+xmfd2 vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica size
 
 .ends comparator

@@ -80,4 +80,32 @@ xmu2 kick nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.
 xmu3 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers xmu2 once biased
 cw_kick kick vss 1f $ wire
 
+* start boost
+* while start is high a transconductor pulls comp toward the filtered gate voltage,
+* which divides the integrator's time constant by about four. its output switch
+* opens as start falls and its tail then fades within about 0.6 us, so the charge
+* left in its mirror stays off comp and the rest reaches comp slowly.
+xmon boost_off start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the boost on at once
+xmop off_top start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch
+xrof off_top boost_off vss sky130_fd_pr__res_xhigh_po w=0.35 l=350 $ 2 mohm, with xcof sets the fade
+xcof boost_off vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf
+xmbs boost_top boost_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch, nothing flows once faded
+xrta boost_top boost_a vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ tail and degeneration, 3 ua a side, with xrz sets the factor of four
+xrtb boost_top boost_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ same as xrta
+xmia boost_d gate_sense boost_a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, l=1 against drain-voltage offset
+xmib boost_out comp boost_b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmia
+xmla boost_d boost_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode near comp's voltage, so both pair drains match
+xmlb boost_out boost_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmla
+xmout comp start boost_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch, little charge onto comp
+xrf gate gate_sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=88 $ 0.5 mohm, with xcf keeps the dump ripple out of the pair
+xcf gate_sense vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf
+cw_boost_off boost_off vss 1f $ wire
+cw_off_top off_top vss 1f $ wire
+cw_boost_top boost_top vss 1f $ wire
+cw_boost_a boost_a vss 1f $ wire
+cw_boost_b boost_b vss 1f $ wire
+cw_boost_d boost_d vss 1f $ wire
+cw_boost_out boost_out vss 1f $ wire
+cw_gate_sense gate_sense vss 1f $ wire
+
 .ends

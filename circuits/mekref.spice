@@ -27,4 +27,22 @@ cw_ph1b ph1b vss 4f
 cw_ph2 ph2 vss 4f
 cw_ph2b ph2b vss 4f
 cw_sample sample vss 6f $ to the comparator
+
+* wires from and to the logic, about 0.1 fF/um
+cw_en en vss 10f $ 100 um to the bias and the comparator
+cw_park park vss 6f $ 60 um to the comparator
+cw_parklow parklow vss 6f
+cw_start start vss 6f $ 60 um to the converter
+cw_narrow narrow vss 4f $ 40 um to the window
+cw_band0 band0 vss 6f $ 60 um to the ring
+cw_band1 band1 vss 6f
+cw_trim0 trim0 vss 5f $ 50 um to the bias
+cw_trim1 trim1 vss 5f
+cw_trim2 trim2 vss 5f
+cw_trim3 trim3 vss 5f
+cw_trim4 trim4 vss 5f
+cw_trim5 trim5 vss 5f
+cw_trim6 trim6 vss 5f
+cw_above above vss 4f $ 40 um from the window
+cw_below below vss 4f
 .ends

@@ -44,23 +44,63 @@ No start point at ss
    and the bench falls back to the next band that holds the target and
    reaches a start point (band 2 at ss).
 
-Converter start-up too slow for the lock-time budget (open)
-   From its operating point the converter needs about 5 us to reach its
+Converter start-up too slow for the lock-time budget
+   From its operating point the converter needed about 5 us to reach its
    running state at tt, because the integrator capacitor slews on the
-   folded cascode's 1.1 uA. The lock-time budget allows 0.3 us for the bias
-   and nothing for the converter. A faster integrator path, or keeping the
-   sequencer's park until the converter has settled, must come with the
-   logic and the model.
+   folded cascode's 1.1 uA. The converter now has a start input, and the
+   entry under converter gives its start times.
+
+Preset erased by the start park
+   The converter's start is raised together with park for the start count
+   after en, and park holds Cc and vc mid-window, so a preset made with
+   ``.ic`` is gone when the count ends. Manual entry keeps park low but
+   raises no start. The bench therefore enables the part normally and writes
+   manual entry so that it takes effect on the clk10 edge that ends the
+   count. The loop then leaves the comparator's park level in the manual
+   band. Where that level lies too near the balance, a few cycles of manual
+   entry in another band pull vc away first. The model chooses the bands and
+   the number of cycles, and a detour plan must give at least 13% both with
+   the model as fitted and with the converter fully started, because the
+   model's converter start after the count disagreed with the transistors
+   (+16.5% predicted, -10.2% on transistors, in one tt run).
+
+XSPICE tightened the time step
+   With the logic in d_cosim, ngspice cut trtol from 7 to 1 for the whole
+   circuit. A 0.3 us run took 8,550 time points and 136 s of CPU, against
+   5,040 points and 92 s with ``set xtrtol=7``. The deck keeps ngspice's
+   default for the analog part, and the step limit still gives 50 points a
+   ring cycle.
+
+Hold creep from device bypass
+   In the first transistor loop at tt, vc rose at a steady rate through
+   every hold, 2.7 to 3.6 mV per converter period averaged over the ring's
+   ripple, as if 10 nA flowed into the held node. The comparator with its
+   real loads (ring with div2, window clocked at 10 MHz, non-overlap
+   generator from a 10 MHz source, equal input currents) moved vc by under
+   0.15 mV a period at every corner, and by 1.1 to 4.5 mV once the loop
+   deck's ``bypass=1`` was added. The whole loop without bypass gives
+   0.08 mV a period and a period spread of 0.383% at tt (0.547% with
+   bypass), 0.143% at ss and 0.298% at ff, in plain ngspice runs of the
+   earlier loop deck. Bypass reuses the last evaluation of a device whose
+   terminals moved less than its tolerance, so part of the gate charge that
+   the starving devices return each ring cycle is lost and piles up on the
+   held vc. It also moved the hold error (0.308% against 0.082%) and the
+   final frequency (160.8 against 160.4 MHz). No switch leakage, gate
+   coupling, dummy timing or window kickback reaches vc at that level, so
+   the hold is unchanged and the loop deck runs without bypass.
 
 Cost of the transistor loop
    The settling run (3.6 us of transient, about 17,000 time points a
    microsecond at 4.4 Newton iterations each, on about 650 MOSFETs) took the
    CPU seconds below in the CI run of ``signoff run``, with the other benches
    sharing the 8 cores. The trim tree of the bias alone is about 40% of the
-   evaluation cost. KLU and device bypass are set in the loop deck; each
+   evaluation cost. KLU and device bypass were set in that loop deck; each
    cut the analysis time of a 60 ns test by 15% and 21%, tried one at a
    time. An earlier tt run with a 14% start, alone on the machine, took
-   1317 s.
+   1317 s. Bypass is now off (see the hold creep above), and the run with
+   the logic in d_cosim also carries the start count and the lock count, so
+   a corner now costs more than 30 minutes of CPU. The specification's
+   two-run form is not built, and that stands on the pending list.
 
    ====== ============ ============
    Corner CPU seconds  settle_us
@@ -168,13 +208,44 @@ False operating point of res_xhigh_po
    catches a false convergence, and the loop bench sets a nodeset on the
    forced node.
 
-res_xhigh_po loses its temperature coefficient in ngspice (open)
-   The kit's res_xhigh_po body resistance is an expression of its terminal
-   voltages, and ngspice then ignores the body model's TC1, so Rn is flat
-   with temperature in simulation. R spans about 10.8% over -40 to 125 C as
-   simulated, against 1.0% to 1.3% with the model's own coefficient (Rn at
-   28.25% of R). The refpath bench will have to face this, and it is noted
-   on the pending list.
+res_xhigh_po loses its temperature coefficient in ngspice
+   In the combined model set that signoff loads, res_xhigh_po's body
+   resistance is an expression of its terminal voltages, and ngspice then
+   ignores the TC on its card, so Rn is flat with temperature. The refpath
+   bench under signoff reads temp_span 8.70% at tt for that reason, and the
+   row stands pending with a 'tool:' reason. The same bench on the kit's
+   primary set, which applies -1.47e-3/K on the instance line, is the
+   project's own check (``make refpath-primary``, run by ``make test``).
+
+Rn's share sized to a coefficient no simulator applies
+   The first cut sized Rn at 28% of R from the combined set's card
+   (-1.47e-3 - 5e-7 x 2000 = -2.47e-3/K). On the primary set the refpath
+   own check gave a temperature span of 4.49% at tt and 4.48% at ff against
+   2.5% (ss at 28% did not finish), so the own check fails that cut. The
+   pair's resistances at each passive corner, with the rest of the path's
+   drift taken from the tt run (0.19% falling from 27 to 125 C), put the
+   flattest worst corner at a share of 0.41. R was raised 0.77% at the same
+   time, which moves the typical code from 57 to 59. The own check now reads
+   1.18%, 1.16% and 1.00% at tt, ss and ff, with codes 59, 115 and 13.
+
+Mirror cascodes without a model on the primary set
+   The primary set's binned models end at w = 100 um, so the w = 128 mirror
+   cascodes had no model there and the deck stopped. Each is now two
+   w = 64 devices, which the combined set simulates the same way.
+
+Slow start (open)
+   The bias reaches 0.2% of its running current 0.80, 0.97 and 0.64 us
+   after en at tt, ss and ff on the converter bench, against the 0.3 us of
+   the lock-time budget. The model carries the measured times, and lock
+   still comes within 8 us, but the item is on the pending list.
+
+Current low at ff, -40 C and 1.80 V (open)
+   On the primary set, Iref at code 64 reads 4.93 uA at ff, -40 C and 1.80 V
+   against 5.74 uA at 27 C, with the op amp in regulation and the resistor
+   pair showing its usual coefficient, so the loss lies past the pass
+   device, likely in the mirror. It does not occur at 1.89 V. It showed up
+   in the model's fit of the reference's drift, and is on the pending list
+   until the crossings are run.
 
 converter
 ---------
@@ -204,6 +275,41 @@ Sizes with no valid model
 Slow settling tail
    The PI zero leaves a tail of about 1.5 us, so 6 us runs read about 0.3%
    off. Converter characterisation runs last 12 us.
+
+Start input
+   From its power-up state (Cb empty, comp and gate at vdd) the first cut
+   came within 1% of its running current 1.30 us after en at tt, because
+   the integrator's tail (xrz and xcc, 0.75 us) follows every slew. While
+   start is high a transconductor now drives comp toward the gate voltage
+   and divides that tail by about four. The converter bench gives 0.80,
+   1.14 and 0.97 us from en at tt, ss and ff, 0, 0.18 and 0.33 us after the
+   bias has settled. From an operating point with the clocks held still the
+   converter is slower (1.80 us from en at tt), because that state leaves x
+   near 1.26 V and only the dumps bring it down. In the part the ring runs
+   before en, so the bench and the model's fit start from the power-up
+   state.
+
+Boost release moved icnv 1.3%
+   Switching the boost's tail off at once put about 3 fC from the pair's
+   sources and mirror onto comp within nanoseconds. The gate follows comp
+   before the loop answers, so icnv stepped 1.3% for 0.2 us. The output now
+   has its own switch that opens as start falls, and the tail then fades
+   over about 0.5 us behind an RC, which leaves 0.66% at most.
+
+Boost held icnv 0.2% to 0.3% low
+   Sensing the gate directly, the pair rectified the 0.1 V dump ripple, and
+   the offset became a slow step when start fell. A 50 ns RC on the gate
+   sense removed it. Pair devices of l = 0.5 um and a narrow mirror also
+   left their drains 0.2 V apart and comp 11 mV off, so the pair is
+   l = 1 um and the mirror diode sits near comp's voltage.
+
+Current kicks and dither (open)
+   After start and after a supply step, Icnv jumps about 0.4% for one clock
+   period roughly every 0.8 us, then recovers over three or four periods.
+   At times it also dithers by 0.4% from one period to the next for 10 us or
+   more, with a steady mean. The refpath bench therefore reads 8-period
+   windows and compares 16- and 32-period spans, and a reading settles
+   within 1e-4 only 5 to 7 us after en. The cause is not found yet.
 
 comparator
 ----------
@@ -238,10 +344,46 @@ Pedestal on vc
    The track-and-hold switch left 1.2 to 2 mV on vc. An nfet dummy driven one
    inverter after the switch and a pfet dummy under half size cancel it.
 
-Park too slow at ss, -40 C, 1.71 V (open)
-   From vdd, Cc and vc are still 67 mV off after 100 ns and settle in about
-   200 ns, because the pull-down follower's gate slews on 2 uA. A larger
-   current made the match worse and was reverted.
+Park too slow at ss, -40 C, 1.71 V
+   From vdd, Cc and vc were still 67 mV off after 100 ns and settled in about
+   200 ns, because the pull-down follower's gate slewed on 2 uA. A larger
+   current made the match worse and was reverted. The park circuit was
+   revised with the low park level (below), and its followers now reach
+   their level within one converter period from the side a band step uses.
+
+Forward-biased well in run mode
+   The pull-down replica's drain sat at vdd through its clamp, while its own
+   well, tied to mid, rested at vss through the divider. About 3 uA ran
+   through that junction whenever the comparator was not parked, and mid sat
+   at 0.97 V. The divider is now switched at the bottom, so mid rests at vdd
+   in run mode and the junction stays off.
+
+Low park level
+   park and parklow together hold Cc and vc at 0.4 vdd, the window's lower
+   narrow threshold. Two more divider units of the same size are switched in
+   across the bottom half, so the level is a ratio of vdd at every supply,
+   like the window's taps. The switch in that leg is half the width of the
+   bottom switch, because it sits in series with twice the resistance.
+
+Park level offset at 0.4 vdd
+   With followers twice as wide as their replicas, the two fell in different
+   model bins, and cc settled 7.5 mV above the tap at 0.4 vdd (2 mV at
+   mid-window). Each follower is now two devices of its replica's size. The
+   pfet pair's drain-voltage error then dominated at mid-window (-6.8 mV),
+   and l = 0.75 in the pfet replica and followers balances it against the
+   nfet's (-2.5 mV at mid-window, +3.0 mV at 0.4 vdd). The divider draws
+   24 uA while parked, so the mismatch of the replica currents moves the tap
+   by under 3.5 mV, and each replica runs on two copies of the 1 uA
+   reference, so the follower gates slew within the park cycle.
+
+Park levels reached in one converter period
+   From the side that the sequencer parks from (0.4 vdd from below, after a
+   low reading, and mid-window from above), the level after 100 ns lies
+   within 5.4 mV of 0.4 vdd and within 8.2 mV of 0.5 vdd at every corner,
+   from as far as 0.15 and 0.85 vdd. From the other side, which no band step
+   uses, ss is still 14.6 mV off at 0.4 vdd and 13.2 mV off at mid-window,
+   because the follower that must pull has its gate released from the rail
+   and slews for about 40 ns first.
 
 window
 ------
@@ -317,3 +459,135 @@ No failure was met. The master input of each stage is a clocked inverter
 driven from the stage's output, because a pass gate from the slave's storage
 node would let two nodes of opposite value share charge when the clock
 falls.
+
+divbuf bench
+------------
+
+Window edges paired wrongly
+   The first cut of the divider-and-buffer bench searched every edge from
+   the window's first rising edge. ngspice's meas does not count a crossing
+   that lies exactly at td, so the rising edges came from the next period
+   while the falling edges did not. Each falling edge is now searched from
+   its own rising edge, and the rising edges from the end of the 30 ns
+   settling time.
+
+Time step
+   The time step is capped at 10 ps. At tt this reads the duty within
+   0.002% of a 5 ps run, while a 20 ps cap reads 0.016% low.
+
+Duty cycle under mismatch
+   The bench drives div2 from a copy of the ring's output stage and loads
+   clk10 with its wire and fan-out (29 fF, the logic's clock root taken as a
+   clkbuf_16 until the flow gives its figure). In the signoff sim runs of
+   the bench the duty at the 200 fF pin is 49.98%, 49.78% and 49.89% at tt,
+   ss and ff, and over 20 mismatch samples it spans 49.64 to 50.35% at tt,
+   49.29 to 50.36% at ss and 49.64 to 50.13% at ff, so no device was
+   resized.
+
+refpath bench
+-------------
+
+Period averages lost a time step
+   Averaging over the samples inside each clock period drops up to one step
+   at each end, which gives the dump too much weight, and the trim readings
+   moved by 0.1%. Periods are now integrated to their exact bounds.
+
+Saved vectors lost on pause
+   The bench steps codes and supplies by pausing and resuming one ngspice
+   session, and ngspice's ``delete all`` also removes the ``save`` list, so
+   runs kept every node. Two ss runs reached 15 GB and were stopped by the
+   system. The save list is now issued again at every run, and each run is
+   held to 4 GB so that it fails on its own.
+
+Cost
+   A corner costs 1100 to 1450 s of CPU, because the converter needs 5 to
+   7 us after en to settle within 1e-4 (see the converter's kicks and
+   dither) and each simulated microsecond costs 12 to 20 s. The mismatch
+   samples of the trimmed code at the passive corners would cost about 2.4
+   hours and are not run.
+
+model
+-----
+
+Converter output is no single pole
+   The current rises for about 40 ns after each dump and decays over about
+   100 ns. The fit takes the fundamental at 10 MHz against the mean and
+   fits a delay plus a pole (20 ns and 129 ns at tt).
+
+Converter tail read as a supply shift
+   The slow tail of the PI zero leaves about 0.3% at 3.5 us. Comparing
+   3.5 us drift runs with a 5 us nominal run read as a 0.5% reference shift
+   at both supply ends. Every drift ratio now comes from runs of one length.
+
+False bias operating point in the fit
+   At ss, code 32 fell into res_xhigh_po's false solution (3.5 pA). Each
+   bias operating point now checks that src is within 5 mV of sel, and
+   solves again at reltol 1e-4 a point that is not.
+
+Park levels taken from a transient
+   With park high, the low-park divider's nodes float behind an off switch.
+   Newton from scratch then overflowed res_xhigh_po's law at ss ("out of
+   range for ^"). The conductance now comes from a sweep started from one
+   operating point, and the park levels from a transient.
+
+Ring start when cold
+   At ss, -40 C and 1.71 V the ring was not yet at full swing 8 ns after its
+   operating point, and band 0 read 157 MHz at 0.3 vdd but 143 MHz at
+   0.4 vdd. The staircase now starts after a 20 ns lead-in.
+
+Converter start state
+   The first fit started the converter from its operating point with the
+   clock held still, which gave 2.2 to 2.4 us from en, and the logic bench
+   then failed at ff. The fit now starts it from the power-up state, as the
+   converter bench does, because the ring runs before en.
+
+logic
+-----
+
+Window reading one cycle late
+   The window latches on the same clk10 edge at which the logic samples it,
+   so each reading reaches the logic one cycle after the cycle it describes.
+   The sequencer keeps its narrow select delayed by one flop, to know which
+   pair of thresholds each reading used. It skips the park cycle's own
+   reading as well as the three after it.
+
+End bands with one pair of thresholds
+   The window compares against one pair of thresholds at a time, so the
+   logic cannot see the wide threshold while the narrow pair is selected. In
+   band 0 the first low reading (in band 3 the first high one) is counted
+   in-window and switches the window to the wide pair for the rest of that
+   band's search. A reading beyond the wide threshold there restarts the
+   count without a step.
+
+Up-step ran the faster band at the old vc
+   The model runs each cycle at the vc held from the cycle before. An
+   up-step that changed band and parked on the same edge therefore ran one
+   cycle in the faster band at the high vc that asked for the step, 14% fast
+   on a trial parameter set at tt. An up-step now parks mid-window in the
+   old band and takes the new band as park is released. A down-step still
+   changes band on its park edge, because the old, faster band parked at
+   0.4 vdd would run fast.
+
+Start count too short at ff
+   With 14 cycles the start count lasted 1.02 us at ff, where the parked
+   ring in band 1 runs near 440 MHz and clk10 near 13.7 MHz, so the
+   converter was still starting when the count ended and two cases failed
+   at ff (a lock 14 samples early, and a search that stepped up first). The
+   count is now 20 cycles, 1.46 us at that clock.
+
+Trim count and error flag
+   Each trial counts clk10 over one whole high level of the gate, so it
+   first waits for a low level, and a trial takes about 2100 cycles and a
+   search with the neighbour check about 19,000. A watchdog of 4095 cycles
+   on each wait ends the search at code 127 with cal_error when the gate
+   never opens, and at code 0 when it never closes. cal_error is also set
+   when the kept count is more than 5 counts (0.49%) from 1024. That is
+   more than half a code step plus one count, so a part trimmed in range
+   does not raise it.
+
+Lock count check
+   Besides lock_early, the bench checks that every lock following a park
+   comes at least 1 + 3 + 32 cycles after it. This catches a short count
+   even where the model settles fast enough to hide it (the logic fault
+   gives lock_early 0 at tt).
+

@@ -153,3 +153,126 @@ signoff/pending.
      - bias trim range now; refpath trimmed code with mismatch samples at
        both passive corners to come
      - now (in part)
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was read as a netlist and run as CI runs it,
+and a further independent read of the changed plan hunted faults in it.
+T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - In the combined model set that signoff supplies, res_xhigh_po's body
+       law is an expression of its terminal voltages and ngspice drops the
+       TC on its card, so Rn is flat and R spans about 10% over -40 to
+       125 C. No share can meet temp_span there.
+     - serious
+     - temp_span and temp_span_stretch stay pending with a 'tool:' reason.
+       The refpath bench on the kit's primary set, with each corner built
+       from its FET file and the matching r+c files, stands in and gates CI.
+     - refpath own check at every corner (``make test``)
+     - TBD
+   * - T2
+     - The first share (28%) was sized to the combined card's -2.47e-3/K,
+       which no simulator applies. The primary set applies -1.47e-3/K, and
+       the pair then spans 4.4% against 2.5%.
+     - serious
+     - Rn's share reset near 40%, set on the primary-set refpath for the
+       flattest worst corner.
+     - refpath own check; the 28% share fails it (design notes, bias)
+     - TBD
+   * - T3
+     - From its operating point the converter needs about 5 us, so lock
+       from power-up took 8.2 us at tt and 9.4 us at ss.
+     - serious
+     - A start input on the converter, raised by the sequencer for 14 clk10
+       cycles after en and never at a band-step park.
+     - converter start_us at every corner, model lock_time, logic case on
+       band steps
+     - TBD
+   * - T4
+     - The loop bench ran at hand-set trim codes, one of them outside the
+       centring.
+     - moderate
+     - The loop bench trims on the model fitted at its corner with the
+       logic's search, at 27 C and 1.8 V, and runs the transistors at that
+       code.
+     - loop trim_error_pct (trim_loop) at tt, model trim at every corner
+     - TBD
+   * - T5
+     - Single output periods spread 0.54% within a conversion at tt,
+       because vc creeps about 5 mV between samples while held.
+     - moderate
+     - TBD
+     - loop period_spread_pct at every corner
+     - TBD
+   * - T6
+     - The vc that holds 320 MHz drifts 0.16 vdd at tt and 0.26 vdd at ss
+       over temperature and supply, against a 0.10 vdd gap, so a locked
+       part can cross a wide threshold.
+     - serious
+     - The re-search from the current band is built (R4), and the model's
+       drift case reports it. The ring's revision that holds its frequency
+       at fixed vc is later work.
+     - ring drift_margin_mv, model drift case at every corner
+     - TBD
+   * - T7
+     - ``make loop`` on a clean clone ended in an error because signoff sim
+       exits 1 while rows stand unmet, so the plot was never copied.
+     - serious
+     - The loop target exits 0 after a complete run that prints its figures
+       and writes the plot, and fails when the run fails.
+     - ``make loop`` on a clean clone
+     - TBD
+   * - R1
+     - At ff only band 0 holds 320 MHz and its lock voltage lies below the
+       narrow window, so two low samples ask for a band below 0.
+     - serious
+     - In band 0 a low reading, and in band 3 a high one, neither steps nor
+       restarts the count while vc stays inside the wide window.
+     - logic case with the target at 0.37 vdd in band 0, model lock_time at
+       ff
+     - TBD
+   * - R2
+     - A start fix tied to park or to the first dump cannot act, because
+       the converter dumps before the bias starts and a park fires at every
+       band step.
+     - serious
+     - A separate start input, as T3.
+     - as T3
+     - TBD
+   * - R3
+     - The trim centring must hold within a code, since the passive corners
+       use nearly the whole range.
+     - moderate
+     - R Cs about 2.4% below 100 ns, typical code near 59.
+     - refpath trim_code at every corner, model trim
+     - TBD
+   * - R4
+     - Parking mid-window after a down-step runs the clock 8% to 15% fast
+       while lock is low.
+     - serious
+     - Down-steps park at the lower narrow threshold (0.4 vdd, the
+       comparator's parklow input), up-steps mid-window.
+     - model drift case peak frequency, logic case on the park level of
+       each step
+     - TBD
+   * - R5
+     - An own check that only prints would hide a real temperature failure
+       behind the 'tool:' row, and the primary set's own ss and ff entries
+       load typical R and C.
+     - serious
+     - The own check fails CI when a figure misses its limit and is not on
+       signoff/pending, and builds each corner from its FET and r+c files.
+     - refpath own check; the 28% share fails it
+     - TBD

@@ -20,10 +20,11 @@ BOTTOM_UNITS = 138
 TOP_SEGMENTS = 4
 TOP_UNIT = "w=0.5 l=519.325"
 
-# reference resistor, rn share 0.2825 of r for the flattest worst corner over -40 to 125 c
+# reference resistor, rn share 0.41 of r for the flattest worst corner over -40 to 125 c
+# on the primary model set, r cs about 2.4% below 100 ns
 RP_SEGMENTS = 4
-RP_SEGMENT = "w=1 l=350.85"
-RN = "w=1.41 l=19.16"
+RP_SEGMENT = "w=1 l=291.35"
+RN = "w=1.41 l=27.89"
 
 
 def junction(width):
@@ -128,10 +129,13 @@ MIRROR = f"""* self-biased cascode mirror, rcas sets the main pfet vsd near 0.18
 * cascode only gets vsg(main) - i rcas, so it is made very wide, else the mirror
 * ratio drifts about 1.5% over temperature at ff
 {fet("mpm1", "p1", "pgate", "vdd", "vdd", PLVT, 64, 4, "mirror, lvt and wide for low vsg when slow and cold")}
-{fet("mpc1", "pgate", "pcas", "p1", "vdd", PLVT, 128, 2, "cascode, very wide to stay saturated when fast and hot")}
+* the cascodes are two w=64 halves because the kit's binned models end at w=100
+{fet("mpc1a", "pgate", "pcas", "p1", "vdd", PLVT, 64, 2, "cascode half, very wide to stay saturated when fast and hot")}
+{fet("mpc1b", "pgate", "pcas", "p1", "vdd", PLVT, 64, 2, "cascode half, as mpc1a")}
 xrcas pgate pcas {GENERIC} w=0.5 l=322 $ 35k, i times rcas is the main vsd
 {fet("mpm2", "p2", "pgate", "vdd", "vdd", PLVT, 64, 4, "mirror copy, matches mpm1")}
-{fet("mpc2", "iref", "pcas", "p2", "vdd", PLVT, 128, 2, "cascode copy, matches mpc1")}
+{fet("mpc2a", "iref", "pcas", "p2", "vdd", PLVT, 64, 2, "cascode copy, matches mpc1a")}
+{fet("mpc2b", "iref", "pcas", "p2", "vdd", PLVT, 64, 2, "cascode copy, matches mpc1b")}
 {fet("mpoff", "pgate", "en", "vdd", "vdd", PFET, 0.42, 0.15, "shuts the mirror while disabled")}
 
 * analog wire
@@ -152,8 +156,9 @@ xrcas pgate pcas {GENERIC} w=0.5 l=322 $ 35k, i times rcas is the main vsd
 
 
 def reference():
-    lines = ["* ngspice drops the body tc of res_xhigh_po because its r is an expression, so",
-             "* simulated r rises about 11% over temperature. the share follows the model's own tc1 and tc2."]
+    lines = ["* in the combined model set ngspice drops the body tc of res_xhigh_po, because its r is an",
+             "* expression, so r rises about 10% over temperature there. the share follows the primary set,",
+             "* which applies the tc."]
     for index in range(RP_SEGMENTS):
         top = "src" if index == 0 else f"rp{index}"
         bottom = "rmid" if index == RP_SEGMENTS - 1 else f"rp{index + 1}"

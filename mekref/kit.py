@@ -1,0 +1,47 @@
+"""Deck lines for the kit's primary model set (libs.tech/ngspice).
+
+The set's own ss and ff entries load typical R and C, so each corner is
+built here from its FET file and the matching r+c pair.
+"""
+
+import os
+from pathlib import Path
+
+CORNERS = {
+    "tt": ("tt", "res_typical__cap_typical"),
+    "ss": ("ss", "res_high__cap_high"),
+    "ff": ("ff", "res_low__cap_low"),
+}
+
+
+def model_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    folder = Path(root) / "sky130A" / "libs.tech" / "ngspice"
+    if not (folder / "sky130.lib.spice").is_file():
+        raise RuntimeError(f"no primary model set under {folder}")
+    return folder
+
+
+def primary_lines(corner, temp, vdd):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
+    fets, passives = CORNERS[corner]
+    folder = model_folder()
+    files = [
+        folder / "corners" / f"{fets}.spice",
+        folder / "r+c" / f"{passives}.spice",
+        folder / "r+c" / f"{passives}__lin.spice",
+        folder / "corners" / fets / "specialized_cells.spice",
+    ]
+    for path in files:
+        if not path.is_file():
+            raise RuntimeError(f"missing model file {path}")
+    return [
+        ".param mc_mm_switch=0",
+        ".param mc_pr_switch=0",
+        *(f'.include "{path}"' for path in files),
+        f".temp {float(temp):g}",
+        f".param vdd={float(vdd):g}",
+    ]

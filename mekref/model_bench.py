@@ -1,0 +1,866 @@
+"""Fit of the sampled loop model to short block runs at one corner, and the
+model's figures.
+
+Run by signoff as bench model through mekref.loop, or by hand as
+`python3 -m mekref.model_bench --params DIR` to write the parameter sets
+that the logic bench loads.
+"""
+
+import argparse
+import cmath
+import json
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from mekref import edges, kit, loop
+from mekref.model import BANDS, Loop, Params, RING_PER_CYCLE
+
+ROOT = loop.ROOT
+CLOCK_HZ = 10e6
+TARGET_RING_HZ = 320e6
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+START_CYCLES = 20
+DRIFT_TEMPS = (-40.0, 125.0)
+DRIFT_SUPPLIES = (1.71, 1.89)
+CODES = (0, 32, 64, 96, 127)
+SIMULTANEOUS = int(os.environ.get("MEKREF_NGSPICE_JOBS", "2"))
+
+# ring staircase: the drift runs stop after the first five steps
+RING_FRACTIONS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.2, 0.8)
+DRIFT_STEPS = 5
+RING_DWELL = 30e-9
+# the ring starts from its operating point, and cold at ss it takes longer
+# than a settling time to reach its running amplitude
+RING_LEAD = 20e-9
+RING_SETTLE = 8e-9
+
+CONVERTER_STOP = 5e-6
+CONVERTER_FREE_STOP = 5e-6
+DRIFT_STOP = 3.5e-6
+EN_AT = 100e-9
+
+SWEEP_CYCLES = 2000
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# measurements
+
+def step_frequencies(time, wave, level, starts, dwell, settle):
+    """Mean frequency over each step of a staircase, after its settling time."""
+    rising = edges.crossings(time, wave, level)
+    return [edges.frequency(edges.window(rising, start + settle, start + dwell), least=2)
+            for start in starts]
+
+
+def step_capacitance(time, current, steps, volts, before=10e-9, after=10e-9):
+    """Charge that a source delivers across each voltage step, over the step.
+
+    The mean current over the window before the step is taken as the
+    background, so a ring that draws an oscillating gate current reads its
+    average capacitance."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    result = []
+    for at, delta in zip(steps, volts):
+        if delta == 0:
+            raise edges.MeasurementError("a step of zero volts has no capacitance")
+        background = edges.time_average(time, current, at - before, at)
+        charge = (edges.time_average(time, current, at - 0.5e-9, at + after - 0.5e-9)
+                  - background) * after
+        result.append(charge / delta)
+    return result
+
+
+def slope(time, value, start, stop):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise edges.MeasurementError(f"too few samples for a slope from {start:.4g} s")
+    return float(np.polyfit(time[keep], value[keep], 1)[0])
+
+
+def at(time, value, instant):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= instant <= time[-1]:
+        raise edges.MeasurementError(f"{instant:.4g} s is outside the run")
+    return float(np.interp(instant, time, value))
+
+
+def filter_fit(time, current, dumps, cycles=5):
+    """Delay and pole of the converter's output, from its fundamental.
+
+    An impulse train of period T through exp(-s d) / (1 + s tau) gives a
+    periodic current whose fundamental, against the mean, is the filter's
+    response at 1/T. The last whole cycles before the last dump are used.
+    """
+    dumps = np.asarray(dumps, dtype=float)
+    if dumps.size < cycles + 1:
+        raise edges.MeasurementError(f"{dumps.size} dumps, fewer than {cycles + 1}")
+    period = float(np.mean(np.diff(dumps[-cycles - 1:])))
+    begin, end = dumps[-cycles - 1], dumps[-1]
+    grid = np.linspace(begin, end, 200 * cycles, endpoint=False)
+    values = np.interp(grid, np.asarray(time, dtype=float), np.asarray(current, dtype=float))
+    mean = values.mean()
+    if mean <= 0:
+        raise edges.MeasurementError("the converter draws no current")
+    omega = 2 * math.pi / period
+    fundamental = 2 * np.mean(values * np.exp(-1j * omega * (grid - begin)))
+    response = fundamental / (2 * mean)
+    size = abs(response)
+    if not 0 < size < 1:
+        raise edges.MeasurementError(f"fundamental of {size:.3f} of the mean fits no pole")
+    tau = math.sqrt(1 / size ** 2 - 1) / omega
+    phase = cmath.phase(response)
+    if phase > 0:
+        phase -= 2 * math.pi
+    delay = (-phase - math.atan(omega * tau)) / omega
+    if delay < 0:
+        delay += period
+    return tau, delay, period
+
+
+def cycle_means(time, current, marks):
+    return np.array([edges.time_average(time, current, begin, end)
+                     for begin, end in zip(marks[:-1], marks[1:])])
+
+
+def start_fit(times, fractions, settled):
+    """Delay and settling of a start-up, from the instants where it passes
+    10% and where it last leaves the settled band.
+
+    The model starts the quantity after the delay with one time constant,
+    which meets both instants."""
+    times = np.asarray(times, dtype=float)
+    fractions = np.asarray(fractions, dtype=float)
+    outside = np.flatnonzero(np.abs(fractions - 1) > settled)
+    if outside.size == 0:
+        return 0.0, 0.0
+    if outside[-1] == fractions.size - 1:
+        raise edges.MeasurementError("the start has not settled by the end of the run")
+    settle = float(times[outside[-1] + 1])
+    rise = np.flatnonzero(fractions >= 0.1)
+    first = float(times[rise[0]]) if rise.size else settle
+    first = min(first, settle)
+    tau = (settle - first) / (math.log(1 / settled) - math.log(1 / 0.9))
+    delay = max(0.0, first - tau * math.log(1 / 0.9))
+    return delay, settle
+
+
+def trip_level(levels, flags, rising):
+    """vc where a clocked flag first changes, midway between two decisions."""
+    levels = np.asarray(levels, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    if levels.size < 3 or flags.size != levels.size:
+        raise edges.MeasurementError("too few decisions for a trip level")
+    if np.any(np.diff(levels) * (1 if rising else -1) <= 0):
+        raise edges.MeasurementError("the ramp is not monotonic")
+    if flags[0] == flags[-1]:
+        raise edges.MeasurementError("the flag never changes over the ramp")
+    change = np.flatnonzero(flags != flags[0])[0]
+    return 0.5 * (levels[change - 1] + levels[change])
+
+
+def printed(text, names):
+    values = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2:
+            name = parts[0].strip()
+            if name in names:
+                values[name] = float(parts[1].split()[0])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise edges.MeasurementError(f"no value printed for {missing}")
+    return values
+
+
+# decks
+
+class Bench:
+    def __init__(self, folder, models, corner, vdd):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.models = list(models)
+        self.corner = corner
+        self.vdd = vdd
+        self.temp = self._temp()
+        self.supplies = [supply for supply in DRIFT_SUPPLIES if abs(supply - vdd) > 1e-9]
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        self.circuits = [line for line in self.models if self._is_circuit(line, netlist)]
+        if not self.circuits:
+            raise RuntimeError("the model lines include no circuits")
+        self.signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+        self.set_name = ("signoff's set ($SIGNOFF_HEADER)" if self.signoff
+                         else "the combined set at the corner's FETs, R and C")
+
+    def _temp(self):
+        temp = os.environ.get("SIGNOFF_TEMP")
+        if temp:
+            return float(temp)
+        for line in self.models:
+            if line.lower().startswith(".temp"):
+                return float(line.split()[1])
+        raise RuntimeError("the model lines give no temperature")
+
+    @staticmethod
+    def _is_circuit(line, netlist):
+        if not line.lower().startswith(".include"):
+            return False
+        path = line.split(None, 1)[1].strip().strip('"')
+        if netlist and Path(path) == Path(netlist):
+            return True
+        return Path(path).parent in (ROOT / "circuits", ROOT / "benches" / "behavioural")
+
+    def run(self, name, body, control, models=None):
+        deck = "\n".join([
+            f"* {name}",
+            *(models if models is not None else self.models),
+            *body,
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "set numdgt=10",
+            *control,
+            "quit",
+            ".endc",
+            ".end",
+        ])
+        began = time.monotonic()
+        loop.run_ngspice(deck, self.folder, name)
+        log(f"deck {name}: {time.monotonic() - began:.0f} s")
+        text = (self.folder / f"{name}.log").read_text()
+        for line in text.splitlines():
+            lowered = line.lower()
+            if "failed" in lowered and "meas" in lowered or "aborted" in lowered:
+                raise RuntimeError(f"ngspice reported '{line.strip()}' in {name}.log")
+        return text
+
+    def wave(self, name, columns):
+        return edges.read_wrdata(self.folder / name, columns)
+
+    # ring
+
+    def ring(self, band):
+        conditions = [(self.temp, self.vdd)]
+        conditions += [(temp, self.vdd) for temp in DRIFT_TEMPS if temp != self.temp]
+        conditions += [(self.temp, supply) for supply in self.supplies]
+        steps = " ".join(
+            f"{RING_LEAD + index * RING_DWELL + 0.1e-9:.4g} {fraction} "
+            f"{RING_LEAD + (index + 1) * RING_DWELL:.4g} {fraction}"
+            for index, fraction in enumerate(RING_FRACTIONS))
+        body = [
+            "vdd vdd 0 {vdd}",
+            f"vfrac frac 0 pwl(0 {RING_FRACTIONS[0]} {RING_LEAD:.4g} {RING_FRACTIONS[0]} {steps})",
+            "bvc vc_drive 0 v=v(frac)*v(vdd)",
+            "vvc vc_drive vc 0",
+            f"bband0 band0 0 v={band & 1}*v(vdd)",
+            f"bband1 band1 0 v={band >> 1}*v(vdd)",
+            "xring vdd 0 vc band0 band1 ring_out ring",
+            "xdiv2 vdd 0 ring_out clk160 clk160b div2",
+            "cload1 clk160 0 5f",
+            "cload2 clk160b 0 5f",
+        ]
+        control = []
+        for index, (temp, supply) in enumerate(conditions):
+            count = len(RING_FRACTIONS) if index == 0 else DRIFT_STEPS
+            control += [
+                f"option temp = {temp:g}",
+                f"alter vdd dc = {supply:g}",
+                f"tran 25p {RING_LEAD + count * RING_DWELL:.4g} 0 25p",
+                f"wrdata ring{band}_{index} v(ring_out) i(vvc)",
+            ]
+        self.run(f"ring{band}", body, control)
+
+        result = []
+        for index, (temp, supply) in enumerate(conditions):
+            count = len(RING_FRACTIONS) if index == 0 else DRIFT_STEPS
+            wave = self.wave(f"ring{band}_{index}", ["ring_out", "i_vc"])
+            if wave["time"][-1] < 0.999 * (RING_LEAD + count * RING_DWELL):
+                raise edges.MeasurementError(f"ring run {band}_{index} ended early")
+            starts = [RING_LEAD + step * RING_DWELL for step in range(count)]
+            freqs = step_frequencies(wave["time"], wave["ring_out"], supply / 2,
+                                     starts, RING_DWELL, RING_SETTLE)
+            capacitance = None
+            if index == 0:
+                capacitance = float(np.median(step_capacitance(
+                    wave["time"], wave["i_vc"], starts[1:DRIFT_STEPS],
+                    [0.1 * supply] * (DRIFT_STEPS - 1))))
+            result.append((temp, supply, list(RING_FRACTIONS[:count]), freqs, capacitance))
+        return result
+
+    # bias
+
+    def bias_body(self):
+        body = ["vdd vdd 0 {vdd}",
+                "ven en_hold 0 0",
+                f"ven_step en_drive en_hold pwl(0 0 {EN_AT:.6g} 0 {EN_AT + 0.2e-9:.6g} {{vdd}})",
+                "ren en_drive en 1k"]
+        for bit in range(7):
+            body += [f"vt{bit} trim{bit}_drive 0 0", f"rt{bit} trim{bit}_drive trim{bit} 1k"]
+        body += [
+            "xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vr bias_out bias",
+            "vmeas bias_out load 0",
+            "xload load load 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+            "cvr vr 0 5f",
+            # res_xhigh_po's voltage law has a false solution at hundreds of volts
+            ".nodeset v(xbias.src)={0.278*vdd} v(xbias.gate)={0.62*vdd}",
+            ".options gminsteps=5 reltol=1e-5",
+        ]
+        return body
+
+    @staticmethod
+    def op_lines(tag):
+        # newton can stop in res_xhigh_po's false solution at tight reltol, so
+        # a point out of regulation is solved once more at 1e-4
+        return ["op",
+                "if abs(v(xbias.src) - v(xbias.sel)) gt 5e-3",
+                "option reltol=1e-4", "op", "option reltol=1e-5",
+                "end",
+                f"let iref_{tag} = i(vmeas)", f"let vr_{tag} = v(vr)",
+                f"let offset_{tag} = v(xbias.src) - v(xbias.sel)",
+                f"print iref_{tag}", f"print vr_{tag}", f"print offset_{tag}"]
+
+    @staticmethod
+    def regulated(values, names):
+        for name in names:
+            if name.startswith("offset_") and abs(values[name]) > 5e-3:
+                raise edges.MeasurementError(
+                    f"bias out of regulation at {name[7:]}: {values[name] * 1e3:.1f} mV")
+
+    def code_lines(self, code, supply):
+        return [f"alter vt{bit} dc = {supply if (code >> bit) & 1 else 0:g}" for bit in range(7)]
+
+    def bias(self):
+        control = [f"alter ven dc = {self.vdd:g}"]
+        names = []
+        for code in CODES:
+            control += self.code_lines(code, self.vdd)
+            control += self.op_lines(str(code))
+            names += [f"iref_{code}", f"vr_{code}", f"offset_{code}"]
+        control += self.code_lines(64, self.vdd)
+        for supply in self.supplies:
+            tag = f"{round(supply * 100)}"
+            control += [f"alter vdd dc = {supply:g}", f"alter ven dc = {supply:g}",
+                        *self.code_lines(64, supply), *self.op_lines(f"v{tag}")]
+            names += [f"iref_v{tag}", f"vr_v{tag}", f"offset_v{tag}"]
+        control += [f"alter vdd dc = {self.vdd:g}", *self.code_lines(64, self.vdd),
+                    "alter ven dc = 0", "option reltol=1e-4",
+                    f"tran 0.5n {EN_AT + 1.5e-6:.4g} 0 0.5n",
+                    "wrdata bias_start i(vmeas)"]
+        values = printed(self.run("bias", self.bias_body(), control), names)
+        self.regulated(values, names)
+
+        wave = self.wave("bias_start", ["iref"])
+        time, iref = wave["time"], -wave["iref"] if np.mean(wave["iref"]) < 0 else wave["iref"]
+        final = edges.time_average(time, iref, time[-1] - 0.2e-6, time[-1])
+        after = time >= EN_AT
+        delay, settle = start_fit(time[after] - EN_AT, iref[after] / final, 0.002)
+        return values, (delay, settle)
+
+    def primary_bias(self):
+        temps = sorted(set(DRIFT_TEMPS) | {self.temp})
+        models = kit.primary_lines(self.corner, self.temp, self.vdd) + self.circuits
+        control = [f"alter ven dc = {self.vdd:g}", *self.code_lines(64, self.vdd)]
+        names = []
+        for index, temp in enumerate(temps):
+            control += [f"option temp = {temp:g}", *self.op_lines(f"t{index}")]
+            names += [f"iref_t{index}", f"vr_t{index}", f"offset_t{index}"]
+        values = printed(self.run("bias_primary", self.bias_body(), control, models), names)
+        self.regulated(values, names)
+        return temps, [abs(values[f"iref_t{index}"]) for index in range(len(temps))], \
+            [values[f"vr_t{index}"] for index in range(len(temps))]
+
+    # converter
+
+    def converter_body(self, vr, start):
+        period = 1 / CLOCK_HZ
+        start_line = (f"vstart start_drive 0 pwl(0 0 {EN_AT:.6g} 0 {EN_AT + 0.2e-9:.6g} {{vdd}} "
+                      f"{EN_AT + START_CYCLES * period:.6g} {{vdd}} "
+                      f"{EN_AT + START_CYCLES * period + 0.2e-9:.6g} 0)"
+                      if start else "vstart start_drive 0 0")
+        return [
+            "vdd vdd 0 {vdd}",
+            f"vvr vr_drive 0 {vr:.6g}",
+            "rvr vr_drive vr 1k",
+            "cvr vr 0 5f",
+            start_line,
+            "rstart start_drive start 1k",
+            f"vclk clk_drive 0 pulse(0 {{vdd}} 20n 200p 200p {period / 2 - 200e-12:.5g} {period:.5g})",
+            "rclk clk_drive clk 1k",
+            "xnonoverlap vdd 0 clk ph1 ph1b ph2 ph2b sample nonoverlap",
+            "xconverter vdd 0 vr ph1 ph1b ph2 ph2b start converter_out converter",
+            "vmeas converter_out load 0",
+            # the comparator's input diode as the load
+            "xload load load 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+            "csample sample 0 6f",
+            # the ring runs before en, so the converter has been dumping with
+            # vr at 0: x empty, the integrator and the pfet gate at vdd
+            f".ic v(xconverter.x)=0 v(xconverter.comp)={self.vdd:.4g} "
+            f"v(xconverter.gate)={self.vdd:.4g}",
+        ]
+
+    def converter(self, vr, start):
+        name = "converter_start" if start else "converter_free"
+        stop = CONVERTER_STOP if start else CONVERTER_FREE_STOP
+        # the running current and filter need the fine step, a start time does not
+        step = "0.2n" if start else "0.5n"
+        self.run(name, self.converter_body(vr, start),
+                 [f"tran {step} {stop:.4g} 0 {step}", f"wrdata {name} i(vmeas) v(ph1)"])
+        wave = self.wave(name, ["icnv", "ph1"])
+        time = wave["time"]
+        if time[-1] < 0.999 * stop:
+            raise edges.MeasurementError(f"{name} ended early")
+        dumps = edges.crossings(time, wave["ph1"], self.vdd / 2)
+        means = cycle_means(time, wave["icnv"], dumps)
+        final = float(np.mean(means[-5:]))
+        if final <= 0:
+            raise edges.MeasurementError(f"{name}: the converter draws no current")
+        ends = dumps[1:] - EN_AT
+        after = ends > 0
+        delay, settle = start_fit(ends[after], means[after] / final, 0.01)
+        initial = float(means[np.flatnonzero(after)[0]] / final)
+        fit = filter_fit(time, wave["icnv"], dumps) if start else None
+        period = float(np.mean(np.diff(dumps[-6:])))
+        return {"final": final, "delay": delay, "settle": settle, "initial": initial,
+                "filter": fit, "clock": 1 / period}
+
+    def converter_drift(self, name, models, conditions):
+        """Running converter current at each (temp, vdd, vr), started as the sequencer does."""
+        control = []
+        names = []
+        first = None
+        for index, (temp, supply, vr) in enumerate(conditions):
+            control += [f"alterparam vdd = {supply:g}", "reset", f"option temp = {temp:g}",
+                        f"alter vvr dc = {vr:.6g}",
+                        f"tran 0.5n {DRIFT_STOP:.4g} 0 0.5n",
+                        f"meas tran icnv_{index} avg i(vmeas) from={DRIFT_STOP - 1e-6:.4g} "
+                        f"to={DRIFT_STOP:.4g}",
+                        f"print icnv_{index}"]
+            names.append(f"icnv_{index}")
+            first = first or vr
+        values = printed(self.run(name, self.converter_body(first, True), control, models), names)
+        return [abs(values[name]) for name in names]
+
+    # comparator, hold and park
+
+    def comparator_body(self, current, pulses, step, reverse, parks=None):
+        mid = 0.5 * self.vdd
+        if parks:
+            park, low = parks
+            levels = [f"pwl(0 0 {park:.4g} 0 {park + 0.2e-9:.4g} {{vdd}})",
+                      f"pwl(0 0 {low:.4g} 0 {low + 0.2e-9:.4g} {{vdd}})"]
+        else:
+            levels = ["0", "0"]
+        body = [
+            "vdd vdd 0 {vdd}",
+            "ven en_drive 0 {vdd}",
+            "ren en_drive en 1k",
+            f"vpark park_drive 0 {levels[0]}",
+            "rpark park_drive park 1k",
+            f"vparklow parklow_drive 0 {levels[1]}",
+            "rparklow parklow_drive parklow 1k",
+            "vsample_hold sample_hold 0 0",
+            f"vsample sample_drive sample_hold pwl(0 0 {pulses})",
+            "rsample sample_drive sample 1k",
+            f"iiref vdd iref {current:.6g}",
+            f"iicnv vdd icnv {current:.6g}",
+            f"istep vdd iref pwl(0 0 1n {step:.4g} {reverse:.4g} {step:.4g} "
+            f"{reverse + 1e-9:.4g} {-step:.4g})",
+            "vforce force 0 {0.5*vdd}",
+            "vmeter vc_meter force 0",
+            "rforce vc vc_meter 1e12",
+            "xcomparator vdd 0 en park parklow sample iref icnv vc comparator",
+            "cw_vc vc 0 10f",
+        ]
+        if parks:
+            # the window loads vc as in the top netlist
+            body += ["vclk clk 0 0",
+                     "vnarrow narrow 0 {vdd}",
+                     "xwindow vdd 0 clk narrow vc above below window",
+                     f".ic v(xcomparator.cc)={mid:.4f} v(vc)={mid:.4f}",
+                     ".options reltol=1e-5 vntol=1e-8"]
+        return body
+
+    def comparator_dc(self, current):
+        """Output conductance and offset with equal inputs.
+
+        As on the comparator's own bench, one operating point and then a
+        sweep from it, because the park divider's idle nodes float and
+        upset newton from scratch at some corners."""
+        low, high = 0.4 * self.vdd, 0.6 * self.vdd
+        control = [f"alter vsample_hold dc = {self.vdd:g}", "alter rforce = 1", "op",
+                   f"dc vforce {low:.5g} {high:.5g} {(high - low) / 2:.5g}",
+                   "let iout = i(vmeter)",
+                   "let points = length(iout)", "print points"]
+        names = ["points"]
+        for index in range(3):
+            control += [f"let iout_{index} = iout[{index}]", f"print iout_{index}"]
+            names.append(f"iout_{index}")
+        body = self.comparator_body(current, "1 0", 0.0, 1e-6)
+        values = printed(self.run("comparator_dc", body, control), names)
+        if values["points"] != 3:
+            raise edges.MeasurementError(f"the sweep gave {values['points']:g} points, not 3")
+        return {"conductance": -(values["iout_2"] - values["iout_0"]) / (high - low),
+                "offset": values["iout_1"]}
+
+    def comparator_hold(self, current):
+        """Cc from the ramp rates for a known current difference, the hold's
+        charge sharing from two samples of opposite difference, and then the
+        two park levels."""
+        step = 0.15e-6
+        first, second = 200e-9, 700e-9
+        reverse = 300e-9
+        width = 5e-9
+        park, low = 760e-9, 1160e-9
+        stop = 1560e-9
+
+        def pulse(at):
+            return (f"{at:.4g} 0 {at + 0.2e-9:.4g} {{vdd}} {at + width:.4g} {{vdd}} "
+                    f"{at + width + 0.2e-9:.4g} 0")
+
+        body = self.comparator_body(current, f"{pulse(first)} {pulse(second)}",
+                                    step, reverse, (park, low))
+        self.run("comparator_hold", body, [f"tran 0.1n {stop:.4g} 0 0.1n",
+                                           "wrdata comparator v(xcomparator.cc) v(vc)"])
+        wave = self.wave("comparator", ["cc", "vc"])
+        time = wave["time"]
+        if time[-1] < 0.999 * stop:
+            raise edges.MeasurementError("comparator run ended early")
+        up = slope(time, wave["cc"], 20e-9, first - 10e-9)
+        down = slope(time, wave["cc"], reverse + 20e-9, second - 10e-9)
+        if up <= 0 or down >= 0:
+            raise edges.MeasurementError(
+                f"Cc ramps {up:.4g} and {down:.4g} V/s, not up then down")
+        cc = 2 * step / (up - down)
+
+        drops, gaps = [], []
+        for instant, rate in ((first, up), (second, down)):
+            before = instant - 2e-9
+            after = instant + width + 10e-9
+            cc_before = at(time, wave["cc"], before)
+            vc_before = at(time, wave["vc"], before)
+            cc_after = at(time, wave["cc"], after) - rate * (after - before)
+            drops.append(cc_before - cc_after)
+            gaps.append(cc_before - vc_before)
+        if abs(gaps[0] - gaps[1]) < 5e-3:
+            raise edges.MeasurementError("the hold saw too small a difference to share")
+        share = (drops[0] - drops[1]) / (gaps[0] - gaps[1])
+        if not 0 < share < 1:
+            raise edges.MeasurementError(f"charge-sharing ratio {share:.3f} is out of range")
+        return {"cc": cc, "hold": share * cc / (1 - share), "share": share,
+                "park_mid": at(time, wave["vc"], low - 10e-9) / self.vdd,
+                "park_low": at(time, wave["vc"], stop - 10e-9) / self.vdd}
+
+    # window
+
+    def window(self):
+        period = 1 / CLOCK_HZ
+        cycles = 30
+        lead = 0.2e-6
+        ramps = [(0.37, 0.43, 1, "narrow_low"), (0.57, 0.63, 1, "narrow_high"),
+                 (0.27, 0.33, 0, "wide_low"), (0.67, 0.73, 0, "wide_high")]
+        points = [f"0 {ramps[0][0] * self.vdd:.5f}"]
+        narrow = ["0 {vdd}"]
+        level = "{vdd}"
+        for index, (low, high, is_narrow, _) in enumerate(ramps):
+            begin = lead + index * cycles * period
+            end = begin + cycles * period
+            points += [f"{begin + 20e-9:.5g} {low * self.vdd:.5f}",
+                       f"{end:.5g} {high * self.vdd:.5f}"]
+            narrow += [f"{begin - 50e-9:.5g} {level}"]
+            level = "{vdd}" if is_narrow else "0"
+            narrow += [f"{begin - 49.8e-9:.5g} {level}"]
+        stop = lead + len(ramps) * cycles * period
+        body = [
+            "vdd vdd 0 {vdd}",
+            f"vvc vc_drive 0 pwl({' '.join(points)})",
+            "rvc vc_drive vc 1k",
+            "chold vc 0 0.2p",
+            f"vclk clk_drive 0 pulse(0 {{vdd}} 0 200p 200p {period / 2 - 200e-12:.5g} {period:.5g})",
+            "rclk clk_drive clk 1k",
+            f"vnarrow narrow_drive 0 pwl({' '.join(narrow)})",
+            "rnarrow narrow_drive narrow 1k",
+            "xwindow vdd 0 clk narrow vc above below window",
+            "cabove above 0 3f",
+            "cbelow below 0 3f",
+        ]
+        self.run("window", body, [f"tran 0.5n {stop:.5g} 0 0.5n",
+                                  "wrdata window v(vc) v(above) v(below) v(clk)"])
+        wave = self.wave("window", ["vc", "above", "below", "clk"])
+        time = wave["time"]
+        if time[-1] < 0.999 * stop:
+            raise edges.MeasurementError("window run ended early")
+        clocks = edges.crossings(time, wave["clk"], self.vdd / 2)
+        levels = {}
+        for index, (low, high, _, name) in enumerate(ramps):
+            begin = lead + index * cycles * period
+            inside = edges.window(clocks, begin + 0.5 * period, begin + cycles * period)
+            vc = [at(time, wave["vc"], edge) for edge in inside]
+            flag = "above" if name.endswith("high") else "below"
+            decided = [at(time, wave[flag], edge + 0.45 * period) > self.vdd / 2 for edge in inside]
+            levels[name] = trip_level(vc, decided, True) / self.vdd
+        return levels
+
+
+def fit(folder, models, corner, vdd):
+    """Block runs at the corner and the model parameters they give."""
+    bench = Bench(folder, models, corner, vdd)
+    log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V")
+    log(f"ring, comparator, window, bias codes, converter start and supply drift: {bench.set_name}")
+    log("reference drift over temperature: the kit's primary set (mekref.kit.primary_lines)")
+
+    with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
+        bias_job = pool.submit(bench.bias)
+        primary_job = pool.submit(bench.primary_bias)
+        comparator_jobs = [pool.submit(bench.comparator_dc, 5e-6),
+                           pool.submit(bench.comparator_hold, 5e-6)]
+        window_job = pool.submit(bench.window)
+        ring_jobs = [pool.submit(bench.ring, band) for band in range(BANDS)]
+
+        values, bias_start = bias_job.result()
+        vr = values["vr_64"]
+        start_job = pool.submit(bench.converter, vr, True)
+        free_job = pool.submit(bench.converter, vr, False)
+        supply_job = pool.submit(
+            bench.converter_drift, "converter_supply", bench.models,
+            [(bench.temp, vdd, vr)] + [(bench.temp, supply, values[f"vr_v{round(supply * 100)}"])
+                                       for supply in bench.supplies])
+        temps, primary_iref, primary_vr = primary_job.result()
+        temp_job = pool.submit(
+            bench.converter_drift, "converter_primary",
+            kit.primary_lines(corner, bench.temp, vdd) + bench.circuits,
+            [(temp, vdd, level) for temp, level in zip(temps, primary_vr)])
+
+        comparator = {**comparator_jobs[0].result(), **comparator_jobs[1].result()}
+        window = window_job.result()
+        rings = [job.result() for job in ring_jobs]
+        started = start_job.result()
+        free = free_job.result()
+        supply_icnv = supply_job.result()
+        temp_icnv = temp_job.result()
+
+    # ring curves, one per condition
+    curves = []
+    for index, (temp, supply, _, _, _) in enumerate(rings[0]):
+        fractions = rings[0][index][2]
+        order = np.argsort(fractions)
+        curves.append({
+            "temp": temp, "vdd": supply,
+            "vc": [float(fractions[k] * supply) for k in order],
+            "bands": [[float(rings[band][index][3][k]) for k in order] for band in range(BANDS)],
+        })
+    input_capacitance = float(np.mean([rings[band][0][4] for band in range(BANDS)]))
+
+    # reference: balance relative to the fit conditions, each drift from
+    # converter runs of one length, so the converter's slow tail cancels
+    iref_nominal = abs(values["iref_64"])
+    ratio_nominal = iref_nominal / supply_icnv[0]
+    supply_ratio = {s: abs(values[f"iref_v{round(s * 100)}"]) / i
+                    for s, i in zip(bench.supplies, supply_icnv[1:])}
+    supply_ratio[vdd] = ratio_nominal
+    supplies = sorted(supply_ratio)
+    supply_factor = [supply_ratio[s] / ratio_nominal for s in supplies]
+    temp_ratio = [i / c for i, c in zip(primary_iref, temp_icnv)]
+    base = temp_ratio[temps.index(bench.temp)]
+    temp_factor = [r / base for r in temp_ratio]
+
+    tau, delay, period = started["filter"]
+    ceff = started["final"] / (started["clock"] * vr)
+    data = {
+        "generated_by": "",
+        "corner": corner, "temp": bench.temp, "vdd": vdd,
+        "sources": {
+            "ring, comparator, window, bias, converter, supply drift": bench.set_name,
+            "reference drift over temperature": "the kit's primary set",
+        },
+        "ring": {"curves": curves, "input_capacitance": input_capacitance},
+        "reference": {
+            "codes": list(CODES),
+            "iref": [abs(values[f"iref_{code}"]) for code in CODES],
+            "ceff": ceff, "vr": vr,
+            "drift": {"temp": temps, "temp_factor": temp_factor,
+                      "vdd": supplies, "vdd_factor": supply_factor},
+        },
+        "converter": {
+            "filter_tau": tau, "filter_delay": delay,
+            "start_s": max(started["settle"], period),
+            "start_delay_s": started["delay"],
+            "free_s": max(free["settle"], period),
+            "free_delay_s": free["delay"],
+            "initial": min(max(started["initial"], 0.0), 2.0),
+        },
+        "bias": {"start_s": max(bias_start[1], period), "start_delay_s": bias_start[0]},
+        "comparator": {"cc": comparator["cc"], "hold_capacitance": comparator["hold"],
+                       "conductance": comparator["conductance"],
+                       "offset": comparator["offset"]},
+        "window": {"narrow": [window["narrow_low"], window["narrow_high"]],
+                   "wide": [window["wide_low"], window["wide_high"]]},
+        "park": {"mid": comparator["park_mid"], "low": comparator["park_low"]},
+    }
+    log("Cc {:.4g} pF, hold {:.4g} pF with the ring's {:.4g} pF, conductance {:.4g} nS, "
+        "offset {:.4g} nA".format(comparator["cc"] * 1e12, comparator["hold"] * 1e12,
+                                  input_capacitance * 1e12, comparator["conductance"] * 1e9,
+                                  comparator["offset"] * 1e9))
+    log("Iref {:.5g} uA at code 64, Ceff {:.5g} pF, Vr {:.5g} V, filter {:.4g} ns "
+        "after {:.4g} ns".format(iref_nominal * 1e6, ceff * 1e12, vr, tau * 1e9, delay * 1e9))
+    log("start from en: bias {:.3g} us, converter {:.3g} us with start, {:.3g} us "
+        "without".format(bias_start[1] * 1e6, started["settle"] * 1e6, free["settle"] * 1e6))
+    log("window " + ", ".join(f"{k} {v:.4f} vdd" for k, v in window.items())
+        + f", park {comparator['park_mid']:.4f} and {comparator['park_low']:.4f} vdd")
+    log("reference drift " + ", ".join(f"{t:g} C {f:.5f}" for t, f in zip(temps, temp_factor))
+        + "; " + ", ".join(f"{s:g} V {f:.5f}" for s, f in zip(supplies, supply_factor)))
+    for curve in curves:
+        log(f"ring at {curve['temp']:g} C, {curve['vdd']:g} V: " + "; ".join(
+            f"band {band} " + " ".join(f"{f / 1e6:.0f}" for f in curve["bands"][band])
+            for band in range(BANDS)) + " MHz")
+    return Params(data)
+
+
+# figures
+
+def lock_band(model, code):
+    """Band the loop settles in: the one whose lock vc lies nearest mid-window."""
+    best = None
+    for band in range(BANDS):
+        try:
+            vc = model.balance_vc(code, band)
+        except ValueError:
+            continue
+        distance = abs(vc / model.vdd - model.params.park_mid)
+        if best is None or distance < best[0]:
+            best = (distance, band)
+    if best is None:
+        raise RuntimeError(f"no band balances code {code}")
+    return best[1]
+
+
+def nearest_code(model, target):
+    return min(range(128), key=lambda code: abs(model.balance_hz(code) - target))
+
+
+def fast_end(model, code, band):
+    vc = model.balance_vc(code, band)
+    speeds = {}
+    for temp in DRIFT_TEMPS:
+        model.temp = temp
+        speeds[temp] = model.ring_hz(vc, band)
+    model.temp = model.params.temp
+    return max(speeds, key=speeds.get)
+
+
+def run(folder, models, corner, vdd):
+    folder = Path(folder)
+    params = fit(folder, models, corner, vdd)
+    params.data["generated_by"] = "python3 -m mekref.loop --stage model (bench model)"
+    params_path = folder / "params.json"
+    params.save(params_path)
+    params = Params.load(params_path)
+
+    # the code that the factory trim leaves, run at the corner's conditions
+    model = Loop(params)
+    model.temp, model.vdd = TRIM_TEMP, TRIM_VDD
+    code = nearest_code(model, TARGET_RING_HZ)
+    model.temp, model.vdd = params.temp, params.vdd
+    band = lock_band(model, code)
+    figures = model.linear_figures(code, band)
+    log(f"linear figures at code {code}, band {band}: "
+        + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
+    for other in range(BANDS):
+        if other == band:
+            continue
+        try:
+            extra = model.linear_figures(code, other)
+        except ValueError:
+            continue
+        log(f"band {other}: bandwidth {extra['bandwidth_khz']:.4g} kHz, "
+            f"phase margin {extra['phase_margin_deg']:.4g} deg, "
+            f"overshoot {extra['overshoot_pct']:.3g}%")
+
+    from mekref import rtl
+    log("logic: running the RTL (mekref.rtl) in Icarus around the model")
+    power_up = rtl.run("power_up", params_path, folder / "rtl")
+    trim = rtl.run("trim", params_path, folder / "rtl")
+    start = fast_end(model, code, band)
+    stop = DRIFT_TEMPS[1] if start == DRIFT_TEMPS[0] else DRIFT_TEMPS[0]
+    drift = rtl.run("drift", params_path, folder / "rtl", start_temp=start,
+                    stop_temp=stop, sweep_cycles=SWEEP_CYCLES)
+    for name, result in (("power_up", power_up), ("trim", trim), ("drift", drift)):
+        log(f"RTL case {name}: " + json.dumps(result))
+        if result.get("failed"):
+            log(f"RTL case {name} failed its own checks: {result['failed']}")
+    log(f"drift case from {start:g} C to {stop:g} C over {SWEEP_CYCLES} cycles at {vdd:g} V")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {
+        "lock_us": power_up["lock_us"],
+        "lock_early": power_up["lock_early"],
+        "trim_code": trim["code"],
+        "trim_error_pct": abs(trim["trim_error_pct"]),
+        "bandwidth_khz": figures["bandwidth_khz"],
+        "phase_margin_deg": figures["phase_margin_deg"],
+        "overshoot_pct": figures["overshoot_pct"],
+        "kvco_mhz_per_v": figures["kvco_mhz_per_v"],
+        "drift_band_changes": drift["band_changes"],
+        "drift_out_of_lock_us": drift["out_of_lock_us"],
+        "drift_margin_mv": drift["least_margin_mv"],
+        "drift_peak_mhz": drift["peak_mhz"],
+        "cpu_s": usage.ru_utime + usage.ru_stime,
+    }
+
+
+def corner_lines(corner, temp, vdd):
+    """The combined set at a corner with its own R and C, as signoff loads it."""
+    fets, passives, rescap = {"tt": ("tt", "nom", "res_typical__cap_typical"),
+                              "ss": ("ss", "high", "res_high__cap_high"),
+                              "ff": ("ff", "low", "res_low__cap_low")}[corner]
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    files = [f"continuous/parameters_fet_{fets}.spice",
+             f"continuous/parameters_res_{passives}.spice",
+             f"continuous/parameters_cap_{passives}.spice",
+             *(f"continuous/models_{kind}.spice"
+               for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+             f"corners/{fets}.spice", f"corners/{fets}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    for name in files:
+        if not (folder / name).is_file():
+            raise RuntimeError(f"missing model file {folder / name}")
+    return [".param mc_mm_switch=0", ".param mc_pr_switch=0", ".param corner_factor=1",
+            ".param process_mc_factor=1", ".param mismatch_factor=1",
+            *(f".include {folder / name}" for name in files),
+            f".temp {temp:g}", f".param vdd={vdd:g}",
+            *(f".include {ROOT / 'circuits' / (block + '.spice')}" for block in loop.BLOCKS)]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", required=True,
+                        help="folder for the parameter sets, one JSON file a corner")
+    parser.add_argument("--corner", action="append", choices=sorted(kit.CORNERS))
+    parser.add_argument("--dir", default="build/model/params")
+    args = parser.parse_args()
+
+    target = Path(args.params)
+    target.mkdir(parents=True, exist_ok=True)
+    for corner in args.corner or ["tt", "ss", "ff"]:
+        folder = Path(args.dir) / corner
+        params = fit(folder, corner_lines(corner, 27, 1.8), corner, 1.8)
+        params.data["generated_by"] = f"python3 -m mekref.model_bench --params {args.params}"
+        params.save(target / f"{corner}.json")
+        Params.load(target / f"{corner}.json")
+        log(f"wrote {target / (corner + '.json')}")
+
+
+if __name__ == "__main__":
+    main()

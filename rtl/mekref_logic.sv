@@ -1,0 +1,63 @@
+module mekref_logic (
+  input  logic       clk10,
+  input  logic       rst_n,
+  input  logic       ref_clk,
+  input  logic       above,
+  input  logic       below,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic       en,
+  output logic       park,
+  output logic       parklow,
+  output logic       start,
+  output logic       narrow,
+  output logic [1:0] band,
+  output logic [6:0] trim,
+  output logic       lock,
+  output logic       cal_error
+);
+
+  logic reset_n;
+  logic enable, manual, trim_go, trim_busy, result_valid, cal_done;
+  logic clear, in_window, wide_reading, lose, lose_high;
+  logic [1:0] manual_band;
+  logic [6:0] code, trial, result;
+  logic [11:0] last_count;
+
+  // reset asserts at once and releases on the second clk10 edge
+  mekref_sync u_reset (.clk(clk10), .rst_n(rst_n), .d(1'b1), .q(reset_n));
+
+  mekref_registers u_registers (
+    .clk(clk10), .rst_n(reset_n),
+    .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
+    .enable(enable), .manual(manual), .code(code), .manual_band(manual_band),
+    .trim_go(trim_go), .trim_busy(trim_busy),
+    .result_valid(result_valid), .result(result),
+    .lock(lock), .cal_done(cal_done), .cal_error(cal_error),
+    .band(band), .last_count(last_count));
+
+  mekref_sequencer u_sequencer (
+    .clk(clk10), .rst_n(reset_n),
+    .enable(enable), .manual(manual), .manual_band(manual_band),
+    .above(above), .below(below),
+    .lock(lock), .lose(lose), .lose_high(lose_high),
+    .en(en), .park(park), .parklow(parklow), .start(start), .narrow(narrow),
+    .band(band), .clear(clear), .in_window(in_window), .wide_reading(wide_reading));
+
+  mekref_lock u_lock (
+    .clk(clk10), .rst_n(reset_n),
+    .clear(clear), .in_window(in_window),
+    .above(above), .below(below), .wide_reading(wide_reading),
+    .lock(lock), .lose(lose), .lose_high(lose_high));
+
+  mekref_trim u_trim (
+    .clk(clk10), .rst_n(reset_n), .ref_clk(ref_clk),
+    .go(trim_go), .busy(trim_busy), .code(trial),
+    .result_valid(result_valid), .result(result),
+    .cal_done(cal_done), .cal_error(cal_error), .last_count(last_count));
+
+  assign trim = trim_busy ? trial : code;
+
+endmodule

@@ -1,0 +1,281 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from mekref import edges, model_bench
+from mekref.model import Loop, Params, ParamsError
+
+PERIOD = 100e-9
+DUMP = 0.5e-12
+
+
+def linear_params(kvco=300e6, cc=1.9e-12, filter_tau=1e-12, hold=1e-18,
+                  conductance=0.0):
+    """A loop with straight ring curves and ideal blocks at 1.8 V."""
+    vc = [0.8, 0.9, 1.0]
+    bands = [[320e6 + kvco * (v - 0.9) - 40e6 * (1 - band) for v in vc]
+             for band in range(4)]
+    curve = {"temp": 27, "vdd": 1.8, "vc": vc, "bands": bands}
+    return {
+        "generated_by": "tests/test_model.py",
+        "corner": "tt", "temp": 27, "vdd": 1.8,
+        "ring": {"curves": [curve], "input_capacitance": 0.0},
+        "reference": {
+            "codes": [0, 64, 127],
+            "iref": [5e-6 * (1 + 0.005 * (code - 64)) for code in (0, 64, 127)],
+            "ceff": 1e-12, "vr": 0.5,
+            "drift": {"temp": [-40, 125], "temp_factor": [1, 1],
+                      "vdd": [1.71, 1.89], "vdd_factor": [1, 1]}},
+        "converter": {"filter_tau": filter_tau, "filter_delay": 0.0,
+                      "start_s": 1e-6, "start_delay_s": 0.0,
+                      "free_s": 5e-6, "free_delay_s": 1e-6, "initial": 0.0},
+        "bias": {"start_s": 0.3e-6, "start_delay_s": 0.0},
+        "comparator": {"cc": cc, "hold_capacitance": hold,
+                       "conductance": conductance, "offset": 0.0},
+        "window": {"narrow": [0.4, 0.6], "wide": [0.3, 0.7]},
+        "park": {"mid": 0.5, "low": 0.4},
+    }
+
+
+def first_order_crossover_hz(gain):
+    return 2 * math.asin(gain / 2) / (2 * math.pi * PERIOD)
+
+
+def test_first_order_loop_gives_the_known_crossover():
+    loop = Loop(Params(linear_params()))
+    figures = loop.linear_figures(64, 1)
+    gain = DUMP * 300e6 / (320e6 * 1.9e-12)
+    assert figures["balance_mhz"] == pytest.approx(320.0, rel=1e-6)
+    assert figures["bandwidth_khz"] == pytest.approx(
+        first_order_crossover_hz(gain) / 1e3, rel=1e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(
+        90 - math.degrees(math.asin(gain / 2)), abs=0.05)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_known_overshoot_of_a_loop_with_too_much_gain():
+    # gain 1.5 a cycle puts the closed-loop pole at -0.5, so the first
+    # step overshoots by half
+    kvco = 1.5 * 320e6 * 1.9e-12 / DUMP
+    figures = Loop(Params(linear_params(kvco=kvco))).linear_figures(64, 1)
+    assert figures["overshoot_pct"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(
+        90 - math.degrees(math.asin(0.75)), abs=0.05)
+
+
+def test_twice_the_integrating_capacitor_halves_the_bandwidth():
+    double = Loop(Params(linear_params(cc=3.8e-12))).linear_figures(64, 1)
+    single = Loop(Params(linear_params())).linear_figures(64, 1)
+    assert single["bandwidth_khz"] / double["bandwidth_khz"] == pytest.approx(2.0, rel=0.01)
+    assert double["phase_margin_deg"] > single["phase_margin_deg"]
+
+
+def test_hold_and_filter_cost_phase():
+    plain = Loop(Params(linear_params())).linear_figures(64, 1)
+    held = Loop(Params(linear_params(hold=0.19e-12))).linear_figures(64, 1)
+    filtered = Loop(Params(linear_params(filter_tau=80e-9))).linear_figures(64, 1)
+    assert held["bandwidth_khz"] == pytest.approx(plain["bandwidth_khz"] / 1.1, rel=0.01)
+    assert filtered["phase_margin_deg"] < plain["phase_margin_deg"] - 5
+
+
+def test_stepping_settles_on_the_balance():
+    loop = Loop(Params(linear_params()))
+    for _ in range(30):
+        sample = loop.step(en=1, park=1, start=1, band=1, code=64)
+    assert sample.vc == pytest.approx(0.9)
+    for _ in range(200):
+        sample = loop.step(en=1, park=0, start=0, band=1, code=80)
+    assert sample.f_ring == pytest.approx(loop.balance_hz(80, 1), rel=1e-4)
+    assert sample.f_ring == pytest.approx(320e6 * (1 + 0.005 * 16), rel=1e-4)
+    assert sample.period == pytest.approx(32 / sample.f_ring)
+    assert not sample.above and not sample.below
+
+
+def test_window_flags_follow_vc_above_and_below():
+    loop = Loop(Params(linear_params()))
+    for _ in range(100):
+        sample = loop.step(en=1, park=0, band=1, code=127)
+    assert sample.above and not sample.below
+    loop = Loop(Params(linear_params()))
+    for _ in range(100):
+        sample = loop.step(en=1, park=0, band=1, code=0)
+    assert sample.below and not sample.above
+
+
+def test_park_low_holds_the_lower_level():
+    loop = Loop(Params(linear_params()))
+    sample = loop.step(en=1, park=1, parklow=1)
+    assert sample.vc == pytest.approx(0.4 * 1.8)
+    sample = loop.step(en=0, park=0, parklow=1)
+    assert sample.vc == pytest.approx(0.5 * 1.8)
+
+
+def test_missing_params_file_fails(tmp_path):
+    with pytest.raises(ParamsError):
+        Params.load(tmp_path / "none.json")
+
+
+def test_garbled_params_file_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"corner": "tt", "temp": 27, "vdd": ')
+    with pytest.raises(ParamsError):
+        Params.load(path)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("comparator", "cc", "1.9p"),
+    ("comparator", "cc", -1e-12),
+    ("reference", "iref", [5e-6]),
+    ("window", "narrow", [0.6, 0.4]),
+    ("converter", "filter_tau", None),
+])
+def test_a_wrong_entry_fails(section, key, value):
+    data = linear_params()
+    if value is None:
+        del data[section][key]
+    else:
+        data[section][key] = value
+    with pytest.raises(ParamsError):
+        Params(data)
+
+
+def test_saved_params_load_back(tmp_path):
+    path = tmp_path / "tt.json"
+    Params(linear_params()).save(path)
+    loaded = Params.load(path)
+    assert loaded.corner == "tt" and loaded.vdd == 1.8 and loaded.temp == 27
+    assert json.loads(path.read_text())["generated_by"]
+
+
+# measurements of the fit
+
+def periodic_response(tau, delay, period=100e-9, cycles=8, points=400, charge=0.5e-12):
+    """Converter current for dumps at every period through a delay and a pole."""
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    current = np.zeros_like(time)
+    for dump in np.arange(-40, cycles) * period:
+        late = time - dump - delay
+        current += np.where(late >= 0, charge / tau * np.exp(-np.clip(late, 0, None) / tau), 0)
+    return time, current, np.arange(cycles + 1) * period
+
+
+@pytest.mark.parametrize("tau, delay", [(99e-9, 24e-9), (30e-9, 5e-9), (150e-9, 40e-9)])
+def test_filter_fit_finds_a_known_pole_and_delay(tau, delay):
+    time, current, dumps = periodic_response(tau, delay)
+    fitted_tau, fitted_delay, period = model_bench.filter_fit(time, current, dumps)
+    assert fitted_tau == pytest.approx(tau, rel=0.02)
+    assert fitted_delay == pytest.approx(delay, abs=1e-9)
+    assert period == pytest.approx(100e-9)
+
+
+def test_filter_fit_needs_enough_dumps():
+    time, current, dumps = periodic_response(50e-9, 10e-9)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.filter_fit(time, current, dumps[:3])
+
+
+def test_start_fit_of_a_delayed_exponential():
+    times = np.linspace(0, 3e-6, 3001)
+    delay, tau = 0.2e-6, 0.1e-6
+    fractions = np.where(times < delay, 0.0, 1 - np.exp(-(times - delay) / tau))
+    fitted_delay, settle = model_bench.start_fit(times, fractions, 0.002)
+    assert settle == pytest.approx(delay + tau * math.log(500), abs=2e-9)
+    assert fitted_delay == pytest.approx(delay, abs=5e-9)
+
+
+def test_start_fit_fails_when_not_settled():
+    times = np.linspace(0, 1e-6, 101)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.start_fit(times, 1 - np.exp(-times / 1e-6), 0.01)
+
+
+def test_start_fit_of_an_overshoot_counts_the_last_excursion():
+    times = np.linspace(0, 2e-6, 2001)
+    fractions = 1 + 0.05 * np.exp(-times / 0.2e-6)
+    _, settle = model_bench.start_fit(times, fractions, 0.01)
+    assert settle == pytest.approx(0.2e-6 * math.log(5), abs=2e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_trip_level_between_two_decisions(rising):
+    levels = np.linspace(0.70, 0.74, 21)
+    if not rising:
+        levels = levels[::-1]
+    flags = levels > 0.7213 if rising else levels < 0.7213
+    assert model_bench.trip_level(levels, flags, rising) == pytest.approx(0.7210, abs=1e-9)
+
+
+def test_trip_level_fails_without_a_change():
+    with pytest.raises(edges.MeasurementError):
+        model_bench.trip_level(np.linspace(0.7, 0.74, 21), np.ones(21, bool), True)
+
+
+def test_step_frequencies_and_capacitance_of_a_staircase():
+    step = 10e-12
+    time = np.arange(0, 90e-9, step)
+    frequency = np.where(time < 30e-9, 200e6, np.where(time < 60e-9, 300e6, 400e6))
+    phase = np.cumsum(frequency) * step
+    wave = np.where(phase % 1 < 0.5, 1.8, 0.0)
+    found = model_bench.step_frequencies(time, wave, 0.9, [0, 30e-9, 60e-9], 30e-9, 8e-9)
+    assert found == pytest.approx([200e6, 300e6, 400e6], rel=0.01)
+
+    # 80 fF charged by 0.18 V at each step, on a background of 1 uA
+    current = np.full(time.size, 1e-6)
+    for at in (30e-9, 60e-9):
+        current[(time >= at) & (time < at + 1e-9)] += 80e-15 * 0.18 / 1e-9
+    values = model_bench.step_capacitance(time, current, [30e-9, 60e-9], [0.18, 0.18])
+    assert values == pytest.approx([80e-15, 80e-15], rel=0.02)
+
+
+def test_printed_values_and_a_missing_one():
+    text = "iref_64 = 5.0097e-06\nvr_64 = 0.5004\nother = 1 2\n"
+    assert model_bench.printed(text, ["iref_64", "vr_64"]) == {
+        "iref_64": 5.0097e-06, "vr_64": 0.5004}
+    with pytest.raises(edges.MeasurementError):
+        model_bench.printed(text, ["iref_64", "iref_0"])
+
+
+def test_slope_and_cycle_means():
+    time = np.linspace(0, 1e-6, 1001)
+    assert model_bench.slope(time, 0.9 + 0.1e6 * time, 0.1e-6, 0.5e-6) == pytest.approx(0.1e6)
+    current = np.where(time < 0.5e-6, 2e-6, 4e-6)
+    means = model_bench.cycle_means(time, current, [0.0, 0.25e-6, 0.5e-6, 0.75e-6])
+    assert means == pytest.approx([2e-6, 2e-6, 4e-6], rel=0.01)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.slope(time, time, 2e-6, 3e-6)
+
+
+@pytest.mark.parametrize("cold, hot, expected", [(1.05, 0.95, -40.0), (0.95, 1.05, 125.0)])
+def test_fast_end_is_the_faster_temperature(cold, hot, expected):
+    data = linear_params()
+    nominal = data["ring"]["curves"][0]
+    for temp, scale in ((-40, cold), (125, hot)):
+        data["ring"]["curves"].append({
+            "temp": temp, "vdd": 1.8, "vc": nominal["vc"],
+            "bands": [[f * scale for f in band] for band in nominal["bands"]]})
+    loop = Loop(Params(data))
+    assert model_bench.fast_end(loop, 64, 1) == expected
+    loop.temp = 125
+    assert loop.ring_hz(0.9, 1) == pytest.approx(320e6 * hot)
+    loop.temp = 0
+    assert loop.ring_hz(0.9, 1) == pytest.approx(320e6 * (1 + (cold - 1) * 27 / 67))
+
+
+def test_lock_band_is_the_one_nearest_mid_window():
+    loop = Loop(Params(linear_params()))
+    assert model_bench.lock_band(loop, 64) == 1
+    assert loop.balance_vc(64, 1) == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, accepted", [(0.998, True), (0.95, False)])
+def test_a_ring_curve_may_dip_only_slightly(low, accepted):
+    data = linear_params()
+    band = data["ring"]["curves"][0]["bands"][0]
+    band[1] = band[0] * low
+    if accepted:
+        Params(data)
+    else:
+        with pytest.raises(ParamsError):
+            Params(data)
