@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mekref.toml
 PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 
-.PHONY: setup loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary behavioural plots clean
+.PHONY: setup loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -62,11 +62,6 @@ logic: setup
 params: setup
 	$(PYTHON) -m mekref.model_bench --params benches/logic/params
 
-# loop on behavioural stand-ins, outside signoff, at tt
-behavioural:
-	mkdir -p build/behavioural
-	$(PYTHON) -m mekref.loop --behavioural $(or $(BLOCKS),all) --corner tt \
-	  --dir build/behavioural --stop-us 4
 
 plots:
 	mkdir -p doc/img

@@ -8,11 +8,12 @@ an entry says otherwise.
 Loop
 ----
 
-The loop was first closed with every block behavioural
-(benches/behavioural, ``make behavioural``), to prove the polarities and the
-sign of the feedback before any transistor was placed. The blocks were then
-swapped for their transistor circuits, the dividers, non-overlap generator and
-buffer first.
+The loop was first closed with every block behavioural, to prove the
+polarities and the sign of the feedback before any transistor was placed. The
+blocks were then swapped for their transistor circuits, the dividers,
+non-overlap generator and buffer first. The stand-ins were removed once the
+loop bench fitted the model from the blocks' own runs, because that fit needs
+the transistor blocks' inner nodes.
 
 Behavioural dividers never toggled
    The XSPICE toggle flip-flops had their set and reset pins tied to the

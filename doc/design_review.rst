@@ -5,9 +5,8 @@ The plan was reviewed against the specification before any circuit was
 drawn, and a second reading of the plan and the specification added the
 three cases S1 to S3. Each finding below gives the failing case, its
 severity, the fix now in the design (or the reason for none) and the bench
-or run that covers it. "Now" means the covering check runs in CI today;
-"to come" means the part that carries it is not built yet and the item is on
-signoff/pending.
+or run that covers it. "Now" means the covering check runs in CI today, and
+"in part" names what is not built yet, which is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +23,11 @@ signoff/pending.
        combined models, so no mix cancels and the pair drifts about 10% over
        -40 to 125 C.
      - serious
-     - Rn is res_xhigh_po (TC1 near -2.47e-3/K), about 27% to 28% of R.
-     - refpath temp_span at every corner
-     - to come
+     - Rn is res_xhigh_po. Its share was first set at 28% from the combined
+       set's card and is now 41% (T2).
+     - refpath own check on the primary set at every corner; temp_span
+       under signoff is pending with a 'tool:' reason (T1)
+     - now
    * - P2
      - A code that steps R linearly gives 0.96% steps at the low-resistance
        end.
@@ -41,7 +42,7 @@ signoff/pending.
      - serious
      - Cc and vc are held at mid-window while en is low or park is high.
      - logic bench power-up case, model lock time
-     - to come
+     - now
    * - P4
      - A plain mirror (about 5 MOhm at 5 uA) turns a 0.3 V move of vc into a
        1.2% frequency error.
@@ -56,14 +57,14 @@ signoff/pending.
      - A track-and-hold between Cc and the ring, sampled at the end of ph2.
      - loop period_spread_pct at most 0.5%, lock judged per converter
        period; phase margin in the model
-     - now (model part to come)
+     - now
    * - O2
      - The regulating pfet's drain follows vdd while its copy's does not,
        moving the copy ratio 0.65% to 1.3% over the supply range.
      - serious
      - The regulating pfet is cascoded with the bias of the copy's cascode.
      - refpath supply_shift at every corner
-     - to come
+     - now
    * - O3
      - Sampling a 10 MHz reference with clk10 counts the beat, so the trim
        walks to code 0 at ss.
@@ -71,35 +72,35 @@ signoff/pending.
      - A 1024-cycle gate on ref_clk; only the gate level crosses, with a
        watchdog for an absent reference.
      - logic bench cases at 10 MHz +/- 0.05% and with ref_clk absent
-     - to come
+     - now
    * - L1
      - At ss the needed code lies beyond code 127, so a good part raises
        cal_error.
      - serious
      - R Cs is sized below 100 ns, now 97.3 ns (S3).
-     - bias trim range now; model trim row and refpath trimmed code to come
-     - now (in part)
+     - bias trim range, model trim row, refpath trim_code
+     - now
    * - L2
      - The band search over-steps, hunts between bands or stops at a band
        edge.
      - serious
      - Park at each step, ignore three samples, search with the narrow
        window and track with the wide one, freeze the band at lock.
-     - ring narrow_overlap_pct and drift_margin_mv now; logic band-edge and
-       drift cases to come
-     - now (in part)
+     - ring narrow_overlap_pct and drift_margin_mv, logic band-edge and
+       drift cases
+     - now
    * - L3
      - Sixteen samples are four time constants, so lock can assert up to
        5.7% off.
      - serious
      - Count 32 samples from the last park.
-     - model check that lock never asserts beyond 0.2%, lock_time row
-     - to come
+     - model lock_early (lock never asserted beyond 0.2%), lock_time row
+     - now
    * - L4
      - After reset the sequencer parks vc, erasing the loop bench's preset.
      - moderate
-     - Manual entry with the bias enabled. Until the logic exists the loop
-       bench drives band, code and en directly.
+     - Manual entry with the bias enabled, written so that it takes effect
+       as the start count ends.
      - loop start_offset_pct and the CPU time in the loop log
      - now
    * - B1
@@ -108,20 +109,20 @@ signoff/pending.
      - serious
      - Count the final code and its upper neighbour and keep the closer.
      - logic bench sweep of targets, model trim row
-     - to come
+     - now
    * - B2
      - The temperature budget was understated (the pair alone spans up to
        1.9% at ff).
      - moderate
      - Rn's share is set for the flattest worst corner.
-     - refpath temp_span and temp_span_stretch
-     - to come
+     - refpath own check (temp_span on the primary set)
+     - now
    * - B3
      - Parking and ignoring samples lengthen the search to about 4.7 us.
      - moderate
      - Start in the band that holds 320 MHz at typical.
      - model lock_time at every corner
-     - to come
+     - now
    * - S1
      - With vc parked near 0.9 V and the converter already drawing 0.5 pC a
        cycle, two dumps before the bias settles take vc below the starving
@@ -131,8 +132,8 @@ signoff/pending.
      - An always-on starving leg keeps the ring running at vc = 0 in every
        band. The sequencer must also hold park until the bias and the
        converter have settled.
-     - ring vc0_mhz at least 10 MHz now; logic park hold and a transistor
-       start from vc = 0 to come
+     - ring vc0_mhz at least 10 MHz, logic park hold over the start count;
+       a transistor start from vc = 0 is not built (pending, cold_start)
      - now (in part)
    * - S2
      - Bands that overlap by 10% over the wide window can fail to overlap
@@ -148,10 +149,10 @@ signoff/pending.
      - With R Cs at 96 ns the fast passive corner needs code 4, which leaves
        2.5% for offsets and mismatch.
      - serious
-     - R Cs sized at 97.3 ns and the step at 0.495%, so ff needs about code 7
-       and ss about code 120.
-     - bias trim range now; refpath trimmed code with mismatch samples at
-       both passive corners to come
+     - R Cs sized about 2.4% below 100 ns and the step at 0.495%. The
+       refpath own check trims to codes 59, 115 and 13 at tt, ss and ff.
+     - bias trim range, refpath trim_code at every corner; mismatch samples
+       of the trimmed code are not run (pending, trim_mismatch)
      - now (in part)
 
 Review of the first transistor loop
@@ -181,7 +182,7 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        The refpath bench on the kit's primary set, with each corner built
        from its FET file and the matching r+c files, stands in and gates CI.
      - refpath own check at every corner (``make test``)
-     - TBD
+     - now
    * - T2
      - The first share (28%) was sized to the combined card's -2.47e-3/K,
        which no simulator applies. The primary set applies -1.47e-3/K, and
@@ -190,16 +191,16 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
      - Rn's share reset near 40%, set on the primary-set refpath for the
        flattest worst corner.
      - refpath own check; the 28% share fails it (design notes, bias)
-     - TBD
+     - now
    * - T3
      - From its operating point the converter needs about 5 us, so lock
        from power-up took 8.2 us at tt and 9.4 us at ss.
      - serious
-     - A start input on the converter, raised by the sequencer for 14 clk10
+     - A start input on the converter, raised by the sequencer for 20 clk10
        cycles after en and never at a band-step park.
      - converter start_us at every corner, model lock_time, logic case on
        band steps
-     - TBD
+     - now
    * - T4
      - The loop bench ran at hand-set trim codes, one of them outside the
        centring.
@@ -208,12 +209,14 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        logic's search, at 27 C and 1.8 V, and runs the transistors at that
        code.
      - loop trim_error_pct (trim_loop) at tt, model trim at every corner
-     - TBD
+     - now
    * - T5
      - Single output periods spread 0.54% within a conversion at tt,
        because vc creeps about 5 mV between samples while held.
      - moderate
-     - TBD
+     - The creep came from the loop deck's device bypass, which dropped part
+       of the starving devices' gate charge onto the held vc. The deck runs
+       without bypass, and the creep is 0.08 mV a period.
      - loop period_spread_pct at every corner
      - TBD
    * - T6
@@ -225,7 +228,7 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        drift case reports it. The ring's revision that holds its frequency
        at fixed vc is later work.
      - ring drift_margin_mv, model drift case at every corner
-     - TBD
+     - now (in part)
    * - T7
      - ``make loop`` on a clean clone ended in an error because signoff sim
        exits 1 while rows stand unmet, so the plot was never copied.
@@ -233,7 +236,7 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
      - The loop target exits 0 after a complete run that prints its figures
        and writes the plot, and fails when the run fails.
      - ``make loop`` on a clean clone
-     - TBD
+     - now
    * - R1
      - At ff only band 0 holds 320 MHz and its lock voltage lies below the
        narrow window, so two low samples ask for a band below 0.
@@ -242,7 +245,7 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        restarts the count while vc stays inside the wide window.
      - logic case with the target at 0.37 vdd in band 0, model lock_time at
        ff
-     - TBD
+     - now
    * - R2
      - A start fix tied to park or to the first dump cannot act, because
        the converter dumps before the bias starts and a park fires at every
@@ -250,14 +253,14 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
      - serious
      - A separate start input, as T3.
      - as T3
-     - TBD
+     - now
    * - R3
      - The trim centring must hold within a code, since the passive corners
        use nearly the whole range.
      - moderate
      - R Cs about 2.4% below 100 ns, typical code near 59.
      - refpath trim_code at every corner, model trim
-     - TBD
+     - now
    * - R4
      - Parking mid-window after a down-step runs the clock 8% to 15% fast
        while lock is low.
@@ -266,7 +269,7 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        comparator's parklow input), up-steps mid-window.
      - model drift case peak frequency, logic case on the park level of
        each step
-     - TBD
+     - now
    * - R5
      - An own check that only prints would hide a real temperature failure
        behind the 'tool:' row, and the primary set's own ss and ff entries
@@ -275,4 +278,4 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
      - The own check fails CI when a figure misses its limit and is not on
        signoff/pending, and builds each corner from its FET and r+c files.
      - refpath own check; the 28% share fails it
-     - TBD
+     - now

@@ -1,12 +1,11 @@
 """Closed-loop bench on transistors, with the logic in d_cosim.
 
-Run by signoff as the command of benches model and loop, once per corner,
-or by hand with --behavioural to swap blocks for their behavioural
-stand-ins.
+Run by signoff as the command of benches model and loop, once per corner.
 """
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -22,6 +21,8 @@ BLOCKS = ["bias", "comparator", "window", "ring", "div2", "div16",
           "nonoverlap", "converter", "buffer"]
 
 TARGET = 320e6
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
 OUTPUT_TARGET = 160e6
 CYCLE = 100e-9
 SETTLED = 0.002
@@ -85,7 +86,7 @@ def run_ngspice(deck, folder, name):
             raise RuntimeError(f"ngspice reported '{line.strip()}' in {name}.log")
 
 
-def model_lines(corner, header, netlist, behavioural):
+def model_lines(corner, header, netlist):
     lines = []
     if header:
         lines.append(f".include {header}")
@@ -96,12 +97,9 @@ def model_lines(corner, header, netlist, behavioural):
         lines.append(".param vdd=1.8")
     if netlist:
         lines.append(f".include {netlist}")
-        if behavioural:
-            raise RuntimeError("behavioural blocks are for runs outside signoff")
     else:
         for block in BLOCKS:
-            folder = "benches/behavioural" if block in behavioural else "circuits"
-            lines.append(f".include {ROOT / folder / (block + '.spice')}")
+            lines.append(f".include {ROOT / 'circuits' / (block + '.spice')}")
     return lines
 
 
@@ -568,12 +566,59 @@ def plot(folder, marks, per_period, wave, entry, title):
     plt.close(figure)
 
 
+def trim_models(folder, models):
+    """The corner's model lines moved to 27 C and 1.8 V, where the factory
+    trim is made, or None where the corner already stands there.
+
+    The fit's reference cannot be carried to 27 C by the primary set's drift,
+    because signoff's set gives Rn no temperature coefficient, and a code
+    found that way is off by Rn's share of R's drift (code 127 at ss).
+    """
+    temp = os.environ.get("SIGNOFF_TEMP")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not temp or not vdd:
+        return None
+    if abs(float(temp) - TRIM_TEMP) < 1e-9 and abs(float(vdd) - TRIM_VDD) < 1e-9:
+        return None
+    text = Path(header).read_text()
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {TRIM_TEMP:g}", text)
+    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$",
+                             f".param vdd={TRIM_VDD:g}", text)
+    if temps != 1 or supplies != 1:
+        raise RuntimeError(f"{header} holds {temps} .temp and {supplies} vdd lines, not one each")
+    moved = folder / "header_trim.spice"
+    moved.parent.mkdir(parents=True, exist_ok=True)
+    moved.write_text(text)
+    lines = [f".include {moved}" if line == f".include {header}" else line for line in models]
+    if lines == models:
+        raise RuntimeError("the model lines do not include signoff's header")
+    return lines
+
+
+def trim_params(folder, models, corner, params):
+    """Model for the factory trim: the corner's own fit where the corner is
+    at 27 C and 1.8 V, else a fit of the same blocks at 27 C and 1.8 V."""
+    from mekref import model_bench
+
+    lines = trim_models(folder, models)
+    if lines is None:
+        return params
+    saved = os.environ.get("SIGNOFF_TEMP")
+    os.environ["SIGNOFF_TEMP"] = f"{TRIM_TEMP:g}"
+    try:
+        return model_bench.fit(folder / "fit_trim", lines, corner, TRIM_VDD)
+    finally:
+        os.environ["SIGNOFF_TEMP"] = saved
+
+
 def transistor_loop(folder, models, params, corner, vdd, stop_us, ring_node, label):
     from mekref import rtl
 
     # trim on the model at 27 C and 1.8 V, through the logic's own search
-    params_path = folder / "params.json"
-    params.save(params_path)
+    params.save(folder / "params.json")
+    params_path = folder / "params_trim.json"
+    trim_params(folder, models, corner, params).save(params_path)
     trim = rtl.run("trim", params_path, folder / "trim")
     if "code" not in trim:
         raise RuntimeError("the trim case gave no code")
@@ -628,8 +673,6 @@ def main():
     parser.add_argument("--stage", choices=["model", "loop"], default="loop",
                         help="model: block runs and the model alone; loop: "
                              "the same, then the transistor loop")
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks, or all (outside signoff)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stop-us", type=float,
@@ -640,11 +683,6 @@ def main():
 
     if not args.corner or not args.dir:
         parser.error("needs a corner and a run folder (signoff sets both)")
-    behavioural = set(BLOCKS if args.behavioural == "all"
-                      else filter(None, args.behavioural.split(",")))
-    unknown = behavioural - set(BLOCKS)
-    if unknown:
-        parser.error(f"unknown blocks {sorted(unknown)}")
 
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -653,17 +691,15 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if bool(header) != bool(netlist):
         parser.error("SIGNOFF_HEADER and SIGNOFF_NETLIST go together")
-    models = model_lines(args.corner, header, netlist, behavioural)
+    models = model_lines(args.corner, header, netlist)
 
     from mekref import model_bench
     if args.stage == "model":
         figures = model_bench.run(folder, models, args.corner, vdd)
     else:
         params = model_bench.fit(folder / "fit", models, args.corner, vdd)
-        label = ("behavioural " + ", ".join(sorted(behavioural))
-                 if behavioural else "transistors")
         figures = transistor_loop(folder, models, params, args.corner, vdd,
-                                  args.stop_us, args.ring_node, label)
+                                  args.stop_us, args.ring_node, "transistors")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -221,7 +221,7 @@ class Bench:
         path = line.split(None, 1)[1].strip().strip('"')
         if netlist and Path(path) == Path(netlist):
             return True
-        return Path(path).parent in (ROOT / "circuits", ROOT / "benches" / "behavioural")
+        return Path(path).parent == ROOT / "circuits"
 
     def run(self, name, body, control, models=None):
         deck = "\n".join([
