@@ -72,6 +72,17 @@ XSPICE tightened the time step
    default for the analog part, and the step limit still gives 50 points a
    ring cycle.
 
+Trim at ss asked for code 127
+   The loop bench first trimmed on the model fitted at the corner's own
+   conditions and carried the reference to 27 C with the primary set's
+   drift. Under signoff's set Rn has no temperature coefficient, so the
+   fit's reference at 125 C was about 5% low against the same set at 27 C,
+   the search ended at code 127 with cal_error, and no band held a preset at
+   that code, so the ss run of the CI run stopped before its transistor
+   run. The bench now fits the blocks again at 27 C and 1.8 V for the trim
+   wherever the corner stands elsewhere, as the model row trim is judged,
+   and trims to code 121 at ss and 11 at ff.
+
 Hold creep from device bypass
    In the first transistor loop at tt, vc rose at a steady rate through
    every hold, 2.7 to 3.6 mV per converter period averaged over the ring's
@@ -88,7 +99,9 @@ Hold creep from device bypass
    held vc. It also moved the hold error (0.308% against 0.082%) and the
    final frequency (160.8 against 160.4 MHz). No switch leakage, gate
    coupling, dummy timing or window kickback reaches vc at that level, so
-   the hold is unchanged and the loop deck runs without bypass.
+   the hold is unchanged and the loop deck runs without bypass. The loop
+   bench with the logic now reads a period spread of 0.492% at tt (CI run),
+   0.105% at ss and 0.343% at ff (signoff sim runs).
 
 Cost of the transistor loop
    The settling run (3.6 us of transient, about 17,000 time points a
@@ -100,8 +113,10 @@ Cost of the transistor loop
    time. An earlier tt run with a 14% start, alone on the machine, took
    1317 s. Bypass is now off (see the hold creep above), and the run with
    the logic in d_cosim also carries the start count and the lock count, so
-   a corner now costs more than 30 minutes of CPU. The specification's
-   two-run form is not built, and that stands on the pending list.
+   a corner now costs more than 30 minutes of CPU: 2272 s at tt in the CI
+   run, and 2625 s at ss and 1969 s at ff in signoff sim runs of the final
+   revision. The specification's two-run form is not built, and that stands
+   on the pending list.
 
    ====== ============ ============
    Corner CPU seconds  settle_us

@@ -218,7 +218,7 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        of the starving devices' gate charge onto the held vc. The deck runs
        without bypass, and the creep is 0.08 mV a period.
      - loop period_spread_pct at every corner
-     - TBD
+     - now
    * - T6
      - The vc that holds 320 MHz drifts 0.16 vdd at tt and 0.26 vdd at ss
        over temperature and supply, against a 0.10 vdd gap, so a locked
