@@ -40,8 +40,8 @@ block, model, refpath and logic figures, and the loop's figures at tt, are
 from one `signoff run signoff/mekref.toml` of this work in a clean clone,
 the run that CI makes (`make test`). That run's loop at ss stopped before its
 transistor run, because the trim then took its reference at 27 C from the
-fit at 125 C; the loop now fits the blocks again at 27 C and 1.8 V for the
-trim, which does not act at tt, and the loop figures at ss and ff are from
+fit at 125 C. The loop now fits the blocks again at 27 C and 1.8 V for the
+trim, which changes nothing at tt. The loop figures at ss and ff are from
 `signoff sim signoff/mekref.toml loop --corner ss,ff` of the final revision.
 The primary-set figures are from `make refpath-primary` in the same clean
 clone. Rows marked pending are on `signoff/pending`, with the reason.
