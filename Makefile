@@ -62,7 +62,6 @@ logic: setup
 params: setup
 	$(PYTHON) -m mekref.model_bench --params benches/logic/params
 
-
 plots:
 	mkdir -p doc/img
 	signoff sim $(CONFIG) ring --corner tt

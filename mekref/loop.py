@@ -612,7 +612,7 @@ def trim_params(folder, models, corner, params):
         os.environ["SIGNOFF_TEMP"] = saved
 
 
-def transistor_loop(folder, models, params, corner, vdd, stop_us, ring_node, label):
+def transistor_loop(folder, models, params, corner, vdd, stop_us, ring_node):
     from mekref import rtl
 
     # trim on the model at 27 C and 1.8 V, through the logic's own search
@@ -664,7 +664,7 @@ def transistor_loop(folder, models, params, corner, vdd, stop_us, ring_node, lab
         f"ended at {1e6 * wave['time'][-1]:.3f} us, entry at {1e6 * entry:.3f} us")
     plot(folder, marks, per_period, wave, entry,
          f"Mekref lock in band {band} from {figures['start_offset_pct']:.1f}% off, "
-         f"{label}, {corner}")
+         f"transistors, {corner}")
     return figures
 
 
@@ -699,7 +699,7 @@ def main():
     else:
         params = model_bench.fit(folder / "fit", models, args.corner, vdd)
         figures = transistor_loop(folder, models, params, args.corner, vdd,
-                                  args.stop_us, args.ring_node, "transistors")
+                                  args.stop_us, args.ring_node)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
