@@ -3,15 +3,28 @@ CORNER ?= tt
 CONFIG := signoff/mekref.toml
 PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 
-.PHONY: setup loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary plots clean
+.PHONY: setup gds loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary layout-plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
+# the drawn converter and non-overlap generator, and their extraction for the
+# refpath check on the primary set (signoff extracts for its own runs)
+GDS := build/gds/converter.gds build/gds/nonoverlap.gds
+EXTRACTED := build/extracted/converter.spice build/extracted/nonoverlap.spice
+
+$(GDS) &: layout/converter.py
+	$(PYTHON) layout/converter.py --dir build/gds
+
+$(EXTRACTED) &: $(GDS) circuits/converter.spice circuits/nonoverlap.spice signoff/converter.toml
+	signoff extract signoff/converter.toml converter nonoverlap
+
+gds: $(GDS)
+
 # the transistor loop at one corner, its figures and its lock transient
 # signoff sim exits 1 while any row is missed or unmeasured, so the run is
 # taken as complete when it has printed every figure and drawn the plot
-loop: setup
+loop: setup $(GDS)
 	@run=build/signoff/mekref.sim.loop/spec/loop/$(CORNER); \
 	rm -rf $$run; \
 	signoff sim $(CONFIG) loop --corner $(CORNER); \
@@ -25,6 +38,7 @@ loop: setup
 
 # what CI runs
 test: setup
+	@$(MAKE) --no-print-directory $(GDS) $(EXTRACTED)
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory -j 2 --output-sync=target refpath-primary signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -33,7 +47,7 @@ pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "wall time, pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff:
+signoff: $(GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
@@ -47,11 +61,11 @@ pending:
 
 # the refpath bench on the kit's primary model set, which applies res_xhigh_po's
 # temperature coefficient; it fails on a miss that signoff/pending does not list
-refpath-primary:
+refpath-primary: $(EXTRACTED)
 	@start=$$(date +%s); $(PYTHON) -m mekref.refpath --primary --dir build/refpath/primary; status=$$?; \
 	echo "wall time, refpath on the primary set: $$(( $$(date +%s) - start )) s"; exit $$status
 
-ring bias comparator divbuf converter:
+ring bias comparator divbuf converter: $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic bench runs at no corner
@@ -62,7 +76,11 @@ logic: setup
 params: setup
 	$(PYTHON) -m mekref.model_bench --params benches/logic/params
 
-plots:
+layout-plot: $(GDS)
+	mkdir -p doc/img
+	$(PYTHON) layout/plot.py $(GDS) --out doc/img/converter_layout.png
+
+plots: $(GDS)
 	mkdir -p doc/img
 	signoff sim $(CONFIG) ring --corner tt
 	cp build/signoff/mekref.sim.ring/spec/ring/tt/ring_tuning.png doc/img/ring_tuning.png

@@ -1,84 +1,63 @@
 .subckt converter vdd vss vr ph1 ph1b ph2 ph2b start icnv
 
 * switched capacitor
-xcs top vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92 $ 0.973 pf effective with the switch and wire parasitics
+xcs top vss sky130_fd_pr__cap_mim_m3_1 w=15.235 l=15.235 m=2 $ two units of a ring, 0.963 pf effective with the switches and the extracted wiring
 xs1n x ph1 top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ wider switches move ceff more with temperature
 xs1p x ph1b top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ completes the gate, little use near 0.5 v
 xs2n top ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ empties cs well within ph2
 xs2p top ph2b vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ completes the gate, off near vss
-cw_top top vss 3f $ wire
 
 * regulated node
-xcb x vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf holds the dump ripple on x near 0.1 vr
-cw_x x vss 5f $ wire
+xcb x vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 m=9 $ 8 pf holds the dump ripple on x near 0.1 vr
 
 * regulating pfet and copy
 xrs1 vdd src1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=4 $ degeneration, its negative tc offsets the gm drop when hot
-xmp1 d1 gate src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for vds headroom at ss and -40 c
-xmc1 x vcas d1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt leaves drain room above x
+xmp1 d1 gate src1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for vds headroom at ss and -40 c
+xmc1 x vcas d1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt leaves drain room above x
 xrs2 vdd src2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=4 $ same as xrs1
-xmp2 d2 gate src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xmp1 for a 1:1 copy
-xmc2 icnv vcas d2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as xmc1 so d2 equals d1
-cw_d1 d1 vss 2f $ wire
-cw_src1 src1 vss 1f $ wire
-cw_src2 src2 vss 1f $ wire
-cw_d2 d2 vss 2f $ wire
-cw_gate gate vss 3f $ wire
+xmp2 d2 gate src2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmp1 for a 1:1 copy
+xmc2 icnv vcas d2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as xmc1 so d2 equals d1
 
 * folded cascode op amp
 * pair bulks on the tail remove the body effect and keep the tail in saturation at 1.71 v
-xma fold1 x tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 v overdrive keeps the pair linear over the x ripple
-xmb fold2 vr tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 v overdrive keeps the pair linear over the x ripple
-xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the bias, 4.4 ua tail
-xms1 fold1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.3 ua sink leaves 1.1 ua in the cascode
-xms2 fold2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.3 ua sink leaves 1.1 ua in the cascode
+xma fold1 x tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 v overdrive keeps the pair linear over the x ripple
+xmb fold2 vr tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 v overdrive keeps the pair linear over the x ripple
+xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ twice the bias, 4.4 ua tail
+xms1 fold1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3.3 ua sink leaves 1.1 ua in the cascode
+xms2 fold2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3.3 ua sink leaves 1.1 ua in the cascode
 xmnc1 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, folds the pair current
 xmnc2 gate vbnc fold2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, folds the pair current
 xml1 load1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vsg leaves room for its cascode
 xml2 load2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vsg leaves room for its cascode
 xmlc1 mirror vcas load1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load cascode on the shared bias
 xmlc2 gate vcas load2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load cascode on the shared bias
-cw_tail tail vss 2f $ wire
-cw_fold1 fold1 vss 2f $ wire
-cw_fold2 fold2 vss 2f $ wire
-cw_mirror mirror vss 2f $ wire
-cw_load1 load1 vss 1f $ wire
-cw_load2 load2 vss 1f $ wire
 
 * nfet cascode bias
-xmpc vbnc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copies the 2 ua bias
+xmpc vbnc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copies the 2 ua bias
 xmbn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow diode lifts vbnc for sink headroom
-cw_vbnc vbnc vss 2f $ wire
 
 * proportional path
 * the zero sits near 0.2 mhz, well below the 2 mhz crossover, which keeps the dump response under 10% overshoot
 xrz gate comp vss sky130_fd_pr__res_xhigh_po w=0.69 l=150 $ 470 kohm sets the proportional gain with the pair gm
 xcc comp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf integrator
-cw_comp comp vss 2f $ wire
 
 * cascode bias
-xrc vdd top_cas vss sky130_fd_pr__res_xhigh_po w=0.69 l=63 $ drop keeps xmp1 and xmp2 saturated at ss and -40 c
-xmbc top_cas vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of the cascodes
+xrc vdd top_cas vss sky130_fd_pr__res_xhigh_po w=0.69 l=67.5 $ drop keeps xmp1 and xmp2 saturated at ss and -40 c
+xmbc top_cas vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of the cascodes
 xmnc vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmna for 2.2 ua
-cw_vcas vcas vss 3f $ wire
-cw_top_cas top_cas vss 1f $ wire
 
 * constant gm bias
-xmpa nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 pfet mirror
-xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 pfet mirror
+xmpa nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1:1 pfet mirror
+xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1:1 pfet mirror
 xmna nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit nfet
-xmnb pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units set the gm ratio
-xrb degen vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=12 $ sets 2.2 ua, same type as xrz so the pair gm tracks it
-cw_nbias nbias vss 2f $ wire
-cw_pbias pbias vss 2f $ wire
-cw_degen degen vss 1f $ wire
+xmnb pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units set the gm ratio
+xrb degen vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.3 $ sets 2.2 ua with the four-finger xmnb, same type as xrz so the pair gm tracks it
 
 * start-up
 * kick is pulled high while nbias is low, so xmu1 turns the pfet mirror on, and xmu3 releases it once the bias runs
 xmu1 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only kicks the mirror
 xmu2 kick nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long l, and its gate on nbias nearly shuts it once biased
 xmu3 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers xmu2 once biased
-cw_kick kick vss 1f $ wire
 
 * start boost
 * while start is high a transconductor pulls comp toward the filtered gate voltage,
@@ -94,18 +73,10 @@ xrta boost_top boost_a vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ tail and deg
 xrtb boost_top boost_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ same as xrta
 xmia boost_d gate_sense boost_a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, l=1 against drain-voltage offset
 xmib boost_out comp boost_b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmia
-xmla boost_d boost_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode near comp's voltage, so both pair drains match
-xmlb boost_out boost_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmla
+xmla boost_d boost_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode near comp's voltage, so both pair drains match
+xmlb boost_out boost_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmla
 xmout comp start boost_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch, little charge onto comp
 xrf gate gate_sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=88 $ 0.5 mohm, with xcf keeps the dump ripple out of the pair
 xcf gate_sense vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf
-cw_boost_off boost_off vss 1f $ wire
-cw_off_top off_top vss 1f $ wire
-cw_boost_top boost_top vss 1f $ wire
-cw_boost_a boost_a vss 1f $ wire
-cw_boost_b boost_b vss 1f $ wire
-cw_boost_d boost_d vss 1f $ wire
-cw_boost_out boost_out vss 1f $ wire
-cw_gate_sense gate_sense vss 1f $ wire
 
 .ends

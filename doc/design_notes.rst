@@ -327,6 +327,83 @@ Current kicks and dither (open)
    windows and compares 16- and 32-period spans, and a reading settles
    within 1e-4 only 5 to 7 us after en. The cause is not found yet.
 
+converter layout
+----------------
+
+The converter and its non-overlap generator are drawn by ``layout/converter.py``
+as two flat leaves. Devices stand in rows over their tap strips, each
+terminal rises on metal 2 into the channel above its row, and each net of a
+channel has its own metal 3 track; nets that meet in several channels run
+on metal 2 risers along the left edge. The regulating pfet and its copy
+(and their cascodes), the op amp pair, its sinks, and the start boost's
+mirror are split into two fingers each, interleaved ABBA between dummies,
+and xmnb is four unit fingers around xmna. Cs is two units in the middle
+column of a 3 by 4 array whose ring of ten dummies has both plates on vss.
+The capacitors sit above the last channel, reached by metal 4 straps. The
+switches have a row of their own under the core of Cs, so that the node
+between them and Cs stays within one channel.
+
+DRC on the first cut
+   The first run of the kit's decks found mcon spacing (0.19 um, drawn at
+   the licon pitch of 0.34 um), nsdm and psdm notches narrower than 0.38 um
+   between devices of different width, urpm of neighbouring resistors
+   0.48 um apart, tap strips that enclosed their licons by 0.085 um where
+   Magic asks 0.12 um, pfet gate contacts 0.19 um from the diffusion where
+   0.235 um is needed, and nwell edges 0.135 um from a long device's
+   diffusion. Each row now has one implant over its devices, resistors keep
+   0.9 um to their neighbours, tap strips are 0.41 um tall, gate heads start
+   0.16 um above the diffusion, and wells overhang the row by 0.2 um. Later,
+   units of 15.235 um put via 3 centres off the 5 nm grid, and Magic read
+   0.195 um cuts; every cut is now placed from a snapped centre.
+
+Magic counts metal 4 over capm
+   With metal 4 over the whole top plate, Magic gave 55 fF from the top
+   plate of Cs to its bottom plate in addition to the device, 393 fF on Cb
+   and 77 fF on Cc, which is metal 4 over metal 3 at 84 aF/um2 over the
+   capm area. The top plate is now reached along two edges only, an L of
+   metal 4 and via 3 one micron wide, and the dummies alone keep full
+   plates. The node between Cs and its switches then carries 22.7 fF of
+   wiring, 2.4% of Cs.
+
+Delay nodes slowed by their wires
+   Extracted, the late clock took 19 ns instead of 6 ns at 1.71 V, and its
+   3 ns change over supply moved ph1's width enough to raise ceff_shift to
+   0.42%. The long-l inverter behind xr_late drove 24 fF of wire on
+   ramp_out, and the gap nodes carried 29 fF. Each delay chain now has a
+   row of its own with the inverter halves on either side of the well
+   edge, transistors beside a taller resistor are lifted to its top, the
+   ramp inverter is three times wider, and the delay resistors are shorter
+   (5.9 um and 4.95 um). The late clock is then 6.25 and 5.34 ns and the
+   gap 1.64 and 1.45 ns at 1.71 and 1.89 V (plain ngspice, extracted
+   non-overlap generator, tt), against 5.75 and 5.17 ns and 1.28 and
+   1.21 ns on the schematic.
+
+Boost and sense coupled through long tracks
+   Tracks of a channel run side by side from the risers to their pins, and
+   the first extraction coupled boost_off to gate_sense by 16.6 fF along
+   the way to the small capacitors at the far right. The step of boost_off
+   when start rises moved the boost's reference by about 0.18 V, and the
+   converter reached its running current 1.2 us after the bias at tt. The
+   small capacitors now sit next to Cs, tracks are 1 um apart, and in every
+   channel the quiet nodes (gate_sense, the bias lines, vr, x, icnv, gate,
+   comp) take the lowest tracks, under vss and vdd, with the boost's nodes
+   above. The start time at tt fell to 0.60 us.
+
+Fingers changed the bias
+   Split into fingers, xmnb, the cascode replica and the other split
+   devices fall into other width bins of the kit's models than the single
+   devices of the schematic, and the constant-gm bias came out 13% lower
+   with vcas 90 mV higher (operating point at ff). The schematic now states
+   the same fingers with m, xrb is 11.3 um instead of 12 um, and xrc is
+   67.5 um instead of 63 um, which brings vcas back within 20 mV at -40 C
+   and 27 C.
+
+Cs resized for its wiring
+   The extracted Ceff at tt was 0.990 pF with two units of 15.45 um, 2%
+   above the schematic's 0.971 pF, which would have moved every trimmed
+   code up by four and pushed ss past code 120. The units are now
+   15.235 um, for 0.967 pF at tt in the converter bench on the extraction.
+
 comparator
 ----------
 

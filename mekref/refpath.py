@@ -23,6 +23,8 @@ from mekref import edges, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "converter", "comparator", "nonoverlap"]
+# the drawn cells, as `signoff extract signoff/converter.toml` writes them
+EXTRACTED = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("converter", "nonoverlap")}
 
 TARGET = 10e6
 TRIM_TEMP = 27.0
@@ -446,6 +448,15 @@ class Bench:
             count = int(np.floor((time[-1] - begin) / period + 1e-6))
             error = period_means(time, self.session.vector("i(vmeter)"), begin, period, count)
             converter = period_means(time, self.session.vector("i(vicnv)"), begin, period, count)
+
+            # from its power-up state at -40 C the extracted converter draws no current
+            # for up to 1.9 us, so the readings begin once it does
+            idle = np.flatnonzero(converter <= 0)
+            if idle.size:
+                begin += (idle[-1] + 1) * period
+                windows = 2
+                time = self._advance(max(begin + windows * WINDOW * period, time[-1] + period))
+                continue
             estimates = balance(self.frequency, error, converter)
             value = settled_value(estimates)
             if value is not None:
@@ -695,7 +706,8 @@ def main():
         results = own_check(folder, corners, args.bias)
         rows = refpath_rows([LIMITS, CONFIG])
         misses, failing = judge(results, rows, PENDING.read_text())
-        print("refpath on the primary model set (schematic)")
+        print("refpath on the primary model set (converter and non-overlap generator extracted, "
+              "bias and comparator schematic)")
         for name, figures in results.items():
             print(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
         for corner, row, value, bound in misses:
@@ -710,7 +722,10 @@ def main():
         temp, vdd = corners[args.primary_corner]
         models = kit.primary_lines(args.primary_corner, temp, vdd)
         bias = Path(args.bias) if args.bias else ROOT / "circuits" / "bias.spice"
-        paths = [bias] + [ROOT / "circuits" / f"{cell}.spice" for cell in CELLS[1:]]
+        paths = [bias] + [EXTRACTED.get(cell, ROOT / "circuits" / f"{cell}.spice") for cell in CELLS[1:]]
+        missing = [str(path) for path in paths if not path.exists()]
+        if missing:
+            raise SimulationError(f"no netlist {', '.join(missing)}; make extracted writes the drawn ones")
         models += [f".include {path}" for path in paths]
         netlist_text = bias.read_text()
     else:
