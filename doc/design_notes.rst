@@ -404,6 +404,18 @@ Cs resized for its wiring
    code up by four and pushed ss past code 120. The units are now
    15.235 um, for 0.967 pF at tt in the converter bench on the extraction.
 
+Start at ff on the extraction (open)
+   On the extraction the converter reaches 1% of its running current
+   0.60 us after the bias at tt and 0.28 us at ss, but 1.19 us at ff,
+   against 0.33 us on the schematic (converter bench's first supply run in
+   plain ngspice). Its gate leaves vdd more slowly before en, x starts to
+   rise 0.3 us later, and the start-up overshoot still rings at +2.4% when
+   start falls. The release then moves icnv by 1.4%, twice the schematic's
+   0.7%. Neither a stronger boost tail (xrta and xrtb at half length) nor
+   the bias current (xrb) moved the figure, and removing every wiring
+   capacitance of the extraction leaves 0.69 us, so the finger bins share
+   the cause. The row stands on the pending list.
+
 comparator
 ----------
 
@@ -579,6 +591,14 @@ Duty cycle under mismatch
 
 refpath bench
 -------------
+
+Converter idle at -40 C
+   From the power-up state (x near 1.4 V) the extracted converter draws no
+   current for up to 1.9 us at -40 C on the primary set, so the first
+   reading window after the start count held periods of zero converter
+   current and the balance could not be formed. The bench now begins its
+   readings after the last such period, and still needs a settled reading
+   within its limit of windows.
 
 Period averages lost a time step
    Averaging over the samples inside each clock period drops up to one step

@@ -199,8 +199,9 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
      - A start input on the converter, raised by the sequencer for 20 clk10
        cycles after en and never at a band-step park.
      - converter start_us at every corner, model lock_time, logic case on
-       band steps
-     - now
+       band steps; on the extracted converter start_us misses at ff
+       (pending, converter_start)
+     - now (in part)
    * - T4
      - The loop bench ran at hand-set trim codes, one of them outside the
        centring.
@@ -253,7 +254,7 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
      - serious
      - A separate start input, as T3.
      - as T3
-     - now
+     - now (in part)
    * - R3
      - The trim centring must hold within a code, since the passive corners
        use nearly the whole range.
@@ -279,3 +280,14 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        signoff/pending, and builds each corner from its FET and r+c files.
      - refpath own check; the 28% share fails it
      - now
+
+Since the converter and its non-overlap generator were drawn, every bench
+that uses them simulates their extraction (Magic, with wiring capacitance),
+so the checks that cover L1, S3, T1, T2, T3, R2, R3 and R5 now run on the
+extracted converter: the refpath rows and the own check on the primary set,
+the converter bench's start_us and ceff_shift_pct, the model's fit and the
+transistor loop. The drawn cells themselves are judged by
+``signoff run signoff/converter.toml`` (DRC in the kit's KLayout deck and in
+Magic, LVS with netgen, and ceff_supply on the extraction at every corner),
+and a layout fault (a cascode finger of the copy wired to the wrong branch)
+must fail its LVS.

@@ -151,9 +151,8 @@ class Leaf:
     def resistor(self, x, w, lengths, ends, base=0.6):
         """xhigh_po segments in series, joined head to head, bottom end first.
 
-        Two segments at least, so that both ends rise from separate heads.
+        A single segment's bottom end rises beside its body.
         """
-        assert len(lengths) >= 2
         pitch = w + 0.85
         margin = 0.9
         tops = []
@@ -183,6 +182,9 @@ class Leaf:
 
         last = len(lengths) - 1
         for net, (cx, cy) in zip(ends, (end(0, False), end(last, last % 2 == 0))):
+            if last == 0 and cy < base + 2.08:
+                self.box(MET1, cx, cy - 0.16, cx + w / 2 + 0.58, cy + 0.16)
+                cx += w / 2 + 0.45
             self.pin(net, cx, cy)
 
         right = x + 2 * margin + last * pitch + w
@@ -446,8 +448,8 @@ def converter():
     leaf = Leaf("converter")
     leaf.quiet = ("gate_sense", "nbias", "pbias", "vbnc", "vcas", "top_cas", "vr", "x", "icnv", "gate", "comp")
     leaf.row([
-        ("xrs1", "res", 0.69, [2, 2], "vdd", "src1"),
-        ("xrs2", "res", 0.69, [2, 2], "vdd", "src2"),
+        ("xrs1", "res", 0.69, [4], "vdd", "src1"),
+        ("xrs2", "res", 0.69, [4], "vdd", "src2"),
         ("xrb", "res", 0.69, [5.65, 5.65], "degen", "vss"),
         ("xrta", "res", 0.69, [20, 20], "boost_top", "boost_a"),
         ("xrtb", "res", 0.69, [20, 20], "boost_top", "boost_b"),

@@ -768,11 +768,15 @@ def run(folder, models, corner, vdd):
     params.save(params_path)
     params = Params.load(params_path)
 
-    # the code that the factory trim leaves, run at the corner's conditions
+    # the code that the factory trim leaves, from a fit at 27 C and 1.8 V where the
+    # corner stands elsewhere, run at the corner's conditions
+    from mekref import loop
+    trim_path = folder / "params_trim.json"
+    loop.trim_params(folder, models, corner, params).save(trim_path)
+    trim_model = Loop(Params.load(trim_path))
+    trim_model.temp, trim_model.vdd = TRIM_TEMP, TRIM_VDD
+    code = nearest_code(trim_model, TARGET_RING_HZ)
     model = Loop(params)
-    model.temp, model.vdd = TRIM_TEMP, TRIM_VDD
-    code = nearest_code(model, TARGET_RING_HZ)
-    model.temp, model.vdd = params.temp, params.vdd
     band = lock_band(model, code)
     figures = model.linear_figures(code, band)
     log(f"linear figures at code {code}, band {band}: "
@@ -790,11 +794,11 @@ def run(folder, models, corner, vdd):
 
     from mekref import rtl
     log("logic: running the RTL (mekref.rtl) in Icarus around the model")
-    power_up = rtl.run("power_up", params_path, folder / "rtl")
-    trim = rtl.run("trim", params_path, folder / "rtl")
+    power_up = rtl.run("power_up", params_path, folder / "rtl", code=code)
+    trim = rtl.run("trim", trim_path, folder / "rtl")
     start = fast_end(model, code, band)
     stop = DRIFT_TEMPS[1] if start == DRIFT_TEMPS[0] else DRIFT_TEMPS[0]
-    drift = rtl.run("drift", params_path, folder / "rtl", start_temp=start,
+    drift = rtl.run("drift", params_path, folder / "rtl", code=code, start_temp=start,
                     stop_temp=stop, sweep_cycles=SWEEP_CYCLES)
     for name, result in (("power_up", power_up), ("trim", trim), ("drift", drift)):
         log(f"RTL case {name}: " + json.dumps(result))
