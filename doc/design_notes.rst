@@ -404,6 +404,17 @@ Cs resized for its wiring
    code up by four and pushed ss past code 120. The units are now
    15.235 um, for 0.967 pF at tt in the converter bench on the extraction.
 
+Singular matrix between short resistor segments
+   The first CI run on the extraction stopped the refpath bench at every
+   corner when a new run at another temperature began: ngspice reported a
+   singular matrix at the node between the two 2 um segments of xrs1 or
+   xrs2 under signoff's set (signoff run of ``signoff/mekref.toml``, refpath
+   at 70 C at tt, 125 C and 1.71 V at ss, -40 C at ff). The operating points
+   of those runs repeat the warning at -5 C at tt and -40 C at ff in plain
+   ngspice. The two source resistors are now single segments, whose bottom
+   end rises beside the body, and the same operating points then solve
+   without it at every corner and temperature of the bench.
+
 Start at ff on the extraction (open)
    On the extraction the converter reaches 1% of its running current
    0.60 us after the bias at tt and 0.28 us at ss, but 1.19 us at ff,
@@ -626,6 +637,16 @@ Converter output is no single pole
    The current rises for about 40 ns after each dump and decays over about
    100 ns. The fit takes the fundamental at 10 MHz against the mean and
    fits a delay plus a pole (20 ns and 129 ns at tt).
+
+Trim at ss asked for code 127 on the extraction
+   The model bench found its trimmed code from the corner's own fit carried
+   to 27 C with the primary set's drift, the way the loop bench did before
+   (see the loop's entry). On the extracted converter that gave code 127,
+   a 3.17% trim error and a 9.33 us lock at ss in the CI run. The model
+   bench now takes the code from a fit at 27 C and 1.8 V where the corner
+   stands elsewhere, as the loop bench does, and runs the power-up and
+   drift cases at that code: code 120 (0.017%) at ss and code 10 (0.062%)
+   at ff in ``signoff sim signoff/mekref.toml model --corner ss,ff``.
 
 Converter tail read as a supply shift
    The slow tail of the PI zero leaves about 0.3% at 3.5 us. Comparing

@@ -35,67 +35,69 @@ typical part trims to code 59.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The
-block, model, refpath and logic figures, and the loop's figures at tt, are
-from one `signoff run signoff/mekref.toml` of this work in a clean clone,
-the run that CI makes (`make test`). That run's loop at ss stopped before its
-transistor run, because the trim then took its reference at 27 C from the
-fit at 125 C. The loop now fits the blocks again at 27 C and 1.8 V for the
-trim, which changes nothing at tt. The loop figures at ss and ff are from
-`signoff sim signoff/mekref.toml loop --corner ss,ff` of the final revision.
-The primary-set figures are from `make refpath-primary` in the same clean
-clone. Rows marked pending are on `signoff/pending`, with the reason.
+The converter and the non-overlap generator are drawn, and every bench that
+uses them simulates their extraction (Magic, wiring capacitance); the other
+blocks are simulated from their schematics. The Source column says which.
+Figures marked CI come from the clean-clone CI run of revision 5ad0efc
+(`make test`: `signoff run` on both configurations and the refpath own check
+on the primary set). After that run the model bench was changed to take its
+trimmed code from a fit at 27 C and 1.8 V, and the converter's two source
+resistors were drawn as single segments (revision f02c411); the model
+figures at ss and ff are from `signoff sim signoff/mekref.toml model
+--corner ss,ff` of that revision. The blocks that are not drawn (ring, bias,
+comparator, window, dividers, buffer) and the logic are unchanged since the
+CI run of revision 2d3533c, whose figures their rows keep. The transistor
+loop and the refpath bench under signoff's set had not finished on the
+extraction when this table was written, so their rows show the earlier
+schematic figures and say so. Rows marked pending are on `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, hold error | at most 0.2% | loop, transistors | 0.064% | | | met |
-| lock, hold error | at most 0.2% | loop, transistors | 0.064% | 0.096% | 0.054% | met |
-| start_offset | at least 10% | loop, transistors | 10.00% | 13.73% | 24.42% | met |
-| lock_detect | at least 1 | loop, logic in d_cosim | 1 | 1 | 1 | met |
-| duty at the loaded pin | 48% to 52% | loop, transistors | 49.85% | 49.68% | 49.58% | met |
-| power | at most 1.5 mW | loop, transistors | 0.388 mW | | | met |
-| trim_loop, error at the trimmed code | at most 0.5% | loop, transistors, code 59 | 0.182% | | | met |
-| model_agreement, settling time | at most 20% | loop and model | 16.6% | 7.1% | 32.9% | pending, missed at ff |
-| period_spread (own row) | at most 0.5% | loop, transistors | 0.492% | 0.105% | 0.343% | met |
-| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL | 0.200% (code 59) | 0.095% (code 121) | 0.237% (code 11) | met |
-| lock_time from en | at most 8 us | model with the RTL | 5.47 us | 7.33 us | 5.49 us | met |
-| bandwidth | at most 1000 kHz | model | 262 kHz | 173 kHz | 269 kHz | met |
-| phase_margin (own row) | at least 50 deg | model | 72.0 | 75.2 | 75.1 | met |
-| overshoot (own row) | at most 10% | model | 0.02% | 0% | 0% | met |
-| lock_early (own row) | 0 | model with the RTL | 0 | 0 | 0 | met |
-| temp_span | at most 2.5% | refpath, signoff's set | 8.70% | 8.98% | 8.56% | pending, tool: Rn has no TC there |
-| temp_span, own check | at most 2.5% | refpath, primary set | 1.18% | 1.16% | 1.00% | met (own check) |
-| temp_span_stretch | at most 1.2% | refpath, primary set | 1.18% | 1.16% | 1.00% | within (stretch row, gates nothing; not judged by the own check) |
-| supply_shift | at most 1% | refpath, signoff's set | 0.185% | 0.070% | 0.059% | met |
-| supply_shift, own check | at most 1% | refpath, primary set | 0.150% | 0.029% | 0.098% | met (own check) |
-| trim_code (own row) | 8 to 120 | refpath, signoff's set | 59 | 120 | 11 | met |
-| trim_code, primary set | 8 to 120 | refpath, primary set | 59 | 115 | 13 | printed by the own check |
-| duty_mismatch, 20 samples at tt | 48% to 52% | divbuf | 49.64% to 50.35% | | | met |
-| converter_start, after the bias (own row) | at most 1.0 us | converter | 0 us | 0.175 us | 0.327 us | met |
-| ceff_shift over supply | (drawn converter, 0.5%) | converter | 0.120% | 0.184% | 0.170% | printed |
-| band_span | at most 2.0 | ring | 1.775 | 1.675 | 1.891 | met |
-| band_overlap | at least 10% | ring | 32.4% | 24.9% | 39.7% | met |
-| band_target | at least 10% | ring | 17.7% | 14.8% | 13.0% | met |
-| narrow_overlap (own row) | at least 4% | ring | 11.5% | 6.8% | 15.1% | met |
-| drift_margin (own row) | at least 0 mV | ring | -11.7 mV | -215 mV | +74 mV | pending, missed at tt and ss |
-| ring_start, vc = 0 (own row) | at least 10 MHz | ring | 198 MHz | 144 MHz | 269 MHz | met |
-| trim_range_low | at most -30% | bias | -31.58% | -31.59% | -31.57% | met |
-| trim_range_high | at least 30% | bias | 31.12% | 31.14% | 31.11% | met |
-| trim_step | at most 0.5% | bias | 0.494% | 0.495% | 0.494% | met |
-| comparator_output (own row) | at most 0.1% | comparator | 0.028% | 0.048% | 0.026% | met |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | logic bench, RTL around the model | 0, 49, 0 | | | met |
+| ceff_supply, drawn converter | at most 0.5% | converter, extracted (CI) | 0.186% | 0.181% | 0.164% | met |
+| converter_start, after the bias (own row) | at most 1.0 us | converter, extracted (CI) | 0.569 us | 0.062 us | 1.189 us | pending, missed at ff |
+| temp_span, own check | at most 2.5% | refpath, primary set, converter extracted (CI) | 1.29% | 1.33% | 1.04% | met (own check) |
+| supply_shift, own check | at most 1% | refpath, primary set, converter extracted (CI) | 0.190% | 0.179% | 0.044% | met (own check) |
+| trim_code, primary set | 8 to 120 | refpath, primary set, converter extracted (CI) | 59 | 115 | 13 | printed by the own check |
+| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL, converter extracted | 0.188% (code 59, CI) | 0.017% (code 120) | 0.062% (code 10) | met |
+| lock_time from en | at most 8 us | model with the RTL, converter extracted | 5.46 us (CI) | 7.39 us | 5.45 us | met |
+| bandwidth | at most 1000 kHz | model, converter extracted | 256 kHz (CI) | 170 kHz | 432 kHz | met |
+| phase_margin (own row) | at least 50 deg | model, converter extracted | 66.3 (CI) | 69.8 | 59.3 | met |
+| overshoot (own row) | at most 10% | model, converter extracted | 3.04% (CI) | 0.86% | 10.47% | pending, missed at ff |
+| lock_early (own row) | 0 | model with the RTL, converter extracted | 0 (CI) | 0 | 0 | met |
+| lock, hold error | at most 0.2% | loop, transistors, schematic (2d3533c and ss, ff sim) | 0.064% | 0.096% | 0.054% | not yet run on the extraction |
+| start_offset | at least 10% | loop, schematic | 10.00% | 13.73% | 24.42% | not yet run on the extraction |
+| lock_detect | at least 1 | loop, schematic | 1 | 1 | 1 | not yet run on the extraction |
+| duty at the loaded pin | 48% to 52% | loop, schematic | 49.85% | 49.68% | 49.58% | not yet run on the extraction |
+| power | at most 1.5 mW | loop, schematic | 0.388 mW | | | not yet run on the extraction |
+| trim_loop, error at the trimmed code | at most 0.5% | loop, schematic | 0.182% | | | not yet run on the extraction |
+| model_agreement, settling time | at most 20% | loop and model, schematic | 16.6% | 7.1% | 32.9% | pending, missed at ff |
+| period_spread (own row) | at most 0.5% | loop, schematic | 0.492% | 0.105% | 0.343% | not yet run on the extraction |
+| temp_span | at most 2.5% | refpath, signoff's set, schematic | 8.70% | 8.98% | 8.56% | pending, tool: Rn has no TC there |
+| supply_shift | at most 1% | refpath, signoff's set, schematic | 0.185% | 0.070% | 0.059% | not yet run on the extraction |
+| trim_code (own row) | 8 to 120 | refpath, signoff's set, schematic | 59 | 120 | 11 | not yet run on the extraction |
+| duty_mismatch, 20 samples at tt | 48% to 52% | divbuf, schematic (2d3533c) | 49.64% to 50.35% | | | met |
+| band_span | at most 2.0 | ring, schematic (2d3533c) | 1.775 | 1.675 | 1.891 | met |
+| band_overlap | at least 10% | ring, schematic (2d3533c) | 32.4% | 24.9% | 39.7% | met |
+| band_target | at least 10% | ring, schematic (2d3533c) | 17.7% | 14.8% | 13.0% | met |
+| narrow_overlap (own row) | at least 4% | ring, schematic (2d3533c) | 11.5% | 6.8% | 15.1% | met |
+| drift_margin (own row) | at least 0 mV | ring, schematic (2d3533c) | -11.7 mV | -215 mV | +74 mV | pending, missed at tt and ss |
+| ring_start, vc = 0 (own row) | at least 10 MHz | ring, schematic (2d3533c) | 198 MHz | 144 MHz | 269 MHz | met |
+| trim_range_low | at most -30% | bias, schematic (CI) | -31.58% | -31.59% | -31.57% | met |
+| trim_range_high | at least 30% | bias, schematic (CI) | 31.12% | 31.14% | 31.11% | met |
+| trim_step | at most 0.5% | bias, schematic (CI) | 0.494% | 0.495% | 0.494% | met |
+| comparator_output (own row) | at most 0.1% | comparator, schematic (CI) | 0.028% | 0.048% | 0.026% | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | logic bench, RTL around the model (2d3533c) | 0, 49, 0 | | | met |
 | jitter, jitter_period | | | | | | pending, the noise estimate is not built |
 | flow_violations, flow_setup, flow_hold | | | | | | pending, the flow script is not built |
 
-The model's drift case (temperature swept over -40 to 125 C at the corner's
-supply, locked first at the fast end) shows no band change and no time out
-of lock at any corner, with a least margin to the wide thresholds of 252, 60
-and 171 mV at tt, ss and ff. The ring runs at 320 MHz with a Kvco of 259,
-180 and 252 MHz/V at tt, ss and ff (model fit). The loop's CPU time was
-2272 s at tt in the CI run and 2625 s and 1969 s at ss and ff, over
-the 30 minutes after which the specification's two-run form should stand.
-The lock transient at tt is in `doc/img/lock_transient_tt.png` and the
-tuning curves at tt in `doc/img/ring_tuning.png`.
+The drawn converter measures 215 by 214 um (46,048 um2) with 924 fF of
+extracted wiring capacitance, and the non-overlap generator 37 by 60 um
+(2,244 um2) with 172 fF (CI run of `signoff run signoff/converter.toml`,
+extracted layout), which ended SIGNOFF PASS: DRC clean in KLayout and Magic,
+LVS matched, and the layout fault caught by LVS. The layout is in
+`doc/img/converter_layout.png` (drawn from the GDS by `make layout-plot`),
+the lock transient at tt (schematic loop) in `doc/img/lock_transient_tt.png`
+and the tuning curves at tt in `doc/img/ring_tuning.png`.
 
 ## Sign-off
 
