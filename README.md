@@ -47,9 +47,9 @@ figures at ss and ff are from `signoff sim signoff/mekref.toml model
 --corner ss,ff` of that revision. The blocks that are not drawn (ring, bias,
 comparator, window, dividers, buffer) and the logic are unchanged since the
 CI run of revision 2d3533c, whose figures their rows keep. The transistor
-loop and the refpath bench under signoff's set had not finished on the
-extraction when this table was written, so their rows show the earlier
-schematic figures and say so. Rows marked pending are on `signoff/pending`.
+loop at tt and the refpath bench under signoff's set had not finished on
+the extraction when this table was written; the refpath rows show the
+earlier schematic figures and say so, and the loop's tt cells are empty. Rows marked pending are on `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -64,14 +64,14 @@ schematic figures and say so. Rows marked pending are on `signoff/pending`.
 | phase_margin (own row) | at least 50 deg | model, converter extracted | 66.3 (CI) | 69.8 | 59.3 | met |
 | overshoot (own row) | at most 10% | model, converter extracted | 3.04% (CI) | 0.86% | 10.47% | pending, missed at ff |
 | lock_early (own row) | 0 | model with the RTL, converter extracted | 0 (CI) | 0 | 0 | met |
-| lock, hold error | at most 0.2% | loop, transistors, schematic (2d3533c and ss, ff sim) | 0.064% | 0.096% | 0.054% | not yet run on the extraction |
-| start_offset | at least 10% | loop, schematic | 10.00% | 13.73% | 24.42% | not yet run on the extraction |
-| lock_detect | at least 1 | loop, schematic | 1 | 1 | 1 | not yet run on the extraction |
-| duty at the loaded pin | 48% to 52% | loop, schematic | 49.85% | 49.68% | 49.58% | not yet run on the extraction |
+| lock, hold error | at most 0.2% | loop, transistors, converter extracted (CI; tt not finished) | | 0.217% | 0.100% | pending, missed at ss |
+| start_offset | at least 10% | loop, converter extracted (CI) | | 13.71% | 25.07% | met at ss and ff |
+| lock_detect | at least 1 | loop, converter extracted (CI) | | 1 | 1 | met at ss and ff |
+| duty at the loaded pin | 48% to 52% | loop, converter extracted (CI) | | 49.67% | 49.63% | met at ss and ff |
 | power | at most 1.5 mW | loop, schematic | 0.388 mW | | | not yet run on the extraction |
 | trim_loop, error at the trimmed code | at most 0.5% | loop, schematic | 0.182% | | | not yet run on the extraction |
-| model_agreement, settling time | at most 20% | loop and model, schematic | 16.6% | 7.1% | 32.9% | pending, missed at ff |
-| period_spread (own row) | at most 0.5% | loop, schematic | 0.492% | 0.105% | 0.343% | not yet run on the extraction |
+| model_agreement, settling time | at most 20% | loop and model, converter extracted (CI) | | 8.7% | 20.3% | pending, missed at ff |
+| period_spread (own row) | at most 0.5% | loop, converter extracted (CI) | | 0.117% | 0.420% | met at ss and ff |
 | temp_span | at most 2.5% | refpath, signoff's set, schematic | 8.70% | 8.98% | 8.56% | pending, tool: Rn has no TC there |
 | supply_shift | at most 1% | refpath, signoff's set, schematic | 0.185% | 0.070% | 0.059% | not yet run on the extraction |
 | trim_code (own row) | 8 to 120 | refpath, signoff's set, schematic | 59 | 120 | 11 | not yet run on the extraction |
