@@ -390,6 +390,26 @@ class Leaf:
         self.box(BOUNDARY, edge, 0.0, self.right + 0.6, self.top + 0.6)
 
 
+def phase_row(leaf, phase, late):
+    """One phase's nor, drivers and the gap cell that holds off the other phase."""
+    own, other = phase, 3 - phase
+    leaf.row([
+        (f"xmn_ph{own}b", "n", 0.64, 0.15, f"ph{own}b", f"raw{own}", "vss"),
+        (f"xmn_ph{own}", "n", 0.84, 0.15, f"ph{own}", f"pre{own}", "vss"),
+        (f"xmn_pre{own}", "n", 0.84, 0.15, f"pre{own}", f"raw{own}", "vss"),
+        (f"xmn_raw{own}a", "n", 0.42, 0.15, f"raw{own}", late, "vss"),
+        (f"xmn_raw{own}b", "n", 0.42, 0.15, f"raw{own}", f"guard{other}", "vss"),
+        (f"xmn_gap{other}", "n", 0.42, 1, f"guard{other}", f"gap{other}", "vss"),
+        (f"xmp_gap{other}", "p", 0.84, 1, f"guard{other}", f"gap{other}", "vdd"),
+        (f"xmp_raw{own}b", "p", 1.26, 0.15, f"raw{own}", f"guard{other}", f"raw{own}_mid"),
+        (f"xmp_raw{own}a", "p", 1.26, 0.15, f"raw{own}_mid", late, "vdd"),
+        (f"xmp_pre{own}", "p", 1.68, 0.15, f"pre{own}", f"raw{own}", "vdd"),
+        (f"xmp_ph{own}", "p", 1.68, 0.15, f"ph{own}", f"pre{own}", "vdd"),
+        (f"xmp_ph{own}b", "p", 1.26, 0.15, f"ph{own}b", f"raw{own}", "vdd"),
+        (f"xr_gap{other}", "res", 0.35, [1.65, 1.65, 1.65], f"ph{other}b", f"gap{other}"),
+    ])
+
+
 def nonoverlap():
     leaf = Leaf("nonoverlap")
 
@@ -410,36 +430,8 @@ def nonoverlap():
         ("xmp_sampleb", "p", 1.26, 0.15, "sample", "ph2b", "sample_mid"),
         ("xr_late", "res", 0.35, [2.0, 1.9, 2.0], "clkb", "ramp"),
     ])
-    leaf.row([
-        ("xmn_ph1b", "n", 0.64, 0.15, "ph1b", "raw1", "vss"),
-        ("xmn_ph1", "n", 0.84, 0.15, "ph1", "pre1", "vss"),
-        ("xmn_pre1", "n", 0.84, 0.15, "pre1", "raw1", "vss"),
-        ("xmn_raw1a", "n", 0.42, 0.15, "raw1", "lateb", "vss"),
-        ("xmn_raw1b", "n", 0.42, 0.15, "raw1", "guard2", "vss"),
-        ("xmn_gap2", "n", 0.42, 1, "guard2", "gap2", "vss"),
-        ("xmp_gap2", "p", 0.84, 1, "guard2", "gap2", "vdd"),
-        ("xmp_raw1b", "p", 1.26, 0.15, "raw1", "guard2", "raw1_mid"),
-        ("xmp_raw1a", "p", 1.26, 0.15, "raw1_mid", "lateb", "vdd"),
-        ("xmp_pre1", "p", 1.68, 0.15, "pre1", "raw1", "vdd"),
-        ("xmp_ph1", "p", 1.68, 0.15, "ph1", "pre1", "vdd"),
-        ("xmp_ph1b", "p", 1.26, 0.15, "ph1b", "raw1", "vdd"),
-        ("xr_gap2", "res", 0.35, [1.65, 1.65, 1.65], "ph2b", "gap2"),
-    ])
-    leaf.row([
-        ("xmn_ph2b", "n", 0.64, 0.15, "ph2b", "raw2", "vss"),
-        ("xmn_ph2", "n", 0.84, 0.15, "ph2", "pre2", "vss"),
-        ("xmn_pre2", "n", 0.84, 0.15, "pre2", "raw2", "vss"),
-        ("xmn_raw2a", "n", 0.42, 0.15, "raw2", "late", "vss"),
-        ("xmn_raw2b", "n", 0.42, 0.15, "raw2", "guard1", "vss"),
-        ("xmn_gap1", "n", 0.42, 1, "guard1", "gap1", "vss"),
-        ("xmp_gap1", "p", 0.84, 1, "guard1", "gap1", "vdd"),
-        ("xmp_raw2b", "p", 1.26, 0.15, "raw2", "guard1", "raw2_mid"),
-        ("xmp_raw2a", "p", 1.26, 0.15, "raw2_mid", "late", "vdd"),
-        ("xmp_pre2", "p", 1.68, 0.15, "pre2", "raw2", "vdd"),
-        ("xmp_ph2", "p", 1.68, 0.15, "ph2", "pre2", "vdd"),
-        ("xmp_ph2b", "p", 1.26, 0.15, "ph2b", "raw2", "vdd"),
-        ("xr_gap1", "res", 0.35, [1.65, 1.65, 1.65], "ph1b", "gap1"),
-    ])
+    phase_row(leaf, 1, "lateb")
+    phase_row(leaf, 2, "late")
     leaf.finish(["vdd", "vss", "clk", "ph1", "ph1b", "ph2", "ph2b", "sample"])
     return leaf
 
