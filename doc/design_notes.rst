@@ -413,7 +413,11 @@ Singular matrix between short resistor segments
    of those runs repeat the warning at -5 C at tt and -40 C at ff in plain
    ngspice. The two source resistors are now single segments, whose bottom
    end rises beside the body, and the same operating points then solve
-   without it at every corner and temperature of the bench.
+   without it at every corner and temperature of the bench. In
+   ``signoff sim signoff/mekref.toml refpath --corner tt,ss,ff`` of that
+   layout the bench passed the steps where the CI run had stopped (70 C
+   at tt, 125 C and 1.71 V at ss, -40 C at ff) and trimmed to codes 58,
+   120 and 10.
 
 Start at ff on the extraction (open)
    On the extraction the converter reaches 1% of its running current
