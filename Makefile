@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mekref.toml
 PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 
-.PHONY: setup gds loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary layout-plot plots clean
+.PHONY: setup gds loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -20,6 +20,8 @@ $(EXTRACTED) &: $(GDS) circuits/converter.spice circuits/nonoverlap.spice signof
 	signoff extract signoff/converter.toml converter nonoverlap
 
 gds: $(GDS)
+
+extracted: $(EXTRACTED)
 
 # the transistor loop at one corner, its figures and its lock transient
 # signoff sim exits 1 while any row is missed or unmeasured, so the run is

@@ -450,10 +450,12 @@ class Bench:
             converter = period_means(time, self.session.vector("i(vicnv)"), begin, period, count)
 
             # from its power-up state at -40 C the extracted converter draws no current
-            # for up to 1.9 us, so the readings begin once it does
-            idle = np.flatnonzero(converter <= 0)
-            if idle.size:
-                begin += (idle[-1] + 1) * period
+            # for up to 1.9 us, so the readings begin once it does; a period without
+            # current after that still fails in balance()
+            started = np.flatnonzero(converter > 0)
+            leading = started[0] if started.size else count
+            if leading:
+                begin += leading * period
                 windows = 2
                 time = self._advance(max(begin + windows * WINDOW * period, time[-1] + period))
                 continue
@@ -725,7 +727,7 @@ def main():
         paths = [bias] + [EXTRACTED.get(cell, ROOT / "circuits" / f"{cell}.spice") for cell in CELLS[1:]]
         missing = [str(path) for path in paths if not path.exists()]
         if missing:
-            raise SimulationError(f"no netlist {', '.join(missing)}; make extracted writes the drawn ones")
+            raise SimulationError(f"no netlist {', '.join(missing)}; make extracted writes the drawn ones from their GDS")
         models += [f".include {path}" for path in paths]
         netlist_text = bias.read_text()
     else:
