@@ -3,7 +3,11 @@ CORNER ?= tt
 CONFIG := signoff/mekref.toml
 PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 
-.PHONY: setup gds loop test pytest signoff pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
+# every configuration in signoff/ but the locked limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
+.PHONY: setup gds loop test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -42,20 +46,20 @@ loop: setup $(GDS)
 test: setup
 	@$(MAKE) --no-print-directory $(GDS) $(EXTRACTED)
 	@$(MAKE) --no-print-directory pytest
-	@$(MAKE) --no-print-directory -j 2 --output-sync=target refpath-primary signoff; status=$$?; \
+	@$(MAKE) --no-print-directory -j $(words refpath-primary $(SIGNOFF_RUNS)) --output-sync=target \
+	  refpath-primary $(SIGNOFF_RUNS); status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "wall time, pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: $(GDS)
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "wall time, signoff run $$config: $$(( $$(date +%s) - start )) s"; \
-	done
+# the configurations run side by side, and signoff shares the cores among its runs
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: $(GDS)
+	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
+	echo "wall time, signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -63,12 +67,18 @@ pending:
 
 # the refpath bench on the kit's primary model set, which applies res_xhigh_po's
 # temperature coefficient; it fails on a miss that signoff/pending does not list
+# it runs beside signoff in CI at a lower priority, so that signoff's loop runs,
+# the longest of all, keep their cores
 refpath-primary: $(EXTRACTED)
-	@start=$$(date +%s); $(PYTHON) -m mekref.refpath --primary --dir build/refpath/primary; status=$$?; \
+	@start=$$(date +%s); nice -n 10 $(PYTHON) -m mekref.refpath --primary --dir build/refpath/primary; status=$$?; \
 	echo "wall time, refpath on the primary set: $$(( $$(date +%s) - start )) s"; exit $$status
 
-ring bias comparator divbuf converter: $(GDS)
+ring bias comparator divbuf: $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the converter's bench belongs to the drawn converter's configuration
+converter: $(GDS)
+	signoff sim signoff/converter.toml converter --corner $(CORNER)
 
 # the logic bench runs at no corner
 logic: setup

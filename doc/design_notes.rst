@@ -429,7 +429,27 @@ Start at ff on the extraction (open)
    0.7%. Neither a stronger boost tail (xrta and xrtb at half length) nor
    the bias current (xrb) moved the figure, and removing every wiring
    capacitance of the extraction leaves 0.69 us, so the finger bins share
-   the cause. The row stands on the pending list.
+   the cause.
+
+   A run at ff, 1.89 V of the extracted converter alone (its bench's deck
+   with more nodes saved) shows the cause of the release step: while
+   start is high the boost holds comp 4.7 mV above gate_sense, where the
+   loop alone holds it 1.2 mV above, so at the release comp must move
+   2.5 mV and icnv swings -1.1% and then +1.4% over the next three
+   periods. A third attempt put a switched resistor of Rz / 3 (xhigh_po,
+   l = 50 um, behind a minimum nfet on start) in place of the
+   transconductor, which has no offset to release: in the same run, on
+   the extracted netlist with the boost's output switch tied off and the
+   two devices added, icnv came within 1% only 2.1 us after en, because the op amp's 1.1 uA alone
+   must then slew Cc from vdd, where the boost's own 6 uA tail did it
+   before. It was not kept. A fourth run held the boost's output switch
+   closed until its tail had faded (the switch driven from boost_off at
+   1.3 V by an ideal source in the extracted netlist), so that comp would
+   leave the boost's offset slowly: the offset grew as the tail faded,
+   comp moved 10 mV, and icnv swung -1.7% and +3.0%. After these attempts
+   the row stands on the pending list with its figure; the offset itself
+   (the pair's drains and the mirror diode at -40 C) is where the next
+   attempt starts.
 
 comparator
 ----------
@@ -608,12 +628,17 @@ refpath bench
 -------------
 
 Converter idle at -40 C
-   From the power-up state (x near 1.4 V) the extracted converter draws no
-   current for up to 1.9 us at -40 C on the primary set, so the first
-   reading window after the start count held periods of zero converter
-   current and the balance could not be formed. The bench now begins its
-   readings after the last such period, and still needs a settled reading
-   within its limit of windows.
+   The bench started each run from an operating point with en low, which
+   leaves x near 1.4 V, and at -40 C the extracted converter then drew
+   nothing for up to 1.9 us while the dumps brought x down to vr. A
+   first fix began the readings at the first period with current, but in
+   the CI run of revision 3e3d020 the own check at tt failed at -40 C:
+   the first period held 5 nA and later ones a few nA of either sign. The
+   bench now starts every run from the converter's power-up state, as
+   its own bench does (Cb empty, comp and gate at vdd), and any period
+   without current fails the reading. In a run at tt, -40 C on the
+   primary set the converter then draws its current from 0.6 us, and the
+   first reading at 27 C settles in 3.3 us where it took 5.7 us.
 
 Period averages lost a time step
    Averaging over the samples inside each clock period drops up to one step
@@ -632,7 +657,14 @@ Cost
    7 us after en to settle within 1e-4 (see the converter's kicks and
    dither) and each simulated microsecond costs 12 to 20 s. The mismatch
    samples of the trimmed code at the passive corners would cost about 2.4
-   hours and are not run.
+   hours and are not run. On the extracted converter a corner of the own
+   check took 1960, 2020 and 2630 s of CPU at tt, ss and ff (runs of the
+   power-up start beside five other simulations), about 45 s a simulated
+   microsecond: the drawn converter brings its fingers, its dummies and 35
+   resistor segments as separate devices, where the schematic had 52
+   lines. A maximum step of 1 or 2 ns in place of 0.5 ns saved only 27%
+   and 36% at tt, -40 C, moved the balance by 0.009% and 0.021%, and let
+   one-period kicks of 0.2% into the readings, so the step stays.
 
 model
 -----

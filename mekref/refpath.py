@@ -398,6 +398,10 @@ def deck(models, pair):
         "",
         # res_xhigh_po's voltage law has a false solution at hundreds of volts
         ".nodeset v(xbias.src)=0.5 v(xbias.gate)=1.1",
+        # power-up state of the converter, as in its own bench: cb empty, and comp
+        # and gate at vdd because cc hangs from vdd. an operating point leaves x
+        # near 1.4 v instead, and the dumps then take up to 2 us to bring it down
+        ".ic v(xconverter.x)=0 v(xconverter.comp)={vdd} v(xconverter.gate)={vdd}",
         ".options method=trap bypass=0",
         ".end",
     ]) + "\n"
@@ -449,16 +453,6 @@ class Bench:
             error = period_means(time, self.session.vector("i(vmeter)"), begin, period, count)
             converter = period_means(time, self.session.vector("i(vicnv)"), begin, period, count)
 
-            # from its power-up state at -40 C the extracted converter draws no current
-            # for up to 1.9 us, so the readings begin once it does; a period without
-            # current after that still fails in balance()
-            started = np.flatnonzero(converter > 0)
-            leading = started[0] if started.size else count
-            if leading:
-                begin += leading * period
-                windows = 2
-                time = self._advance(max(begin + windows * WINDOW * period, time[-1] + period))
-                continue
             estimates = balance(self.frequency, error, converter)
             value = settled_value(estimates)
             if value is not None:
@@ -494,6 +488,9 @@ class Bench:
     def power_up(self, temp, vdd, code, guess):
         """A new run from power-up. guess(pair_ohm) gives the clock from the pair's resistance."""
         self.session.command("destroy all")
+        # the power-up state follows the supply of the run
+        self.session.command(f"alterparam vdd={vdd}")
+        self.session.command("reset")
         self.session.command(f"option temp={temp}")
         for command in source_levels(vdd, TARGET) + code_levels(vdd, code):
             self.session.command(command)

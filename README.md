@@ -112,7 +112,8 @@ The specification's limits are locked in `signoff/mekref.limits.toml`, which
 `signoff/converter.toml` includes. `signoff/mekref.toml` lists the nine leaf
 blocks (the converter and the non-overlap generator with their layout, so
 every bench simulates their extraction), the benches, the project's own rows
-and three faults:
+and two faults; the converter's bench, its own row converter_start and the
+third circuit fault belong to `signoff/converter.toml`:
 
 | Bench | Kind | What it runs |
 |---|---|---|
@@ -120,7 +121,6 @@ and three faults:
 | bias | deck | reference current at every trim code |
 | comparator | deck | output current of the comparator over the control window |
 | divbuf | deck | div2, div16 and the buffer into 200 fF, duty at the pin, 20 mismatch samples |
-| converter | deck | converter with its non-overlap generator, bias and comparator: start time after the bias, and Ceff over 1.71 to 1.89 V |
 | refpath | command | bias, converter and comparator trimmed at 27 C and 1.8 V, then swept over -40 to 125 C and 1.71 to 1.89 V at that code |
 | model | command | short block runs at the corner, the fit, and the sampled model with the RTL in Icarus: lock time from en, trim, bandwidth, phase margin, overshoot, lock only inside 0.2%, and the temperature drift case |
 | loop | command | the same fit, the trim search on it, then the whole transistor loop from a 10%-off start in manual entry at the trimmed code with the logic in d_cosim, and the comparison with the model |
@@ -130,14 +130,21 @@ and three faults:
 |---|---|---|
 | logic_lock_count | lock after 16 in-window samples | logic_bench |
 | model_cc_area | integrating capacitor at a tenth of its area | phase_margin (model) |
-| converter_boost_inputs | start boost's pair inputs swapped, in the schematic and the layout | converter_start |
 
 `signoff/converter.toml` (kind analog) judges the two drawn cells: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS with netgen, their
-extraction, and the row ceff_supply from the converter bench on that
-extraction at every corner. The bias and the comparator enter its bench from
-their schematics. Its fault, converter_layout_cascode, wires one finger of the
-copy's cascode to the wrong branch and must fail LVS.
+extraction, and the rows ceff_supply and converter_start (its own row) from
+the converter bench on that extraction at every corner. The bias and the
+comparator enter its bench from their schematics.
+
+| Bench | Kind | What it runs |
+|---|---|---|
+| converter | deck | converter with its non-overlap generator, bias and comparator: start time after the bias, and Ceff over 1.71 to 1.89 V |
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| converter_layout_cascode | one finger of the copy's cascode wired to the wrong branch | lvs |
+| converter_boost_inputs | start boost's pair inputs swapped, in the schematic and the layout | converter_start |
 
 Under signoff's combined model set ngspice drops res_xhigh_po's temperature
 coefficient, so temp_span stands pending with a 'tool:' reason. The refpath
@@ -153,9 +160,10 @@ ngspice, Icarus Verilog, Yosys, the SKY130 PDK and `signoff` on the path).
 The first runs the typical transistor loop, prints its figures and writes
 `doc/img/lock_transient_tt.png`. It exits 0 once the run is complete,
 whatever rows stand unmet, and fails when the run itself fails. The second
-runs what CI runs: the Python tests, the refpath bench on the primary set
-beside `signoff run` on every configuration in `signoff/`, and the list of
-open items.
+runs what CI runs: the Python tests, then the refpath bench on the primary
+set and `signoff run` on every configuration in `signoff/`, all side by side
+(the refpath bench at a lower priority, so that the transistor loop runs,
+the longest of all, keep their cores), and the list of open items.
 
 ```
 make loop
