@@ -61,7 +61,7 @@ xmoin sink_out run cc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmoip sink_out parked cc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as source switch
 
 * integrating capacitor
-xcc cc vss sky130_fd_pr__cap_mim_m3_1 w=30.67 l=30.67 $ 1.9 pf
+xcc cc vss sky130_fd_pr__cap_mim_m3_1 w=33.6 l=33.6 $ 2.3 pf keeps the overshoot under 6% where kvco is steepest, at ff and -40 c
 cw_cc cc vss 5f $ wire
 
 * mode and switch control
@@ -108,7 +108,7 @@ xmdmp vc close vc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 xmidn dummy_gate close vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min logic
 xmidp dummy_gate close vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
 cw_dummy_gate dummy_gate vss 1f $ wire
-xch vc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf, a tenth of cc
+xch vc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf, a twelfth of cc
 cw_vc vc vss 3f $ wire
 
 * park divider, on only while parked

@@ -103,6 +103,16 @@ Hold creep from device bypass
    bench with the logic now reads a period spread of 0.492% at tt (CI run),
    0.105% at ss and 0.343% at ff (signoff sim runs).
 
+Converter started from an operating point
+   The loop deck's operating point, with en low, left the converter's x
+   near 1.4 V, while the model's fit, the converter bench and the refpath
+   bench start it from its power-up state (Cb empty, comp and gate at
+   vdd), which is the state the part has since its ring runs before en.
+   From x near 1.4 V the dumps alone bring x down, which took up to 2 us at
+   -40 C in the refpath bench, and the converter current then settled with
+   a slower tail. The loop deck now starts the converter from the power-up
+   state too.
+
 Cost of the transistor loop
    The settling run (3.6 us of transient, about 17,000 time points a
    microsecond at 4.4 Newton iterations each, on about 650 MOSFETs) took the
@@ -524,6 +534,19 @@ Park levels reached in one converter period
    uses, ss is still 14.6 mV off at 0.4 vdd and 13.2 mV off at mid-window,
    because the follower that must pull has its gate released from the rail
    and slews for about 40 ns first.
+
+Overshoot at ff under signoff's set
+   With Cc at 1.9 pF the model read 10.4% of overshoot at ff (bandwidth
+   432 kHz, phase margin 59.4 deg). Trimmed at 27 C and 1.8 V, the part
+   balances 3.3% fast at -40 C and 1.89 V under signoff's set, where Rn
+   has no temperature coefficient, and that lock falls near the top of
+   band 0, where Kvco is 426 MHz/V. Cc is now 2.3 pF (w = l = 33.6 um).
+   On the fitted parameter sets of that revision's runs (signoff sim of
+   the loop bench at ff, the CI model runs at tt and ss) with Cc scaled by
+   1.2, the model gives 5.5% of overshoot and 63.3 deg at ff, 0.77% at tt,
+   and a lock time of 7.53 us at ss against 7.39 us, under the 8 us of
+   the specification. Scaled by 1.3 it gives 3.8% at ff but 7.54 us at
+   ss, so 1.2 was kept. The hold capacitor stays at 0.2 pF.
 
 window
 ------

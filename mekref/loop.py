@@ -325,8 +325,12 @@ def loop_deck(models, logic, vdd, stop, hold, ring_node):
         "t_rise=100p t_fall=100p)",
         "",
         # the ring's operating point is balanced on a threshold, so one node
-        # is pulled down to start it
-        f".ic v({ring_node})=0",
+        # is pulled down to start it. the ring runs before en, so the converter
+        # has been dumping with vr at 0 since power-up: x empty, the integrator
+        # and the pfet gate at vdd, as the model's fit starts it. an operating
+        # point would leave x near 1.4 v instead
+        f".ic v({ring_node})=0 v(xdut.xconverter.x)=0 v(xdut.xconverter.comp)={vdd:.4g} "
+        f"v(xdut.xconverter.gate)={vdd:.4g}",
         # no device bypass: it drops part of the gate charge that the
         # starving devices return each ring cycle, and that charge piled up
         # on the held vc as a creep of 3 mV a converter period
