@@ -48,6 +48,8 @@ LOCK_SAMPLES = 32
 WRITE_CYCLES = 3
 WRITE_LIMIT = 64
 LOGIC_DELAY = 5e-9
+# niceness of the runs that share the machine with the transistor loop
+GIVE_WAY = 5
 
 # block inputs that the logic drives, and the d_cosim output vector,
 # most significant bit first as the wrapper packs it
@@ -688,6 +690,10 @@ def main():
     if not args.corner or not args.dir:
         parser.error("needs a corner and a run folder (signoff sets both)")
 
+    # the transistor loop is the longest run of a sign-off, and the model bench
+    # runs beside it with the same block runs, so the model bench gives way
+    if args.stage == "model":
+        os.nice(GIVE_WAY)
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")

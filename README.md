@@ -161,9 +161,11 @@ The first runs the typical transistor loop, prints its figures and writes
 `doc/img/lock_transient_tt.png`. It exits 0 once the run is complete,
 whatever rows stand unmet, and fails when the run itself fails. The second
 runs what CI runs: the Python tests, then the refpath bench on the primary
-set and `signoff run` on every configuration in `signoff/`, all side by side
-(the refpath bench at a lower priority, so that the transistor loop runs,
-the longest of all, keep their cores), and the list of open items.
+set and `signoff run` on every configuration in `signoff/`, all side by side,
+and the list of open items. The transistor loop runs are the longest of
+all, so everything beside them runs at a lower priority: the refpath own
+check at niceness 10, and the converter's configuration and the model and
+refpath benches at 5.
 
 ```
 make loop
