@@ -60,9 +60,13 @@ signoff: $(SIGNOFF_RUNS)
 # the drawn converter's configuration gives way to mekref.toml's transistor loop
 # runs, which are the longest of all
 NICENESS_converter := 5
+# mekref.toml starts more runs at once than there are cores, so that the refpath
+# runs need not wait for slots behind the model runs; the loop runs keep their
+# cores by priority
+JOBS_mekref := 12
 
 $(SIGNOFF_RUNS): signoff-%: $(GDS)
-	@start=$$(date +%s); nice -n $(or $(NICENESS_$*),0) signoff run signoff/$*.toml; status=$$?; \
+	@start=$$(date +%s); nice -n $(or $(NICENESS_$*),0) signoff run $(if $(JOBS_$*),-j $(JOBS_$*)) signoff/$*.toml; status=$$?; \
 	echo "wall time, signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:

@@ -136,6 +136,33 @@ Cost of the transistor loop
    ff     1993         2.46
    ====== ============ ============
 
+CI past its two hours
+   The CI run of revision 3e3d020 ran out of its 7200 s during the faults
+   check of ``signoff/mekref.toml``: the two configurations ran one after
+   the other, the refpath bench at ss passed its 60 minutes, and in the
+   first half hour about 23 simulations shared the 8 cores, because the
+   model and loop benches each fit the blocks with two simulations at a
+   time beside every other run, so the transistor loop at ss, the longest
+   run, started late and ran slowly. The configurations now run side by
+   side, the refpath bench starts from the converter's power-up state (its
+   first reading at tt settles in 3.3 us where it took 5.7 us), the
+   converter's bench runs in its own configuration only, and every run
+   beside the transistor loop gives way to it (niceness 5 for the model and
+   refpath benches and the converter's configuration, 10 for the refpath
+   own check). In a CI run of revision 31f2767 on this basis, the refpath
+   runs had still not started after 40 minutes, behind nine model and loop
+   runs, of
+   which the model bench alone makes six (three corners and three at 27 C
+   and 1.8 V for the trim row), and that the same block fits ran up to
+   three times: the loop and model benches at a corner, the trim fits at
+   27 C, and the model runs at 27 C read identical netlists. A fit is now
+   kept under a hash of everything it reads (the netlists and headers
+   without their comments, the conditions and the fit's own source) in
+   ``build/fit_cache``, and a bench that asks for a fit in progress waits
+   for it: 13 fits become 5. Each bench runs its corner's fit and the
+   trim's fit side by side, and ``signoff/mekref.toml`` runs with 12 slots
+   so that the refpath runs start at once.
+
 ring
 ----
 

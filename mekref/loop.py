@@ -602,29 +602,36 @@ def trim_models(folder, models):
     return lines
 
 
-def trim_params(folder, models, corner, params):
-    """Model for the factory trim: the corner's own fit where the corner is
-    at 27 C and 1.8 V, else a fit of the same blocks at 27 C and 1.8 V."""
+def trim_fit(folder, models, corner):
+    """Fit for the factory trim, at 27 C and 1.8 V, or None where the corner
+    already stands there and its own fit serves."""
     from mekref import model_bench
 
     lines = trim_models(folder, models)
     if lines is None:
-        return params
-    saved = os.environ.get("SIGNOFF_TEMP")
-    os.environ["SIGNOFF_TEMP"] = f"{TRIM_TEMP:g}"
-    try:
-        return model_bench.fit(folder / "fit_trim", lines, corner, TRIM_VDD)
-    finally:
-        os.environ["SIGNOFF_TEMP"] = saved
+        return None
+    return model_bench.fit(folder / "fit_trim", lines, corner, TRIM_VDD, temp=TRIM_TEMP)
 
 
-def transistor_loop(folder, models, params, corner, vdd, stop_us, ring_node):
+def fits(folder, models, corner, vdd):
+    """The corner's fit and the trim's fit, run side by side: (params, trim params)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from mekref import model_bench
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        own = pool.submit(model_bench.fit, folder / "fit", models, corner, vdd)
+        trim = pool.submit(trim_fit, folder, models, corner)
+        params, trimmed = own.result(), trim.result()
+    return params, trimmed if trimmed is not None else params
+
+
+def transistor_loop(folder, models, params, trim_params, corner, vdd, stop_us, ring_node):
     from mekref import rtl
 
     # trim on the model at 27 C and 1.8 V, through the logic's own search
     params.save(folder / "params.json")
     params_path = folder / "params_trim.json"
-    trim_params(folder, models, corner, params).save(params_path)
+    trim_params.save(params_path)
     trim = rtl.run("trim", params_path, folder / "trim")
     if "code" not in trim:
         raise RuntimeError("the trim case gave no code")
@@ -707,8 +714,8 @@ def main():
     if args.stage == "model":
         figures = model_bench.run(folder, models, args.corner, vdd)
     else:
-        params = model_bench.fit(folder / "fit", models, args.corner, vdd)
-        figures = transistor_loop(folder, models, params, args.corner, vdd,
+        params, trim = fits(folder, models, args.corner, vdd)
+        figures = transistor_loop(folder, models, params, trim, args.corner, vdd,
                                   args.stop_us, args.ring_node)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

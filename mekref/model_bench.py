@@ -189,13 +189,13 @@ def printed(text, names):
 # decks
 
 class Bench:
-    def __init__(self, folder, models, corner, vdd):
+    def __init__(self, folder, models, corner, vdd, temp=None):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.models = list(models)
         self.corner = corner
         self.vdd = vdd
-        self.temp = self._temp()
+        self.temp = self._temp() if temp is None else float(temp)
         self.supplies = [supply for supply in DRIFT_SUPPLIES if abs(supply - vdd) > 1e-9]
         netlist = os.environ.get("SIGNOFF_NETLIST")
         self.circuits = [line for line in self.models if self._is_circuit(line, netlist)]
@@ -614,9 +614,64 @@ class Bench:
         return levels
 
 
-def fit(folder, models, corner, vdd):
-    """Block runs at the corner and the model parameters they give."""
-    bench = Bench(folder, models, corner, vdd)
+# the model and loop benches of one sign-off fit the same blocks under the same
+# conditions, so a fit is kept under a key of everything it reads and made once
+FIT_CACHE = ROOT / "build" / "fit_cache"
+FIT_SOURCES = ("model_bench.py", "model.py", "kit.py", "edges.py", "loop.py")
+
+
+def spice_text(line):
+    """A model line with the text of a file it includes, comments dropped."""
+    words = line.split(None, 1)
+    if len(words) == 2 and words[0].lower() == ".include":
+        path = Path(words[1].strip().strip('"'))
+        if path.is_file() and not str(path).startswith(os.environ.get("PDK_ROOT", "\0")):
+            kept = [raw.strip() for raw in path.read_text(errors="replace").splitlines()]
+            return "\n".join(text for text in kept if text and not text.startswith("*"))
+    return line.strip()
+
+
+def fit_key(models, corner, vdd, temp):
+    import hashlib
+
+    digest = hashlib.sha256()
+    for name in FIT_SOURCES:
+        digest.update((Path(__file__).parent / name).read_bytes())
+    digest.update(repr((corner, float(vdd), None if temp is None else float(temp),
+                        bool(os.environ.get("SIGNOFF_HEADER")))).encode())
+    for line in models:
+        digest.update(spice_text(line).encode() + b"\0")
+    return digest.hexdigest()[:32]
+
+
+def fit(folder, models, corner, vdd, temp=None, cache=FIT_CACHE):
+    """fit_runs, or the parameters that the same fit already gave. A second
+    bench that asks while the first still runs waits for it."""
+    import fcntl
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    key = fit_key(models, corner, vdd, temp if temp is not None else os.environ.get("SIGNOFF_TEMP"))
+    cache.mkdir(parents=True, exist_ok=True)
+    kept = cache / f"{key}.json"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            log(f"fit at {corner}: the same fit was made before, read from {kept}")
+            (folder / "fit_source.txt").write_text(f"parameters read from {kept}, a fit of the same inputs\n")
+            return Params.load(kept)
+        params = fit_runs(folder, models, corner, vdd, temp)
+        params.save(folder / "fit.json")
+        partial = cache / f"{key}.partial"
+        params.save(partial)
+        partial.replace(kept)
+        return params
+
+
+def fit_runs(folder, models, corner, vdd, temp=None):
+    """Block runs at the corner and the model parameters they give. temp
+    stands in for the run's own temperature where the lines were moved."""
+    bench = Bench(folder, models, corner, vdd, temp)
     log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V")
     log(f"ring, comparator, window, bias codes, converter start and supply drift: {bench.set_name}")
     log("reference drift over temperature: the kit's primary set (mekref.kit.primary_lines)")
@@ -762,17 +817,16 @@ def fast_end(model, code, band):
 
 def run(folder, models, corner, vdd):
     folder = Path(folder)
-    params = fit(folder, models, corner, vdd)
+    # the code that the factory trim leaves, from a fit at 27 C and 1.8 V where the
+    # corner stands elsewhere, run at the corner's conditions; both fits run at once
+    from mekref import loop
+    params, trim = loop.fits(folder, models, corner, vdd)
     params.data["generated_by"] = "python3 -m mekref.loop --stage model (bench model)"
     params_path = folder / "params.json"
     params.save(params_path)
     params = Params.load(params_path)
-
-    # the code that the factory trim leaves, from a fit at 27 C and 1.8 V where the
-    # corner stands elsewhere, run at the corner's conditions
-    from mekref import loop
     trim_path = folder / "params_trim.json"
-    loop.trim_params(folder, models, corner, params).save(trim_path)
+    trim.save(trim_path)
     trim_model = Loop(Params.load(trim_path))
     trim_model.temp, trim_model.vdd = TRIM_TEMP, TRIM_VDD
     code = nearest_code(trim_model, TARGET_RING_HZ)

@@ -1,0 +1,94 @@
+"""The loop and model benches' two fits, the corner's and the trim's, with the fit replaced."""
+
+import threading
+
+from mekref import loop, model_bench
+
+
+def fake_fits(monkeypatch, tmp_path, temp, vdd):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* run\n.temp {temp}\n.param vdd={vdd}\n.include models.spice\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    calls, lock = [], threading.Lock()
+
+    def fit(folder, models, corner, supply, temp=None):
+        with lock:
+            calls.append((folder.name, list(models), corner, supply, temp))
+        return {"folder": folder.name, "temp": temp}
+
+    monkeypatch.setattr(model_bench, "fit", fit)
+    models = [f".include {header}", ".include cells.spice"]
+    return loop.fits(tmp_path, models, "ss", vdd), calls
+
+
+def test_corner_away_from_27c_fits_twice(monkeypatch, tmp_path):
+    (params, trim), calls = fake_fits(monkeypatch, tmp_path, 125, 1.71)
+    assert params == {"folder": "fit", "temp": None}
+    assert trim == {"folder": "fit_trim", "temp": 27.0}
+    moved = tmp_path / "header_trim.spice"
+    assert ".temp 27" in moved.read_text() and ".param vdd=1.8" in moved.read_text()
+    trim_call = next(call for call in calls if call[0] == "fit_trim")
+    assert trim_call[1][0] == f".include {moved}" and trim_call[3] == 1.8
+    # the trim's temperature is passed, and the environment is left alone
+    import os
+    assert os.environ["SIGNOFF_TEMP"] == "125"
+
+
+def test_corner_at_27c_uses_its_own_fit(monkeypatch, tmp_path):
+    (params, trim), calls = fake_fits(monkeypatch, tmp_path, 27, 1.8)
+    assert trim is params
+    assert [call[0] for call in calls] == ["fit"]
+
+
+class FakeParams:
+    def __init__(self, data):
+        self.data = data
+
+    def save(self, path):
+        import json
+        path.write_text(json.dumps(self.data))
+
+    @classmethod
+    def load(cls, path):
+        import json
+        return cls(json.loads(path.read_text()))
+
+
+def cached_fits(monkeypatch, tmp_path, cells_texts):
+    """Each (cells text) fitted from two threads at once; returns results and the runs made."""
+    from concurrent.futures import ThreadPoolExecutor
+    runs, lock = [], threading.Lock()
+
+    def fit_runs(folder, models, corner, vdd, temp=None):
+        with lock:
+            runs.append(folder.parent.name)
+        return FakeParams({"made_in": folder.parent.name})
+
+    monkeypatch.setattr(model_bench, "fit_runs", fit_runs)
+    monkeypatch.setattr(model_bench, "Params", FakeParams)
+    jobs = []
+    for index, text in enumerate(cells_texts):
+        for bench in ("model", "loop"):
+            folder = tmp_path / f"{bench}{index}"
+            folder.mkdir()
+            # the same circuit in each bench's own copy, with its own comment line
+            (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{text}\n")
+            jobs.append((folder, [".temp 27", f".include {folder / 'cells.spice'}"]))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = list(pool.map(lambda job: model_bench.fit(
+            job[0] / "fit", job[1], "tt", 1.8, 27.0, cache=tmp_path / "cache"), jobs))
+    return results, runs
+
+
+def test_one_fit_serves_both_benches(monkeypatch, tmp_path):
+    results, runs = cached_fits(monkeypatch, tmp_path, ["xdut a b cell"])
+    assert len(runs) == 1
+    assert results[0].data == results[1].data
+
+
+def test_another_circuit_is_fitted_again(monkeypatch, tmp_path):
+    results, runs = cached_fits(monkeypatch, tmp_path, ["xdut a b cell", "xdut a b other"])
+    assert len(runs) == 2
+    assert {result.data["made_in"] for result in results[:2]} != {result.data["made_in"] for result in results[2:]}

@@ -165,7 +165,10 @@ set and `signoff run` on every configuration in `signoff/`, all side by side,
 and the list of open items. The transistor loop runs are the longest of
 all, so everything beside them runs at a lower priority: the refpath own
 check at niceness 10, and the converter's configuration and the model and
-refpath benches at 5.
+refpath benches at 5. The model and loop benches keep each fit of the
+blocks in `build/fit_cache/` under a hash of everything it reads (netlists,
+model headers, conditions and the fit's own source), so the benches of one
+run make each fit once; `make clean` empties it with the rest of `build/`.
 
 ```
 make loop
