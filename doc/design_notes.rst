@@ -147,9 +147,9 @@ CI past its two hours
    side, the refpath bench starts from the converter's power-up state (its
    first reading at tt settles in 3.3 us where it took 5.7 us), the
    converter's bench runs in its own configuration only, and every run
-   beside the transistor loop gives way to it (niceness 5 for the model and
-   refpath benches and the converter's configuration, 10 for the refpath
-   own check). In a CI run of revision 31f2767 on this basis, the refpath
+   beside the transistor loop gives way to it (niceness 5 for the refpath
+   bench and the converter's configuration, 10 for the refpath own
+   check). In a CI run of revision 31f2767 on this basis, the refpath
    runs had still not started after 40 minutes, behind nine model and loop
    runs, of
    which the model bench alone makes six (three corners and three at 27 C
@@ -159,9 +159,11 @@ CI past its two hours
    kept under a hash of everything it reads (the netlists and headers
    without their comments, the conditions and the fit's own source) in
    ``build/fit_cache``, and a bench that asks for a fit in progress waits
-   for it: 13 fits become 5. Each bench runs its corner's fit and the
-   trim's fit side by side, and ``signoff/mekref.toml`` runs with 12 slots
-   so that the refpath runs start at once.
+   for it: 13 fits become 5. The model bench therefore keeps the loop's
+   priority, since a loop run may wait on its fit. Each bench runs its
+   corner's fit and the trim's fit side by side, and
+   ``signoff/mekref.toml`` runs with 12 slots so that the refpath runs
+   start at once.
 
 ring
 ----

@@ -697,10 +697,6 @@ def main():
     if not args.corner or not args.dir:
         parser.error("needs a corner and a run folder (signoff sets both)")
 
-    # the transistor loop is the longest run of a sign-off, and the model bench
-    # runs beside it with the same block runs, so the model bench gives way
-    if args.stage == "model":
-        os.nice(GIVE_WAY)
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")

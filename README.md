@@ -163,9 +163,10 @@ whatever rows stand unmet, and fails when the run itself fails. The second
 runs what CI runs: the Python tests, then the refpath bench on the primary
 set and `signoff run` on every configuration in `signoff/`, all side by side,
 and the list of open items. The transistor loop runs are the longest of
-all, so everything beside them runs at a lower priority: the refpath own
-check at niceness 10, and the converter's configuration and the model and
-refpath benches at 5. The model and loop benches keep each fit of the
+all, so the runs beside them run at a lower priority: the refpath own check
+at niceness 10, and the converter's configuration and the refpath bench at
+5. The model bench shares its fits with the loop bench (below) and keeps
+the loop's priority, so that a loop run never waits on a slower one. The model and loop benches keep each fit of the
 blocks in `build/fit_cache/` under a hash of everything it reads (netlists,
 model headers, conditions and the fit's own source), so the benches of one
 run make each fit once; `make clean` empties it with the rest of `build/`.
