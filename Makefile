@@ -57,16 +57,8 @@ pytest:
 # the configurations run side by side, and signoff shares the cores among its runs
 signoff: $(SIGNOFF_RUNS)
 
-# the drawn converter's configuration gives way to mekref.toml's transistor loop
-# runs, which are the longest of all
-NICENESS_converter := 5
-# mekref.toml starts more runs at once than there are cores, so that the refpath
-# runs need not wait for slots behind the model runs; the loop runs keep their
-# cores by priority
-JOBS_mekref := 12
-
 $(SIGNOFF_RUNS): signoff-%: $(GDS)
-	@start=$$(date +%s); nice -n $(or $(NICENESS_$*),0) signoff run $(if $(JOBS_$*),-j $(JOBS_$*)) signoff/$*.toml; status=$$?; \
+	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
 	echo "wall time, signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:
@@ -75,8 +67,8 @@ pending:
 
 # the refpath bench on the kit's primary model set, which applies res_xhigh_po's
 # temperature coefficient; it fails on a miss that signoff/pending does not list
-# it runs beside signoff in CI at a lower priority, so that signoff's loop runs,
-# the longest of all, keep their cores
+# it runs beside signoff in CI at a lower priority, so that signoff's runs, which
+# have time-outs, keep their cores
 refpath-primary: $(EXTRACTED)
 	@start=$$(date +%s); nice -n 10 $(PYTHON) -m mekref.refpath --primary --dir build/refpath/primary; status=$$?; \
 	echo "wall time, refpath on the primary set: $$(( $$(date +%s) - start )) s"; exit $$status

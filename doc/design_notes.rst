@@ -136,34 +136,46 @@ Cost of the transistor loop
    ff     1993         2.46
    ====== ============ ============
 
-CI past its two hours
+CI past its two hours (open)
    The CI run of revision 3e3d020 ran out of its 7200 s during the faults
    check of ``signoff/mekref.toml``: the two configurations ran one after
    the other, the refpath bench at ss passed its 60 minutes, and in the
    first half hour about 23 simulations shared the 8 cores, because the
    model and loop benches each fit the blocks with two simulations at a
-   time beside every other run, so the transistor loop at ss, the longest
-   run, started late and ran slowly. The configurations now run side by
-   side, the refpath bench starts from the converter's power-up state (its
-   first reading at tt settles in 3.3 us where it took 5.7 us), the
-   converter's bench runs in its own configuration only, and every run
-   beside the transistor loop gives way to it (niceness 5 for the refpath
-   bench and the converter's configuration, 10 for the refpath own
-   check). In a CI run of revision 31f2767 on this basis, the refpath
-   runs had still not started after 40 minutes, behind nine model and loop
-   runs, of
-   which the model bench alone makes six (three corners and three at 27 C
-   and 1.8 V for the trim row), and that the same block fits ran up to
-   three times: the loop and model benches at a corner, the trim fits at
-   27 C, and the model runs at 27 C read identical netlists. A fit is now
-   kept under a hash of everything it reads (the netlists and headers
-   without their comments, the conditions and the fit's own source) in
+   time beside every other run. The configurations now run side by side,
+   the refpath bench starts from the converter's power-up state (its
+   first reading at tt settles in 3.3 us where it took 5.7 us), and the
+   converter's bench runs in its own configuration only.
+
+   A clean-clone CI run of revision 31f2767 then gave every run beside the
+   transistor loop a lower priority (niceness 5 for the model and refpath
+   benches and the converter's configuration). It was stopped after about
+   two hours, before its verdict: the three loop runs reached signoff's 90
+   minutes (15 to 28 of them in the fits) and ended without a figure, the
+   converter's bench runs, at about a quarter of a core each, ended in
+   their third supply run when their 90 minutes ran out, and the refpath
+   runs, which start only after the nine model and loop runs that the rows
+   ask first, had 17 minutes of CPU each after 47. The model bench gave its figures (lock time 5.46, 7.53 us at tt
+   and ss). The priorities are gone again but for the refpath own check,
+   which has no time-out.
+
+   That run also showed that the same block fits ran up to three times:
+   the loop and model benches at a corner, the trim fits at 27 C, and the
+   model runs at 27 C read identical netlists. A fit is now kept under a
+   hash of everything it reads (the netlists and headers without their
+   comments, the conditions and the fit's own source) in
    ``build/fit_cache``, and a bench that asks for a fit in progress waits
-   for it: 13 fits become 5. The model bench therefore keeps the loop's
-   priority, since a loop run may wait on its fit. Each bench runs its
-   corner's fit and the trim's fit side by side, and
-   ``signoff/mekref.toml`` runs with 12 slots so that the refpath runs
-   start at once.
+   for it, so 13 fits become 5; each bench runs its corner's fit and the
+   trim's fit side by side. A ``signoff sim`` of the model bench at ss with
+   the cache printed the same figures as that CI run to the last digit in
+   1214 s of CPU against 2646 s.
+
+   Estimated from these runs in CPU minutes on this machine, a whole CI run
+   needs about 800 (the transistor loop about 60 a corner, the refpath bench about 50 a
+   corner under signoff's set and 35 on the primary set, the fits, the
+   converter's bench and the faults), about 100 minutes on 8 cores however
+   it is scheduled. The specification's two-run form of the loop is the
+   step that brings it under the limit, and it stands on the pending list.
 
 ring
 ----

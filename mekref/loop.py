@@ -48,8 +48,6 @@ LOCK_SAMPLES = 32
 WRITE_CYCLES = 3
 WRITE_LIMIT = 64
 LOGIC_DELAY = 5e-9
-# niceness of the runs that share the machine with the transistor loop
-GIVE_WAY = 5
 
 # block inputs that the logic drives, and the d_cosim output vector,
 # most significant bit first as the wrapper packs it

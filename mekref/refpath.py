@@ -732,9 +732,6 @@ def main():
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             parser.error("outside signoff use --primary or --primary-corner")
-        # beside signoff's transistor loop runs, the longest of all, this gives way
-        from mekref.loop import GIVE_WAY
-        os.nice(GIVE_WAY)
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         models = [f".include {header}", f".include {netlist}"]

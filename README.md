@@ -37,41 +37,42 @@ typical part trims to code 59.
 
 The converter and the non-overlap generator are drawn, and every bench that
 uses them simulates their extraction (Magic, wiring capacitance); the other
-blocks are simulated from their schematics. The Source column says which.
-Figures marked CI come from the clean-clone CI run of revision 5ad0efc
-(`make test`: `signoff run` on both configurations and the refpath own check
-on the primary set). After that run the model bench was changed to take its
-trimmed code from a fit at 27 C and 1.8 V, and the converter's two source
-resistors were drawn as single segments (revision f02c411); the model
-figures at ss and ff are from `signoff sim signoff/mekref.toml model
---corner ss,ff` of that revision. The blocks that are not drawn (ring, bias,
-comparator, window, dividers, buffer) and the logic are unchanged since the
-CI run of revision 2d3533c, whose figures their rows keep. The transistor
-loop at tt and the refpath bench under signoff's set had not finished on
-the extraction when this table was written; the refpath rows show the
-earlier schematic figures and say so, and the loop's tt cells are empty. Rows marked pending are on `signoff/pending`.
+blocks are simulated from their schematics. The Source column says which run
+gave each figure. "CI 5ad0efc" is the clean-clone CI run of that revision
+(`make test`). "CI 31f2767" is a clean-clone CI run of revision 31f2767,
+which was stopped after about two hours before its verdict (design notes,
+loop): its model runs at tt and ss and at 27 C and 1.8 V finished, its loop
+runs reached their 90 minutes without a figure. That revision has the
+comparator's Cc at 2.3 pF and the loop deck's converter power-up start;
+the loop figures below are older (Cc 1.9 pF, converter started from an
+operating point). The own-check rows come from `python3 -m mekref.refpath
+--primary-corner` runs of revision b707232, whose refpath bench is the
+present one (Cc, which the bench holds at a forced voltage, was 1.9 pF).
+The blocks that are not drawn (ring, bias, window, dividers, buffer) are
+unchanged since the CI run of revision 2d3533c, whose figures their rows
+keep. Rows marked pending are on `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| ceff_supply, drawn converter | at most 0.5% | converter, extracted (CI) | 0.186% | 0.181% | 0.164% | met |
-| converter_start, after the bias (own row) | at most 1.0 us | converter, extracted (CI) | 0.569 us | 0.062 us | 1.189 us | pending, missed at ff |
-| temp_span, own check | at most 2.5% | refpath, primary set, converter extracted (CI) | 1.29% | 1.33% | 1.04% | met (own check) |
-| supply_shift, own check | at most 1% | refpath, primary set, converter extracted (CI) | 0.190% | 0.179% | 0.044% | met (own check) |
-| trim_code, primary set | 8 to 120 | refpath, primary set, converter extracted (CI) | 59 | 115 | 13 | printed by the own check |
-| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL, converter extracted | 0.188% (code 59, CI) | 0.017% (code 120) | 0.062% (code 10) | met |
-| lock_time from en | at most 8 us | model with the RTL, converter extracted | 5.46 us (CI) | 7.39 us | 5.45 us | met |
-| bandwidth | at most 1000 kHz | model, converter extracted | 256 kHz (CI) | 170 kHz | 432 kHz | met |
-| phase_margin (own row) | at least 50 deg | model, converter extracted | 66.3 (CI) | 69.8 | 59.3 | met |
-| overshoot (own row) | at most 10% | model, converter extracted | 3.04% (CI) | 0.86% | 10.47% | pending, missed at ff |
-| lock_early (own row) | 0 | model with the RTL, converter extracted | 0 (CI) | 0 | 0 | met |
-| lock, hold error | at most 0.2% | loop, transistors, converter extracted (CI; tt not finished) | | 0.217% | 0.100% | pending, missed at ss |
-| start_offset | at least 10% | loop, converter extracted (CI) | | 13.71% | 25.07% | met at ss and ff |
-| lock_detect | at least 1 | loop, converter extracted (CI) | | 1 | 1 | met at ss and ff |
-| duty at the loaded pin | 48% to 52% | loop, converter extracted (CI) | | 49.67% | 49.63% | met at ss and ff |
+| ceff_supply, drawn converter | at most 0.5% | converter, extracted (CI 5ad0efc) | 0.186% | 0.181% | 0.164% | met |
+| converter_start, after the bias (own row) | at most 1.0 us | converter, extracted (CI 5ad0efc) | 0.569 us | 0.062 us | 1.189 us | pending, missed at ff |
+| temp_span, own check | at most 2.5% | refpath, primary set, converter extracted (b707232) | 1.30% | 1.35% | 1.04% | met (own check) |
+| supply_shift, own check | at most 1% | refpath, primary set, converter extracted (b707232) | 0.189% | 0.181% | 0.045% | met (own check) |
+| trim_code, primary set | 8 to 120 | refpath, primary set, converter extracted (b707232) | 59 | 115 | 13 | printed by the own check |
+| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL, converter extracted (CI 31f2767) | 0.188% (code 59) | 0.017% (code 120) | 0.062% (code 10) | met |
+| lock_time from en | at most 8 us | model with the RTL, converter extracted (CI 31f2767) | 5.46 us | 7.53 us | | met at tt and ss; ff not finished |
+| bandwidth | at most 1000 kHz | model, converter extracted (CI 31f2767) | 222 kHz | 147 kHz | | met at tt and ss; ff not finished |
+| phase_margin (own row) | at least 50 deg | model, converter extracted (CI 31f2767) | 69.4 | 72.4 | | met at tt and ss; ff not finished |
+| overshoot (own row) | at most 10% | model, converter extracted (CI 31f2767) | 0.84% | 0.045% | | met at tt and ss; ff not finished (5.5% predicted, design notes, comparator) |
+| lock_early (own row) | 0 | model with the RTL, converter extracted (CI 31f2767) | 0 | 0 | | met at tt and ss; ff not finished |
+| lock, hold error | at most 0.2% | loop, transistors, converter extracted (CI 5ad0efc; tt not finished) | | 0.217% | 0.100% | pending, missed at ss |
+| start_offset | at least 10% | loop, converter extracted (CI 5ad0efc) | | 13.71% | 25.07% | met at ss and ff |
+| lock_detect | at least 1 | loop, converter extracted (CI 5ad0efc) | | 1 | 1 | met at ss and ff |
+| duty at the loaded pin | 48% to 52% | loop, converter extracted (CI 5ad0efc) | | 49.67% | 49.63% | met at ss and ff |
 | power | at most 1.5 mW | loop, schematic | 0.388 mW | | | not yet run on the extraction |
 | trim_loop, error at the trimmed code | at most 0.5% | loop, schematic | 0.182% | | | not yet run on the extraction |
-| model_agreement, settling time | at most 20% | loop and model, converter extracted (CI) | | 8.7% | 20.3% | pending, missed at ff |
-| period_spread (own row) | at most 0.5% | loop, converter extracted (CI) | | 0.117% | 0.420% | met at ss and ff |
+| model_agreement, settling time | at most 20% | loop and model, converter extracted (CI 5ad0efc) | | 8.7% | 20.3% | pending, missed at ff |
+| period_spread (own row) | at most 0.5% | loop, converter extracted (CI 5ad0efc) | | 0.117% | 0.420% | met at ss and ff |
 | temp_span | at most 2.5% | refpath, signoff's set, schematic | 8.70% | 8.98% | 8.56% | pending, tool: Rn has no TC there |
 | supply_shift | at most 1% | refpath, signoff's set, schematic | 0.185% | 0.070% | 0.059% | not yet run on the extraction |
 | trim_code (own row) | 8 to 120 | refpath, signoff's set, schematic | 59 | 120 | 11 | not yet run on the extraction |
@@ -82,19 +83,21 @@ earlier schematic figures and say so, and the loop's tt cells are empty. Rows ma
 | narrow_overlap (own row) | at least 4% | ring, schematic (2d3533c) | 11.5% | 6.8% | 15.1% | met |
 | drift_margin (own row) | at least 0 mV | ring, schematic (2d3533c) | -11.7 mV | -215 mV | +74 mV | pending, missed at tt and ss |
 | ring_start, vc = 0 (own row) | at least 10 MHz | ring, schematic (2d3533c) | 198 MHz | 144 MHz | 269 MHz | met |
-| trim_range_low | at most -30% | bias, schematic (CI) | -31.58% | -31.59% | -31.57% | met |
-| trim_range_high | at least 30% | bias, schematic (CI) | 31.12% | 31.14% | 31.11% | met |
-| trim_step | at most 0.5% | bias, schematic (CI) | 0.494% | 0.495% | 0.494% | met |
-| comparator_output (own row) | at most 0.1% | comparator, schematic (CI) | 0.028% | 0.048% | 0.026% | met |
+| trim_range_low | at most -30% | bias, schematic (CI 2d3533c) | -31.58% | -31.59% | -31.57% | met |
+| trim_range_high | at least 30% | bias, schematic (CI 2d3533c) | 31.12% | 31.14% | 31.11% | met |
+| trim_step | at most 0.5% | bias, schematic (CI 2d3533c) | 0.494% | 0.495% | 0.494% | met |
+| comparator_output (own row) | at most 0.1% | comparator, schematic (CI 2d3533c, Cc 1.9 pF) | 0.028% | 0.048% | 0.026% | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | logic bench, RTL around the model (2d3533c) | 0, 49, 0 | | | met |
 | jitter, jitter_period | | | | | | pending, the noise estimate is not built |
 | flow_violations, flow_setup, flow_hold | | | | | | pending, the flow script is not built |
 
 The drawn converter measures 215 by 214 um (46,048 um2) with 924 fF of
 extracted wiring capacitance, and the non-overlap generator 37 by 60 um
-(2,244 um2) with 172 fF (CI run of `signoff run signoff/converter.toml`,
-extracted layout), which ended SIGNOFF PASS: DRC clean in KLayout and Magic,
-LVS matched, and the layout fault caught by LVS. The layout is in
+(2,244 um2) with 172 fF (`signoff run signoff/converter.toml` in CI
+5ad0efc, extracted layout), which ended SIGNOFF PASS: DRC clean in KLayout
+and Magic, LVS matched, and the layout fault caught by LVS. That
+configuration now also holds converter_start and the converter_boost_inputs
+fault, which stands pending while its row misses at ff. The layout is in
 `doc/img/converter_layout.png` (drawn from the GDS by `make layout-plot`),
 the lock transient at tt (schematic loop) in `doc/img/lock_transient_tt.png`
 and the tuning curves at tt in `doc/img/ring_tuning.png`.
@@ -162,14 +165,15 @@ The first runs the typical transistor loop, prints its figures and writes
 whatever rows stand unmet, and fails when the run itself fails. The second
 runs what CI runs: the Python tests, then the refpath bench on the primary
 set and `signoff run` on every configuration in `signoff/`, all side by side,
-and the list of open items. The transistor loop runs are the longest of
-all, so the runs beside them run at a lower priority: the refpath own check
-at niceness 10, and the converter's configuration and the refpath bench at
-5. The model bench shares its fits with the loop bench (below) and keeps
-the loop's priority, so that a loop run never waits on a slower one. The model and loop benches keep each fit of the
-blocks in `build/fit_cache/` under a hash of everything it reads (netlists,
-model headers, conditions and the fit's own source), so the benches of one
-run make each fit once; `make clean` empties it with the rest of `build/`.
+and the list of open items. The refpath own check runs at niceness 10, so
+that signoff's runs, which have time-outs, keep their cores. The model and
+loop benches keep each fit of the blocks in `build/fit_cache/` under a hash
+of everything it reads (netlists, model headers, conditions and the fit's
+own source), so the benches of one run make each fit once; `make clean`
+empties it with the rest of `build/`. On this machine `make test` does not
+yet finish within the two hours that CI allows: the transistor loop on the
+extracted converter is the longest run, and its two-run form is not built
+(design notes, loop).
 
 ```
 make loop
