@@ -149,15 +149,16 @@ CI past its two hours (open)
 
    A clean-clone CI run of revision 31f2767 then gave every run beside the
    transistor loop a lower priority (niceness 5 for the model and refpath
-   benches and the converter's configuration). It was stopped after about
-   two hours, before its verdict: the three loop runs reached signoff's 90
+   benches and the converter's configuration). It was stopped after 105
+   minutes, before its verdict: the three loop runs reached signoff's 90
    minutes (15 to 28 of them in the fits) and ended without a figure, the
    converter's bench runs, at about a quarter of a core each, ended in
    their third supply run when their 90 minutes ran out, and the refpath
    runs, which start only after the nine model and loop runs that the rows
-   ask first, had 17 minutes of CPU each after 47. The model bench gave its figures (lock time 5.46, 7.53 us at tt
-   and ss). The priorities are gone again but for the refpath own check,
-   which has no time-out.
+   ask first, had 17 minutes of CPU each after 47. The model bench gave its
+   figures (lock time 5.46, 7.53 and 5.44 us at tt, ss and ff). The
+   priorities are gone again but for the refpath own check, which has no
+   time-out.
 
    That run also showed that the same block fits ran up to three times:
    the loop and model benches at a corner, the trim fits at 27 C, and the
@@ -587,7 +588,10 @@ Overshoot at ff under signoff's set
    1.2, the model gives 5.5% of overshoot and 63.3 deg at ff, 0.77% at tt,
    and a lock time of 7.53 us at ss against 7.39 us, under the 8 us of
    the specification. Scaled by 1.3 it gives 3.8% at ff but 7.54 us at
-   ss, so 1.2 was kept. The hold capacitor stays at 0.2 pF.
+   ss, so 1.2 was kept. The hold capacitor stays at 0.2 pF. The model
+   bench of the CI run of revision 31f2767 on the new Cc reads 5.75% and
+   63.1 deg at ff, 0.84% at tt and 0.045% at ss, and lock times of 5.46,
+   7.53 and 5.44 us.
 
 window
 ------
