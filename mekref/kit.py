@@ -45,3 +45,12 @@ def primary_lines(corner, temp, vdd):
         f".temp {float(temp):g}",
         f".param vdd={float(vdd):g}",
     ]
+
+
+def converter_power_up(instance, vdd):
+    """.ic line of the converter's power-up state. The ring and the non-overlap
+    generator run before en, so the converter has been dumping with vr at 0:
+    Cb empty, and comp and the pfet gate at vdd because Cc hangs from vdd. An
+    operating point would leave x near 1.4 V instead, which the dumps alone
+    take up to 2 us to bring down."""
+    return f".ic v({instance}.x)=0 v({instance}.comp)={vdd} v({instance}.gate)={vdd}"

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mekref import edges
+from mekref import edges, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "loop" / "mekref_cosim.sv"
@@ -325,12 +325,9 @@ def loop_deck(models, logic, vdd, stop, hold, ring_node):
         "t_rise=100p t_fall=100p)",
         "",
         # the ring's operating point is balanced on a threshold, so one node
-        # is pulled down to start it. the ring runs before en, so the converter
-        # has been dumping with vr at 0 since power-up: x empty, the integrator
-        # and the pfet gate at vdd, as the model's fit starts it. an operating
-        # point would leave x near 1.4 v instead
-        f".ic v({ring_node})=0 v(xdut.xconverter.x)=0 v(xdut.xconverter.comp)={vdd:.4g} "
-        f"v(xdut.xconverter.gate)={vdd:.4g}",
+        # is pulled down to start it; the converter starts as the model's fit does
+        f".ic v({ring_node})=0",
+        kit.converter_power_up("xdut.xconverter", f"{vdd:.4g}"),
         # no device bypass: it drops part of the gate charge that the
         # starving devices return each ring cycle, and that charge piled up
         # on the held vc as a creep of 3 mV a converter period

@@ -405,10 +405,7 @@ class Bench:
             # the comparator's input diode as the load
             "xload load load 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58",
             "csample sample 0 6f",
-            # the ring runs before en, so the converter has been dumping with
-            # vr at 0: x empty, the integrator and the pfet gate at vdd
-            f".ic v(xconverter.x)=0 v(xconverter.comp)={self.vdd:.4g} "
-            f"v(xconverter.gate)={self.vdd:.4g}",
+            kit.converter_power_up("xconverter", f"{self.vdd:.4g}"),
         ]
 
     def converter(self, vr, start):

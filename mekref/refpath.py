@@ -398,10 +398,8 @@ def deck(models, pair):
         "",
         # res_xhigh_po's voltage law has a false solution at hundreds of volts
         ".nodeset v(xbias.src)=0.5 v(xbias.gate)=1.1",
-        # power-up state of the converter, as in its own bench: cb empty, and comp
-        # and gate at vdd because cc hangs from vdd. an operating point leaves x
-        # near 1.4 v instead, and the dumps then take up to 2 us to bring it down
-        ".ic v(xconverter.x)=0 v(xconverter.comp)={vdd} v(xconverter.gate)={vdd}",
+        # the supply of each run sets vdd with alterparam
+        kit.converter_power_up("xconverter", "{vdd}"),
         ".options method=trap bypass=0",
         ".end",
     ]) + "\n"
