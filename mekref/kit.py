@@ -1,4 +1,5 @@
-"""Deck lines for the kit's primary model set (libs.tech/ngspice).
+"""Deck lines that several benches share: the kit's primary model set
+(libs.tech/ngspice), and the converter's power-up state.
 
 The set's own ss and ff entries load typical R and C, so each corner is
 built here from its FET file and the matching r+c pair.
