@@ -136,7 +136,7 @@ Cost of the transistor loop
    ff     1993         2.46
    ====== ============ ============
 
-CI past its two hours (open)
+CI past its two hours
    The CI run of revision 3e3d020 ran out of its 7200 s during the faults
    check of ``signoff/mekref.toml``: the two configurations ran one after
    the other, the refpath bench at ss passed its 60 minutes, and in the
@@ -177,6 +177,49 @@ CI past its two hours (open)
    converter's bench and the faults), about 100 minutes on 8 cores however
    it is scheduled. The specification's two-run form of the loop is the
    step that brings it under the limit, and it stands on the pending list.
+
+   The CI run of revision 68a1cb7, which has the fit cache, ended in 6659 s,
+   inside its 7200 s, and failed in the spec check of
+   ``signoff/mekref.toml`` (its printout kept only the end of the run). A
+   ``signoff run signoff/mekref.toml --only spec`` of the same revision on
+   this machine, 82 minutes, found the one failing item that
+   ``signoff/pending`` did not excuse: the entry for the row lock, under
+   which nothing failed any more (hold error 0.084%, 0.129% and 0.092% at
+   tt, ss and ff once the loop deck starts the converter from its power-up
+   state). The entry is gone. The loop runs there took 2860, 4255 and 2984 s
+   of CPU, the ss run ending 81 minutes after the start, so the loop bench's
+   time-out is now 105 minutes.
+
+Two-run form, first attempt
+   The settling run was built with the ring and dividers as behavioural
+   subcircuits under their own names (the ring's phase integrated from the
+   tuning curves of the corner's fit, the dividers scaling it, clk10 drawn
+   from it with edges of about 0.6 ns), and the lock run as ten clk10
+   periods on transistors alone from the settling run's last state
+   (``wrnodev``), with the logic's outputs held. At tt on the extracted
+   converter (plain ngspice runs of the bench's decks, one corner):
+
+   - with a 1 ns step limit and ``xtrtol=7``, the extracted non-overlap
+     generator's delay node ran away to 288 kV within 0.4 us of en, where
+     res_xhigh_po's voltage law gives a negative resistance, ph1 stuck high
+     and the sample pulses stopped; the supply then took power back, and
+     the power row (a maximum) would have read it as met. Both loop
+     measurements now fail on a supply that delivers no power;
+   - with a 1 ns step limit and the truncation tolerance that XSPICE sets
+     (1), the run had used 44 minutes of CPU, nearly the whole one-run
+     loop's 48, before it was stopped;
+   - with a 0.5 ns step limit and ``xtrtol=7``, and with 1 ns and Gear
+     integration, each run had used over 25 minutes of CPU when it was
+     stopped, unfinished.
+
+   The ring is not what costs. Every run above spent about 30 ms a time
+   point, and the one whose non-overlap generator had stopped switching
+   took 6,436 points and 222 s for 6.2 us, so the reference path's own
+   switching each converter period, not the ring's step limit, sets the
+   number of points. The
+   two-run form with the reference path on transistors would save less than
+   half of the loop's time, and was not kept; the loop stays in its one-run
+   form, on the pending list.
 
 ring
 ----

@@ -447,6 +447,10 @@ def measure(wave, vdd, stop, band, code):
         inside = edges.window(rising, begin, end)
         spread = max(spread, edges.deviation_pct(edges.periods(inside, least=4)))
 
+    power_mw = -1e3 * vdd * edges.time_average(time, wave["i_vdd"], hold_start, hold_stop)
+    # a supply that takes power back is a run gone wrong, not a low figure
+    if not power_mw > 0:
+        raise edges.MeasurementError(f"the supply delivers {power_mw:.4g} mW")
     hold_rising = edges.window(rising, hold_start, hold_stop)
     hold_falling = edges.window(falling, hold_start, hold_stop)
     figures = {
@@ -454,7 +458,7 @@ def measure(wave, vdd, stop, band, code):
         "hold_error_pct": edges.deviation_pct(hold),
         "period_spread_pct": spread,
         "duty_pct": edges.duty_pct(hold_rising, hold_falling, least=HOLD_PERIODS),
-        "power_mw": -1e3 * vdd * edges.time_average(time, wave["i_vdd"], hold_start, hold_stop),
+        "power_mw": power_mw,
         "settle_us": 1e6 * (marks[settle_index] - marks[0]),
         "final_mhz": final / 1e6,
         "lock_flag": lock_flag,

@@ -284,3 +284,10 @@ def test_the_run_covers_the_lock_count_and_a_settled_hold_window():
     assert loop.run_after_entry(0, 1e-6) == pytest.approx(loop.LOCK_SAMPLES * loop.CYCLE)
     assert loop.run_after_entry(8, 2e-6) == pytest.approx(
         (8 + loop.HOLD_PERIODS + 1) * loop.CYCLE + loop.SETTLE_MARGIN * 2e-6)
+
+
+def test_supply_that_takes_power_back_fails():
+    wave = waves()
+    wave["i_vdd"] = -wave["i_vdd"]
+    with pytest.raises(edges.MeasurementError, match="supply"):
+        loop.measure(wave, VDD, 4e-6, BAND, CODE)

@@ -38,19 +38,16 @@ typical part trims to code 59.
 The converter and the non-overlap generator are drawn, and every bench that
 uses them simulates their extraction (Magic, wiring capacitance); the other
 blocks are simulated from their schematics. The Source column says which run
-gave each figure. "CI 5ad0efc" is the clean-clone CI run of that revision
-(`make test`). "CI 31f2767" is a clean-clone CI run of revision 31f2767,
-which was stopped after 105 minutes, before its verdict (design notes,
-loop): its model runs finished, its loop runs reached their 90 minutes
-without a figure. That revision has the
-comparator's Cc at 2.3 pF and the loop deck's converter power-up start;
-the loop figures below are older (Cc 1.9 pF, converter started from an
-operating point). The own-check rows come from `python3 -m mekref.refpath
---primary-corner` runs of revision b707232, whose refpath bench is the
-present one (Cc, which the bench holds at a forced voltage, was 1.9 pF).
-The blocks that are not drawn (ring, bias, window, dividers, buffer) are
-unchanged since the CI run of revision 2d3533c, whose figures their rows
-keep. Rows marked pending are on `signoff/pending`.
+gave each figure. "spec 68a1cb7" is `signoff run signoff/mekref.toml --only
+spec` of revision 68a1cb7 on this machine (8 cores, with up to four single
+ngspice runs of other work beside it), with the converter and the non-overlap generator
+simulated from their extracted layout in every bench that holds them; it
+ended with no failing row but those on `signoff/pending` and the stale entry
+for the row lock, which is now met and off the list. "CI 5ad0efc" is the
+clean-clone CI run of that revision (`make test`). The own-check rows come
+from `python3 -m mekref.refpath --primary-corner` runs of revision b707232,
+whose refpath bench is the present one (Cc, which the bench holds at a forced
+voltage, was 1.9 pF). Rows marked pending are on `signoff/pending`.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -59,35 +56,35 @@ keep. Rows marked pending are on `signoff/pending`.
 | temp_span, own check | at most 2.5% | refpath, primary set, converter extracted (b707232) | 1.30% | 1.35% | 1.04% | met (own check) |
 | supply_shift, own check | at most 1% | refpath, primary set, converter extracted (b707232) | 0.189% | 0.181% | 0.045% | met (own check) |
 | trim_code, primary set | 8 to 120 | refpath, primary set, converter extracted (b707232) | 59 | 115 | 13 | printed by the own check |
-| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL, converter extracted (CI 31f2767) | 0.188% (code 59) | 0.017% (code 120) | 0.062% (code 10) | met |
-| lock_time from en | at most 8 us | model with the RTL, converter extracted (CI 31f2767) | 5.46 us | 7.53 us | 5.44 us | met |
-| bandwidth | at most 1000 kHz | model, converter extracted (CI 31f2767) | 222 kHz | 147 kHz | 377 kHz | met |
-| phase_margin (own row) | at least 50 deg | model, converter extracted (CI 31f2767) | 69.4 | 72.4 | 63.1 | met |
-| overshoot (own row) | at most 10% | model, converter extracted (CI 31f2767) | 0.84% | 0.045% | 5.75% | met |
-| lock_early (own row) | 0 | model with the RTL, converter extracted (CI 31f2767) | 0 | 0 | 0 | met |
-| lock, hold error | at most 0.2% | loop, transistors, converter extracted (CI 5ad0efc; tt not finished) | | 0.217% | 0.100% | pending, missed at ss |
-| start_offset | at least 10% | loop, converter extracted (CI 5ad0efc) | | 13.71% | 25.07% | met at ss and ff |
-| lock_detect | at least 1 | loop, converter extracted (CI 5ad0efc) | | 1 | 1 | met at ss and ff |
-| duty at the loaded pin | 48% to 52% | loop, converter extracted (CI 5ad0efc) | | 49.67% | 49.63% | met at ss and ff |
-| power | at most 1.5 mW | loop, schematic | 0.388 mW | | | not yet run on the extraction |
-| trim_loop, error at the trimmed code | at most 0.5% | loop, schematic | 0.182% | | | not yet run on the extraction |
-| model_agreement, settling time | at most 20% | loop and model, converter extracted (CI 5ad0efc) | | 8.7% | 20.3% | pending, missed at ff |
-| period_spread (own row) | at most 0.5% | loop, converter extracted (CI 5ad0efc) | | 0.117% | 0.420% | met at ss and ff |
-| temp_span | at most 2.5% | refpath, signoff's set, schematic | 8.70% | 8.98% | 8.56% | pending, tool: Rn has no TC there |
-| supply_shift | at most 1% | refpath, signoff's set, schematic | 0.185% | 0.070% | 0.059% | not yet run on the extraction |
-| trim_code (own row) | 8 to 120 | refpath, signoff's set, schematic | 59 | 120 | 11 | not yet run on the extraction |
-| duty_mismatch, 20 samples at tt | 48% to 52% | divbuf, schematic (2d3533c) | 49.64% to 50.35% | | | met |
-| band_span | at most 2.0 | ring, schematic (2d3533c) | 1.775 | 1.675 | 1.891 | met |
-| band_overlap | at least 10% | ring, schematic (2d3533c) | 32.4% | 24.9% | 39.7% | met |
-| band_target | at least 10% | ring, schematic (2d3533c) | 17.7% | 14.8% | 13.0% | met |
-| narrow_overlap (own row) | at least 4% | ring, schematic (2d3533c) | 11.5% | 6.8% | 15.1% | met |
-| drift_margin (own row) | at least 0 mV | ring, schematic (2d3533c) | -11.7 mV | -215 mV | +74 mV | pending, missed at tt and ss |
-| ring_start, vc = 0 (own row) | at least 10 MHz | ring, schematic (2d3533c) | 198 MHz | 144 MHz | 269 MHz | met |
-| trim_range_low | at most -30% | bias, schematic (CI 2d3533c) | -31.58% | -31.59% | -31.57% | met |
-| trim_range_high | at least 30% | bias, schematic (CI 2d3533c) | 31.12% | 31.14% | 31.11% | met |
-| trim_step | at most 0.5% | bias, schematic (CI 2d3533c) | 0.494% | 0.495% | 0.494% | met |
-| comparator_output (own row) | at most 0.1% | comparator, schematic (CI 2d3533c, Cc 1.9 pF) | 0.028% | 0.048% | 0.026% | met |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | logic bench, RTL around the model (2d3533c) | 0, 49, 0 | | | met |
+| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL, converter extracted (spec 68a1cb7) | 0.188% (code 59) | 0.017% (code 120) | 0.062% (code 10) | met |
+| lock_time from en | at most 8 us | model with the RTL, converter extracted (spec 68a1cb7) | 5.46 us | 7.53 us | 5.44 us | met |
+| bandwidth | at most 1000 kHz | model, converter extracted (spec 68a1cb7) | 222 kHz | 147 kHz | 377 kHz | met |
+| phase_margin (own row) | at least 50 deg | model, converter extracted (spec 68a1cb7) | 69.4 | 72.4 | 63.1 | met |
+| overshoot (own row) | at most 10% | model, converter extracted (spec 68a1cb7) | 0.84% | 0.045% | 5.75% | met |
+| lock_early (own row) | 0 | model with the RTL, converter extracted (spec 68a1cb7) | 0 | 0 | 0 | met |
+| lock and lock_typical, hold error | at most 0.2% | loop, transistors, converter extracted (spec 68a1cb7) | 0.084% | 0.129% | 0.092% | met |
+| start_offset | at least 10% | loop, converter extracted (spec 68a1cb7) | 10.60% | 14.20% | 24.20% | met |
+| lock_detect | at least 1 | loop, converter extracted (spec 68a1cb7) | 1 | 1 | 1 | met |
+| duty at the loaded pin | 48% to 52% | loop, converter extracted (spec 68a1cb7) | 49.94% | 49.69% | 49.64% | met |
+| power | at most 1.5 mW | loop, converter extracted (spec 68a1cb7) | 0.394 mW | | | met |
+| trim_loop, error at the trimmed code | at most 0.5% | loop, converter extracted (spec 68a1cb7) | 0.126% | | | met |
+| model_agreement, settling time | at most 20% | loop and model, converter extracted (spec 68a1cb7) | 27.1% | 9.8% | 30.1% | pending, missed at tt and ff |
+| period_spread (own row) | at most 0.5% | loop, converter extracted (spec 68a1cb7) | 0.417% | 0.112% | 0.477% | met |
+| temp_span | at most 2.5% | refpath, signoff's set, converter extracted (spec 68a1cb7) | 8.76% | 8.85% | 8.51% | pending, tool: Rn has no TC there |
+| supply_shift | at most 1% | refpath, signoff's set, converter extracted (spec 68a1cb7) | 0.141% | 0.187% | 0.093% | met |
+| trim_code (own row) | 8 to 120 | refpath, signoff's set, converter extracted (spec 68a1cb7) | 58 | 120 | 10 | met, ss at the row's edge |
+| duty_mismatch, 20 samples at tt | 48% to 52% | divbuf, schematic (spec 68a1cb7) | 49.64% to 50.35% | | | met |
+| band_span | at most 2.0 | ring, schematic (spec 68a1cb7) | 1.775 | 1.675 | 1.891 | met |
+| band_overlap | at least 10% | ring, schematic (spec 68a1cb7) | 32.4% | 24.9% | 39.7% | met |
+| band_target | at least 10% | ring, schematic (spec 68a1cb7) | 17.7% | 14.8% | 13.0% | met |
+| narrow_overlap (own row) | at least 4% | ring, schematic (spec 68a1cb7) | 11.5% | 6.8% | 15.1% | met |
+| drift_margin (own row) | at least 0 mV | ring, schematic (spec 68a1cb7) | -11.7 mV | -215 mV | +74 mV | pending, missed at tt and ss |
+| ring_start, vc = 0 (own row) | at least 10 MHz | ring, schematic (spec 68a1cb7) | 198 MHz | 144 MHz | 269 MHz | met |
+| trim_range_low | at most -30% | bias, schematic (spec 68a1cb7) | -31.58% | -31.59% | -31.57% | met |
+| trim_range_high | at least 30% | bias, schematic (spec 68a1cb7) | 31.12% | 31.14% | 31.11% | met |
+| trim_step | at most 0.5% | bias, schematic (spec 68a1cb7) | 0.494% | 0.495% | 0.494% | met |
+| comparator_output (own row) | at most 0.1% | comparator, schematic (spec 68a1cb7, Cc 2.3 pF) | 0.028% | 0.048% | 0.026% | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | logic bench, RTL around the model (spec 68a1cb7) | 0, 49, 0 | | | met |
 | jitter, jitter_period | | | | | | pending, the noise estimate is not built |
 | flow_violations, flow_setup, flow_hold | | | | | | pending, the flow script is not built |
 
@@ -99,7 +96,7 @@ and Magic, LVS matched, and the layout fault caught by LVS. That
 configuration now also holds converter_start and the converter_boost_inputs
 fault, which stands pending while its row misses at ff. The layout is in
 `doc/img/converter_layout.png` (drawn from the GDS by `make layout-plot`),
-the lock transient at tt (schematic loop) in `doc/img/lock_transient_tt.png`
+the lock transient at tt (schematic loop, an earlier revision) in `doc/img/lock_transient_tt.png`
 and the tuning curves at tt in `doc/img/ring_tuning.png`.
 
 ## Sign-off
@@ -170,10 +167,11 @@ that signoff's runs, which have time-outs, keep their cores. The model and
 loop benches keep each fit of the blocks in `build/fit_cache/` under a hash
 of everything it reads (netlists, model headers, conditions and the fit's
 own source), so the benches of one run make each fit once; `make clean`
-empties it with the rest of `build/`. On this machine `make test` does not
-yet finish within the two hours that CI allows: the transistor loop on the
-extracted converter is the longest run, and its two-run form is not built
-(design notes, loop).
+empties it with the rest of `build/`. The CI run of revision 68a1cb7 took
+6659 s of the 7200 s that CI allows. The transistor loop at ss on the
+extracted converter is the longest run (4255 s of CPU, 81 minutes with the
+cores shared), and the specification's two-run form, which would shorten
+it, is not built (design notes, loop).
 
 ```
 make loop
