@@ -57,8 +57,12 @@ pytest:
 # the configurations run side by side, and signoff shares the cores among its runs
 signoff: $(SIGNOFF_RUNS)
 
+# the drawn converter's configuration gives way to mekref.toml's transistor loop
+# runs, the longest of CI, which have time-outs
+NICENESS_converter := 5
+
 $(SIGNOFF_RUNS): signoff-%: $(GDS)
-	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
+	@start=$$(date +%s); nice -n $(or $(NICENESS_$*),0) signoff run signoff/$*.toml; status=$$?; \
 	echo "wall time, signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:

@@ -187,8 +187,20 @@ CI past its two hours
    which nothing failed any more (hold error 0.084%, 0.129% and 0.092% at
    tt, ss and ff once the loop deck starts the converter from its power-up
    state). The entry is gone. The loop runs there took 2860, 4255 and 2984 s
-   of CPU, the ss run ending 81 minutes after the start, so the loop bench's
-   time-out is now 105 minutes.
+   of CPU, the ss run ending 81 minutes after the start, which also says that
+   the ss run of that CI run, with its 90-minute time-out, most likely ended
+   without a figure (its spec check took about 90 minutes).
+
+   With that entry gone and the loop bench's time-out at 105 minutes, a
+   clean-clone run of ``.ci/run`` of revision a66bfb9 on this machine ended
+   SIGNOFF OPEN on both configurations in 6120 s. Its ss loop run took
+   4620 s of CPU and ended 94 minutes after the start of the spec check,
+   because for its first hour the loop runs had about 80% of a core each
+   beside the converter's configuration and the refpath runs. The loop
+   bench's time-out is now 115 minutes, and the drawn converter's
+   configuration and the refpath bench under signoff run at niceness 5 (the
+   model bench does not, since a loop run may wait for a fit that it
+   makes). No whole CI run has been made with these two settings.
 
 Two-run form, first attempt
    The settling run was built with the ring and dividers as behavioural

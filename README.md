@@ -167,11 +167,15 @@ that signoff's runs, which have time-outs, keep their cores. The model and
 loop benches keep each fit of the blocks in `build/fit_cache/` under a hash
 of everything it reads (netlists, model headers, conditions and the fit's
 own source), so the benches of one run make each fit once; `make clean`
-empties it with the rest of `build/`. The CI run of revision 68a1cb7 took
-6659 s of the 7200 s that CI allows. The transistor loop at ss on the
-extracted converter is the longest run (4255 s of CPU, 81 minutes with the
-cores shared), and the specification's two-run form, which would shorten
-it, is not built (design notes, loop).
+empties it with the rest of `build/`. A clean-clone run of `.ci/run` of
+revision a66bfb9 on this machine, with an empty HOME, took 6120 s of the
+7200 s that CI allows and ended SIGNOFF OPEN on both configurations. The
+transistor loop at ss on the extracted converter is the longest run (4620 s
+of CPU, ending 94 minutes after the start of the spec check), and the
+specification's two-run form, which would shorten it, is not built (design
+notes, loop). Since that run the drawn converter's configuration and the
+refpath bench under signoff run at niceness 5, so that the loop runs keep
+their cores; no whole CI run has been made with that setting yet.
 
 ```
 make loop
