@@ -200,7 +200,10 @@ CI past its two hours
    bench's time-out is now 115 minutes, and the drawn converter's
    configuration and the refpath bench under signoff run at niceness 5 (the
    model bench does not, since a loop run may wait for a fit that it
-   makes). No whole CI run has been made with these two settings.
+   makes). A clean-clone run of ``.ci/run`` of revision 7b06791, which has
+   both, ended SIGNOFF OPEN on both configurations in 4689 s: the loop runs
+   had a whole core each, the ss run took 3754 s of CPU, and the spec check
+   of ``signoff/mekref.toml`` 4342 s.
 
 Two-run form, first attempt
    The settling run was built with the ring and dividers as behavioural

@@ -175,7 +175,9 @@ of CPU, ending 94 minutes after the start of the spec check), and the
 specification's two-run form, which would shorten it, is not built (design
 notes, loop). Since that run the drawn converter's configuration and the
 refpath bench under signoff run at niceness 5, so that the loop runs keep
-their cores; no whole CI run has been made with that setting yet.
+their cores, and a clean-clone run of `.ci/run` of revision 7b06791 with
+that setting ended SIGNOFF OPEN on both configurations in 4689 s (its ss
+loop run 3754 s of CPU, its spec check of `signoff/mekref.toml` 4342 s).
 
 ```
 make loop
