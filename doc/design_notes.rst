@@ -227,11 +227,14 @@ Two-run form, first attempt
      integration, each run had used over 25 minutes of CPU when it was
      stopped, unfinished.
 
-   The ring is not what costs. Every run above spent about 30 ms a time
-   point, and the one whose non-overlap generator had stopped switching
-   took 6,436 points and 222 s for 6.2 us, so the reference path's own
-   switching each converter period, not the ring's step limit, sets the
-   number of points. The
+   The ring is not what costs. The 1 ns run, whose non-overlap generator
+   had stopped switching, took 6,436 time points (a rerun of the same deck
+   with more nodes saved) and 222 s of CPU for 6.2 us, about 34 ms a point;
+   the one-run loop at tt took 95,711 points and 2860 s, about 30 ms a
+   point. So the cost a point is much the same with and without the
+   transistor ring, and the runs that kept switching, whose point counts
+   were not read because they were stopped, spent their time on the
+   reference path's own switching each converter period. The
    two-run form with the reference path on transistors would save less than
    half of the loop's time, and was not kept; the loop stays in its one-run
    form, on the pending list.
