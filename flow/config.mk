@@ -1,0 +1,21 @@
+export DESIGN_NAME = mekref_logic
+export PLATFORM = sky130hd
+
+PROJECT := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT)/rtl/*.sv))
+export SDC_FILE = $(PROJECT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# timing is closed at the slow and fast corners of the kit's own Liberty
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+export POST_FINAL_REPORT_TCL = $(PROJECT)/flow/corners.tcl
