@@ -7,7 +7,7 @@ PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: setup gds loop test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
+.PHONY: setup gds loop test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic flow params refpath-primary extracted layout-plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -87,6 +87,11 @@ converter: $(GDS)
 # the logic bench runs at no corner
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the stock OpenROAD flow at its own slow and fast corners,
+# from FLOW_HOME and PDK_ROOT, with its results in build/flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 # parameter sets of the loop model for the logic bench, fitted outside signoff
 params: setup

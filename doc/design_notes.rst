@@ -890,3 +890,72 @@ Lock count check
    even where the model settles fast enough to hide it (the logic fault
    gives lock_early 0 at tt).
 
+
+logic flow
+----------
+
+The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd.
+``python3 -m mekref.flow`` runs the flow from synthesis under
+``$FLOW_HOME`` with flow/config.mk as its design configuration and
+build/flow as its work folder, then reads the flow's reports and prints the
+figures. Yosys reads the SystemVerilog through its slang frontend and maps to
+the typical Liberty. Placement, clock tree, repair and the final report run
+at two corners of the kit's Liberty, and the hold repair aims 0.1 ns past
+zero (HOLD_SLACK_MARGIN).
+
+====== ============================== ======= =========== ======
+Corner Liberty                        Process Temperature Supply
+====== ============================== ======= =========== ======
+slow   sky130_fd_sc_hd__ss_100C_1v60  ss      100 C       1.60 V
+fast   sky130_fd_sc_hd__ff_n40C_1v95  ff      -40 C       1.95 V
+====== ============================== ======= =========== ======
+
+flow/constraint.sdc gives clk10 and ref_clk a 100 ns period each, in
+asynchronous groups, because only the trim gate's level crosses into clk10
+through its synchroniser. Inputs and outputs have 20 ns budgets against
+clk10, outputs drive 0.02 pF, and every delay is derated by 0.95 early and
+1.05 late. The final report gives clk10 a minimum period of 24.9 ns, so
+the faster clk10 of a parked ring (near 13.7 MHz at ff) is covered. The
+flow's final step writes the worst setup and hold slack of
+each corner to reports/.../6_corners.rpt (flow/corners.tcl). The script
+fails, with no figure, when a report is missing or a line can't be read.
+
+The floorplan is sized from a core utilisation of 35% with a placement
+density of 0.6, which gives a die 160.4 um square. The design holds 156
+flip-flops and 3577 instances with 2293 fill cells. The detailed router
+left 435 violations after its first pass and none after its eighth.
+
+Figures of the signoff sim run of the flow bench at revision 02fc30f, from
+the routed layout with the flow's own extraction (OpenRCX):
+
+============================== ========== ==========
+Figure                         slow       fast
+============================== ========== ==========
+setup slack, ns                75.10      78.39
+hold slack, ns                 0.155      0.098
+total power, uW                151        212
+============================== ========== ==========
+
+The bench prints violations 0 (routing DRC 0, antenna 0, max slew,
+capacitance and fanout 0), setup_slack_ns 75.1033 and hold_slack_ns 0.0983.
+The worst hold slack is a removal check at the ref_clk flip-flops that the
+gate's reset synchroniser releases. The run took 254 s and 302 s of CPU on
+two cores. A first run of the same files, started
+with make outside signoff, gave the same figures.
+OpenROAD's report_net on that run's routed database and extraction, with
+the typical Liberty, gives the clk10 net from the pin to the clock tree's
+root (a clkbuf_16) 29 to 30 fF, where the divbuf bench takes 29 fF.
+
+The violations figure is the router's DRC and antenna counts and the final
+report's slew, capacitance and fanout counts. The GDS of this run is not
+judged by a sign-off DRC or LVS, and the flow's own ``make lvs`` is left
+out because it fails as installed.
+
+Logic power over budget (open)
+   The flow reports 151 uW at the slow corner (1.60 V) and 212 uW at the
+   fast corner (1.95 V) against the 50 uW that Mekref architecture
+   (Budgets) allots the logic at typical. The flip-flops and the clock tree take 79%
+   of it at the slow corner. The figures use the flow's default switching
+   activity, not activity from the logic bench, and the ref_clk domain is
+   counted as running, which it does only during the factory trim. No
+   power-saving change is made yet.
