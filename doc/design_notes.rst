@@ -654,6 +654,16 @@ Overshoot at ff under signoff's set
    63.1 deg at ff, 0.84% at tt and 0.045% at ss, and lock times of 5.46,
    7.53 and 5.44 us.
 
+Planted fault on the nfet cascode bias
+   The fault comparator_cascode_bias straps the replica xmbn's gate to its
+   source. The replica is then off, xrbn pulls vbn to vdd, and the sink
+   cascode is in triode over most of the window, so the sink mirror alone
+   sets the output resistance. The output current then moves 2.72%, 2.33%
+   and 3.38% of Iref over the window at tt, ss and ff, against 0.028%,
+   0.048% and 0.026% without the patch (signoff sim of the comparator bench
+   on the schematic of revision c193ed7, with and without the patch).
+   comparator_output catches it at every corner in a bench of a few seconds.
+
 window
 ------
 
