@@ -304,6 +304,12 @@ Lock voltage drift larger than the threshold gap (open)
 bias
 ----
 
+The 128-tap trim selector is a hand-written two-way cell (sel2, two nfet
+passes) built up in seven levels to sel128, where each level above sel2 holds
+two instances of the one below and a sel2 that picks between them. The trim
+complements come from one inverter per bit in the bias, and every inner node
+of the tree carries a 1 fF wire load (3 fF on sel).
+
 Mirror headroom
    A regular pfet needs about 1.1 V of source-gate voltage at 5 uA, which
    left the cascoded mirror no headroom at 1.71 V. The mirror and op amp

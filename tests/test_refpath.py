@@ -144,7 +144,7 @@ def test_pair_figures_need_matching_inputs():
         refpath.pair_figures([27, 27], [1e5, 1.01e5])
 
 
-BIAS = """* generated
+BIAS = """* bias
 .subckt other vdd vss
 xr1 src vss sky130_fd_pr__res_generic_po w=1 l=9
 .ends
