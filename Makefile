@@ -7,7 +7,7 @@ PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: setup gds loop test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
+.PHONY: setup gds loop phase-noise test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -41,6 +41,20 @@ loop: setup $(GDS)
 	done; \
 	mkdir -p doc/img; \
 	cp $$run/lock_transient.png doc/img/lock_transient_$(CORNER).png
+
+# the model bench at ss, its jitter estimate and the phase noise plot that
+# mekref.jitter draws in the run folder
+phase-noise: setup $(GDS)
+	@run=build/signoff/mekref.sim.model/spec/model/ss; \
+	rm -rf $$run; \
+	signoff sim $(CONFIG) model --corner ss; \
+	test -s $$run/jitter/phase_noise.png || { echo "model run drew no phase noise plot" >&2; exit 1; }; \
+	for figure in jitter_acc_ps jitter_period_ps isf_gamma_rms isf_gamma_dc ring_flicker_corner_mhz \
+	    jitter_ring_white_pct jitter_ring_flicker_pct jitter_reference_pct jitter_hold_pct jitter_cpu_s; do \
+	  grep -q "^$$figure = " $$run/command.log || { echo "model run printed no $$figure" >&2; exit 1; }; \
+	done; \
+	mkdir -p doc/img; \
+	cp $$run/jitter/phase_noise.png doc/img/phase_noise_ss.png
 
 # what CI runs
 test: setup

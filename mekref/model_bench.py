@@ -857,6 +857,9 @@ def run(folder, models, corner, vdd):
             log(f"RTL case {name} failed its own checks: {result['failed']}")
     log(f"drift case from {start:g} C to {stop:g} C over {SWEEP_CYCLES} cycles at {vdd:g} V")
 
+    from mekref import jitter
+    noise = jitter.estimate(folder / "jitter", models, model, code, band)
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
         "lock_us": power_up["lock_us"],
@@ -871,6 +874,7 @@ def run(folder, models, corner, vdd):
         "drift_out_of_lock_us": drift["out_of_lock_us"],
         "drift_margin_mv": drift["least_margin_mv"],
         "drift_peak_mhz": drift["peak_mhz"],
+        **noise,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }
 
