@@ -316,14 +316,22 @@ def estimate(folder, models, model, code, band):
     lock_hz = model.balance_hz(code, band)
     ring_band, vc = target_point(model, model_bench.TARGET_RING_HZ)
     f0 = model.ring_hz(vc, ring_band)
-    period = 1 / f0
     charge = KICK_SHARE * NODE_GUESS * vdd
-    kicks = [(LEAD_CYCLES + index * (KICK_GAP + 1 / KICKS)) * period for index in range(KICKS)]
-    stop = kicks[-1] + KICK_GAP * period
-    step = period / STEPS_PER_CYCLE
+    step = 1 / (f0 * STEPS_PER_CYCLE)
+    lead = LEAD_CYCLES / f0
     log(f"jitter estimate: the ring at vc {vc:.4f} V in band {ring_band} for {f0 / 1e6:.1f} MHz, "
         f"the loop at code {code} in band {band}, which balances at {lock_hz / 1e6:.1f} MHz "
         f"(model); {KICKS} kicks of {charge * 1e15:.3g} fC on {kicked_node}")
+
+    # the kicks are spaced by the ring's own period, because a fitted
+    # frequency off by a few tenths of a percent would bunch their phases
+    bench.run("isf_period", ring_body(vdd, vc, ring_band) + [f".ic v({kicked_node})=0"],
+              [f"tran {step:.4g} {lead:.4g} 0 {step:.4g}", "wrdata isf_period v(ring_out)"])
+    wave = bench.wave("isf_period", ["out"])
+    running = edges.window(edges.crossings(wave["time"], wave["out"], vdd / 2), lead / 2)
+    period = float(np.mean(edges.periods(running, least=5)))
+    kicks = [lead + index * (KICK_GAP + 1 / KICKS) * period for index in range(KICKS)]
+    stop = kicks[-1] + KICK_GAP * period
 
     transient = [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
     saved = f"v(ring_out) v({kicked_node}) v({input_node})"
@@ -420,6 +428,11 @@ def estimate(folder, models, model, code, band):
     if not LEAST_SHARE <= share <= MOST_SHARE:
         raise edges.MeasurementError(
             f"a kick is {100 * share:.2g}% of qmax, outside {100 * LEAST_SHARE:g}% to {100 * MOST_SHARE:g}%")
+    ordered = np.sort(phases)
+    widest = np.max(np.diff(np.append(ordered, ordered[0] + 2 * math.pi)))
+    if widest > 4 * 2 * math.pi / KICKS:
+        raise edges.MeasurementError(
+            f"the kicks leave {widest / (2 * math.pi):.2f} of the cycle between two of them")
     gamma = isf(delays, measured, charge, qmax)
     gamma_rms, gamma_dc = gamma_figures(phases, gamma)
     log(f"ring {1e-6 / measured:.2f} MHz unkicked, node {capacitance * 1e15:.3g} fF, "
@@ -526,6 +539,9 @@ def plot(path, grid, sources, corner):
         keep = (grid >= 1e3) & (grid <= 1e8) & (density > 0)
         axes.semilogx(grid[keep], 10 * np.log10(density[keep] / 8),
                       label=name, linewidth=2 if name == "total" else 1)
+    # the hold's sinc nulls would set the scale
+    top = 10 * np.log10(total[grid >= 1e3][0] / 8)
+    axes.set_ylim(top - 150, top + 10)
     axes.set_xlabel("offset from 160 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"clk_out phase noise at {corner}, estimate from ISF and .noise (model)",
