@@ -441,13 +441,12 @@ def estimate(folder, models, model, code, band):
         f"from {gamma.min():.3f} to {gamma.max():.3f}")
 
     # stage noise over the cycle
-    whites, flickers, spectra = [], [], []
+    whites, flickers = [], []
     for index in range(NOISE_POINTS):
         frequency, density = read_spectrum(folder / f"ring_noise{index}", count)
         white, flicker = fit_flicker(frequency, density)
         whites.append(white)
         flickers.append(flicker)
-        spectra.append(density)
     whites, flickers = np.array(whites), np.array(flickers)
     noise_phases = 2 * math.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
     gamma_at = np.interp(noise_phases, np.sort(phases), gamma[np.argsort(phases)], period=2 * math.pi)
