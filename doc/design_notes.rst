@@ -840,6 +840,148 @@ Converter start state
    then failed at ff. The fit now starts it from the power-up state, as the
    converter bench does, because the ring runs before en.
 
+
+jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the model bench estimates random jitter from simulated
+sensitivities and device noise (``mekref/jitter.py``). No figure comes from a
+noisy transient, and the bench prints a note line that says so beside
+``jitter_acc_ps`` and ``jitter_period_ps``.
+
+The ring is simulated at the vc that holds 320 MHz on the corner's fitted
+curves, in the band whose vc lies nearest mid-window, loaded by div2 and fed
+through 1 kOhm and 0.2 pF as on the ring bench. The loop is taken at the
+trimmed code in its lock band, the point of the model bench's bandwidth
+figure. Note that at ss the trimmed code balances at 303.4 MHz, mostly
+because signoff's model set gives Rn no temperature coefficient (see
+res_xhigh_po above). The estimate reads the ring's stage nodes n1 and n7
+by name, and the ring subcircuit must have exactly seven stages.
+
+Impulse sensitivity
+   A 30-cycle run first measures the ring's period, and the kicks are
+   spaced by it, because a fitted frequency off by 0.3% bunched the phases
+   of the kicks into half of the cycle at tt. Two transients of about 220
+   cycles at 200 points a cycle follow. One has 32 current pulses of about
+   0.2 fC (2 ps rise, 8 ps flat, 2 ps fall, against a stage delay near
+   220 ps) into n1, the first stage's output, and the other has the same
+   source at zero, so that both share their breakpoints. The kicks are
+   6 1/32 periods apart, so their phases step by 1/32 of a cycle. A kick's
+   delay is the mean shift of the output edges from three periods after it
+   to the next kick, less the same shift before it. Then
+   Gamma = -2 pi dt / T x qmax / dq, with qmax = C vdd and C read from the
+   step that the kicks landing at a rail leave on n1. The stages are equal
+   by symmetry, but for the seventh, which carries the longer return wire
+   and the output buffer, so n1 stands for all seven. Gamma_rms and
+   Gamma_dc are taken over the cycle from the 32 points, resampled on a
+   uniform phase grid.
+
+Device noise
+   Sixteen points of one cycle of the unkicked run give the bias. At each,
+   a .noise holds n7 (stage 1's input) and n1 at their transient voltages,
+   and reads the noise current into n1 through a zero-volt source and a
+   current-controlled voltage source, from 1 kHz to 1 GHz. Each spectrum
+   is fitted as W + F / f. The noise is cyclostationary, so the white part
+   is weighted by Gamma^2 and the flicker part by Gamma sqrt(F) at its own
+   bias point, and the sum is taken seven times, once a stage.
+
+Through the loop
+   The ring's phase noise, S = 7 / (qmax^2 w^2) (mean(Gamma^2 W) +
+   mean(Gamma sqrt(F))^2 / f) in rad^2/Hz single-sided (Hajimiri and Lee,
+   A general theory of phase noise in electrical oscillators), is shaped by
+   |1 / (1 + L)|^2 from the model's sampled loop gain. The reference path
+   is the current noise of the bias (its output at the trimmed code into a
+   copy of the comparator's input device) and of the comparator (its output
+   current with both inputs from ideal current sources and vc held at the
+   lock point), each from .noise, carried to the ring's frequency by the
+   model's closed-loop transfer from a current at Cc. The hold adds kT/C:
+   each opening leaves a thermal charge between Cc and the hold side,
+   kT Cc / (Ch (Cc + Ch)) in vc, held for one cycle. Above half the
+   converter rate the loop is taken as open. The accumulated jitter is
+   sigma^2(tau) = 4 int S_x(f) sin^2(pi f tau) df, with
+   S_x = S / (2 pi f_ring)^2, from 1 kHz to ten times the ring frequency
+   and a 1/f^2 tail beyond, at tau = 100 ns (16 output cycles) and 6.25 ns
+   (one output period). Wander slower than 1 kHz is taken as frequency
+   error, which the accuracy rows hold.
+
+Results from the model, with its block runs on the schematic ring, bias and
+comparator and the extracted converter and non-overlap generator
+(``signoff sim signoff/mekref.toml model --corner ss``, and tt and ff, at
+revision d9ae01d; the ss run is the one of ``make phase-noise``).
+Shares are of the accumulated variance. The row is judged at ss alone.
+
+====================================== ============ ============ ============
+Figure                                 ss           tt           ff
+====================================== ============ ============ ============
+jitter_acc_ps (16 output cycles)       58.8         72.4         95.6
+jitter_period_ps (one output period)   5.66         5.75         6.74
+Gamma_rms                              0.437        0.431        0.469
+Gamma_dc                               0.0008       -0.0032      -0.0022
+stage flicker corner (MHz)             1.74         2.04         2.16
+ring white share (%)                   9.4          4.2          1.8
+ring flicker share (%)                 2.3          1.0          0.3
+reference path share (%)               87.4         93.7         96.3
+hold kT/C share (%)                    1.0          1.1          1.5
+jitter_acc_ps from 100 Hz              60.6         74.6         97.9
+free ring, one / 32 ring periods (ps)  3.14 / 21.4  2.57 / 17.6  2.16 / 14.5
+node C (fF), kick share of qmax (%)    4.97, 2.4    5.29, 2.3    5.98, 2.0
+loop bandwidth (kHz)                   147          222          377
+CPU of the estimate (s)                67           65           64
+====================================== ============ ============ ============
+
+The jitter row is set at ss and is met there with 58.8 ps against 80 ps. At
+ff the same estimate reads 95.6 ps, and at tt 72.4 ps. Those corners are not
+judged by the row, but they show how little room the reference path
+leaves: at ff the loop's bandwidth is 2.6 times that at ss, so more of the
+reference's noise reaches the ring. A quieter reference path (mirrors in
+strong inversion in the comparator, whose current noise falls with gm at
+the same current) or a lower bandwidth would lower the figure at every
+corner. The period row, a stretch row, is met at every corner.
+
+The phase noise of clk_out by source at ss is in ``doc/img/phase_noise_ss.png``.
+``mekref/jitter.py`` draws it in the run folder, and ``make phase-noise``
+runs the bench at ss and copies it.
+
+.. image:: img/phase_noise_ss.png
+
+The reference path sets the accumulated figure. Within the loop's bandwidth
+(147 kHz at ss) the ring follows the reference current, so the comparator's
+and the bias's current noise (3.9 and 1.7 pA/rtHz white at ss, each with a
+flicker corner of tens of kHz, against Iref near 5 uA) is frequency noise that
+the loop passes, and it integrates to timing error. The ring's white noise
+sets the period figure. The free-running ring alone gives 3.1 ps a ring
+period and 21 ps over 32 at ss, above the plan's budget of about 1 ps and
+10 ps, but inside the loop the ring's share of the accumulated figure is 12%
+at ss.
+
+Limits of the estimate:
+
+* The converter's own noise (its op amp, switches and output mirror) is not
+  included, because it is a switched circuit and a .noise at one static
+  point carries none of its running current. Its kT/C alone, 4kT fcnv Cs at
+  125 C and 1 pF, is 0.47 pA/rtHz, and its output mirror is degenerated,
+  so its share is likely smaller than the comparator's.
+* In the combined model set res_xhigh_po's body is a resistor whose value
+  is an expression of its terminal voltages, and such a resistor gave no
+  noise in a .noise test deck here. Rn in the bias, the comparator's
+  cascode bias resistors and the converter's degeneration are therefore
+  silent.
+  Rn's thermal noise, 4kT Rn / R^2 with Rn 40% of R, is about 0.3 pA/rtHz
+  at ss.
+* The ring's pfet mirror (vbp) is shared by all stages, but its noise is
+  counted in each stage's and taken as seven independent sources.
+* div2 and the output buffer add jitter of their own, which is not included.
+* Below 1 kHz the reference's flicker noise adds to the accumulated figure
+  without bound. From 100 Hz the figure reads 60.6 ps at ss, 1.8 ps more.
+* The sensitivity rests on one kick size, about 2.4% of qmax. Delays read
+  five periods after the kicks differ from those read three after by
+  2.5% to 4.7% rms over the corners.
+* C is read from the few kicks that land at a rail, so it moves by a few
+  percent when the kicks' phases move (4.97 fF here, 5.12 fF at ss before
+  the kicks were spaced by the measured period). Gamma scales with C, but
+  the jitter does not, since the noise is divided by qmax^2.
+
 logic
 -----
 
