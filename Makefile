@@ -7,7 +7,7 @@ PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: setup gds loop test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
+.PHONY: setup gds loop test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -103,3 +103,8 @@ plots: $(GDS)
 
 clean:
 	rm -rf build
+
+# every block bench once at the crossings of the corners, on the primary set;
+# a one-off record for the design notes, not part of CI
+crossings: $(EXTRACTED)
+	$(PYTHON) -m mekref.crossings --jobs 2

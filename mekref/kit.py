@@ -29,6 +29,11 @@ def primary_lines(corner, temp, vdd):
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
     fets, passives = CORNERS[corner]
+    return model_lines(fets, passives, temp, vdd)
+
+
+def model_lines(fets, passives, temp, vdd):
+    """Any FET corner against any r+c pair, as the crossings of the corners need."""
     folder = model_folder()
     files = [
         folder / "corners" / f"{fets}.spice",

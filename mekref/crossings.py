@@ -1,0 +1,246 @@
+"""Block benches at the crossings of the corners, run once outside CI.
+
+Each crossing is a FET corner of the kit's primary model set against an r+c
+pair, at one temperature and supply. The deck benches run as signoff would
+run them, with the drawn converter and non-overlap generator extracted, and
+the reference path in its short form: the trim at 27 C and 1.8 V, then the
+three supplies at the crossing's temperature.
+"""
+
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from mekref import edges, kit, refpath
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "crossings"
+
+# name: FET corner, r+c pair, temperature, supply
+CROSSINGS = {
+    "slow_cold": ("ss", "res_high__cap_high", -40.0, 1.71),
+    "fast_hot": ("ff", "res_low__cap_low", 125.0, 1.71),
+    "ss_rc_low": ("ss", "res_low__cap_low", -40.0, 1.71),
+    "ff_rc_high": ("ff", "res_high__cap_high", 125.0, 1.89),
+    "ss_rc_low_hot": ("ss", "res_low__cap_low", 125.0, 1.71),
+    "ff_rc_high_cold": ("ff", "res_high__cap_high", -40.0, 1.80),
+}
+
+# the trim at 27 C and 1.8 V sees exactly the models of a signoff corner, so
+# its code is taken from the own check's run at that corner (refpath on the
+# primary set, converter extracted, CI run of revision 7b06791)
+KNOWN_CODES = {("ss", "res_high__cap_high"): 115, ("ff", "res_low__cap_low"): 13}
+
+CELLS = ["bias", "comparator", "window", "ring", "div2", "div16", "nonoverlap", "converter", "buffer"]
+DRAWN = {"converter", "nonoverlap"}
+
+# figures each bench prints, in the order of its rows
+FIGURES = {
+    "ring": ["band_span", "band_overlap_pct", "target_margin_pct", "narrow_overlap_pct",
+             "drift_margin_mv", "vc0_mhz", "kvco_mhz_per_v"],
+    "bias": ["trim_low_pct", "trim_high_pct", "trim_step_pct", "iref_ua", "vr_v"],
+    "comparator": ["iout_change_pct", "iout_offset_pct"],
+    "divbuf": ["duty_pct", "clk10_mhz"],
+    "converter": ["start_us", "bias_us", "converter_us", "icnv_ua", "ceff_pf", "ceff_shift_pct"],
+    "refpath": ["trim_code", "trim_balance_mhz", "balance_low_mhz", "balance_mid_mhz",
+                "balance_high_mhz", "supply_shift_pct", "iref_ua"],
+}
+
+# ngspice settings as signoff's start-up file sets them
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+        "set ngbehavior=hsa"]
+
+
+def cell_path(cell):
+    if cell in DRAWN:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            raise RuntimeError(f"no {path}; make extracted writes it from the GDS")
+        return path
+    return ROOT / "circuits" / f"{cell}.spice"
+
+
+def write_init(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+
+
+def deck_text(bench, crossing):
+    fets, passives, temp, vdd = CROSSINGS[crossing]
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
+    lines = [
+        f"* {bench} at crossing {crossing}: {fets} FETs, {passives}, {temp:g} C, {vdd:g} V",
+        *kit.model_lines(fets, passives, temp, vdd),
+        *(f'.include "{cell_path(cell)}"' for cell in CELLS),
+        ".options method=trap",
+        *body,
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def figures_of(text, names):
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def timed(command, folder, log_path, extra_env=None):
+    """Run a command, returning its exit status and its CPU seconds."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), **(extra_env or {}))
+    with open(log_path, "w") as log_file:
+        job = subprocess.Popen(command, cwd=folder, env=env, stdout=log_file,
+                               stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(job.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def run_deck(bench, crossing):
+    folder = BUILD / crossing / bench
+    write_init(folder)
+    (folder / "run.sp").write_text(deck_text(bench, crossing))
+    status, cpu = timed(["ngspice", "-b", "run.sp"], folder, folder / "run.log")
+    text = (folder / "run.log").read_text(errors="replace")
+    if bench == "ring" and status == 0:
+        post_status, post_cpu = timed(
+            [sys.executable, "-m", "mekref.ring"], folder, folder / "post.log",
+            {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": crossing, "PYTHONPATH": str(ROOT)})
+        cpu += post_cpu
+        status = status or post_status
+        text = (folder / "post.log").read_text(errors="replace")
+    return folder, status, cpu, text
+
+
+def run_refpath(crossing):
+    folder = BUILD / crossing / "refpath"
+    write_init(folder)
+    status, cpu = timed([sys.executable, "-m", "mekref.crossings", "--refpath", crossing,
+                         "--dir", str(folder)], folder, folder / "run.log",
+                        {"PYTHONPATH": str(ROOT)})
+    return folder, status, cpu, (folder / "run.log").read_text(errors="replace")
+
+
+def run_one(bench, crossing):
+    if bench == "refpath":
+        folder, status, cpu, text = run_refpath(crossing)
+    else:
+        folder, status, cpu, text = run_deck(bench, crossing)
+    figures = figures_of(text, FIGURES[bench])
+    missing = [name for name in FIGURES[bench] if name not in figures]
+    errors = [line.strip() for line in text.splitlines() if "error" in line.lower()][-5:]
+    result = {
+        "bench": bench, "crossing": crossing, "status": status, "cpu_s": round(cpu, 1),
+        "figures": figures, "missing": missing, "errors": errors,
+        "revision": revision(),
+    }
+    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    state = "ok" if status == 0 and not missing else "FAILED"
+    print(f"{crossing} {bench}: {state}, {cpu:.0f} s CPU, "
+          + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()), flush=True)
+    return result
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + ("+" if dirty else "")
+
+
+# reference path, short form
+
+def refpath_short(folder, crossing):
+    fets, passives, temp, vdd = CROSSINGS[crossing]
+    bias = ROOT / "circuits" / "bias.spice"
+    paths = [bias] + [cell_path(cell) for cell in refpath.CELLS[1:]]
+    models = kit.model_lines(fets, passives, temp, vdd) + [f".include {path}" for path in paths]
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = refpath.Bench(folder, models, bias.read_text())
+    figures = {}
+    try:
+        code = KNOWN_CODES.get((fets, passives))
+        guess = lambda _: refpath.TARGET
+        if code is None:
+            bench.power_up(refpath.TRIM_TEMP, refpath.TRIM_VDD, 64, guess)
+            trials = {}
+
+            def balance_of(trial):
+                if trial not in trials:
+                    bench.set_code(trial)
+                    trials[trial] = bench.read()
+                return trials[trial]["balance"]
+
+            code = refpath.trim_search(balance_of)
+            if bench.code != code:
+                bench.set_code(code)
+                trials[code] = bench.read()
+            known = trials[code]
+            figures["trim_balance_mhz"] = known["balance"] / 1e6
+
+            def guess(pair_ohm, known=known):
+                return known["balance"] * known["pair_ohm"] / pair_ohm
+        figures["trim_code"] = code
+        supplies = [vdd] + [level for level in refpath.SUPPLIES if level != vdd]
+        readings = refpath.sweep_run(bench, temp, supplies, code, guess)
+    finally:
+        bench.session.close()
+    for name, level in zip(("low", "mid", "high"), refpath.SUPPLIES):
+        figures[f"balance_{name}_mhz"] = readings[level]["balance"] / 1e6
+    figures["supply_shift_pct"] = edges.span_pct([readings[level]["balance"] for level in refpath.SUPPLIES])
+    figures["iref_ua"] = readings[vdd]["iref_ua"]
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    (folder / "points.json").write_text(json.dumps(bench.points, indent=1))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--bench", nargs="*", default=list(FIGURES), choices=list(FIGURES))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--run", nargs="*", metavar="BENCH:CROSSING",
+                        help="these runs in this order, in place of every bench at every crossing")
+    parser.add_argument("--refpath", choices=list(CROSSINGS), help=argparse.SUPPRESS)
+    parser.add_argument("--dir", help=argparse.SUPPRESS)
+    args = parser.parse_args()
+
+    if args.refpath:
+        resource.setrlimit(resource.RLIMIT_AS, (refpath.MEMORY, refpath.MEMORY))
+        figures = refpath_short(Path(args.dir), args.refpath)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
+    jobs = [(bench, crossing) for bench in args.bench for crossing in args.crossing]
+    if args.run:
+        jobs = [tuple(item.split(":", 1)) for item in args.run]
+        unknown = [item for item in jobs if item[0] not in FIGURES or item[-1] not in CROSSINGS]
+        if unknown:
+            parser.error(f"unknown runs {unknown}")
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run_one(*job), jobs))
+    failed = [f"{r['crossing']} {r['bench']}" for r in results if r["status"] != 0 or r["missing"]]
+    if failed:
+        print("failed: " + ", ".join(failed))
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
