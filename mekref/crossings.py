@@ -71,12 +71,23 @@ def write_init(folder):
     (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
 
 
-def deck_text(bench, crossing):
+def models(crossing, model_set):
+    fets, passives, temp, vdd = CROSSINGS[crossing]
+    build = kit.combined_lines if model_set == "combined" else kit.model_lines
+    return build(fets, passives, temp, vdd)
+
+
+def run_folder(bench, crossing, model_set):
+    return BUILD / crossing / (bench if model_set == "primary" else f"{bench}.{model_set}")
+
+
+def deck_text(bench, crossing, model_set):
     fets, passives, temp, vdd = CROSSINGS[crossing]
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
     lines = [
-        f"* {bench} at crossing {crossing}: {fets} FETs, {passives}, {temp:g} C, {vdd:g} V",
-        *kit.model_lines(fets, passives, temp, vdd),
+        f"* {bench} at crossing {crossing}: {fets} FETs, {passives}, {temp:g} C, {vdd:g} V, "
+        f"{model_set} set",
+        *models(crossing, model_set),
         *(f'.include "{cell_path(cell)}"' for cell in CELLS),
         ".options method=trap",
         *body,
@@ -106,10 +117,10 @@ def timed(command, folder, log_path, extra_env=None):
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
-def run_deck(bench, crossing):
-    folder = BUILD / crossing / bench
+def run_deck(bench, crossing, model_set):
+    folder = run_folder(bench, crossing, model_set)
     write_init(folder)
-    (folder / "run.sp").write_text(deck_text(bench, crossing))
+    (folder / "run.sp").write_text(deck_text(bench, crossing, model_set))
     status, cpu = timed(["ngspice", "-b", "run.sp"], folder, folder / "run.log")
     text = (folder / "run.log").read_text(errors="replace")
     if bench == "ring" and status == 0:
@@ -122,31 +133,31 @@ def run_deck(bench, crossing):
     return folder, status, cpu, text
 
 
-def run_refpath(crossing):
-    folder = BUILD / crossing / "refpath"
+def run_refpath(crossing, model_set):
+    folder = run_folder("refpath", crossing, model_set)
     write_init(folder)
     status, cpu = timed([sys.executable, "-m", "mekref.crossings", "--refpath", crossing,
-                         "--dir", str(folder)], folder, folder / "run.log",
+                         "--models", model_set, "--dir", str(folder)], folder, folder / "run.log",
                         {"PYTHONPATH": str(ROOT)})
     return folder, status, cpu, (folder / "run.log").read_text(errors="replace")
 
 
-def run_one(bench, crossing):
+def run_one(bench, crossing, model_set):
     if bench == "refpath":
-        folder, status, cpu, text = run_refpath(crossing)
+        folder, status, cpu, text = run_refpath(crossing, model_set)
     else:
-        folder, status, cpu, text = run_deck(bench, crossing)
+        folder, status, cpu, text = run_deck(bench, crossing, model_set)
     figures = figures_of(text, FIGURES[bench])
     missing = [name for name in FIGURES[bench] if name not in figures]
     errors = [line.strip() for line in text.splitlines() if "error" in line.lower()][-5:]
     result = {
-        "bench": bench, "crossing": crossing, "status": status, "cpu_s": round(cpu, 1),
+        "bench": bench, "crossing": crossing, "models": model_set, "status": status, "cpu_s": round(cpu, 1),
         "figures": figures, "missing": missing, "errors": errors,
         "revision": revision(),
     }
     (folder / "result.json").write_text(json.dumps(result, indent=1))
     state = "ok" if status == 0 and not missing else "FAILED"
-    print(f"{crossing} {bench}: {state}, {cpu:.0f} s CPU, "
+    print(f"{crossing} {bench} ({model_set} set): {state}, {cpu:.0f} s CPU, "
           + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()), flush=True)
     return result
 
@@ -161,16 +172,16 @@ def revision():
 
 # reference path, short form
 
-def refpath_short(folder, crossing):
+def refpath_short(folder, crossing, model_set):
     fets, passives, temp, vdd = CROSSINGS[crossing]
     bias = ROOT / "circuits" / "bias.spice"
     paths = [bias] + [cell_path(cell) for cell in refpath.CELLS[1:]]
-    models = kit.model_lines(fets, passives, temp, vdd) + [f".include {path}" for path in paths]
+    lines = models(crossing, model_set) + [f".include {path}" for path in paths]
     folder.mkdir(parents=True, exist_ok=True)
-    bench = refpath.Bench(folder, models, bias.read_text())
+    bench = refpath.Bench(folder, lines, bias.read_text())
     figures = {}
     try:
-        code = KNOWN_CODES.get((fets, passives))
+        code = KNOWN_CODES.get((fets, passives)) if model_set == "primary" else None
         guess = lambda _: refpath.TARGET
         if code is None:
             bench.power_up(refpath.TRIM_TEMP, refpath.TRIM_VDD, 64, guess)
@@ -210,6 +221,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
     parser.add_argument("--bench", nargs="*", default=list(FIGURES), choices=list(FIGURES))
+    parser.add_argument("--models", choices=["primary", "combined"], default="primary",
+                        help="the kit's primary set, or the combined set that signoff loads")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--run", nargs="*", metavar="BENCH:CROSSING",
                         help="these runs in this order, in place of every bench at every crossing")
@@ -219,7 +232,7 @@ def main():
 
     if args.refpath:
         resource.setrlimit(resource.RLIMIT_AS, (refpath.MEMORY, refpath.MEMORY))
-        figures = refpath_short(Path(args.dir), args.refpath)
+        figures = refpath_short(Path(args.dir), args.refpath, args.models)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
@@ -231,7 +244,7 @@ def main():
         if unknown:
             parser.error(f"unknown runs {unknown}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(*job), jobs))
+        results = list(pool.map(lambda job: run_one(*job, args.models), jobs))
     failed = [f"{r['crossing']} {r['bench']}" for r in results if r["status"] != 0 or r["missing"]]
     if failed:
         print("failed: " + ", ".join(failed))

@@ -15,13 +15,13 @@ CORNERS = {
 }
 
 
-def model_folder():
+def model_folder(name="ngspice"):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(root) / "sky130A" / "libs.tech" / "ngspice"
+    folder = Path(root) / "sky130A" / "libs.tech" / name
     if not (folder / "sky130.lib.spice").is_file():
-        raise RuntimeError(f"no primary model set under {folder}")
+        raise RuntimeError(f"no model set under {folder}")
     return folder
 
 
@@ -47,6 +47,40 @@ def model_lines(fets, passives, temp, vdd):
     return [
         ".param mc_mm_switch=0",
         ".param mc_pr_switch=0",
+        *(f'.include "{path}"' for path in files),
+        f".temp {float(temp):g}",
+        f".param vdd={float(vdd):g}",
+    ]
+
+
+def combined_lines(fets, passives, temp, vdd):
+    """The same crossing on the combined set that signoff loads, in the order
+    of signoff's own header. There res_xhigh_po keeps no temperature
+    coefficient."""
+    folder = model_folder("combined")
+    res, cap = (part.split("_", 1)[1] for part in passives.split("__"))
+    names = {"typical": "nom"}
+    continuous = folder / "continuous"
+    files = [
+        continuous / f"parameters_fet_{fets}.spice",
+        continuous / f"parameters_res_{names.get(res, res)}.spice",
+        continuous / f"parameters_cap_{names.get(cap, cap)}.spice",
+        *(continuous / f"models_{kind}.spice"
+          for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        folder / "corners" / f"{fets}.spice",
+        folder / "corners" / fets / "specialized_cells.spice",
+        folder / "rescap" / f"{passives}.spice",
+        folder / "rescap" / f"{passives}__lin.spice",
+    ]
+    for path in files:
+        if not path.is_file():
+            raise RuntimeError(f"missing model file {path}")
+    return [
+        ".param mc_mm_switch=0",
+        ".param mc_pr_switch=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
         *(f'.include "{path}"' for path in files),
         f".temp {float(temp):g}",
         f".param vdd={float(vdd):g}",
