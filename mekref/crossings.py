@@ -170,6 +170,61 @@ def revision():
     return head + ("+" if dirty else "")
 
 
+# the bias settled from power-up, where the bench finds no operating point
+
+def bias_settled_text(crossing, model_set, code):
+    fets, passives, temp, vdd = CROSSINGS[crossing]
+    head = deck_text("bias", crossing, model_set).split(".control", 1)[0]
+    for bit in range(refpath.BITS):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        head = head.replace(f"vt{bit} drive{bit} 0 0", f"vt{bit} drive{bit} 0 {level}")
+    head = head.replace("vsup vdd 0 {vdd}", "vsup vdd 0 pwl(0 0 1u {vdd})")
+    head = head.replace("ven enable 0 {vdd}", "ven enable 0 pwl(0 0 1u {vdd})")
+    control = f"""
+.control
+tran 5n 30u 0 20n uic
+let last = length(time) - 1
+let before = last - 200
+let iref_ua = 1e6 * i(vmeas)[last]
+let drift_ppm = 1e6 * (i(vmeas)[last] / i(vmeas)[before] - 1)
+let regulation_mv = 1000 * (v(xbias.src)[last] - v(xbias.sel)[last])
+let gate_v = v(xbias.gate)[last]
+let pcas_v = v(xbias.pcas)[last]
+let pgate_v = v(xbias.pgate)[last]
+echo "code = {code}"
+echo "iref_ua = $&iref_ua"
+echo "drift_ppm = $&drift_ppm"
+echo "regulation_mv = $&regulation_mv"
+echo "gate_v = $&gate_v"
+echo "pcas_v = $&pcas_v"
+echo "pgate_v = $&pgate_v"
+quit 0
+.endc
+.end
+"""
+    return head + control
+
+
+def bias_settled(crossing, model_set, codes):
+    rows = []
+    for code in codes:
+        folder = run_folder(f"bias_settled/{code}", crossing, model_set)
+        write_init(folder)
+        (folder / "run.sp").write_text(bias_settled_text(crossing, model_set, code))
+        status, cpu = timed(["ngspice", "-b", "run.sp"], folder, folder / "run.log")
+        names = ["iref_ua", "drift_ppm", "regulation_mv", "gate_v", "pcas_v", "pgate_v"]
+        figures = figures_of((folder / "run.log").read_text(errors="replace"), names)
+        result = {"bench": "bias_settled", "crossing": crossing, "models": model_set, "code": code,
+                  "status": status, "cpu_s": round(cpu, 1), "figures": figures,
+                  "missing": [name for name in names if name not in figures], "revision": revision()}
+        (folder / "result.json").write_text(json.dumps(result, indent=1))
+        print(f"{crossing} bias settled from power-up at code {code} ({model_set} set): "
+              f"{'ok' if status == 0 and not result['missing'] else 'FAILED'}, {cpu:.0f} s CPU, "
+              + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()), flush=True)
+        rows.append(result)
+    return rows
+
+
 # reference path, short form
 
 def refpath_short(folder, crossing, model_set):
@@ -226,6 +281,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--run", nargs="*", metavar="BENCH:CROSSING",
                         help="these runs in this order, in place of every bench at every crossing")
+    parser.add_argument("--bias-settled", nargs="*", type=int, metavar="CODE",
+                        help="the bias at these codes settled by a transient from power-up, "
+                             "at each crossing given")
     parser.add_argument("--refpath", choices=list(CROSSINGS), help=argparse.SUPPRESS)
     parser.add_argument("--dir", help=argparse.SUPPRESS)
     args = parser.parse_args()
@@ -235,6 +293,11 @@ def main():
         figures = refpath_short(Path(args.dir), args.refpath, args.models)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+        return
+
+    if args.bias_settled:
+        for crossing in args.crossing:
+            bias_settled(crossing, args.models, args.bias_settled)
         return
 
     jobs = [(bench, crossing) for bench in args.bench for crossing in args.crossing]
