@@ -30,6 +30,9 @@ CROSSINGS = {
     "ff_rc_high": ("ff", "res_high__cap_high", 125.0, 1.89),
     "ss_rc_low_hot": ("ss", "res_low__cap_low", 125.0, 1.71),
     "ff_rc_high_cold": ("ff", "res_high__cap_high", -40.0, 1.80),
+    # the signoff corners themselves, to part the crossing from the model set
+    "corner_ss": ("ss", "res_high__cap_high", 125.0, 1.71),
+    "corner_ff": ("ff", "res_low__cap_low", -40.0, 1.89),
 }
 
 # the trim at 27 C and 1.8 V sees exactly the models of a signoff corner, so
