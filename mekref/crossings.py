@@ -187,6 +187,10 @@ def bias_settled_text(crossing, model_set, code):
 .control
 tran 5n 30u 0 20n uic
 let last = length(time) - 1
+if time[last] < 30u * (1 - 1e-9)
+  echo "error: the transient ended early"
+  quit 1
+end
 let before = last - 200
 let iref_ua = 1e6 * i(vmeas)[last]
 let drift_ppm = 1e6 * (i(vmeas)[last] / i(vmeas)[before] - 1)
