@@ -194,7 +194,7 @@ def revision():
 
 def bias_settled_text(crossing, model_set, code):
     fets, passives, temp, vdd = CROSSINGS[crossing]
-    head = deck_text("bias_rload", crossing, model_set).split(".control", 1)[0]
+    head = deck_text("bias", crossing, model_set).split(".control", 1)[0]
     for bit in range(refpath.BITS):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         head = head.replace(f"vt{bit} drive{bit} 0 0", f"vt{bit} drive{bit} 0 {level}")
