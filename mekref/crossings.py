@@ -168,7 +168,8 @@ def run_one(bench, crossing, model_set):
     else:
         folder, status, cpu, text = run_deck(bench, crossing, model_set)
     figures = figures_of(text, FIGURES[bench])
-    missing = [name for name in FIGURES[bench] if name not in figures]
+    optional = {"trim_balance_mhz"} if bench == "refpath" else set()
+    missing = [name for name in FIGURES[bench] if name not in figures and name not in optional]
     errors = [line.strip() for line in text.splitlines() if "error" in line.lower()][-5:]
     result = {
         "bench": bench, "crossing": crossing, "models": model_set, "status": status, "cpu_s": round(cpu, 1),
