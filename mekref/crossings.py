@@ -30,6 +30,8 @@ CROSSINGS = {
     "ff_rc_high": ("ff", "res_high__cap_high", 125.0, 1.89),
     "ss_rc_low_hot": ("ss", "res_low__cap_low", 125.0, 1.71),
     "ff_rc_high_cold": ("ff", "res_high__cap_high", -40.0, 1.80),
+    # ff with its own R and C at mid supply, where the model's fit read Iref low
+    "ff_cold_mid": ("ff", "res_low__cap_low", -40.0, 1.80),
     # the signoff corners themselves, to part the crossing from the model set
     "corner_ss": ("ss", "res_high__cap_high", 125.0, 1.71),
     "corner_ff": ("ff", "res_low__cap_low", -40.0, 1.89),
@@ -297,6 +299,16 @@ def refpath_short(folder, crossing, model_set):
     return figures
 
 
+def table():
+    for path in sorted(BUILD.glob("*/**/result.json")):
+        result = json.loads(path.read_text())
+        bench = result["bench"] + (f" {result['code']}" if "code" in result else "")
+        state = "ok" if result["status"] == 0 and not result["missing"] else "failed"
+        print(f"{result['crossing']:16} {bench:16} {result.get('models', 'primary'):9} "
+              f"{result['revision']:9} {result['cpu_s']:7.1f} s {state:7} "
+              + ", ".join(f"{key} {value:.5g}" for key, value in result["figures"].items()))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
@@ -309,6 +321,7 @@ def main():
     parser.add_argument("--bias-settled", nargs="*", type=int, metavar="CODE",
                         help="the bias at these codes settled by a transient from power-up, "
                              "at each crossing given")
+    parser.add_argument("--table", action="store_true", help="every result so far, one line a run")
     parser.add_argument("--refpath", choices=list(CROSSINGS), help=argparse.SUPPRESS)
     parser.add_argument("--dir", help=argparse.SUPPRESS)
     args = parser.parse_args()
@@ -318,6 +331,10 @@ def main():
         figures = refpath_short(Path(args.dir), args.refpath, args.models)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+        return
+
+    if args.table:
+        table()
         return
 
     if args.bias_settled:
