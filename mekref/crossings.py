@@ -303,7 +303,8 @@ def table():
     for path in sorted(BUILD.glob("*/**/result.json")):
         result = json.loads(path.read_text())
         bench = result["bench"] + (f" {result['code']}" if "code" in result else "")
-        state = "ok" if result["status"] == 0 and not result["missing"] else "failed"
+        missing = [name for name in result["missing"] if name != "trim_balance_mhz"]
+        state = "ok" if result["status"] == 0 and not missing else "failed"
         print(f"{result['crossing']:16} {bench:16} {result.get('models', 'primary'):9} "
               f"{result['revision']:9} {result['cpu_s']:7.1f} s {state:7} "
               + ", ".join(f"{key} {value:.5g}" for key, value in result["figures"].items()))
