@@ -155,6 +155,29 @@ def run_deck(bench, crossing, model_set):
     return folder, status, cpu, text
 
 
+def ring_bands(folder):
+    """The ring's band figures alone, for a run whose drift runs the post
+    cannot read; every band must still be measurable at 0, 0.3 and 0.7 vdd."""
+    from mekref import ring
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    bands = [ring.levels(ring.read(f"ring_band{code}")) for code in range(ring.BANDS)]
+    low = [ring.need(table, ring.WIDE[0], f"band {code}") for code, table in enumerate(bands)]
+    high = [ring.need(table, ring.WIDE[1], f"band {code}") for code, table in enumerate(bands)]
+    narrow_low = [ring.need(table, ring.NARROW[0], f"band {code}") for code, table in enumerate(bands)]
+    narrow_high = [ring.need(table, ring.NARROW[1], f"band {code}") for code, table in enumerate(bands)]
+    start = [ring.need(table, 0.0, f"band {code}") for code, table in enumerate(bands)]
+    margins = [100 * min(h / ring.TARGET - 1, 1 - l / ring.TARGET) for h, l in zip(high, low)]
+    return {
+        "band_span": max(h / l for h, l in zip(high, low)),
+        "band_overlap_pct": min(100 * (high[k] / low[k + 1] - 1) for k in range(ring.BANDS - 1)),
+        "target_margin_pct": max(margins),
+        "narrow_overlap_pct": min(100 * (narrow_high[k] / narrow_low[k + 1] - 1)
+                                  for k in range(ring.BANDS - 1)),
+        "vc0_mhz": min(start) / 1e6,
+        "band_mhz": [[round(l / 1e6, 1), round(h / 1e6, 1)] for l, h in zip(low, high)],
+    }
+
+
 def run_refpath(crossing, model_set):
     folder = run_folder("refpath", crossing, model_set)
     write_init(folder)
@@ -173,8 +196,15 @@ def run_one(bench, crossing, model_set):
     optional = {"trim_balance_mhz"} if bench == "refpath" else set()
     missing = [name for name in FIGURES[bench] if name not in figures and name not in optional]
     errors = [line.strip() for line in text.splitlines() if "error" in line.lower()][-5:]
+    bands = None
+    if bench == "ring":
+        try:
+            bands = ring_bands(folder)
+        except Exception as error:
+            bands = {"error": str(error)}
     result = {
-        "bench": bench, "crossing": crossing, "models": model_set, "status": status, "cpu_s": round(cpu, 1),
+        "bench": bench, "crossing": crossing, "models": model_set, "status": status,
+        "bands": bands, "cpu_s": round(cpu, 1),
         "figures": figures, "missing": missing, "errors": errors,
         "revision": revision(),
     }
