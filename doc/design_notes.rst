@@ -890,3 +890,220 @@ Lock count check
    even where the model settles fast enough to hide it (the logic fault
    gives lock_early 0 at tt).
 
+
+Corner crossings
+----------------
+
+The signoff corners pair slow transistors with high R and C at 125 C, and
+fast ones with low R and C at -40 C. The specification's ranges allow the
+other pairings too, so each block's shortest bench was run once, outside CI,
+at the crossings below. ``python3 -m mekref.crossings --run BENCH:CROSSING``
+makes one run (``make crossings`` makes every bench at every crossing). A
+crossing pairs a FET corner file of the kit's primary model set with an r+c
+pair, as the refpath own check builds its corners, and ``--models combined``
+builds it from the combined set that signoff loads instead. On the primary set
+res_xhigh_po keeps its -1.47e-3/K, on the combined set it has none. The
+converter and the non-overlap generator are extracted from their layout, and
+every other block is its schematic. Circuits, benches and layout are those of
+revision c193ed7; the runs were made from revisions 02a8079 to 1473cab, which
+add only the crossings script.
+
+=============== ==== ======= ====== ====== ==================================================
+Crossing        FETs R and C Temp   Supply Reason
+=============== ==== ======= ====== ====== ==================================================
+slow_cold       ss   high    -40 C  1.71 V slow and cold
+fast_hot        ff   low     125 C  1.71 V fast and hot at low supply
+ss_rc_low       ss   low     -40 C  1.71 V slow FETs carry the larger currents of low R
+ff_rc_high      ff   high    125 C  1.89 V fast FETs carry the small currents of high R
+ss_rc_low_hot   ss   low     125 C  1.71 V other temperature, short benches only
+ff_rc_high_cold ff   high    -40 C  1.80 V other temperature, short benches only
+ff_cold_mid     ff   low     -40 C  1.80 V where the model's fit read Iref low
+corner_ss       ss   high    125 C  1.71 V the ss signoff corner on the same set
+corner_ff       ff   low     -40 C  1.89 V the ff signoff corner on the same set
+=============== ==== ======= ====== ====== ==================================================
+
+For slow FETs with low R and C the worse end is -40 C and 1.71 V, because
+the larger currents of low R then meet the highest thresholds with the least
+supply. For fast FETs with high R and C it is 125 C and 1.89 V, where the
+small currents of high R meet the most leakage and the ring runs fastest. The
+short benches were also run at the other temperature.
+
+The refpath bench runs in a short form: the trim search at 27 C and 1.8 V,
+then a start at the crossing's temperature and supply, and the other two
+supplies. At slow_cold and fast_hot the trim sees exactly the models of the ss
+and ff corners, so it is not repeated, and the code comes from the own check
+(115 and 13, CI run of revision 7b06791). One temperature gives no
+temp_span, so the table gives the shift of the balance from the trimmed one
+instead, and that row is not judged at the crossings.
+
+Every run, with its CPU seconds (one ngspice thread each, the cores shared
+with other work). Rows are the bench's rows of ``signoff/mekref.limits.toml``,
+``signoff/mekref.toml`` and ``signoff/converter.limits.toml``; ring figures
+are span (band_span), overlap (band_overlap), target (band_target), narrow
+(narrow_overlap), drift (drift_margin) and vc0 (ring_start). "Bands only"
+means that the post stopped and the band figures were read from the same
+run's files with ``mekref.crossings.ring_bands``. The duty_mismatch row asks
+for 20 mismatch samples, and only the nominal duty was run.
+
+========== =============== ======== ===== ==================================== ===========================================================
+Bench      Crossing        Set      CPU s Rows                                 Figures
+========== =============== ======== ===== ==================================== ===========================================================
+ring       slow_cold       primary     71 band_target missed                   post stopped: 320 MHz outside band 3 (202 to 300 MHz over the window, 315 at 0.8 vdd); bands only: span 1.77, overlap 36.7%, target -6.2%, narrow 17.3%, vc0 120 MHz
+ring       slow_cold       combined    74 band_target, drift_margin missed     span 1.90, overlap 43.9%, target 8.7%, narrow 21.8%, drift -215 mV, vc0 129 MHz
+ring       fast_hot        primary     70 met                                  span 1.71, overlap 26.6%, target 10.9%, narrow 5.4%, drift 46 mV, vc0 268 MHz
+ring       fast_hot        combined    79 met                                  span 1.59, overlap 20.8%, target 19.1%, narrow 4.1%, drift 56 mV, vc0 246 MHz
+ring       ss_rc_low       primary     64 band_target missed                   post stopped in drift run 3; bands only: span 1.52, overlap 22.2%, target 5.2%, narrow 8.0%, vc0 160 MHz
+ring       ss_rc_low       combined    89 drift_margin unmeasured              post stopped in drift run 3 (27 C, 1.89 V: band 3 runs 330 to 490 MHz, above 320 MHz); bands only: span 1.68, overlap 31.5%, target 16.9%, narrow 15.0%, vc0 159 MHz
+ring       ff_rc_high      primary     71 not judged                           post stopped: band 3 runs 801 MHz at 0.8 vdd, over what the 25 ps step measures
+ring       ff_rc_high      combined    81 met                                  span 1.87, overlap 34.0%, target 28.0%, narrow 9.2%, drift 95 mV, vc0 212 MHz
+ring       ss_rc_low_hot   primary     64 band_target, narrow_overlap missed   post stopped in drift run 3; bands only: span 1.36, overlap 10.1%, target 8.3%, narrow -1.7%, vc0 178 MHz
+ring       ss_rc_low_hot   combined    76 narrow_overlap, drift_margin missed  span 1.51, overlap 17.0%, target 12.3%, narrow 3.0%, drift -172 mV, vc0 177 MHz
+ring       ff_rc_high_cold primary     75 not judged                           post stopped: band 3 over 800 MHz at 0.75 vdd
+ring       ff_rc_high_cold combined    77 band_span missed                     span 2.11, overlap 51.9%, target 34.2%, narrow 21.5%, drift 86 mV, vc0 204 MHz
+ring       corner_ss       primary     73 band_target, narrow_overlap missed   post stopped in drift run 0 (as slow_cold); bands only: span 1.54, overlap 18.8%, target -1.2%, narrow 3.6%, vc0 135 MHz
+ring       corner_ss       combined    74 drift_margin missed, as signoff's ss span 1.67, overlap 24.9%, target 14.8%, narrow 6.8%, drift -215 mV, vc0 144 MHz
+ring       corner_ff       primary     83 not judged                           post stopped: band 3 over 800 MHz at 0.6 vdd
+ring       corner_ff       combined    78 met, as signoff's ff                 span 1.89, overlap 39.7%, target 13.0%, narrow 15.1%, drift 74 mV, vc0 269 MHz
+bias       slow_cold       primary     98 not judged                           stopped: no valid operating point at 44 codes (first at 82)
+bias       slow_cold       combined    11 met                                  low -31.63%, high 31.16%, step 0.495%, Iref 4.179 uA
+bias       fast_hot        primary      8 met                                  low -31.56%, high 31.17%, step 0.496%, Iref 5.395 uA
+bias       ss_rc_low       primary    154 not judged                           stopped: no valid operating point at 67 codes
+bias       ss_rc_low       combined    13 met                                  low -31.64%, high 31.17%, step 0.495%, Iref 5.573 uA
+bias       ff_rc_high      primary      8 met                                  low -31.59%, high 31.25%, step 0.497%, Iref 4.544 uA
+bias       ss_rc_low_hot   primary      7 met                                  low -31.61%, high 31.15%, step 0.495%, Iref 5.373 uA
+bias       ff_rc_high_cold primary    266 not judged                           stopped: no valid operating point at any code
+bias       ff_rc_high_cold combined    11 met                                  low -31.57%, high 31.11%, step 0.494%, Iref 4.523 uA
+bias       ff_cold_mid     primary    248 not judged                           stopped: no valid operating point at any code
+bias       corner_ss       primary      7 met                                  low -31.62%, high 31.16%, step 0.495%, Iref 4.089 uA
+bias       corner_ff       primary    244 not judged                           stopped: no valid operating point at any code
+comparator slow_cold       primary      8 met                                  change 0.038%
+comparator slow_cold       combined     5 met                                  change 0.039%
+comparator fast_hot        primary      4 met                                  change 0.035%
+comparator fast_hot        combined     3 met                                  change 0.043%
+comparator ss_rc_low       primary      5 met                                  change 0.036%
+comparator ss_rc_low       combined     2 met                                  change 0.037%
+comparator ff_rc_high      primary      5 met                                  change 0.029%
+comparator ff_rc_high      combined     3 met                                  change 0.035%
+comparator ss_rc_low_hot   primary      3 met                                  change 0.042%
+comparator ff_rc_high_cold primary      6 met                                  change 0.023%
+divbuf     slow_cold       primary     13 met (nominal only)                   duty 49.49%
+divbuf     slow_cold       combined    13 met (nominal only)                   duty 49.81%
+divbuf     fast_hot        primary     12 met (nominal only)                   duty 50.16%
+divbuf     fast_hot        combined    12 met (nominal only)                   duty 50.11%
+divbuf     ss_rc_low       primary     14 met (nominal only)                   duty 49.49%
+divbuf     ss_rc_low       combined    14 met (nominal only)                   duty 49.81%
+divbuf     ff_rc_high      primary     12 met (nominal only)                   duty 50.16%
+divbuf     ff_rc_high      combined    13 met (nominal only)                   duty 50.07%
+divbuf     ss_rc_low_hot   primary     13 met (nominal only)                   duty 49.59%
+divbuf     ff_rc_high_cold primary     13 met (nominal only)                   duty 50.11%
+converter  slow_cold       primary    374 converter_start missed               start 1.298 us, bias 1.14 us, ceff shift 0.318%, Icnv 5.15 uA
+converter  fast_hot        primary    398 converter_start missed               start 1.138 us, bias 0.68 us, ceff shift 0.044%, Icnv 4.07 uA
+converter  ss_rc_low       primary    432 converter_start missed               start 1.268 us, bias 0.85 us, ceff shift 0.273%, Icnv 4.04 uA
+converter  ff_rc_high      primary    408 met                                  start 0.318 us, bias 0.81 us, ceff shift 0.082%, Icnv 5.73 uA
+refpath    slow_cold       primary    136 met                                  code 115, supply 0.306%, balance 9.9002, 9.8823 and 9.8700 MHz at 1.71, 1.80 and 1.89 V, -1.11% from the trimmed 10.011 MHz
+refpath    fast_hot        primary    168 met                                  code 13, supply 0.042%, balance 9.9372, 9.9360 and 9.9331 MHz, -0.76% from the trimmed 10.0135 MHz
+refpath    ss_rc_low       primary    436 met                                  code 13, supply 0.179%, balance 9.9278, 9.9165 and 9.9101 MHz, -0.99% from the trimmed 10.0267 MHz
+refpath    ff_rc_high      primary    488 met                                  code 116, supply 0.028%, balance 9.9847, 9.9823 and 9.9818 MHz, -0.28% from the trimmed 10.0133 MHz
+========== =============== ======== ===== ==================================== ===========================================================
+
+Diagnostic runs of the bias on the primary set, made where its bench stops
+(the settled runs with ``--bias-settled 0 64 127``, the resistor load as
+bench ``bias_rload``):
+
+=============== =============================== ===== ===============================================================
+Crossing        Run                             CPU s Figures
+=============== =============================== ===== ===============================================================
+slow_cold       settled from power-up, 0/64/127    16 2.781, 4.069 and 5.337 uA (-31.65% and +31.17%), src within 0.21 mV of sel
+ss_rc_low       settled from power-up, 0/64/127    15 3.668, 5.367 and 7.040 uA (-31.65% and +31.17%), src within 0.21 mV of sel
+ff_rc_high_cold settled from power-up, 0/64/127    11 stopped at 50 ps, time step too small at the load's meter
+slow_cold       bias_rload                         51 stopped: no valid operating point at one code
+ss_rc_low       bias_rload                         79 low -31.56%, high 31.11%, step 0.495%, Iref 5.367 uA
+ff_rc_high_cold bias_rload                        137 low -31.45%, high 31.03%, step 0.493%, Iref 4.290 uA
+ff_cold_mid     bias_rload                        129 low -31.44%, high 31.04%, step 0.493%, Iref 5.656 uA
+corner_ff       bias_rload                        129 low -31.45%, high 31.04%, step 0.493%, Iref 5.939 uA
+=============== =============================== ===== ===============================================================
+
+Model sets part at ss and ff
+   The ring bench at the ss and ff corners on the combined set prints the
+   same figures as signoff's runs of revision 7b06791 to the last digit,
+   so the crossings script builds the combined set as signoff does. On the
+   primary set the same corners part much further: at ss band 3 spans 240
+   to 316 MHz over the window against 266 to 367 MHz, and at ff band 3
+   passes 800 MHz at 0.6 vdd. The corners were closed on the combined set,
+   so the ring's crossings are judged there, and its primary-set runs are
+   kept only as the record of that spread.
+
+Ring short of the target at slow_cold (open)
+   At ss, -40 C, 1.71 V with R and C high the fastest band runs 222 to
+   348 MHz over the window on the combined set, so 320 MHz lies 8.7% inside
+   its top against the 10% of band_target. The other band rows are met
+   there. At 1.71 V the ring is about 5% slower at -40 C than at 125 C
+   (band 3 at 0.7 vdd, 348 against 367 MHz). Band 3 needs about 1.2% more
+   at slow_cold (352 MHz at 0.7 vdd) while band 0 at ff must stay at or
+   under 288 MHz at 0.3 vdd. The case is listed.
+
+Narrow overlap at ss with low R and C when hot (open)
+   At ss, 125 C, 1.71 V with R and C low the narrow window's overlap
+   between neighbouring bands falls to 3.0% against 4% (combined set, band
+   figures 182 to 275, 229 to 315, 263 to 359 and 307 to 396 MHz). The cause
+   was not analysed, and the case is listed.
+
+Band span at ff with high R and C when cold (open)
+   At ff, -40 C, 1.80 V with R and C high band 0 runs 211 to 444 MHz over
+   the window, a span of 2.11 against 2.0 (combined set). The resistor
+   legs, which hold each band within 2:1, carry less of the current when R
+   is high, which may explain it, but this was not analysed. The case is
+   listed.
+
+Ring drift runs at ss with low R and C
+   At ss_rc_low the band chosen at the crossing (band 3) runs 330 to
+   490 MHz at 27 C and 1.89 V, so 320 MHz lies below it and the post
+   cannot place the lock voltage there. drift_margin, already on the
+   pending list, has no value at that crossing.
+
+Bias bench without operating points when cold (open)
+   On the primary set the bias bench stops at every cold point: 44 codes
+   without a valid operating point at slow_cold, 67 at ss_rc_low, and all
+   128 at ff_rc_high_cold, ff_cold_mid and the ff corner. Gmin and source
+   stepping fail, and the transient operating point that ngspice falls
+   back on leaves the meter's current away from the load nfet's drain
+   current (by 5% to 86% in the points printed), or lands on the 2.6 pA
+   false solution, and the bench rejects both. The bias itself regulates
+   at slow_cold and ss_rc_low: from power-up it settles at codes 0, 64 and
+   127 with src within 0.21 mV of sel. With a 150 kOhm resistor in place
+   of the nfet load the operating points converge at ss_rc_low,
+   ff_rc_high_cold, ff_cold_mid and the ff corner (trim_step 0.493% to
+   0.495%), and one code still fails at slow_cold. The unchanged bench
+   passes at slow_cold, ss_rc_low and ff_rc_high_cold on the combined set.
+   So the failure lies mostly in the solve with the bench's nfet load
+   (w = 2, l = 2) on the primary set's cold models, not in the bias's
+   regulation. trim_step is therefore not judged on the primary set when
+   cold, and the bench is listed.
+
+Reference current at ff, -40 C and 1.80 V
+   At ff_cold_mid, the point where the model's fit read 4.93 uA at code 64,
+   the bias with the resistor load reads 5.656 uA, which is 0.9523 of its
+   5.939 uA at 1.89 V, the ratio of the supplies, as vr follows vdd. So no
+   loss is seen in the block there. The bench with its nfet load finds no
+   operating point at that point, and the fit's own reading was not rerun.
+
+Converter start at the crossings (open)
+   converter_start misses at slow_cold (1.30 us), fast_hot (1.14 us) and
+   ss_rc_low (1.27 us) on the extraction and the primary set, and is met at
+   ff_rc_high (0.32 us). The converter's supply figure ceff_shift is met
+   everywhere (0.318% at most). The converter is drawn, so a change to its
+   start reaches the layout too, and the row's entry at ff already holds
+   the attempts made on the boost. The cases are listed with that entry.
+
+Reference path at the crossings
+   The trim lands on codes 13, 13, 115 and 116, inside 8 to 120, so
+   ss_rc_low and ff_rc_high each leave 4 to 5 codes at one end, as the ff
+   and ss corners do. supply_shift is 0.306% at most. At the crossing's
+   temperature the balance lies 0.28% to 1.11% below the trimmed one,
+   which is a single point and no temp_span.
+
+Not run at the crossings: the full refpath temperature sweep (temp_span),
+the divider's 20 mismatch samples, the converter and refpath at
+ss_rc_low_hot and ff_rc_high_cold, the refpath on the combined set (which
+has no coefficient for res_xhigh_po), and the loop, model and logic benches,
+which are no block's shortest bench.
