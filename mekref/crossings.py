@@ -1,10 +1,11 @@
 """Block benches at the crossings of the corners, run once outside CI.
 
-Each crossing is a FET corner of the kit's primary model set against an r+c
-pair, at one temperature and supply. The deck benches run as signoff would
-run them, with the drawn converter and non-overlap generator extracted, and
-the reference path in its short form: the trim at 27 C and 1.8 V, then the
-three supplies at the crossing's temperature.
+Each crossing is a FET corner against an r+c pair, at one temperature and
+supply, from the kit's primary model set or from the combined set that
+signoff loads. The deck benches run as signoff would run them, with the
+drawn converter and non-overlap generator extracted, and the reference path
+in its short form: the trim at 27 C and 1.8 V, then the three supplies at
+the crossing's temperature.
 """
 
 import argparse
@@ -14,6 +15,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -155,12 +157,17 @@ def run_deck(bench, crossing, model_set):
     return folder, status, cpu, text
 
 
+# ring.read finds its files through the environment, which the pool's threads share
+RING_FILES = threading.Lock()
+
+
 def ring_bands(folder):
     """The ring's band figures alone, for a run whose drift runs the post
     cannot read; every band must still be measurable at 0, 0.3 and 0.7 vdd."""
     from mekref import ring
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    bands = [ring.levels(ring.read(f"ring_band{code}")) for code in range(ring.BANDS)]
+    with RING_FILES:
+        os.environ["SIGNOFF_DIR"] = str(folder)
+        bands = [ring.levels(ring.read(f"ring_band{code}")) for code in range(ring.BANDS)]
     low = [ring.need(table, ring.WIDE[0], f"band {code}") for code, table in enumerate(bands)]
     high = [ring.need(table, ring.WIDE[1], f"band {code}") for code, table in enumerate(bands)]
     narrow_low = [ring.need(table, ring.NARROW[0], f"band {code}") for code, table in enumerate(bands)]
