@@ -1000,6 +1000,8 @@ converter  slow_cold       primary    374 converter_start missed               s
 converter  fast_hot        primary    398 converter_start missed               start 1.138 us, bias 0.68 us, ceff shift 0.044%, Icnv 4.07 uA
 converter  ss_rc_low       primary    432 converter_start missed               start 1.268 us, bias 0.85 us, ceff shift 0.273%, Icnv 4.04 uA
 converter  ff_rc_high      primary    408 met                                  start 0.318 us, bias 0.81 us, ceff shift 0.082%, Icnv 5.73 uA
+converter  slow_cold       combined   571 converter_start missed               start 1.216 us, bias 1.07 us, ceff shift 0.275%, Icnv 5.15 uA
+converter  corner_ss       primary    402 met                                  start 0.244 us, bias 0.96 us, ceff shift 0.178%, Icnv 5.15 uA
 refpath    slow_cold       primary    136 met                                  code 115, supply 0.306%, balance 9.9002, 9.8823 and 9.8700 MHz at 1.71, 1.80 and 1.89 V, -1.11% from the trimmed 10.011 MHz
 refpath    fast_hot        primary    168 met                                  code 13, supply 0.042%, balance 9.9372, 9.9360 and 9.9331 MHz, -0.76% from the trimmed 10.0135 MHz
 refpath    ss_rc_low       primary    436 met                                  code 13, supply 0.179%, balance 9.9278, 9.9165 and 9.9101 MHz, -0.99% from the trimmed 10.0267 MHz
@@ -1090,10 +1092,13 @@ Reference current at ff, -40 C and 1.80 V
 Converter start at the crossings (open)
    converter_start misses at slow_cold (1.30 us), fast_hot (1.14 us) and
    ss_rc_low (1.27 us) on the extraction and the primary set, and is met at
-   ff_rc_high (0.32 us). The converter's supply figure ceff_shift is met
-   everywhere (0.318% at most). The converter is drawn, so a change to its
-   start reaches the layout too, and the row's entry at ff already holds
-   the attempts made on the boost. The cases are listed with that entry.
+   ff_rc_high (0.32 us). At slow_cold the combined set reads 1.22 us, so
+   the miss does not come from the model set, and the ss corner on the
+   primary set reads 0.24 us. The converter's supply figure ceff_shift is
+   met everywhere (0.318% at most). The converter is drawn, so a change to
+   its start reaches the layout too, and the row's entry at ff already
+   holds the attempts made on the boost. The cases are listed with that
+   entry.
 
 Reference path at the crossings
    The trim lands on codes 13, 13, 115 and 116, inside 8 to 120, so
