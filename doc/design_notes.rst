@@ -1002,10 +1002,14 @@ converter  ss_rc_low       primary    432 converter_start missed               s
 converter  ff_rc_high      primary    408 met                                  start 0.318 us, bias 0.81 us, ceff shift 0.082%, Icnv 5.73 uA
 converter  slow_cold       combined   571 converter_start missed               start 1.216 us, bias 1.07 us, ceff shift 0.275%, Icnv 5.15 uA
 converter  corner_ss       primary    402 met                                  start 0.244 us, bias 0.96 us, ceff shift 0.178%, Icnv 5.15 uA
+converter  ss_rc_low_hot   primary    351 converter_start missed               start 1.041 us, bias 0.76 us, ceff shift 0.069%, Icnv 4.05 uA
+converter  corner_ff       primary    422 met                                  start 0.984 us, bias 0.66 us, ceff shift 0.150%, Icnv 4.49 uA
+converter  ff_rc_high_cold primary    444 converter_start missed               start 1.213 us, bias 0.87 us, ceff shift 0.161%, Icnv 5.45 uA
 refpath    slow_cold       primary    136 met                                  code 115, supply 0.306%, balance 9.9002, 9.8823 and 9.8700 MHz at 1.71, 1.80 and 1.89 V, -1.11% from the trimmed 10.011 MHz
 refpath    fast_hot        primary    168 met                                  code 13, supply 0.042%, balance 9.9372, 9.9360 and 9.9331 MHz, -0.76% from the trimmed 10.0135 MHz
 refpath    ss_rc_low       primary    436 met                                  code 13, supply 0.179%, balance 9.9278, 9.9165 and 9.9101 MHz, -0.99% from the trimmed 10.0267 MHz
 refpath    ff_rc_high      primary    488 met                                  code 116, supply 0.028%, balance 9.9847, 9.9823 and 9.9818 MHz, -0.28% from the trimmed 10.0133 MHz
+refpath    ss_rc_low_hot   primary    332 met                                  code 13, supply 0.076%, balance 9.9268, 9.9344 and 9.9280 MHz, -1.00% from the trimmed 10.0267 MHz
 ========== =============== ======== ===== ==================================== ===========================================================
 
 Diagnostic runs of the bias on the primary set, made where its bench stops
