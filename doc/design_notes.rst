@@ -915,8 +915,8 @@ slow_cold       ss   high    -40 C  1.71 V slow and cold
 fast_hot        ff   low     125 C  1.71 V fast and hot at low supply
 ss_rc_low       ss   low     -40 C  1.71 V slow FETs carry the larger currents of low R
 ff_rc_high      ff   high    125 C  1.89 V fast FETs carry the small currents of high R
-ss_rc_low_hot   ss   low     125 C  1.71 V other temperature, short benches only
-ff_rc_high_cold ff   high    -40 C  1.80 V other temperature, short benches only
+ss_rc_low_hot   ss   low     125 C  1.71 V the other temperature
+ff_rc_high_cold ff   high    -40 C  1.80 V the other temperature
 ff_cold_mid     ff   low     -40 C  1.80 V where the model's fit read Iref low
 corner_ss       ss   high    125 C  1.71 V the ss signoff corner on the same set
 corner_ff       ff   low     -40 C  1.89 V the ff signoff corner on the same set
@@ -925,8 +925,9 @@ corner_ff       ff   low     -40 C  1.89 V the ff signoff corner on the same set
 For slow FETs with low R and C the worse end is -40 C and 1.71 V, because
 the larger currents of low R then meet the highest thresholds with the least
 supply. For fast FETs with high R and C it is 125 C and 1.89 V, where the
-small currents of high R meet the most leakage and the ring runs fastest. The
-short benches were also run at the other temperature.
+small currents of high R meet the most leakage and the ring runs fastest.
+Every bench was also run at the other temperature. ff_rc_high_cold sits at
+1.80 V, the supply at which the model's fit read Iref low at ff.
 
 The refpath bench runs in a short form: the trim search at 27 C and 1.8 V,
 then a start at the crossing's temperature and supply, and the other two
@@ -1094,25 +1095,30 @@ Reference current at ff, -40 C and 1.80 V
    operating point at that point, and the fit's own reading was not rerun.
 
 Converter start at the crossings (open)
-   converter_start misses at slow_cold (1.30 us), fast_hot (1.14 us) and
-   ss_rc_low (1.27 us) on the extraction and the primary set, and is met at
+   converter_start misses at slow_cold (1.30 us), fast_hot (1.14 us),
+   ss_rc_low (1.27 us), ss_rc_low_hot (1.04 us) and ff_rc_high_cold
+   (1.21 us) on the extraction and the primary set, and is met at
    ff_rc_high (0.32 us). At slow_cold the combined set reads 1.22 us, so
-   the miss does not come from the model set, and the ss corner on the
-   primary set reads 0.24 us. The converter's supply figure ceff_shift is
-   met everywhere (0.318% at most). The converter is drawn, so a change to
+   the miss does not come from the model set. The signoff corners on the
+   primary set read 0.24 us at ss and 0.98 us at ff, where signoff's own
+   run on the combined set reads 1.19 us. The converter's supply figure
+   ceff_shift is met everywhere (0.318% at most). The converter is drawn, so a change to
    its start reaches the layout too, and the row's entry at ff already
    holds the attempts made on the boost. The cases are listed with that
    entry.
 
 Reference path at the crossings
-   The trim lands on codes 13, 13, 115 and 116, inside 8 to 120, so
-   ss_rc_low and ff_rc_high each leave 4 to 5 codes at one end, as the ff
-   and ss corners do. supply_shift is 0.306% at most. At the crossing's
-   temperature the balance lies 0.28% to 1.11% below the trimmed one,
-   which is a single point and no temp_span.
+   The trim lands on codes 13 with low R and C and 115 or 116 with high R
+   and C, inside 8 to 120, so each leaves 4 to 5 codes at one end, as the
+   ff and ss corners do. supply_shift is 0.306% at most. At the crossing's
+   temperature the balance lies 0.28% to 1.11% below the trimmed one. With
+   low R and C and slow FETs it lies 0.99% below at -40 C and 1.00% below
+   at 125 C (at 1.71 V), but the five-point sweep of temp_span was not
+   run.
 
-Not run at the crossings: the full refpath temperature sweep (temp_span),
-the divider's 20 mismatch samples, the converter and refpath at
-ss_rc_low_hot and ff_rc_high_cold, the refpath on the combined set (which
-has no coefficient for res_xhigh_po), and the loop, model and logic benches,
-which are no block's shortest bench.
+Not run at the crossings: the refpath's five-point temperature sweep
+(temp_span), the divider's 20 mismatch samples, the refpath on the combined
+set (which has no coefficient for res_xhigh_po), the converter and refpath
+at ff_cold_mid, and the loop, model and logic benches, which are no block's
+shortest bench. The window comparator has no bench of its own, and is run
+only inside the loop and model benches.
