@@ -1101,11 +1101,11 @@ Converter start at the crossings (open)
    ff_rc_high (0.32 us). At slow_cold the combined set reads 1.22 us, so
    the miss does not come from the model set. The signoff corners on the
    primary set read 0.24 us at ss and 0.98 us at ff, where signoff's own
-   run on the combined set reads 1.19 us. The converter's supply figure
-   ceff_shift is met everywhere (0.318% at most). The converter is drawn, so a change to
-   its start reaches the layout too, and the row's entry at ff already
-   holds the attempts made on the boost. The cases are listed with that
-   entry.
+   run on the combined set read 1.19 us (CI run of revision 5ad0efc). The
+   converter's supply figure ceff_shift is met everywhere (0.318% at
+   most). The converter is drawn, so a change to its start reaches the
+   layout too, and the row's entry at ff already holds the attempts made
+   on the boost. The cases are listed with that entry.
 
 Reference path at the crossings
    The trim lands on codes 13 with low R and C and 115 or 116 with high R
