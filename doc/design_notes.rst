@@ -905,8 +905,8 @@ builds it from the combined set that signoff loads instead. On the primary set
 res_xhigh_po keeps its -1.47e-3/K, on the combined set it has none. The
 converter and the non-overlap generator are extracted from their layout, and
 every other block is its schematic. Circuits, benches and layout are those of
-revision c193ed7; the runs were made from revisions 02a8079 to 1473cab, which
-add only the crossings script.
+revision c193ed7; the runs were made from revisions 02a8079 to e38b4d2, which
+add only the crossings script and its test.
 
 =============== ==== ======= ====== ====== ==================================================
 Crossing        FETs R and C Temp   Supply Reason
@@ -1011,6 +1011,7 @@ refpath    fast_hot        primary    168 met                                  c
 refpath    ss_rc_low       primary    436 met                                  code 13, supply 0.179%, balance 9.9278, 9.9165 and 9.9101 MHz, -0.99% from the trimmed 10.0267 MHz
 refpath    ff_rc_high      primary    488 met                                  code 116, supply 0.028%, balance 9.9847, 9.9823 and 9.9818 MHz, -0.28% from the trimmed 10.0133 MHz
 refpath    ss_rc_low_hot   primary    332 met                                  code 13, supply 0.076%, balance 9.9268, 9.9344 and 9.9280 MHz, -1.00% from the trimmed 10.0267 MHz
+refpath    ff_rc_high_cold primary    548 met                                  code 116, supply 0.149%, balance 9.8990, 9.8911 and 9.8842 MHz, -1.22% from the trimmed 10.0133 MHz at 1.80 V
 ========== =============== ======== ===== ==================================== ===========================================================
 
 Diagnostic runs of the bias on the primary set, made where its bench stops
@@ -1111,10 +1112,13 @@ Reference path at the crossings
    The trim lands on codes 13 with low R and C and 115 or 116 with high R
    and C, inside 8 to 120, so each leaves 4 to 5 codes at one end, as the
    ff and ss corners do. supply_shift is 0.306% at most. At the crossing's
-   temperature the balance lies 0.28% to 1.11% below the trimmed one. With
+   temperature the balance lies 0.28% to 1.22% below the trimmed one. With
    low R and C and slow FETs it lies 0.99% below at -40 C and 1.00% below
-   at 125 C (at 1.71 V), but the five-point sweep of temp_span was not
-   run.
+   at 125 C (at 1.71 V), and with high R and C and fast FETs 0.28% below
+   at 125 C (1.89 V) and 1.22% below at -40 C (1.80 V). The five-point
+   sweep of temp_span was not run. At ff_rc_high_cold the refpath bench,
+   whose load is the comparator in a transient, reads Iref 5.390 uA at
+   code 116 and 1.80 V with the bias in regulation.
 
 Not run at the crossings: the refpath's five-point temperature sweep
 (temp_span), the divider's 20 mismatch samples, the refpath on the combined
