@@ -1075,8 +1075,10 @@ Bias bench without operating points when cold (open)
    128 at ff_rc_high_cold, ff_cold_mid and the ff corner. Gmin and source
    stepping fail, and the transient operating point that ngspice falls
    back on leaves the meter's current away from the load nfet's drain
-   current (by 5% to 86% in the points printed), or lands on the 2.6 pA
-   false solution, and the bench rejects both. The bias itself regulates
+   current, or lands on the 2.6 pA false solution, and the bench rejects
+   both. A copy of the bench deck that echoes every point (slow_cold, and
+   codes 0, 63 and 126 at ff_rc_high_cold, plain ngspice, not kept) showed
+   the first rejected code at 82 at slow_cold and gaps of 5% to 86%. The bias itself regulates
    at slow_cold and ss_rc_low: from power-up it settles at codes 0, 64 and
    127 with src within 0.21 mV of sel. With a 150 kOhm resistor in place
    of the nfet load the operating points converge at ss_rc_low,
