@@ -90,6 +90,17 @@ def crossing(table, where):
         f"{points[-1][1] / 1e6:.0f} MHz over the swept vc")
 
 
+def drift_margin(fractions, vdd):
+    """Narrow-to-wide gap less the spread of the lock voltage, in mV at the corner's vdd.
+
+    The window's thresholds are fractions of the supply, so the lock voltage is
+    taken as a fraction of each run's own vdd, not in volts.
+    """
+    if len(fractions) < 2:
+        raise BenchError("the drift margin needs at least two drift runs")
+    return 1000 * vdd * (GAP - (max(fractions) - min(fractions)))
+
+
 def plot(bands, vdd, temp, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -145,7 +156,7 @@ def main():
     _, slope = crossing(bands[holding], f"band {holding}")
     kvco = slope / vdd / 1e6
 
-    shifts = []
+    fractions = []
     temperatures = []
     for run in range(DRIFT_RUNS):
         data = read(f"ring_drift{run}")
@@ -154,11 +165,11 @@ def main():
             raise BenchError(
                 f"ring_drift{run} swept band {code}, but band {holding} holds 320 MHz")
         fraction, _ = crossing(levels(data), f"drift run {run}")
-        shifts.append(fraction * float(data["vdd"][0]))
+        fractions.append(fraction)
         temperatures.append(float(data["temp"][0]))
     if not any(abs(t - temp) < 0.5 for t in temperatures):
         raise BenchError("no drift run at the corner temperature")
-    drift = GAP * vdd * 1000 - 1000 * (max(shifts) - min(shifts))
+    drift = drift_margin(fractions, vdd)
 
     print(f"band_span = {band_span:.4f}")
     print(f"band_overlap_pct = {band_overlap:.3f}")

@@ -52,3 +52,20 @@ def test_too_coarse_a_time_step_fails():
     data = staircase([(0.3, 250e6), (0.5, 320e6)], step=100e-12)
     with pytest.raises(ring.BenchError):
         ring.levels(data)
+
+
+def test_drift_margin_is_the_gap_less_the_spread():
+    assert ring.drift_margin([0.45, 0.50, 0.48], 1.8) == pytest.approx(1000 * 1.8 * (ring.GAP - 0.05))
+    assert ring.drift_margin([0.50, 0.45], 1.8) == pytest.approx(ring.drift_margin([0.45, 0.50], 1.8))
+
+
+def test_drift_margin_reads_fractions_of_each_run_supply():
+    # a lock voltage fixed in volts moves against the ratiometric window
+    fractions = [0.81 / 1.71, 0.81 / 1.89]
+    assert ring.drift_margin(fractions, 1.8) == pytest.approx(
+        1000 * 1.8 * (ring.GAP - (0.81 / 1.71 - 0.81 / 1.89)))
+
+
+def test_drift_margin_needs_two_runs():
+    with pytest.raises(ring.BenchError):
+        ring.drift_margin([0.5], 1.8)
