@@ -2,10 +2,10 @@
 
 * vc to current, a native follower and an lvt follower each over a poly resistor
 xnv vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ native, vsn follows vc from 0.1 v up; wide for a low current density, longest l of its bins
-xrn vsn vss vss sky130_fd_pr__res_high_po w=0.35 l=112 $ sets the native share, about 5 ua at lock
+xrn vsn vss vss sky130_fd_pr__res_high_po w=0.35 l=98 $ sets the native share, about 5 ua at lock
 xnl vbp vc vsl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt share, its falling vgs hot offsets the slower ring
-xrl vsl vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ sets the lvt share, steeper in vc than the native
-xrf vbp vsn vss sky130_fd_pr__res_xhigh_po w=0.35 l=11 $ floor while the native is off, runs the ring at vc = 0
+xrl vsl vss vss sky130_fd_pr__res_high_po w=0.35 l=49 $ sets the lvt share, steeper in vc than the native
+xrf vbp vsn vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 $ floor while the native is off, runs the ring at vc = 0
 cw_vsn vsn vss 2f $ wire
 cw_vsl vsl vss 2f $ wire
 
