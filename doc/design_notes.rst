@@ -242,29 +242,104 @@ Two-run form, first attempt
 ring
 ----
 
-The ring departs from the plan in one respect. Every stage has poly
-resistors (res_generic_po) from its virtual rails to the supplies, carrying
-about two thirds of the stage current, and the vc-driven starving devices
-carry the rest. The resistors keep the ring running at vc = 0 in every band,
-which the start-up case S1 of the design review needs, and they are what
-holds each band within 2:1 over the window.
+The ring runs on its own rail (vr), fed by a pfet mirror from a current
+that vc sets, so at a fixed vc its frequency follows that current and not
+vdd. Two followers turn vc into current, each over a res_high_po resistor:
+a native nfet (nfet_03v3_nvt), whose source follows vc from about 0.1 V
+up, and an lvt nfet, which turns on near 0.45 V and is steeper in vc. The
+lvt follower's falling threshold raises its current when hot, and the
+resistors' small temperature coefficient does the same against
+res_generic_po; both offset the ring, which runs slower when hot at a fixed
+current. A res_xhigh_po from the mirror's diode (vbp) to the native's
+source gives a floor current while the native is off, so the ring runs at
+vc = 0 (start-up case S1 of the design review) and the bottom of each band
+stays up, which keeps the span within 2:1.
 
-What the ring reaches, in MHz at vc of 0.30 and 0.70 vdd, with div2 as its
-load (ring bench deck run in plain ngspice on the schematic; the band
-figures that the signoff run of the same deck prints are equal to this run's):
+The mirror's diode is two units (pfet_01v8_lvt, w = 2, l = 1). Three units
+feed the rail always, band0 adds one and band1 two, so the bands run on 3,
+4, 5 and 6 units. Seven lvt inverters sit on the rail, with an estimated
+wire load of 4 fF on each node and 5 fF on the return to stage 1. With
+them the ring runs at 0.56 to 0.58 of the same ring without them (band 1
+at tt and band 2 at ss, vc of 0.3 to 0.7 vdd, plain ngspice staircase deck
+of revision 540f73d), inside the 0.45 to 0.8 that extraction gives a
+drawn ring. A rail-swing inverter drives an
+nfet whose pull-up is two mirror units, and two inverters on vdd give out.
+vc sees only the followers' gates.
 
-====== ============ ============ ============ ============
-Corner band 0       band 1       band 2       band 3
-====== ============ ============ ============ ============
-tt     205 to 364   264 to 415   305 to 480   363 to 528
-ss     149 to 250   192 to 287   223 to 332   266 to 367
-ff     279 to 527   358 to 594   413 to 686   491 to 749
-====== ============ ============ ============ ============
+========= =====================================================
+Port      Function
+========= =====================================================
+vdd, vss  supply
+vc        control voltage, held by the track-and-hold
+band0     adds one mirror unit to the rail, active high
+band1     adds two mirror units to the rail, active high
+out       ring clock at vdd swing, into div2
+========= =====================================================
 
-The fastest band reaches 367 MHz at ss (352 MHz needed) and the slowest
-comes down to 279 MHz at ff (288 MHz needed). The inverters and the output
-buffer use the minimum length for that ss figure, and the vc devices use
-1.35 and 2.37 um.
+What the ring reaches on the ring bench (``signoff sim signoff/mekref.toml
+ring --corner X``, schematic, revision 540f73d). Frequencies are in MHz at
+vc of 0.30 and 0.70 vdd, with div2 as the load. The drift figures are the
+frequency moves at the vc that holds 320 MHz at the corner, read from the
+bench's seven drift runs: over 1.71 to 1.89 V at each of -40, 27 and 125 C,
+and over -40 to 125 C at each of 1.71 and 1.89 V.
+
+===================== ================ ================ ================
+Figure                tt               ss               ff
+===================== ================ ================ ================
+band 0                207 to 387       174 to 299       257 to 495
+band 1                250 to 454       209 to 343       312 to 586
+band 2                290 to 507       240 to 375       363 to 662
+band 3                325 to 547       268 to 397       409 to 725
+band_span             1.864            1.715            1.923
+band_overlap          54.7%            39.7%            58.7%
+band_target           21.9% (band 1)   17.1% (band 2)   19.6% (band 0)
+narrow_overlap        16.2%            11.4%            18.7%
+ring_start            178 MHz          146 MHz          223 MHz
+drift_margin          127.1 mV         119.5 mV         93.9 mV
+lock vc spread        52 mV            51 mV            95 mV
+Kvco                  342 MHz/V        246 MHz/V        363 MHz/V
+supply drift          3.0% to 3.4%     3.4% to 4.0%     2.8% to 3.4%
+temperature drift     2.4% to 2.5%     1.5% to 2.1%     5.1% to 5.4%
+ring current at lock  55.1 uA          59.1 uA          49.6 uA
+===================== ================ ================ ================
+
+Every ring row is met at the three corners. The supply drift stands above
+the plan's ring drift budget of 3% at every corner, and the temperature
+drift above its 5% at ff; both are open entries below. The ring draws about
+0.1 mW at lock against 0.057 mW for the first revision at tt (ring bench,
+revision c193ed7), so the power row keeps most of its margin; the loop
+bench gives the figure.
+
+The model bench with this ring (``signoff sim signoff/mekref.toml model
+--corner tt,ss,ff``, revision 540f73d, converter and non-overlap generator
+extracted) meets every row it judges. The trim figures are at 27 C and
+1.8 V at each process corner, the others at the corner. vc sees 0.050 pF of
+the ring in the fit.
+
+===================== ================ ================ ================
+Figure                tt               ss               ff
+===================== ================ ================ ================
+lock_time             5.30 us          6.03 us          5.65 us
+trim                  0.190% (59)      0.011% (120)     0.068% (10)
+bandwidth             230 kHz          157 kHz          328 kHz
+phase_margin          68.6 deg         71.2 deg         66.5 deg
+overshoot             1.27%            0.27%            2.42%
+lock_early            0                0                0
+drift case            no band change   no band change   no band change
+drift case margin     224 mV           279 mV           245 mV
+===================== ================ ================ ================
+
+The inverters' nfets use twice the minimum length (0.3 um), for flicker.
+The pfets use the lvt pfet's minimum of 0.35 um: at ss and 1.71 V the rail
+reaches 1.27 V at the top of band 3, and a longer pfet needs a higher rail
+than the mirror leaves room for. The output nfet, the rail-swing inverter's
+nfet and the vdd inverters use the minimum length for speed.
+
+First revision, replaced
+   Every stage had poly resistor legs from its virtual rails to vdd and vss
+   beside vc-driven starving devices, and the inverters ran from vdd. The
+   entries from "Span of 2.5 to 4:1 with vc alone" to "Narrow overlap
+   under 4% at ss" concern that circuit.
 
 Span of 2.5 to 4:1 with vc alone
    With vc-only starving the nfet threshold (about 0.65 V) sits near the
@@ -293,13 +368,98 @@ Narrow overlap under 4% at ss
    The vc gain was weak at 0.4 vdd at ss. The vc nfets are now the low-Vt
    device.
 
-Lock voltage drift larger than the threshold gap (open)
-   Over -40 to 125 C and 1.71 to 1.89 V the vc that holds 320 MHz moves by
-   192 mV at tt, 386 mV at ss and 115 mV at ff (ring bench, plain ngspice,
-   schematic), against a narrow-to-wide gap of 0.10 vdd. Supply is the main
-   cause: the resistor legs and the unstarved inverters speed up with vdd.
-   A regulated ring supply or supply-independent fixed legs would fix it,
-   and neither is built yet, so drift_margin stays on the pending list.
+Lock voltage drift larger than the threshold gap
+   In the first revision the vc that holds 320 MHz moved by 192 mV at tt,
+   386 mV at ss and 115 mV at ff over -40 to 125 C and 1.71 to 1.89 V (ring
+   bench, plain ngspice, schematic), against a narrow-to-wide gap of
+   0.10 vdd; drift_margin read -11.7 mV at tt (ring bench under signoff,
+   revision c193ed7). At its tt lock voltage the frequency moved 8% to 16%
+   over supply and 2.4% to 9.1% over temperature. The resistor legs and the
+   inverters ran from vdd, so the ring sped up with vdd. The fix is the
+   present ring: a vc-set current mirrored onto a ring rail, with no path
+   from vdd to the ring but the mirror.
+
+Deck and post chose different bands
+   The first run of the second revision at tt (followers' resistors
+   res_generic_po of 900 and 380 um) failed in the post: "ring_drift0
+   swept band 1, but band 2 holds 320 MHz". The deck picks the band from
+   two periods measured 6 ns after each step, the post from the mean over
+   the step, and bands 1 and 2 held 320 MHz within 0.7% of each other. The
+   resistors were shortened by 8% (830 and 350 um), so that band 1 holds
+   clearly at tt.
+
+Second revision, first cut: drift over the plan's budget
+   With the followers' resistors in res_generic_po (ring bench under
+   signoff, revision 25428ac) every ring row was met, with drift_margin
+   81.0, 85.7 and 44.2 mV at tt, ss and ff, band_span 1.888, 1.733 and
+   1.980, band_target 27.8%, 12.1% and 26.4%. At the lock voltage the
+   frequency moved 2.5% to 2.8%, 3.3% to 3.4% and 2.5% to 3.0% over supply,
+   and 5.4%, 6.0% and 8.4% to 8.9% over temperature at tt, ss and ff. The
+   ring slows when hot at a fixed current: fed from a behavioural current
+   source in a plain ngspice deck, it lost 13% from -40 to 125 C at ff and
+   9% at ss,
+   and neither longer inverters (l = 0.5 and 0.45 um) nor regular-Vt nfets
+   changed that. res_generic_po rises 16% over the range, which took the
+   followers' current down with it. The resistors are now res_high_po,
+   which rises 9% (20.29, 20.86 and 22.10 kOhm for w = 0.35, l = 20 at
+   -40, 27 and 125 C in signoff's set).
+
+Switched floor
+   A pfet in series with the floor resistor, its gate on the native's
+   source, was tried so that the floor stops once the native follower
+   conducts (ring bench under signoff on the first cut with that pfet,
+   a 6 um floor resistor and followers' resistors of 700 and 450 um). At
+   tt it gave drift_margin 122.8 mV, 1.9% to 3.1% over supply and 1.9% to
+   3.0% over temperature, but band_target fell to 9.88% at ss (band 3, 211
+   to 352 MHz) and band_span rose to 2.081 at ff, and the temperature drift
+   was 7.2% to 7.3% at ss and 9.1% to 9.7% at ff. With the floor gone at
+   the bottom of the window the bands stretch, and the smaller lvt share
+   that the span then asks for loses the hot compensation. The pfet was not
+   kept.
+
+No preset for the loop bench at ff
+   With the followers' resistors at 112 and 56 um and the floor at 11 um
+   (revision 85a5da0) every ring row was met (drift_margin 117.7, 117.3 and
+   80.0 mV at tt, ss and ff; supply drift 2.6% to 2.9%, 3.5% to 3.6% and
+   2.5% to 2.6%; temperature drift 2.4% to 2.6%, 2.2% to 2.3% and 6.2% to
+   6.3%), and so was every row of the model bench (``signoff sim
+   signoff/mekref.toml model --corner tt,ss,ff``, converter and non-overlap
+   generator extracted): lock_time 5.46, 6.22 and 6.01 us, bandwidth 266,
+   196 and 303 kHz, phase_margin 65.4, 66.8 and 68.2 deg, overshoot 3.89%,
+   2.98% and 1.18%, trim 0.188%, 0.017% and 0.065%, lock_early 0, and no
+   band change in the drift case. The loop bench then stopped at ff before
+   its transistor run: "no band and detour give code 10 a preset 11% to 30%
+   off inside the lock window". Band 0 balanced at 0.880 V, 62 mV below
+   the start park level, so neither the park nor a detour that keeps vc
+   above the narrow threshold gave 11%, and band 1 balanced 58 mV below the
+   narrow threshold. The bench's entry plan run on the model fits with the
+   ring curves scaled found a preset at all three corners for a ring 5% to
+   10% faster or 5% to 6% slower, and missed one corner at every other
+   scale between 0.90 and 1.10 in steps of 1%. The followers' resistors are now 98 and 49 um and the floor 10 um,
+   and the ring runs 7% faster.
+
+Supply drift over 3% (open)
+   At ss and 125 C the mirror's diode (vbp) stands about 0.7 V below vdd,
+   and at the lock voltage the native's drain is then only 0.26 V above
+   its source, so the native leaves saturation and vdd reaches vsn through
+   vbp. With the ring replaced by a 1.0 V source at ss, 125 C and
+   vc = 0.78 V (plain ngspice operating point of revision 85a5da0, both
+   band bits high), vsn rose 34 mV and the rail current 4.2% from 1.71 to
+   1.89 V. The floor, which carries 2.8 of the 5.7 uA in the native's
+   resistor there, lifts vsn and takes that headroom; without it vsn rose
+   10 mV and the current 2.4%, the rest being the followers' and the
+   copies' drain conductance. The 7% faster ring locks at a lower vc, where
+   the floor's share is larger, and its supply drift rose above 3% at every
+   corner. A diode with more headroom or a floor that does not lift vsn is
+   the next step. Units of twice the width, tried on the first cut in a
+   plain ngspice staircase deck, slowed the start at vc = 0 at ss and did
+   not lower the supply drift. drift_margin is met with 94 mV or more.
+
+Temperature drift of 5.4% at ff (open)
+   At ff the ring still slows when hot faster than the followers' current
+   rises (the lock voltage moves 65 mV from 27 to 125 C at 1.71 V). A
+   larger lvt share would offset it, but band_span at ff (1.923) leaves
+   little room. drift_margin at ff is met with 94 mV.
 
 bias
 ----
