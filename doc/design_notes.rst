@@ -313,8 +313,9 @@ bench gives the figure.
 The model bench with this ring (``signoff sim signoff/mekref.toml model
 --corner tt,ss,ff``, revision 540f73d, converter and non-overlap generator
 extracted) meets every row it judges. The trim figures are at 27 C and
-1.8 V at each process corner, the others at the corner. vc sees 0.050 pF of
-the ring in the fit.
+1.8 V at each process corner, the others at the corner. The drift case
+margin is the least distance of vc from the wide thresholds over the
+sweep. vc sees 0.050 pF of the ring in the fit.
 
 ===================== ================ ================ ================
 Figure                tt               ss               ff
