@@ -1,7 +1,44 @@
 .subckt ring vdd vss vc band0 band1 out
 
 * vc to current, a native follower and an lvt follower each over a poly resistor
-xnv vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ native, vsn follows vc from 0.1 v up; wide for a low current density, longest l of its bins
+xnv1 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ native, vsn follows vc from 0.1 v up; the kit bins l = 0.8 only at w = 0.42, so 38 in parallel keep the curve of w = 16
+xnv2 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv3 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv4 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv5 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv6 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv7 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv8 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv9 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv10 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv11 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv12 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv13 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv14 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv15 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv16 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv17 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv18 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv19 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv20 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv21 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv22 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv23 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv24 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv25 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv26 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv27 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv28 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv29 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv30 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv31 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv32 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv33 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv34 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv35 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv36 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv37 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
+xnv38 vbp vc vsn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnv1
 xrn vsn vss vss sky130_fd_pr__res_high_po w=0.35 l=98 $ sets the native share, about 5 ua at lock
 xnl vbp vc vsl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt share, its falling vgs hot offsets the slower ring
 xrl vsl vss vss sky130_fd_pr__res_high_po w=0.35 l=49 $ sets the lvt share, steeper in vc than the native
