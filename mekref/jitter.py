@@ -231,13 +231,19 @@ def ring_nodes(circuits):
         found = re.search(r"(?ims)^\.subckt\s+ring\s.*?^\.ends", text)
         if not found:
             continue
-        body = found.group(0)
-        names = set(re.findall(r"\b(n\d+)\b", body))
-        wanted = {"n1", f"n{STAGES}"}
-        if not wanted <= names:
-            raise RuntimeError(f"the ring in {path} has no stage nodes {sorted(wanted - names)}")
-        if f"n{STAGES + 1}" in names:
-            raise RuntimeError(f"the ring in {path} has more than {STAGES} stage nodes")
+
+        # drain and gate of each instance
+        drives = set()
+        for row in found.group(0).lower().splitlines()[1:]:
+            fields = row.split("$")[0].split()
+            if len(fields) >= 3 and fields[0].startswith(("x", "m")):
+                drives.add((fields[1], fields[2]))
+        loop = [(f"n{stage}", f"n{stage - 1 if stage > 1 else STAGES}")
+                for stage in range(1, STAGES + 1)]
+        missing = [f"{drain} from {gate}" for drain, gate in loop if (drain, gate) not in drives]
+        if missing:
+            raise RuntimeError(f"the ring in {path} is not a loop of {STAGES} stages n1 to "
+                               f"n{STAGES}: nothing drives {', '.join(missing)}")
         return "xring.n1", f"xring.n{STAGES}"
     raise RuntimeError("no included netlist holds the ring subcircuit")
 
