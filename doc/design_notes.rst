@@ -247,6 +247,8 @@ that vc sets, so at a fixed vc its frequency follows that current and not
 vdd. Two followers turn vc into current, each over a res_high_po resistor:
 a native nfet (nfet_03v3_nvt), whose source follows vc from about 0.1 V
 up, and an lvt nfet, which turns on near 0.45 V and is steeper in vc. The
+native follower is 38 devices of w = 0.42, l = 0.8 um in parallel, because
+the kit characterises the native nfet at l = 0.8 um only in that width. The
 lvt follower's falling threshold raises its current when hot, and the
 resistors' small temperature coefficient does the same against
 res_generic_po; both offset the ring, which runs slower when hot at a fixed
@@ -277,58 +279,96 @@ out       ring clock at vdd swing, into div2
 ========= =====================================================
 
 What the ring reaches on the ring bench (``signoff sim signoff/mekref.toml
-ring --corner X``, schematic, revision 540f73d). Frequencies are in MHz at
-vc of 0.30 and 0.70 vdd, with div2 as the load. The drift figures are the
-frequency moves at the vc that holds 320 MHz at the corner, read from the
-bench's seven drift runs: over 1.71 to 1.89 V at each of -40, 27 and 125 C,
-and over -40 to 125 C at each of 1.71 and 1.89 V.
+ring --corner X``, schematic, revision 6b61c44, 76 s of CPU at tt and 151 s
+for ss and ff together). Frequencies are in MHz at vc of 0.30 and 0.70 vdd,
+with div2 as the load. The drift figures are the frequency moves at the vc
+that holds 320 MHz at the corner, read from the bench's seven drift runs:
+over 1.71 to 1.89 V at each of -40, 27 and 125 C, and over -40 to 125 C at
+each of 1.71 and 1.89 V. The ring current is the supply current of the
+ring interpolated at that vc.
 
 ===================== ================ ================ ================
 Figure                tt               ss               ff
 ===================== ================ ================ ================
-band 0                207 to 387       174 to 299       257 to 495
-band 1                250 to 454       209 to 343       312 to 586
-band 2                290 to 507       240 to 375       363 to 662
-band 3                325 to 547       268 to 397       409 to 725
-band_span             1.864            1.715            1.923
-band_overlap          54.7%            39.7%            58.7%
-band_target           21.9% (band 1)   17.1% (band 2)   19.6% (band 0)
-narrow_overlap        16.2%            11.4%            18.7%
+band 0                207 to 385       173 to 299       257 to 494
+band 1                251 to 453       208 to 343       312 to 586
+band 2                290 to 506       239 to 374       363 to 662
+band 3                325 to 547       267 to 397       408 to 725
+band_span             1.860            1.726            1.923
+band_overlap          53.4%            40.3%            58.7%
+band_target           21.5% (band 1)   16.9% (band 2)   19.6% (band 0)
+narrow_overlap        16.6%            12.3%            18.2%
 ring_start            178 MHz          146 MHz          223 MHz
-drift_margin          127.1 mV         119.5 mV         93.9 mV
-lock vc spread        52 mV            51 mV            95 mV
-Kvco                  342 MHz/V        246 MHz/V        363 MHz/V
-supply drift          3.0% to 3.4%     3.4% to 4.0%     2.8% to 3.4%
-temperature drift     2.4% to 2.5%     1.5% to 2.1%     5.1% to 5.4%
-ring current at lock  55.1 uA          59.1 uA          49.6 uA
+drift_margin          128.4 mV         120.0 mV         95.4 mV
+lock vc spread        52 mV            51 mV            94 mV
+Kvco                  338 MHz/V        246 MHz/V        360 MHz/V
+supply drift          3.3% to 3.5%     3.4% to 3.9%     2.7% to 3.4%
+temperature drift     2.5% to 2.7%     1.4% to 1.9%     4.9% to 5.3%
+ring current at lock  51.8 uA          57.2 uA          51.3 uA
 ===================== ================ ================ ================
 
 Every ring row is met at the three corners. The supply drift stands above
 the plan's ring drift budget of 3% at every corner, and the temperature
-drift above its 5% at ff; both are open entries below. The ring draws about
-0.1 mW at lock against 0.057 mW for the first revision at tt (ring bench,
-revision c193ed7), so the power row keeps most of its margin; the loop
-bench gives the figure.
+drift above its 5% at ff and 1.89 V; both are open entries below. The ring
+draws about 0.1 mW at lock against 0.057 mW for the first revision at tt
+(ring bench, revision c193ed7), so the power row keeps most of its margin;
+the loop bench gives the figure. Against revision 540f73d, whose native
+follower was one device of w = 16, l = 0.8 um, the ring rows moved by
+1.5 mV or less in drift_margin, by 0.011 or less in band_span and by 1.3
+points or less in the overlap and target rows.
+
+On the kit's primary model set (``python3 -m mekref.crossings --models
+primary --jobs 2 --run ring:corner_ss ring:corner_ff``, schematic, revision
+6b61c44) every device of the ring finds its model. At the ss corner (66 s of
+CPU) every ring row is met, with band_span 1.698, band_overlap 37.1%,
+band_target 17.1%, narrow_overlap 11.6%, drift_margin 85.5 mV, ring_start
+143 MHz and Kvco 211 MHz/V, and the bands run 166 to 282, 200 to 323, 230
+to 353 and 257 to 375 MHz. At the ff corner (70 s of CPU) the post stopped,
+because band 3 runs 801 MHz at 0.75 vdd, faster than the bench's 25 ps step
+measures, so no row is judged there. Read from the same run's files at the
+window's levels, which the step does measure, the bands run 254 to 516, 311
+to 617, 364 to 703 and 411 to 776 MHz. That gives band_span 2.028 (band 0),
+above the limit of 2, band_overlap 66.0%, band_target 20.5%, narrow_overlap
+20.9% and ring_start 219 MHz. The ring was tuned on the combined set, which
+parts from the primary set at these corners (see "Model sets part at ss and
+ff" under Corner crossings), so the span at ff on the primary set is
+recorded and was not pursued.
 
 The model bench with this ring (``signoff sim signoff/mekref.toml model
---corner tt,ss,ff``, revision 540f73d, converter and non-overlap generator
-extracted) meets every row it judges. The trim figures are at 27 C and
-1.8 V at each process corner, the others at the corner. The drift case
-margin is the least distance of vc from the wide thresholds over the
-sweep. vc sees 0.050 pF of the ring in the fit.
+--corner tt,ss,ff -j 3`` with MEKREF_NGSPICE_JOBS=1, revision e7eb12e,
+converter and non-overlap generator extracted) meets every row it judges
+but jitter at ff. The six runs took 412 s of CPU. They read the block fits
+from the cache of an earlier run of the same inputs, which took 2066 s of
+CPU and stopped in the jitter estimate at tt and at the three trim points
+(see "Jitter estimate stopped at the ring's output node" below). The trim
+figures are at 27 C and 1.8 V at each process corner, the others at the
+corner. The drift case margin is the least distance of vc from the wide
+thresholds over the sweep. vc sees 0.050 pF of the ring in the fit.
 
 ===================== ================ ================ ================
 Figure                tt               ss               ff
 ===================== ================ ================ ================
-lock_time             5.30 us          6.03 us          5.65 us
+lock_time             5.33 us          6.08 us          5.66 us
 trim                  0.190% (59)      0.011% (120)     0.068% (10)
-bandwidth             230 kHz          157 kHz          328 kHz
-phase_margin          68.6 deg         71.2 deg         66.5 deg
-overshoot             1.27%            0.27%            2.42%
+bandwidth             233 kHz          200 kHz          326 kHz
+phase_margin          68.4 deg         66.3 deg         66.6 deg
+overshoot             1.41%            3.40%            2.31%
 lock_early            0                0                0
 drift case            no band change   no band change   no band change
-drift case margin     224 mV           279 mV           245 mV
+drift case margin     235 mV           260 mV           248 mV
+jitter_acc            74.7 ps          67.9 ps          89.3 ps
+jitter_period         6.27 ps          5.56 ps          7.20 ps
 ===================== ================ ================ ================
+
+The specification sets the jitter limits at ss, where jitter_acc (80 ps)
+and jitter_period (10 ps) are met. The 89.3 ps at ff stands on the pending
+list with the earlier estimate's figures. The reference path gives 93% of
+it in the estimate, and the ring's white and flicker noise 4.7% and 0.6%.
+Against revision 540f73d the ss run moved most (bandwidth 157 to 200 kHz,
+overshoot 0.27% to 3.40%). That run was made before the merge that
+brought the jitter estimate and a changed bias circuit, and the model bench
+was not run again with the former native follower, so the change is not
+attributed to the ring.
 
 The inverters' nfets use twice the minimum length (0.3 um), for flicker.
 The pfets use the lvt pfet's minimum of 0.35 um: at ss and 1.71 V the rail
@@ -454,13 +494,45 @@ Supply drift over 3% (open)
    corner. A diode with more headroom or a floor that does not lift vsn is
    the next step. Units of twice the width, tried on the first cut in a
    plain ngspice staircase deck, slowed the start at vc = 0 at ss and did
-   not lower the supply drift. drift_margin is met with 94 mV or more.
+   not lower the supply drift. drift_margin is met with 95 mV or more
+   (revision 6b61c44).
 
-Temperature drift of 5.4% at ff (open)
+Temperature drift of 5.3% at ff (open)
    At ff the ring still slows when hot faster than the followers' current
-   rises (the lock voltage moves 65 mV from 27 to 125 C at 1.71 V). A
-   larger lvt share would offset it, but band_span at ff (1.923) leaves
-   little room. drift_margin at ff is met with 94 mV.
+   rises (the lock voltage moves 64 mV from 27 to 125 C at 1.71 V, revision
+   6b61c44). The drift is 4.9% at 1.71 V and 5.3% at 1.89 V. A larger lvt
+   share would offset it, but band_span at ff (1.923) leaves little room.
+   drift_margin at ff is met with 95 mV.
+
+Native follower outside the kit's bins
+   The native follower was drawn as one nfet_03v3_nvt of w = 16, l = 0.8
+   um. The kit's primary model set characterises that device only at
+   (w, l) of (10, 0.5), (4, 0.5), (1, 0.5), (1, 0.6), (0.7, 0.5), (0.7,
+   0.6), (0.42, 0.5), (0.42, 0.6) and (0.42, 0.8) um, so the ring's
+   operating point on the primary set (plain ngspice, tt) stopped with
+   "could not find a valid modelname" for it. The combined set that
+   signoff loads is continuous in w and l, and accepted the device. The
+   follower is now 38 devices of w = 0.42, l = 0.8 in parallel, with the
+   same total width and length. The wide bins (4 and 10 um) exist only at
+   l = 0.5 um, where the native's threshold is lower. In a DC sweep of
+   the follower over its 98 um res_high_po (plain ngspice, combined set,
+   drain at 1.1 V) four devices of w = 4, l = 0.5 put vsn 195 to 204 mV
+   above the former device at tt and 27 C (vc of 0.4 and 0.8 V), and that
+   gap grew by 55 mV from -40 to 125 C at vc = 0.4 V. At 27 C the 38
+   narrow devices put vsn 22 to 28 mV below it at tt, 45 to 55 mV below at
+   ss and within 4 mV at ff, and the gap moves by 8 mV or less over
+   temperature. The resistors were left as they were. Every other
+   transistor of the ring lies inside a bin of its model file at tt, ss and
+   ff, read from the bins' lmin, lmax, wmin and wmax in the primary set.
+
+Jitter estimate stopped at the ring's output node
+   The jitter estimate checked the ring's netlist for node names n1 to n7
+   and stopped when it found an n8, taking it for an eighth stage. The
+   second revision names the rail-swing inverter's output n8, so the
+   model bench stopped there at every corner ("has more than 7 stage
+   nodes"). The estimate now traces the loop through each instance's drain
+   and gate. Stage k must drive nk from n(k-1), and stage 1 drive n1 from
+   n7, so a ring of eight stages still fails the check.
 
 bias
 ----
