@@ -242,29 +242,145 @@ Two-run form, first attempt
 ring
 ----
 
-The ring departs from the plan in one respect. Every stage has poly
-resistors (res_generic_po) from its virtual rails to the supplies, carrying
-about two thirds of the stage current, and the vc-driven starving devices
-carry the rest. The resistors keep the ring running at vc = 0 in every band,
-which the start-up case S1 of the design review needs, and they are what
-holds each band within 2:1 over the window.
+The ring runs on its own rail (vr), fed by a pfet mirror from a current
+that vc sets, so at a fixed vc its frequency follows that current and not
+vdd. Two followers turn vc into current, each over a res_high_po resistor:
+a native nfet (nfet_03v3_nvt), whose source follows vc from about 0.1 V
+up, and an lvt nfet, which turns on near 0.45 V and is steeper in vc. The
+native follower is 38 devices of w = 0.42, l = 0.8 um in parallel, because
+the kit characterises the native nfet at l = 0.8 um only in that width. The
+lvt follower's falling threshold raises its current when hot, and the
+resistors' small temperature coefficient does the same against
+res_generic_po; both offset the ring, which runs slower when hot at a fixed
+current. A res_xhigh_po from the mirror's diode (vbp) to the native's
+source gives a floor current while the native is off, so the ring runs at
+vc = 0 (start-up case S1 of the design review) and the bottom of each band
+stays up, which keeps the span within 2:1.
 
-What the ring reaches, in MHz at vc of 0.30 and 0.70 vdd, with div2 as its
-load (ring bench deck run in plain ngspice on the schematic; the band
-figures that the signoff run of the same deck prints are equal to this run's):
+The mirror's diode is two units (pfet_01v8_lvt, w = 2, l = 1). Three units
+feed the rail always, band0 adds one and band1 two, so the bands run on 3,
+4, 5 and 6 units. Seven lvt inverters sit on the rail, with an estimated
+wire load of 4 fF on each node and 5 fF on the return to stage 1. With
+them the ring runs at 0.56 to 0.58 of the same ring without them (band 1
+at tt and band 2 at ss, vc of 0.3 to 0.7 vdd, plain ngspice staircase deck
+of revision 540f73d), inside the 0.45 to 0.8 that extraction gives a
+drawn ring. A rail-swing inverter drives an
+nfet whose pull-up is two mirror units, and two inverters on vdd give out.
+vc sees only the followers' gates.
 
-====== ============ ============ ============ ============
-Corner band 0       band 1       band 2       band 3
-====== ============ ============ ============ ============
-tt     205 to 364   264 to 415   305 to 480   363 to 528
-ss     149 to 250   192 to 287   223 to 332   266 to 367
-ff     279 to 527   358 to 594   413 to 686   491 to 749
-====== ============ ============ ============ ============
+========= =====================================================
+Port      Function
+========= =====================================================
+vdd, vss  supply
+vc        control voltage, held by the track-and-hold
+band0     adds one mirror unit to the rail, active high
+band1     adds two mirror units to the rail, active high
+out       ring clock at vdd swing, into div2
+========= =====================================================
 
-The fastest band reaches 367 MHz at ss (352 MHz needed) and the slowest
-comes down to 279 MHz at ff (288 MHz needed). The inverters and the output
-buffer use the minimum length for that ss figure, and the vc devices use
-1.35 and 2.37 um.
+What the ring reaches on the ring bench (``signoff sim signoff/mekref.toml
+ring --corner X``, schematic, revision 6b61c44, 76 s of CPU at tt and 151 s
+for ss and ff together). Frequencies are in MHz at vc of 0.30 and 0.70 vdd,
+with div2 as the load. The drift figures are the frequency moves at the vc
+that holds 320 MHz at the corner, read from the bench's seven drift runs:
+over 1.71 to 1.89 V at each of -40, 27 and 125 C, and over -40 to 125 C at
+each of 1.71 and 1.89 V. The ring current is the supply current of the
+ring interpolated at that vc.
+
+===================== ================ ================ ================
+Figure                tt               ss               ff
+===================== ================ ================ ================
+band 0                207 to 385       173 to 299       257 to 494
+band 1                251 to 453       208 to 343       312 to 586
+band 2                290 to 506       239 to 374       363 to 662
+band 3                325 to 547       267 to 397       408 to 725
+band_span             1.860            1.726            1.923
+band_overlap          53.4%            40.3%            58.7%
+band_target           21.5% (band 1)   16.9% (band 2)   19.6% (band 0)
+narrow_overlap        16.6%            12.3%            18.2%
+ring_start            178 MHz          146 MHz          223 MHz
+drift_margin          128.4 mV         120.0 mV         95.4 mV
+lock vc spread        52 mV            51 mV            94 mV
+Kvco                  338 MHz/V        246 MHz/V        360 MHz/V
+supply drift          3.3% to 3.5%     3.4% to 3.9%     2.7% to 3.4%
+temperature drift     2.5% to 2.7%     1.4% to 1.9%     4.9% to 5.3%
+ring current at lock  51.8 uA          57.2 uA          51.3 uA
+===================== ================ ================ ================
+
+Every ring row is met at the three corners. The supply drift stands above
+the plan's ring drift budget of 3% at every corner, and the temperature
+drift above its 5% at ff and 1.89 V; both are open entries below. The ring
+draws about 0.1 mW at lock against 0.057 mW for the first revision at tt
+(ring bench, revision c193ed7), so the power row keeps most of its margin;
+the loop bench gives the figure. Against revision 540f73d, whose native
+follower was one device of w = 16, l = 0.8 um, the ring rows moved by
+1.5 mV or less in drift_margin, by 0.011 or less in band_span and by 1.3
+points or less in the overlap and target rows.
+
+On the kit's primary model set (``python3 -m mekref.crossings --models
+primary --jobs 2 --run ring:corner_ss ring:corner_ff``, schematic, revision
+6b61c44) every device of the ring finds its model. At the ss corner (66 s of
+CPU) every ring row is met, with band_span 1.698, band_overlap 37.1%,
+band_target 17.1%, narrow_overlap 11.6%, drift_margin 85.5 mV, ring_start
+143 MHz and Kvco 211 MHz/V, and the bands run 166 to 282, 200 to 323, 230
+to 353 and 257 to 375 MHz. At the ff corner (70 s of CPU) the post stopped,
+because band 3 runs 801 MHz at 0.75 vdd, faster than the bench's 25 ps step
+measures, so no row is judged there. Read from the same run's files at the
+window's levels, which the step does measure, the bands run 254 to 516, 311
+to 617, 364 to 703 and 411 to 776 MHz. That gives band_span 2.028 (band 0),
+above the limit of 2, band_overlap 66.0%, band_target 20.5%, narrow_overlap
+20.9% and ring_start 219 MHz. The ring was tuned on the combined set, which
+parts from the primary set at these corners (see "Model sets part at ss and
+ff" under Corner crossings), so the span at ff on the primary set is
+recorded and was not pursued.
+
+The model bench with this ring (``signoff sim signoff/mekref.toml model
+--corner tt,ss,ff -j 3`` with MEKREF_NGSPICE_JOBS=1, revision e7eb12e,
+converter and non-overlap generator extracted) meets every row it judges
+but jitter at ff. The six runs took 412 s of CPU. They read the block fits
+from the cache of an earlier run of the same inputs, which took 2066 s of
+CPU and stopped in the jitter estimate at tt and at the three trim points
+(see "Jitter estimate stopped at the ring's output node" below). The trim
+figures are at 27 C and 1.8 V at each process corner, the others at the
+corner. The drift case margin is the least distance of vc from the wide
+thresholds over the sweep. vc sees 0.050 pF of the ring in the fit.
+
+===================== ================ ================ ================
+Figure                tt               ss               ff
+===================== ================ ================ ================
+lock_time             5.33 us          6.08 us          5.66 us
+trim                  0.190% (59)      0.011% (120)     0.068% (10)
+bandwidth             233 kHz          200 kHz          326 kHz
+phase_margin          68.4 deg         66.3 deg         66.6 deg
+overshoot             1.41%            3.40%            2.31%
+lock_early            0                0                0
+drift case            no band change   no band change   no band change
+drift case margin     235 mV           260 mV           248 mV
+jitter_acc            74.7 ps          67.9 ps          89.3 ps
+jitter_period         6.27 ps          5.56 ps          7.20 ps
+===================== ================ ================ ================
+
+The specification sets the jitter limits at ss, where jitter_acc (80 ps)
+and jitter_period (10 ps) are met. The 89.3 ps at ff stands on the pending
+list with the earlier estimate's figures. The reference path gives 93% of
+it in the estimate, and the ring's white and flicker noise 4.7% and 0.6%.
+Against revision 540f73d the ss run moved most (bandwidth 157 to 200 kHz,
+overshoot 0.27% to 3.40%). That run was made before the merge that
+brought the jitter estimate and a changed bias circuit, and the model bench
+was not run again with the former native follower, so the change is not
+attributed to the ring.
+
+The inverters' nfets use twice the minimum length (0.3 um), for flicker.
+The pfets use the lvt pfet's minimum of 0.35 um: at ss and 1.71 V the rail
+reaches 1.27 V at the top of band 3, and a longer pfet needs a higher rail
+than the mirror leaves room for. The output nfet, the rail-swing inverter's
+nfet and the vdd inverters use the minimum length for speed.
+
+First revision, replaced
+   Every stage had poly resistor legs from its virtual rails to vdd and vss
+   beside vc-driven starving devices, and the inverters ran from vdd. The
+   entries from "Span of 2.5 to 4:1 with vc alone" to "Narrow overlap
+   under 4% at ss" concern that circuit.
 
 Span of 2.5 to 4:1 with vc alone
    With vc-only starving the nfet threshold (about 0.65 V) sits near the
@@ -293,13 +409,130 @@ Narrow overlap under 4% at ss
    The vc gain was weak at 0.4 vdd at ss. The vc nfets are now the low-Vt
    device.
 
-Lock voltage drift larger than the threshold gap (open)
-   Over -40 to 125 C and 1.71 to 1.89 V the vc that holds 320 MHz moves by
-   192 mV at tt, 386 mV at ss and 115 mV at ff (ring bench, plain ngspice,
-   schematic), against a narrow-to-wide gap of 0.10 vdd. Supply is the main
-   cause: the resistor legs and the unstarved inverters speed up with vdd.
-   A regulated ring supply or supply-independent fixed legs would fix it,
-   and neither is built yet, so drift_margin stays on the pending list.
+Lock voltage drift larger than the threshold gap
+   In the first revision the vc that holds 320 MHz moved by 192 mV at tt,
+   386 mV at ss and 115 mV at ff over -40 to 125 C and 1.71 to 1.89 V (ring
+   bench, plain ngspice, schematic), against a narrow-to-wide gap of
+   0.10 vdd; drift_margin read -11.7 mV at tt (ring bench under signoff,
+   revision c193ed7). At its tt lock voltage the frequency moved 8% to 16%
+   over supply and 2.4% to 9.1% over temperature. The resistor legs and the
+   inverters ran from vdd, so the ring sped up with vdd. The fix is the
+   present ring: a vc-set current mirrored onto a ring rail, with no path
+   from vdd to the ring but the mirror.
+
+Deck and post chose different bands
+   The first run of the second revision at tt (followers' resistors
+   res_generic_po of 900 and 380 um) failed in the post: "ring_drift0
+   swept band 1, but band 2 holds 320 MHz". The deck picks the band from
+   two periods measured 6 ns after each step, the post from the mean over
+   the step, and bands 1 and 2 held 320 MHz within 0.7% of each other. The
+   resistors were shortened by 8% (830 and 350 um), so that band 1 holds
+   clearly at tt.
+
+Second revision, first cut: drift over the plan's budget
+   With the followers' resistors in res_generic_po (ring bench under
+   signoff, revision 25428ac) every ring row was met, with drift_margin
+   81.0, 85.7 and 44.2 mV at tt, ss and ff, band_span 1.888, 1.733 and
+   1.980, band_target 27.8%, 12.1% and 26.4%. At the lock voltage the
+   frequency moved 2.5% to 2.8%, 3.3% to 3.4% and 2.5% to 3.0% over supply,
+   and 5.4%, 6.0% and 8.4% to 8.9% over temperature at tt, ss and ff. The
+   ring slows when hot at a fixed current: fed from a behavioural current
+   source in a plain ngspice deck, it lost 13% from -40 to 125 C at ff and
+   9% at ss,
+   and neither longer inverters (l = 0.5 and 0.45 um) nor regular-Vt nfets
+   changed that. res_generic_po rises 16% over the range, which took the
+   followers' current down with it. The resistors are now res_high_po,
+   which rises 9% (20.29, 20.86 and 22.10 kOhm for w = 0.35, l = 20 at
+   -40, 27 and 125 C in signoff's set).
+
+Switched floor
+   A pfet in series with the floor resistor, its gate on the native's
+   source, was tried so that the floor stops once the native follower
+   conducts (ring bench under signoff on the first cut with that pfet,
+   a 6 um floor resistor and followers' resistors of 700 and 450 um). At
+   tt it gave drift_margin 122.8 mV, 1.9% to 3.1% over supply and 1.9% to
+   3.0% over temperature, but band_target fell to 9.88% at ss (band 3, 211
+   to 352 MHz) and band_span rose to 2.081 at ff, and the temperature drift
+   was 7.2% to 7.3% at ss and 9.1% to 9.7% at ff. With the floor gone at
+   the bottom of the window the bands stretch, and the smaller lvt share
+   that the span then asks for loses the hot compensation. The pfet was not
+   kept.
+
+No preset for the loop bench at ff
+   With the followers' resistors at 112 and 56 um and the floor at 11 um
+   (revision 85a5da0) every ring row was met (drift_margin 117.7, 117.3 and
+   80.0 mV at tt, ss and ff; supply drift 2.6% to 2.9%, 3.5% to 3.6% and
+   2.5% to 2.6%; temperature drift 2.4% to 2.6%, 2.2% to 2.3% and 6.2% to
+   6.3%), and so was every row of the model bench (``signoff sim
+   signoff/mekref.toml model --corner tt,ss,ff``, converter and non-overlap
+   generator extracted): lock_time 5.46, 6.22 and 6.01 us, bandwidth 266,
+   196 and 303 kHz, phase_margin 65.4, 66.8 and 68.2 deg, overshoot 3.89%,
+   2.98% and 1.18%, trim 0.188%, 0.017% and 0.065%, lock_early 0, and no
+   band change in the drift case. The loop bench then stopped at ff before
+   its transistor run: "no band and detour give code 10 a preset 11% to 30%
+   off inside the lock window". Band 0 balanced at 0.880 V, 62 mV below
+   the start park level, so neither the park nor a detour that keeps vc
+   above the narrow threshold gave 11%, and band 1 balanced 58 mV below the
+   narrow threshold. The bench's entry plan run on the model fits with the
+   ring curves scaled found a preset at all three corners for a ring 5% to
+   10% faster or 5% to 6% slower, and missed one corner at every other
+   scale between 0.90 and 1.10 in steps of 1%. The followers' resistors are now 98 and 49 um and the floor 10 um,
+   and the ring runs 7% faster.
+
+Supply drift over 3% (open)
+   At ss and 125 C the mirror's diode (vbp) stands about 0.7 V below vdd,
+   and at the lock voltage the native's drain is then only 0.26 V above
+   its source, so the native leaves saturation and vdd reaches vsn through
+   vbp. With the ring replaced by a 1.0 V source at ss, 125 C and
+   vc = 0.78 V (plain ngspice operating point of revision 85a5da0, both
+   band bits high), vsn rose 34 mV and the rail current 4.2% from 1.71 to
+   1.89 V. The floor, which carries 2.8 of the 5.7 uA in the native's
+   resistor there, lifts vsn and takes that headroom; without it vsn rose
+   10 mV and the current 2.4%, the rest being the followers' and the
+   copies' drain conductance. The 7% faster ring locks at a lower vc, where
+   the floor's share is larger, and its supply drift rose above 3% at every
+   corner. A diode with more headroom or a floor that does not lift vsn is
+   the next step. Units of twice the width, tried on the first cut in a
+   plain ngspice staircase deck, slowed the start at vc = 0 at ss and did
+   not lower the supply drift. drift_margin is met with 95 mV or more
+   (revision 6b61c44).
+
+Temperature drift of 5.3% at ff (open)
+   At ff the ring still slows when hot faster than the followers' current
+   rises (the lock voltage moves 64 mV from 27 to 125 C at 1.71 V, revision
+   6b61c44). The drift is 4.9% at 1.71 V and 5.3% at 1.89 V. A larger lvt
+   share would offset it, but band_span at ff (1.923) leaves little room.
+   drift_margin at ff is met with 95 mV.
+
+Native follower outside the kit's bins
+   The native follower was drawn as one nfet_03v3_nvt of w = 16, l = 0.8
+   um. The kit's primary model set characterises that device only at
+   (w, l) of (10, 0.5), (4, 0.5), (1, 0.5), (1, 0.6), (0.7, 0.5), (0.7,
+   0.6), (0.42, 0.5), (0.42, 0.6) and (0.42, 0.8) um, so the ring's
+   operating point on the primary set (plain ngspice, tt) stopped with
+   "could not find a valid modelname" for it. The combined set that
+   signoff loads is continuous in w and l, and accepted the device. The
+   follower is now 38 devices of w = 0.42, l = 0.8 in parallel, with the
+   same total width and length. The wide bins (4 and 10 um) exist only at
+   l = 0.5 um, where the native's threshold is lower. In a DC sweep of
+   the follower over its 98 um res_high_po (plain ngspice, combined set,
+   drain at 1.1 V) four devices of w = 4, l = 0.5 put vsn 195 to 204 mV
+   above the former device at tt and 27 C (vc of 0.4 and 0.8 V), and that
+   gap grew by 55 mV from -40 to 125 C at vc = 0.4 V. At 27 C the 38
+   narrow devices put vsn 22 to 28 mV below it at tt, 45 to 55 mV below at
+   ss and within 4 mV at ff, and the gap moves by 8 mV or less over
+   temperature. The resistors were left as they were. Every other
+   transistor of the ring lies inside a bin of its model file at tt, ss and
+   ff, read from the bins' lmin, lmax, wmin and wmax in the primary set.
+
+Jitter estimate stopped at the ring's output node
+   The jitter estimate checked the ring's netlist for node names n1 to n7
+   and stopped when it found an n8, taking it for an eighth stage. The
+   second revision names the rail-swing inverter's output n8, so the
+   model bench stopped there at every corner ("has more than 7 stage
+   nodes"). The estimate now traces the loop through each instance's drain
+   and gate. Stage k must drive nk from n(k-1), and stage 1 drive n1 from
+   n7, so a ring of eight stages still fails the check.
 
 bias
 ----
