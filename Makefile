@@ -7,7 +7,7 @@ PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: setup gds loop test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic params refpath-primary extracted layout-plot plots clean
+.PHONY: setup gds loop phase-noise test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic flow crossings params refpath-primary extracted layout-plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -41,6 +41,20 @@ loop: setup $(GDS)
 	done; \
 	mkdir -p doc/img; \
 	cp $$run/lock_transient.png doc/img/lock_transient_$(CORNER).png
+
+# the model bench at ss, its jitter estimate and the phase noise plot that
+# mekref.jitter draws in the run folder
+phase-noise: setup $(GDS)
+	@run=build/signoff/mekref.sim.model/spec/model/ss; \
+	rm -rf $$run; \
+	signoff sim $(CONFIG) model --corner ss; \
+	test -s $$run/jitter/phase_noise.png || { echo "model run drew no phase noise plot" >&2; exit 1; }; \
+	for figure in jitter_acc_ps jitter_period_ps isf_gamma_rms isf_gamma_dc ring_flicker_corner_mhz \
+	    jitter_ring_white_pct jitter_ring_flicker_pct jitter_reference_pct jitter_hold_pct jitter_cpu_s; do \
+	  grep -q "^$$figure = " $$run/command.log || { echo "model run printed no $$figure" >&2; exit 1; }; \
+	done; \
+	mkdir -p doc/img; \
+	cp $$run/jitter/phase_noise.png doc/img/phase_noise_ss.png
 
 # what CI runs
 test: setup
@@ -88,6 +102,11 @@ converter: $(GDS)
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 
+# the logic through the stock OpenROAD flow at its own slow and fast corners,
+# from FLOW_HOME and PDK_ROOT, with its results in build/flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
 # parameter sets of the loop model for the logic bench, fitted outside signoff
 params: setup
 	$(PYTHON) -m mekref.model_bench --params benches/logic/params
@@ -103,3 +122,8 @@ plots: $(GDS)
 
 clean:
 	rm -rf build
+
+# every block bench once at the crossings of the corners, on the primary set;
+# a one-off record for the design notes, not part of CI
+crossings: $(EXTRACTED)
+	$(PYTHON) -m mekref.crossings --jobs 2
