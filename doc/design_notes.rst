@@ -1355,3 +1355,52 @@ set (which has no coefficient for res_xhigh_po), the converter and refpath
 at ff_cold_mid, and the loop, model and logic benches, which are no block's
 shortest bench. The window comparator has no bench of its own, and is run
 only inside the loop and model benches.
+
+Ring, second revision
+~~~~~~~~~~~~~~~~~~~~~
+
+The ring's second revision turns vc into a current through a native and an
+lvt follower over poly resistors, and mirrors that current into the ring on
+its own rail. Its bench was run once at every crossing on revision dffdbb2,
+whose ring is that of 540f73d, with
+``python3 -m mekref.crossings --models combined --jobs 2 --run ring:slow_cold
+ring:fast_hot ring:ss_rc_low ring:ff_rc_high ring:ss_rc_low_hot
+ring:ff_rc_high_cold ring:corner_ss ring:corner_ff ring:ff_cold_mid`` and the
+same command with ``--models primary``. The figures come from the schematic of
+the ring and its div2 load. Each combined-set run took 48 to 53 s of CPU (one
+ngspice thread, two runs at a time).
+
+=============== ======== ========= ============ =========== ============== ============ ========= =====================
+Crossing        Set      band_span band_overlap band_target narrow_overlap drift_margin vc0       Rows
+=============== ======== ========= ============ =========== ============== ============ ========= =====================
+slow_cold       combined 2.2556    84.2%        32.1%       24.8%          119.5 mV     128.1 MHz band_span missed
+fast_hot        combined 1.6635    36.5%        21.5%       10.1%          75.9 mV      193.2 MHz met
+ss_rc_low       combined 2.1877    72.9%        33.4%       23.3%          114.3 mV     155.7 MHz band_span missed
+ff_rc_high      combined 1.6784    38.4%        16.3%       9.5%           102.5 mV     179.5 MHz met
+ss_rc_low_hot   combined 1.6444    30.1%        16.7%       9.5%           114.3 mV     172.3 MHz met
+ff_rc_high_cold combined 1.9965    63.2%        24.6%       19.9%          40.5 mV      174.6 MHz met
+ff_cold_mid     combined 1.9558    61.1%        25.2%       19.6%          84.9 mV      210.6 MHz met
+corner_ss       combined 1.7154    39.7%        17.1%       11.4%          119.5 mV     145.9 MHz met
+corner_ff       combined 1.9225    58.7%        19.6%       18.7%          93.9 mV      222.7 MHz met
+every one       primary  none      none         none        none           none         none      failed, no model bin
+=============== ======== ========= ============ =========== ============== ============ ========= =====================
+
+The drift runs sweep -40 to 125 C and 1.71 to 1.89 V whatever the crossing,
+so crossings with the same FETs and R and C read the same drift_margin where
+they pick the same band. At ff_rc_high_cold band_span is met within 0.2% of
+its limit.
+
+Band span at slow FETs when cold (open)
+   At slow_cold band 0 runs 139.0 to 313.6 MHz over the window (0.3 to
+   0.7 vdd), a span of 2.26 against 2.0, and at ss_rc_low it runs 167.5 to
+   366.4 MHz, a span of 2.19. Every other ring row is met at both. The first
+   revision read 1.90 and 1.68 there. The cause was not analysed.
+
+No ring run on the primary set (open)
+   Every primary-set run stops before its first analysis, because ngspice
+   finds no model for the native follower (nfet_03v3_nvt, w = 16, l = 0.8).
+   The kit's primary set holds that device in nine discrete bins, of widths
+   0.42, 0.7, 1, 4 and 10 um, so w = 16 falls in none of them. The combined
+   set covers it. Each run took about 2 s of CPU. The ring is judged on the
+   combined set, so these runs only lose the record of the spread between the
+   two sets.
