@@ -299,7 +299,7 @@ band_overlap          53.4%            40.3%            58.7%
 band_target           21.5% (band 1)   16.9% (band 2)   19.6% (band 0)
 narrow_overlap        16.6%            12.3%            18.2%
 ring_start            178 MHz          146 MHz          223 MHz
-drift_margin          128.4 mV         120.0 mV         95.4 mV
+drift_margin          49.5 mV          44.1 mV          4.7 mV
 lock vc spread        52 mV            51 mV            94 mV
 Kvco                  338 MHz/V        246 MHz/V        360 MHz/V
 supply drift          3.3% to 3.5%     3.4% to 3.9%     2.7% to 3.4%
@@ -370,12 +370,57 @@ brought the jitter estimate and a changed bias circuit, and the model bench
 was not run again with the former native follower, so the change is not
 attributed to the ring.
 
+The drift_margin row of the table is read in fractions of each drift
+run's vdd (ring bench of revision a83d127, the same ring, 3 minutes of wall
+time for the three corners). The other drift figures and the lock voltage
+spread are in volts at the corner's supply, as the bench's runs give them.
+
+The transistor loop ran with this ring before the native follower was
+split into its bin (``signoff sim signoff/mekref.toml loop``, revision
+540f73d, converter and non-overlap generator extracted, three runs side by
+side). Every loop row was met, and the model's agreement came within the
+specification's 20% at every corner.
+
+===================== ================ ================ ================
+Figure                tt               ss               ff
+===================== ================ ================ ================
+start offset          15.10%           15.61%           16.75%
+hold error            0.032%           0.010%           0.037%
+period spread         0.426%           0.111%           0.258%
+duty                  49.92%           49.64%           49.64%
+power                 0.420 mW         0.379 mW         0.469 mW
+settling time         1.82 us                           1.78 us
+model agreement       6.5%             9.4%             11.2%
+trim error            0.270% (59)      (120)            3.48% (10)
+band                  1                2                0
+CPU                   1399 s           1866 s           1427 s
+===================== ================ ================ ================
+
+The trim error is judged at tt alone (trim_loop). The ss run's settling
+time and trim error were not copied before its run folder was removed.
+
 The inverters' nfets use twice the minimum length (0.3 um), for flicker.
 The pfets use the lvt pfet's minimum of 0.35 um: at ss and 1.71 V the rail
 reaches 1.27 V at the top of band 3, and a longer pfet needs a higher rail
 than the mirror leaves room for. The output nfet, the rail-swing inverter's
 nfet and the vdd inverters use the minimum length for speed.
 
+Drift margin read in volts
+   The ring bench took the spread of the lock voltage in volts against the
+   0.10 vdd gap, but the window's thresholds are fractions of vdd. For the
+   second revision, whose lock voltage holds in volts, that gave 127.1,
+   119.5 and 93.9 mV at tt, ss and ff where the fractions give 49.5, 44.1
+   and 4.7 mV. The bench now reads each drift run's lock voltage as a
+   fraction of that run's vdd. Read again from the files of the CI run of
+   revision 7b06791, the first revision gives -97.8, -274.8 and -13.0 mV in
+   place of -11.7, -215.1 and +74.4 mV.
+Deck and post can choose different drift bands
+   The deck picks the band of the drift runs from two periods 6 ns after
+   each vc step, the post from the mean over the step. Where two bands hold
+   320 MHz within about 1% of each other (bands 0 and 1 at tt, 0.5%, and
+   bands 2 and 3 at ss, 0.8%, at revision 540f73d) a small change of the
+   ring can make the post stop with "swept band N, but band M holds 320
+   MHz". The bench is not changed yet.
 First revision, replaced
    Every stage had poly resistor legs from its virtual rails to vdd and vss
    beside vc-driven starving devices, and the inverters ran from vdd. The
@@ -1136,8 +1181,8 @@ Device noise
    bias point, and the sum is taken seven times, once a stage.
 
 Through the loop
-   The ring's phase noise, S = 7 / (qmax^2 w^2) (mean(Gamma^2 W) +
-   mean(Gamma sqrt(F))^2 / f) in rad^2/Hz single-sided (Hajimiri and Lee,
+   The ring's phase noise, ``S = 7 / (qmax^2 w^2) (mean(Gamma^2 W) +
+   mean(Gamma sqrt(F))^2 / f)`` in rad^2/Hz single-sided (Hajimiri and Lee,
    A general theory of phase noise in electrical oscillators), is shaped by
    |1 / (1 + L)|^2 from the model's sampled loop gain. The reference path
    is the current noise of the bias (its output at the trimmed code into a

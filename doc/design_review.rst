@@ -226,10 +226,12 @@ T1 to T7 came from the circuits and the benches, R1 to R5 from that read.
        part can cross a wide threshold.
      - serious
      - The re-search from the current band is built (R4), and the model's
-       drift case reports it. The ring's revision that holds its frequency
-       at fixed vc is later work.
+       drift case reports it. The ring's second revision feeds a vc-set
+       current onto the ring's own rail, so the lock voltage moves 0.05 to
+       0.10 vdd and drift_margin is met at every corner (49.5, 44.1 and
+       4.7 mV at tt, ss and ff, ring bench, schematic).
      - ring drift_margin_mv, model drift case at every corner
-     - now (in part)
+     - now
    * - T7
      - ``make loop`` on a clean clone ended in an error because signoff sim
        exits 1 while rows stand unmet, so the plot was never copied.
@@ -291,3 +293,70 @@ transistor loop. The drawn cells themselves are judged by
 Magic, LVS with netgen, and ceff_supply on the extraction at every corner),
 and a layout fault (a cascode finger of the copy wired to the wrong branch)
 must fail its LVS.
+
+Review of the ring's second revision
+------------------------------------
+
+The ring's second revision changes the plan's ring, so its netlist was read
+again against the specification and the plan, with short decks at the worst
+corners and the crossings (schematic, signoff's model set). V1 to V5 came
+from that read, V6 from the ring's crossing runs on the kit's primary set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The window's thresholds are fractions of vdd, but the ring bench
+       took the lock voltage's spread in volts. At ff it spans 0.098 vdd,
+       so the margin was about 3 mV where the bench printed 93.9 mV.
+     - moderate
+     - The bench takes the lock voltage as a fraction of each drift run's
+       own vdd. The ring reads 49.5, 44.1 and 4.7 mV at tt, ss and ff, so
+       ff holds with little room.
+     - ring drift_margin_mv at every corner, tests of the figure
+     - now
+   * - V2
+     - At fixed vc the frequency moves 3.1% to 3.7% over 1.71 to 1.89 V
+       at tt and ss, over the plan's 3%. The floor resistor returns to the
+       mirror's diode, which follows vdd.
+     - moderate
+     - None yet. drift_margin is met, and the budget miss is an open item.
+     - ring drift runs (design notes, ring)
+     - open (pending, ring_drift_budget)
+   * - V3
+     - At fixed vc the frequency spans 6.0% over temperature at ff and
+       1.71 V, over the plan's 5%.
+     - moderate
+     - None yet, as V2.
+     - ring drift runs (design notes, ring)
+     - open (pending, ring_drift_budget)
+   * - V4
+     - At the top of band 3 at ss and 1.71 V the native follower has 12 mV
+       of Vds and the gain from vc falls to about 64 MHz/V.
+     - minor
+     - None, because ss locks in band 2 at 0.41 to 0.48 vdd and no row
+       fails.
+     - ring bench band figures, loop at ss
+     - now
+   * - V5
+     - The ring's current source adds about 14 ps over 16 output cycles at
+       ss, common to all seven stages, which the stage-by-stage estimate
+       does not carry as one source.
+     - minor
+     - None yet. The specification's 80 ps is met at ss with room.
+     - jitter estimate (model)
+     - open (pending, jitter_corners)
+   * - V6
+     - The native follower (nfet_03v3_nvt, w = 16, l = 0.8 um) is no bin
+       of the kit's primary set, so every ring run on that set stopped.
+     - serious
+     - 38 devices of w = 0.42, l = 0.8 um in parallel, a characterised bin.
+     - the ring on the primary set at the ss and ff corners (crossings)
+     - now
