@@ -3,8 +3,10 @@
 Mekref is a crystal-less 160 MHz clock generator for the 10 MS/s SAR ADC of a
 mixed-signal sensor SoC on SKY130. A frequency-locked loop compares the
 current that a switched capacitor draws at the loop's own 10 MHz rate with a
-current set by a poly resistor pair, and steers a seven-stage current-starved
-ring at 320 MHz until the two are equal. A static divide-by-2 gives the 50%
+current set by a poly resistor pair, and steers a seven-stage ring at 320 MHz
+until the two are equal. The ring runs on its own rail, fed by a current
+that the control voltage sets, so its frequency at a fixed control voltage
+barely follows the supply. A static divide-by-2 gives the 50%
 160 MHz output, and a divide-by-16 gives the 10 MHz clock of the converter and
 the logic. The logic starts the loop, searches its band, reports lock and
 trims a seven-bit code once against a 10 MHz test reference, so no reference
