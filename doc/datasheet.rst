@@ -4,12 +4,14 @@ Mekref datasheet
 Mekref is a crystal-less 160 MHz clock generator for SKY130, made for the
 10 MS/s SAR ADC of a mixed-signal sensor SoC. A frequency-locked loop compares
 the current that a switched capacitor draws at the loop's own 10 MHz rate with
-a current set by a poly resistor pair, and steers a seven-stage current-starved
-ring at 320 MHz until the two are equal. A static divide-by-2 gives the 50%
-160 MHz output, and a divide-by-16 gives the 10 MHz clock (clk10) of the
-converter and the logic. The logic starts the loop, searches its band, reports
-lock, and trims a seven-bit code once against a 10 MHz test reference, so no
-reference clock is needed in the field.
+a current set by a poly resistor pair, and steers a seven-stage ring at
+320 MHz until the two are equal. The ring runs on its own rail, fed by a
+current that the control voltage sets, so at a fixed control voltage its
+frequency follows that current rather than the supply. A static divide-by-2
+gives the 50% 160 MHz output, and a divide-by-16 gives the 10 MHz clock
+(clk10) of the converter and the logic. The logic starts the loop, searches
+its band, reports lock, and trims a seven-bit code once against a 10 MHz test
+reference, so no reference clock is needed in the field.
 
 The IP has two parts. The analog macro (subcircuit ``mekref``) holds the nine
 blocks and the wires between them. The logic (module ``mekref_logic``) is
@@ -55,8 +57,25 @@ models. The specification names res_high_po for Rn, but the kit gives it a
 positive coefficient like res_generic_po's, so no ratio of the two cancels
 (design review, item P1). Cs is cap_mim_m3_1, with an effective value of
 0.967 pF at tt on the extracted layout (converter bench). The trim code
-selects a tap of a resistor string, so alpha, and with it the frequency, steps
-by about 0.495% a code, and the typical part trims to code 59.
+selects a tap of a resistor string through a tree of two-way nfet pass cells
+nested in seven levels, so alpha, and with it the frequency, steps by about
+0.495% a code, and the typical part trims to code 59.
+
+The ring is seven lvt inverters on a rail of their own (vr), which a pfet
+mirror feeds from vdd. The current of the mirror's diode is set by vc
+through two followers, each over a res_high_po resistor. A native nfet
+(nfet_03v3_nvt, 38 devices of w = 0.42, l = 0.8 um in parallel, a bin of
+the kit's primary model set) follows vc from about 0.1 V up, and an lvt nfet
+turns on near 0.45 V and is steeper in vc. A res_xhigh_po from the diode to
+the native's source gives a floor current while the native is off, so the
+ring runs with vc at 0 V and the bottom of each band stays up. Three mirror
+units feed the rail always, band0 adds one and band1 two, so the bands run
+on 3, 4, 5 and 6 units. An inverter on the rail drives a rail-swing level
+shifter (an nfet whose pull-up is two mirror units), and two inverters on
+vdd bring the clock to vdd swing for div2. vc sees only the followers'
+gates. The ring runs slower when hot at a fixed current, and the lvt
+follower's falling threshold and the resistors' small temperature
+coefficient raise the current when hot to offset it.
 
 Ports
 -----
@@ -356,9 +375,24 @@ The run names are defined under Results.
    * - Output frequency after trim
      - 160 MHz (16 times ref_clk)
      - design target
-   * - Supply power at tt, locked, 200 fF on clk_out
-     - 0.394 mW
-     - loop bench, spec 68a1cb7, converter extracted
+   * - Supply power of the analog macro, locked, 200 fF on clk_out
+     - 0.420 mW at tt (0.379 mW at ss, 0.469 mW at ff)
+     - loop bench, ``signoff sim`` of revision 540f73d, transistors,
+       converter and non-overlap generator extracted
+   * - Power of the logic
+     - 151 uW at the slow corner (ss, 100 C, 1.60 V), 212 uW at the fast
+       corner (ff, -40 C, 1.95 V)
+     - flow bench, ``signoff sim`` of revision 02fc30f, routed logic
+   * - Die of the logic
+     - 160.4 um square at 35% core utilisation, 156 flip-flops, 3577
+       instances with 2293 fill cells
+     - flow bench, ``signoff sim`` of revision 02fc30f, routed logic
+   * - Accumulated jitter, 16 output cycles, rms
+     - 67.9 ps at ss (74.7 ps at tt, 89.3 ps at ff)
+     - model bench, ``signoff sim`` of revision e7eb12e, model estimate
+   * - Period jitter, one output period, rms
+     - 5.56 ps at ss (6.27 ps at tt, 7.20 ps at ff)
+     - model bench, ``signoff sim`` of revision e7eb12e, model estimate
    * - Trim range of the reference current, code 0 and code 127 against
        code 64
      - -31.58% and +31.12% at tt
@@ -376,37 +410,73 @@ The run names are defined under Results.
      - 37 by 60 um (2,244 um2), 172 fF of wiring capacitance
      - CI 5ad0efc, extracted layout
 
-The power figure covers the analog macro and its pin load. The logic runs in
-d_cosim in that run and draws nothing from vdd. The logic's own power and
-area need the flow, which is not built (see Open items). The other seven
-blocks are not drawn, so the area of the whole IP is not known.
+The analog power comes from the transistor loop run and covers the analog
+macro and its pin load. The logic runs in d_cosim in that run and draws
+nothing from vdd, so the figure excludes the logic. The ring of that
+revision is the second one, with its native follower still drawn as one
+device of w = 16, l = 0.8 um. The Results table gives the first ring's
+figure (0.394 mW at tt).
 
-The ring reaches these frequencies, in MHz, over the wide window (vc from 0.3
-to 0.7 vdd) with div2 as its load. They come from a plain ngspice run of the
-ring bench on the schematic, and the signoff run of the same deck prints equal
-band figures (design notes, ring).
+The logic's power and die come from the stock OpenROAD flow on sky130hd,
+which closes timing at the slow and fast corners of the kit's Liberty with a
+5% derate, and are read from its final report with the flow's own extraction
+(OpenRCX). The power uses the flow's default switching activity, not
+activity from the logic bench, and counts the ref_clk domain as running,
+which it does only during the trim. The flip-flops and the clock tree take
+79% of it at the slow corner. Both figures lie above the 50 uW that Mekref
+architecture (Budgets) allots the logic at typical. The design notes hold
+that as open (logic flow), and it is not on the list of open items. No run
+gives the power of the whole IP at one corner. The macro's 0.420 mW at tt
+and the logic's 212 uW at the fast corner add up to 0.63 mW, under the
+1.5 mW of the specification. The other seven analog blocks are not drawn,
+so the area of the whole IP is not known.
+
+The jitter figures are estimates from the ring's impulse sensitivity
+function and the ``.noise`` of the ring, the bias and the comparator,
+carried through the model's loop, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The specification judges
+the accumulated figure at ss alone. The reference path gives most of it,
+and the estimate leaves out the converter's own noise, Rn's noise and the
+ring's current source as one source common to its seven stages (open item
+jitter_corners).
+
+The ring reaches these frequencies, in MHz, at vc of 0.30 and 0.70 vdd
+(the wide thresholds) with div2 as its load. They come from the ring bench on
+the schematic (``signoff sim signoff/mekref.toml ring``, revision 6b61c44),
+the ring's second revision.
 
 ====== ============ ============ ============ ============
 Corner band 0       band 1       band 2       band 3
 ====== ============ ============ ============ ============
-tt     205 to 364   264 to 415   305 to 480   363 to 528
-ss     149 to 250   192 to 287   223 to 332   266 to 367
-ff     279 to 527   358 to 594   413 to 686   491 to 749
+tt     207 to 385   251 to 453   290 to 506   325 to 547
+ss     173 to 299   208 to 343   239 to 374   267 to 397
+ff     257 to 494   312 to 586   363 to 662   408 to 725
 ====== ============ ============ ============ ============
+
+In the same run, at the vc that holds 320 MHz, the gain from vc is 338,
+246 and 360 MHz/V at tt, ss and ff, and the ring draws 51.8, 57.2 and
+51.3 uA from vdd. At that fixed vc the frequency moves 3.3% to 3.5%, 3.4%
+to 3.9% and 2.7% to 3.4% over 1.71 to 1.89 V, and 2.5% to 2.7%, 1.4% to
+1.9% and 4.9% to 5.3% over -40 to 125 C, and the loop takes the moves up
+through vc.
 
 Start-up and lock
 -----------------
 
-The ring runs as soon as vdd is up, because every stage has an always-on leg
-and the comparator holds vc mid-window while en is low. clk10 therefore runs
+The ring runs as soon as vdd is up, because the floor resistor feeds the
+mirror with vc at 0 V, and the comparator holds vc mid-window while en is
+low. In the slowest band with vc at 0 V the ring runs 178, 146 and 223 MHz at
+tt, ss and ff (ring bench, schematic, revision 6b61c44). clk10 therefore runs
 before the bias, and rst_n can release. After reset the logic rests with en,
 park, parklow, start, lock and cal_error low, narrow high, band 1 and code 64.
 
 The sequencer (``mekref_sequencer``) runs these steps once enable is set.
 Every count is in clk10 cycles. clk10 is the ring divided by 32 and runs
-near 10 MHz only once the loop is locked. While parked in band 1 at ff it
-runs near 13.7 MHz, where the 20-cycle start count lasts 1.46 us (design
-notes, logic).
+near 10 MHz only once the loop is locked. The start count was sized on the
+first ring, whose band 1 parked at ff ran clk10 near 13.7 MHz, where the 20
+cycles last 1.46 us (design notes, logic). The present ring's band 1 at ff
+runs 312 to 586 MHz over the wide window, and its clk10 at the park level is
+not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -485,8 +555,9 @@ the runs named.
      - 32 clk10 cycles
    * - Lock from en, band selection included
      - 5.7 us of 8 us
-     - 5.46, 7.53 and 5.44 us at tt, ss and ff (model with the RTL, spec
-       68a1cb7, converter extracted)
+     - 5.33, 6.08 and 5.66 us at tt, ss and ff (model with the RTL, model
+       bench of revision e7eb12e, converter extracted), and 5.46, 7.53 and
+       5.44 us with the first ring (spec 68a1cb7)
 
 The model carries the measured start times of the bias and the converter, so
 its lock time includes them.
@@ -508,8 +579,10 @@ since the ADC may still be converting. An up-step parks vc mid-window in the
 old band and takes the new band only as park falls, so the faster band never
 runs at the high vc that asked for the step. A down-step changes band at once,
 because the old, faster band parked at 0.4 vdd would run fast. The model's
-drift case reports the peak frequency of a re-search, and its figures are not
-given here. clk_out is off its 160 MHz while lock is low.
+drift case sweeps the trimmed part over temperature at each corner. In the
+model bench of revision e7eb12e it took no band step at tt, ss or ff, and vc
+stayed at least 235, 260 and 248 mV inside the wide thresholds. clk_out is
+off its 160 MHz while lock is low.
 
 One-point trim
 --------------
@@ -578,11 +651,15 @@ b707232
    own check that stands in for temp_span. Cc, which that bench holds at a
    forced voltage, was 1.9 pF there and is 2.3 pF now.
 
-The circuits, the layout and the logic are unchanged from revision 68a1cb7 to
-the revision of this datasheet. A row marked "n/a" at a corner is judged at
-tt only, with the reason given in the limits. "not run" marks a row whose
-bench is not built, and "not recorded" a figure that the run made but that
-was not kept. Stretch rows are printed and gate nothing.
+Since revision 68a1cb7 the ring has been replaced by its second revision
+(revisions 25428ac to 6b61c44), and the bias's trim selector has been
+written as a nested two-way cell with the same devices, junctions and wire
+loads (revision c9ae088). The layout and the logic are unchanged. The ring,
+loop and model rows of the table are therefore those of the first ring. A
+row marked "n/a" at a corner is judged at tt only, with the reason given in
+the limits. "not run" marks a row whose bench was not built at that
+revision, and "not recorded" a figure that the run made but that was not
+kept. Stretch rows are printed and gate nothing.
 
 .. csv-table::
    :header: "Row", "Limit", "Bench", "Source", "Run", "tt", "ss", "ff", "Status"
@@ -636,18 +713,42 @@ temp_span_stretch reads the same figure as temp_span. The own check's
 temperature span on the primary set (1.30%, 1.35% and 1.04%) also lies above
 the stretch row's 1.2% at tt and ss.
 
+Later runs meet rows that the table gives as pending or not run. The flow
+bench of revision 02fc30f (routed logic) reads 0 violations, a worst setup
+slack of 75.10 ns and a worst hold slack of 0.098 ns over its slow and fast
+corners, so flow_violations, flow_setup and flow_hold are met. The model
+bench of revision e7eb12e (model estimate, converter extracted) reads
+jitter 67.9 ps and jitter_period 5.56 ps at ss, both inside their limits
+(jitter_period is a stretch row). With the second ring, drift_margin reads
+49.5, 44.1 and 4.7 mV at tt, ss and ff (ring bench of revision a83d127,
+schematic), and model_agreement 6.5%, 9.4% and 11.2% (loop bench of
+revision 540f73d, transistors and model, converter extracted), both met.
+The ring bench now reads the lock voltage in fractions of each run's vdd,
+because the window's thresholds are ratiometric. The table's drift_margin
+was read in volts, and read again in fractions the first ring gives -97.8,
+-274.8 and -13.0 mV (files of the CI run of revision 7b06791).
+
+``signoff/mekref.toml`` holds three planted faults (logic_lock_count,
+model_cc_area and comparator_cascode_bias), each a patch applied to a copy
+of the sources, and its faults check expects each to fail its row. The
+fault comparator_cascode_bias straps the nfet cascode replica's gate to
+its source, and the comparator's output current then moves 2.72%, 2.33% and
+3.38% of Iref over the window at tt, ss and ff, against 0.028%, 0.048% and
+0.026% without it (comparator bench, schematic, revision c193ed7), so
+comparator_output catches it at every corner.
+
 Plots
 -----
 
 .. figure:: img/ring_tuning.png
    :width: 80%
 
-   Ring frequency against vc in each band at tt (27 C, 1.80 V), drawn by the
-   post script of the ring bench on the schematic (``make plots``). The
-   dashed lines mark the wide thresholds (0.3 and 0.7 vdd), the dotted lines
-   the narrow ones (0.4 and 0.6 vdd), and the horizontal line 320 MHz. The
-   plot is committed with revision 673902e, and the ring's netlist has not
-   changed since.
+   Ring frequency against vc in each band at tt (27 C, 1.80 V), the ring's
+   second revision, drawn by the post script of the ring bench on the
+   schematic (``make plots``, ring bench of revision a83d127, whose ring is
+   that of revision 6b61c44). The dashed lines mark the wide thresholds
+   (0.3 and 0.7 vdd), the dotted lines the narrow ones (0.4 and 0.6 vdd),
+   and the horizontal line 320 MHz.
 
 .. figure:: img/lock_transient_tt.png
    :width: 80%
@@ -655,9 +756,9 @@ Plots
    Lock in band 0 from a start 10.0% off, transistor loop at tt in manual
    entry, from ``make loop``. The plot comes from a schematic loop of an
    earlier revision, before the converter was drawn, and is committed with
-   revision 2eac5c9. The upper trace is clk_out averaged over each clk10
-   period against the final frequency's +/-0.2% band, the lower one vc and
-   the time of manual entry.
+   revision 2eac5c9. It predates the ring's second revision. The upper trace
+   is clk_out averaged over each clk10 period against the final frequency's
+   +/-0.2% band, the lower one vc and the time of manual entry.
 
 .. figure:: img/converter_layout.png
    :width: 90%
@@ -668,11 +769,16 @@ Plots
 .. figure:: img/phase_noise_ss.png
    :width: 80%
 
-   Phase noise by source at ss. It is an estimate from the ring's impulse
-   sensitivity function and the ``.noise`` of the blocks at ss, carried
-   through the model, because ngspice has no periodic noise analysis and its
-   devices are silent in transient. Until the estimate is built the plot is
-   missing and no jitter figure is given (open item jitter).
+   Phase noise of clk_out by source at ss (the ring's white and flicker
+   noise, the reference path, the hold's sampling and their total), drawn by
+   ``mekref/jitter.py`` from the model bench at ss (``make phase-noise``,
+   revision d9ae01d, converter and non-overlap generator extracted). It is a
+   model estimate from the ring's impulse sensitivity function and the
+   ``.noise`` of the blocks, carried through the model's loop, because
+   ngspice has no periodic noise analysis and its devices are silent in
+   transient. It predates the ring's second revision. That run read
+   58.8 ps of accumulated jitter at ss, where the model bench of revision
+   e7eb12e with the present ring reads 67.9 ps.
 
 Open items
 ----------
@@ -685,12 +791,6 @@ Each item below stands on the list of open items with its reason, shortened.
 
    * - Item
      - Reason
-   * - drift_margin
-     - The lock voltage moves 192 mV at tt and 386 mV at ss over -40 to
-       125 C and 1.71 to 1.89 V, against a 0.10 vdd gap (margin -11.7 and
-       -215 mV, ring bench, schematic). The ring's resistor legs and
-       inverters speed up with vdd, and the ring's revision that holds its
-       frequency at fixed vc is not built yet.
    * - converter_start
      - The extracted converter reaches 1% of its running current 1.189 us
        after the bias at ff (0.569 us at tt and 0.062 us at ss, CI run of
@@ -709,17 +809,6 @@ Each item below stands on the list of open items with its reason, shortened.
        fail. The faults check of the CI run of revision 2d3533c (schematic)
        found the row failed with the boost's inputs swapped. The entry stands
        until converter_start passes.
-   * - model_agreement
-     - Settling time from the same start, model against transistors, differs
-       by 27.1%, 9.8% and 30.1% at tt, ss and ff on the extracted converter
-       started from its power-up state (transistors 2.17, 3.62 and 1.95 us,
-       model 1.58, 3.27 and 1.37 us, spec 68a1cb7), and by 16.6%, 7.1% and
-       32.9% on the schematic. The model settles faster at every corner,
-       most where it starts far from the balance, and the cause is not found
-       yet.
-   * - jitter
-     - The noise estimate (impulse sensitivity function and ``.noise``
-       carried through the model) is not built yet.
    * - temp_span
      - tool: in the combined model set that signoff loads, ngspice drops
        res_xhigh_po's temperature coefficient, because its body law is an
@@ -730,46 +819,89 @@ Each item below stands on the list of open items with its reason, shortened.
        on the kit's primary set stands in and gates CI (1.30%, 1.35% and
        1.04% with the converter extracted, b707232; 1.18%, 1.16% and 1.00%
        on the schematic).
-   * - flow_violations, flow_setup, flow_hold
-     - The logic's OpenROAD flow script is not built yet.
-   * - flow
-     - The bench is not built. It is the stock OpenROAD flow on sky130hd for
-       the logic, at slow and fast corners with a 5% derate.
-   * - jitter_estimate
-     - This part of the model bench is not built. It takes the ring's
-       impulse sensitivity function from charge kicks at ss and ``.noise`` at
-       the cycle's bias points, carried through the model (jitter_acc_ps and
-       the stretch row's jitter_period_ps).
    * - loop_two_run
-     - The one-run transistor loop took 2860, 4255 and 2984 s of CPU at tt,
-       ss and ff on the extracted converter (spec 68a1cb7, 82 minutes for the
-       spec check). Its ss run took 4620 s and ended 94 minutes after the
-       start of the spec check in the clean-clone CI run of a66bfb9 (6120 s in
-       all), and 3754 s in the CI run of 7b06791 (4689 s in all), so it is
-       the longest run of CI. The specification's two-run form is not built.
-       A first attempt, with the reference path on transistors in the
-       settling run, used over 25 minutes of CPU at tt in each of three step
-       settings where the one-run loop takes 48, and at a 1 ns step the
-       extracted non-overlap generator's delay node ran away.
+     - The one-run transistor loop without device bypass took 1399, 1866
+       and 1427 s of CPU at tt, ss and ff with the ring's second revision
+       (loop bench of revision 540f73d, three runs side by side), so the ss
+       run lies just over the 30 minutes a corner past which the
+       specification asks for its two-run form. The first ring took 2860,
+       4255 and 2984 s (spec 68a1cb7). The two-run form (behavioural
+       oscillator and dividers fitted at the corner, then ten reference
+       cycles on transistors from lock) is not built. A first attempt, with
+       the reference path on transistors in the settling run, used over
+       25 minutes of CPU at tt in each of three step settings, and at a 1 ns
+       step the extracted non-overlap generator's delay node ran away.
    * - cold_start
      - The run is not built. It is a short transistor start of the whole
-       loop from vc at 0 V through the sequencer. The converter reaches 1% of its running
-       current 0.80, 1.14 and 0.97 us after en from its power-up state at tt,
-       ss and ff (converter bench, schematic).
+       loop from vc at 0 V through the sequencer. The converter reaches 1% of
+       its running current 0.80, 1.14 and 0.97 us after en from its power-up
+       state at tt, ss and ff (converter bench, schematic).
    * - bias_start
      - The bias reaches 0.2% of its running current 0.80, 0.97 and 0.64 us
        after en at tt, ss and ff (converter bench, schematic), against the
        0.3 us that the lock-time budget allots it. The model carries the
        measured time.
    * - bias_cold_supply
-     - On the kit's primary set at ff, -40 C and 1.80 V, Iref at code 64
-       reads 4.93 uA against 5.74 uA at 27 C with the op amp in regulation,
-       so the loss lies past the pass device, likely in the mirror. It does
-       not occur at 1.89 V. The crossings of the corners are not run yet.
+     - The model's fit at ff, -40 C and 1.80 V on the kit's primary set read
+       Iref at code 64 as 4.93 uA against 5.74 uA at 27 C. At the crossings
+       the bias bench with a 150 kOhm resistor load in place of its nfet
+       load reads 5.656 uA there, the 1.80/1.89 supply ratio of its 5.939 uA
+       at 1.89 V, so the block shows no loss. The fit's own point has not
+       been run again, so the entry stays open.
    * - trim_mismatch
      - The trimmed code under mismatch at both passive corners is not run.
        Each refpath sample costs 20 to 24 minutes of CPU, too long for CI,
        and no make target runs it yet.
+   * - jitter_corners
+     - With the ring's second revision the accumulated-jitter estimate reads
+       74.7 ps at tt and 89.3 ps at ff against the 80 ps that the
+       specification sets at ss, where it reads 67.9 ps (model bench of
+       revision e7eb12e, estimate from the impulse sensitivity function and
+       ``.noise``). The reference path's current noise, mostly the
+       comparator's, gives most of it, and the wider loop bandwidth at ff
+       lets more through. The ring's current source, common to its seven
+       stages, is not carried as one source (about 14 ps at ss by a separate
+       ``.noise`` estimate), nor are the converter's own noise and Rn's
+       (res_xhigh_po is silent in ``.noise``).
+   * - crossing_converter_start
+     - The extracted converter misses converter_start (1.0 us after the
+       bias) at five crossings on the kit's primary set: 1.298 us slow and
+       cold, 1.138 us fast and hot at 1.71 V, 1.268 us at ss with R and C low
+       at -40 C, 1.041 us the same at 125 C, 1.213 us at ff with R and C high
+       at -40 C, and 1.216 us slow and cold on the combined set
+       (``mekref.crossings``). The cause is that of the ff miss above, not
+       mended.
+   * - bias_bench_cold
+     - The bias bench's nfet load (w = 2, l = 2) leaves ngspice without an
+       operating point at every cold crossing on the kit's primary set (slow
+       and cold, ss with R and C low, ff with R and C high at -40 C, ff at
+       -40 C and 1.80 V, and the ff corner), while the block regulates
+       there. With a resistor load every one converges with a trim step of
+       0.493% to 0.495%, but slow and cold, which fails on one code. The
+       bench's load is not changed yet.
+   * - crossing_not_run
+     - Not run at the crossings: the refpath's five-point temperature sweep
+       (temp_span), the divider's 20 mismatch samples (duty_mismatch, of
+       which only the nominal duty was run, 49.49% to 50.16%), the converter
+       and refpath at ff with -40 C and 1.80 V, and the loop, model and logic
+       benches. The window comparator has no bench of its own.
+   * - ring_drift_budget
+     - At fixed vc the second-revision ring moves 3.3% to 3.5%, 3.4% to
+       3.9% and 2.7% to 3.4% over 1.71 to 1.89 V, and 2.5% to 2.7%, 1.4% to
+       1.9% and 4.9% to 5.3% over -40 to 125 C at tt, ss and ff (ring bench
+       drift runs, revision 6b61c44), against the plan's 3% and 5%.
+       drift_margin is met (49.5, 44.1 and 4.7 mV). Three recorded attempts
+       (followers' resistors in res_generic_po, in res_high_po, and a
+       switched floor) did not bring the supply share under 3%. Its cause is
+       the floor resistor's return to the mirror's diode and the followers'
+       drains.
+   * - crossing_ring_band_span
+     - The second-revision ring misses band_span (at most 2.0) at two
+       crossings on signoff's model set, 2.256 slow and cold (ss, R and C
+       high, -40 C, 1.71 V) and 2.188 at ss with R and C low at -40 C and
+       1.71 V, both in band 0, and reads 2.028 on the kit's primary set at
+       the ff corner (``mekref.crossings``, revisions 540f73d and 6b61c44).
+       Not mended.
 
 Integration notes
 -----------------
@@ -779,17 +911,23 @@ Supply
    buffer and the reference path. The benches drive vdd from an ideal
    voltage source, and the supply rows are static shifts over 1.71 to
    1.89 V. No supply ripple, supply step or decoupling case has been run, so
-   no decoupling requirement is given here. Note that supply is the main cause of the
-   lock-voltage drift (drift_margin), and that after a supply step the
-   converter current jumps by about 0.4% for one clock period roughly every
-   0.8 us for a while (design notes, converter). Supply noise and steps reach
-   the frequency through both, and neither has been characterised.
+   no decoupling requirement is given here. The ring's rail is fed from
+   vdd through the pfet mirror, and at a fixed vc the ring still moves 3.3%
+   to 3.9% over 1.71 to 1.89 V (ring bench, schematic, revision 6b61c44,
+   open item ring_drift_budget), which the loop takes up through vc. Note
+   also that after a supply step the converter current jumps by about 0.4%
+   for one clock period roughly every 0.8 us for a while (design notes,
+   converter). Supply noise and steps reach the frequency through both, and
+   neither has been characterised.
 
 Clock pin
    The buffer is sized for 200 fF on clk_out, and the duty and power figures
    hold at that load. No other load has been run. clk10 is loaded in the
-   divbuf bench with 29 fF for its wire and fan-out, the logic's clock root
-   taken as a clkbuf_16 until the flow gives its figure.
+   divbuf bench with 29 fF for its wire and fan-out. In the routed logic
+   (flow bench of revision 02fc30f) the root of the clock tree is a
+   clkbuf_16, and OpenROAD's report_net on the routed database with the
+   flow's extraction and the typical Liberty gives the clk10 net from the
+   pin to that root 29 to 30 fF.
 
 Reset and clocking of the logic
    The logic needs clk10 to leave reset, and clk10 runs as soon as vdd is up,
@@ -797,6 +935,18 @@ Reset and clocking of the logic
    edge. The register port must be driven synchronously to clk10 (the logic
    bench drives it from the falling edge of clk10). ref_clk is asynchronous
    and is needed only during a trim search.
+
+Timing of the logic
+   The flow constrains clk10 and ref_clk at 100 ns each, in asynchronous
+   groups, because only the trim gate's level crosses into clk10 through its
+   synchronizer. Inputs and outputs have 20 ns budgets against clk10,
+   outputs drive 0.02 pF, and every delay is derated by 0.95 early and 1.05
+   late. The final report gives clk10 a minimum period of 24.9 ns, shorter
+   than the period of clk10 from the fastest band over the wide window
+   (band 3 at ff, 725 MHz at 0.7 vdd). The 20 ns budgets are what the flow
+   leaves to the SoC's paths to and from the logic. The flow's GDS is
+   not judged by a sign-off DRC or LVS, and the flow's own LVS step is left
+   out because it fails as installed.
 
 Start from a stored code
    The SoC stores the trimmed code and writes it back at every start. The
@@ -828,7 +978,11 @@ On cal_error
 Lock loss
    A locked loop loses lock after four readings beyond the wide window and
    searches again from its band, as described under Lock loss and re-search.
-   With drift_margin open, a part locked at one end of the temperature and
-   supply range can cross a wide threshold at the other end at tt and ss, so
-   the SoC should expect lock to fall and rise again in the field and treat
-   clk_out as off frequency while lock is low.
+   drift_margin is met with 49.5, 44.1 and 4.7 mV at tt, ss and ff (ring
+   bench of revision a83d127, schematic), so a part locked at one end of the
+   temperature and supply range stays inside the wide thresholds at the
+   other end at the signoff corners, with little room at ff. The margin at
+   the crossings of the corners was read in volts, before the bench took
+   the lock voltage in fractions of vdd (design notes, Corner crossings),
+   so it is not known there. The SoC should
+   still treat clk_out as off frequency while lock is low.
