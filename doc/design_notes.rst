@@ -539,15 +539,16 @@ Supply drift over 3% (open)
    corner. A diode with more headroom or a floor that does not lift vsn is
    the next step. Units of twice the width, tried on the first cut in a
    plain ngspice staircase deck, slowed the start at vc = 0 at ss and did
-   not lower the supply drift. drift_margin is met with 95 mV or more
-   (revision 6b61c44).
+   not lower the supply drift. drift_margin, read in fractions of each
+   run's vdd, is met with 49.5, 44.1 and 4.7 mV at tt, ss and ff (ring
+   bench of revision a83d127).
 
 Temperature drift of 5.3% at ff (open)
    At ff the ring still slows when hot faster than the followers' current
    rises (the lock voltage moves 64 mV from 27 to 125 C at 1.71 V, revision
    6b61c44). The drift is 4.9% at 1.71 V and 5.3% at 1.89 V. A larger lvt
    share would offset it, but band_span at ff (1.923) leaves little room.
-   drift_margin at ff is met with 95 mV.
+   drift_margin at ff is met with 4.7 mV (ring bench of revision a83d127).
 
 Native follower outside the kit's bins
    The native follower was drawn as one nfet_03v3_nvt of w = 16, l = 0.8
@@ -1663,7 +1664,12 @@ corner_ff       combined 1.9225    58.7%        19.6%       18.7%          93.9 
 every one       primary  none      none         none        none           none         none      failed, no model bin
 =============== ======== ========= ============ =========== ============== ============ ========= =====================
 
-The drift runs sweep -40 to 125 C and 1.71 to 1.89 V whatever the crossing,
+The drift_margin column was read in volts, before the bench took the lock
+voltage as a fraction of each run's vdd (see Drift margin read in volts
+under ring), so it overstates the margin; at the ff corner the fractions
+give 4.7 mV where the column reads 93.9 mV. The crossings were not run
+again with the fractions. The drift runs sweep -40 to 125 C and 1.71 to
+1.89 V whatever the crossing,
 so crossings with the same FETs and R and C read the same drift_margin where
 they pick the same band. At ff_rc_high_cold band_span is met within 0.2% of
 its limit.
@@ -1674,11 +1680,13 @@ Band span at slow FETs when cold (open)
    366.4 MHz, a span of 2.19. Every other ring row is met at both. The first
    revision read 1.90 and 1.68 there. The cause was not analysed.
 
-No ring run on the primary set (open)
-   Every primary-set run stops before its first analysis, because ngspice
+No ring run on the primary set (closed)
+   Every primary-set run of revision 540f73d stops before its first analysis, because ngspice
    finds no model for the native follower (nfet_03v3_nvt, w = 16, l = 0.8).
    The kit's primary set holds that device in nine discrete bins, of widths
    0.42, 0.7, 1, 4 and 10 um, so w = 16 falls in none of them. The combined
    set covers it. Each run took about 2 s of CPU. The ring is judged on the
    combined set, so these runs only lose the record of the spread between the
-   two sets.
+   two sets. The follower is now 38 devices of a characterised bin, and the
+   ring runs on the primary set at the ss and ff corners (see Native
+   follower outside the kit's bins under ring).
