@@ -1397,6 +1397,16 @@ Logic power over budget (open)
    counted as running, which it does only during the factory trim. No
    power-saving change is made yet.
 
+Flow stopped under a parent make -j
+   In the clean-clone CI run of revision 551c6f5 the flow bench printed no
+   figure: the flow's make stopped with "No rule to make target
+   .../2_1_floorplan.sdc". CI starts signoff from ``make -j``, and the
+   parent's MAKEFLAGS (job server and -j) reached the flow's own make, which
+   then ran its floorplan steps out of order. The same failure came back
+   with the script run from ``make -j 4`` here. The script now removes
+   MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES from the flow's
+   environment, and from ``make -j 4`` it gave the figures above (239 s).
+
 Corner crossings
 ----------------
 

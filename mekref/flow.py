@@ -144,8 +144,12 @@ def run_flow(folder, cores):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
                f"NUM_CORES={cores}"]
+    # a parent make's job server and flags must not reach the flow's own make,
+    # which then ran its floorplan steps out of order under make -j in CI
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(folder / "make.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         tail = (folder / "make.log").read_text().splitlines()[-20:]
         raise RuntimeError("the flow stopped (exit {}), see {}:\n{}".format(
