@@ -304,19 +304,7 @@ def refpath_short(folder, crossing, model_set):
         guess = lambda _: refpath.TARGET
         if code is None:
             bench.power_up(refpath.TRIM_TEMP, refpath.TRIM_VDD, 64, guess)
-            trials = {}
-
-            def balance_of(trial):
-                if trial not in trials:
-                    bench.set_code(trial)
-                    trials[trial] = bench.read()
-                return trials[trial]["balance"]
-
-            code = refpath.trim_search(balance_of)
-            if bench.code != code:
-                bench.set_code(code)
-                trials[code] = bench.read()
-            known = trials[code]
+            code, known = refpath.trim(bench)
             figures["trim_balance_mhz"] = known["balance"] / 1e6
 
             def guess(pair_ohm, known=known):

@@ -41,16 +41,7 @@ def model_lines(fets, passives, temp, vdd):
         folder / "r+c" / f"{passives}__lin.spice",
         folder / "corners" / fets / "specialized_cells.spice",
     ]
-    for path in files:
-        if not path.is_file():
-            raise RuntimeError(f"missing model file {path}")
-    return [
-        ".param mc_mm_switch=0",
-        ".param mc_pr_switch=0",
-        *(f'.include "{path}"' for path in files),
-        f".temp {float(temp):g}",
-        f".param vdd={float(vdd):g}",
-    ]
+    return header(files, [], temp, vdd)
 
 
 def combined_lines(fets, passives, temp, vdd):
@@ -72,15 +63,17 @@ def combined_lines(fets, passives, temp, vdd):
         folder / "rescap" / f"{passives}.spice",
         folder / "rescap" / f"{passives}__lin.spice",
     ]
+    return header(files, ["corner_factor", "process_mc_factor", "mismatch_factor"], temp, vdd)
+
+
+def header(files, factors, temp, vdd):
     for path in files:
         if not path.is_file():
             raise RuntimeError(f"missing model file {path}")
     return [
         ".param mc_mm_switch=0",
         ".param mc_pr_switch=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
+        *(f".param {name}=1" for name in factors),
         *(f'.include "{path}"' for path in files),
         f".temp {float(temp):g}",
         f".param vdd={float(vdd):g}",

@@ -524,6 +524,23 @@ class Bench:
         return reading
 
 
+def trim(bench):
+    """The logic's search at the bench's present conditions; the code and its reading."""
+    trials = {}
+
+    def balance_of(code):
+        if code not in trials:
+            bench.set_code(code)
+            trials[code] = bench.read()
+        return trials[code]["balance"]
+
+    code = trim_search(balance_of)
+    if bench.code != code:
+        bench.set_code(code)
+        trials[code] = bench.read()
+    return code, trials[code]
+
+
 def sweep_run(bench, temp, supplies, code, guess):
     """Readings at one temperature, from power-up, for each supply in turn.
 
@@ -552,20 +569,9 @@ def run_corner(folder, models, netlist_text, corner_temp, corner_vdd):
     try:
         # trim at 27 C and 1.8 V with the logic's search, then the supplies of that run
         bench.power_up(TRIM_TEMP, TRIM_VDD, 64, lambda _: TARGET)
-        trials = {}
-
-        def balance_of(code):
-            if code not in trials:
-                bench.set_code(code)
-                trials[code] = bench.read()
-            return trials[code]["balance"]
-
-        code = trim_search(balance_of)
+        code, trimmed = trim(bench)
         settle_us = bench.points[0]["settled_us"] + 1e6 * (START_LENGTH + EDGE)
-        if bench.code != code:
-            bench.set_code(code)
-            trials[code] = bench.read()
-        readings = {(TRIM_TEMP, TRIM_VDD): trials[code]}
+        readings = {(TRIM_TEMP, TRIM_VDD): trimmed}
         supplies = [corner_vdd] + (others if corner_temp == TRIM_TEMP else [])
         for vdd in supplies:
             if (TRIM_TEMP, vdd) not in readings:
