@@ -377,45 +377,45 @@ The run names are defined under Results.
      - design target
    * - Supply power of the analog macro, locked, 200 fF on clk_out
      - 0.420 mW at tt (0.379 mW at ss, 0.469 mW at ff)
-     - loop bench, ``signoff sim`` of revision 540f73d, transistors,
-       converter and non-overlap generator extracted
+     - loop bench, CI d656277, transistors, converter and non-overlap
+       generator extracted
    * - Power of the logic
      - 151 uW at the slow corner (ss, 100 C, 1.60 V), 212 uW at the fast
        corner (ff, -40 C, 1.95 V)
-     - flow bench, ``signoff sim`` of revision 02fc30f, routed logic
+     - flow bench, CI d656277, routed logic
    * - Die of the logic
      - 160.4 um square at 35% core utilisation, 156 flip-flops, 3577
        instances with 2293 fill cells
-     - flow bench, ``signoff sim`` of revision 02fc30f, routed logic
+     - flow bench, CI d656277 (die), and revision 02fc30f (counts), routed
+       logic
    * - Accumulated jitter, 16 output cycles, rms
      - 67.9 ps at ss (74.7 ps at tt, 89.3 ps at ff)
-     - model bench, ``signoff sim`` of revision e7eb12e, model estimate
+     - model bench, CI d656277, model estimate
    * - Period jitter, one output period, rms
      - 5.56 ps at ss (6.27 ps at tt, 7.20 ps at ff)
-     - model bench, ``signoff sim`` of revision e7eb12e, model estimate
+     - model bench, CI d656277, model estimate
    * - Trim range of the reference current, code 0 and code 127 against
        code 64
      - -31.58% and +31.12% at tt
-     - bias bench, spec 68a1cb7, schematic
+     - bias bench, CI d656277, schematic
    * - Largest trim step
      - 0.494% at tt, 0.495% at ss, 0.494% at ff
-     - bias bench, spec 68a1cb7, schematic
+     - bias bench, CI d656277, schematic
    * - Effective Cs
      - 0.967 pF at tt
-     - converter bench, extracted layout
+     - converter bench, CI d656277, extracted layout
    * - Drawn converter
-     - 215 by 214 um (46,048 um2), 924 fF of wiring capacitance
-     - CI 5ad0efc, extracted layout
+     - 215 by 214 um (46,048 um2), 919 fF of wiring capacitance
+     - CI d656277, extracted layout
    * - Drawn non-overlap generator
      - 37 by 60 um (2,244 um2), 172 fF of wiring capacitance
-     - CI 5ad0efc, extracted layout
+     - CI d656277, extracted layout
 
 The analog power comes from the transistor loop run and covers the analog
 macro and its pin load. The logic runs in d_cosim in that run and draws
-nothing from vdd, so the figure excludes the logic. The ring of that
-revision is the second one, with its native follower still drawn as one
-device of w = 16, l = 0.8 um. The Results table gives the first ring's
-figure (0.394 mW at tt).
+nothing from vdd, so the figure excludes the logic. The specification's
+power row is judged at tt; the ss and ff figures are printed by the same
+loop bench.
 
 The logic's power and die come from the stock OpenROAD flow on sky130hd,
 which closes timing at the slow and fast corners of the kit's Liberty with a
@@ -424,8 +424,8 @@ which closes timing at the slow and fast corners of the kit's Liberty with a
 activity from the logic bench, and counts the ref_clk domain as running,
 which it does only during the trim. The flip-flops and the clock tree take
 79% of it at the slow corner. Both figures lie above the 50 uW that Mekref
-architecture (Budgets) allots the logic at typical. The design notes hold
-that as open (logic flow), and it is not on the list of open items. No run
+architecture (Budgets) allots the logic at typical, and the excess stands
+on the list of open items (logic_power). No run
 gives the power of the whole IP at one corner. The macro's 0.420 mW at tt
 and the logic's 212 uW at the fast corner add up to 0.63 mW, under the
 1.5 mW of the specification. The other seven analog blocks are not drawn,
@@ -545,8 +545,8 @@ the runs named.
        open item bias_start
    * - Converter within 1% of its running current after the bias
      - 1.0 us
-     - 0.569, 0.062 and 1.189 us at tt, ss and ff (converter bench, CI
-       5ad0efc, extracted layout), open item converter_start
+     - 0.562, 0.063 and 1.190 us at tt, ss and ff (converter bench, CI
+       d656277, extracted layout), open item converter_start
    * - Up to two wrong bands
      - 0.6 us each
      - not measured apart
@@ -556,8 +556,7 @@ the runs named.
    * - Lock from en, band selection included
      - 5.7 us of 8 us
      - 5.33, 6.08 and 5.66 us at tt, ss and ff (model with the RTL, model
-       bench of revision e7eb12e, converter extracted), and 5.46, 7.53 and
-       5.44 us with the first ring (spec 68a1cb7)
+       bench, CI d656277, converter extracted)
 
 The model carries the measured start times of the bias and the converter, so
 its lock time includes them.
@@ -580,7 +579,7 @@ old band and takes the new band only as park falls, so the faster band never
 runs at the high vc that asked for the step. A down-step changes band at once,
 because the old, faster band parked at 0.4 vdd would run fast. The model's
 drift case sweeps the trimmed part over temperature at each corner. In the
-model bench of revision e7eb12e it took no band step at tt, ss or ff, and vc
+model bench of CI d656277 it took no band step at tt, ss or ff, and vc
 stayed at least 235, 260 and 248 mV inside the wide thresholds. clk_out is
 off its 160 MHz while lock is low.
 
@@ -627,115 +626,111 @@ Every row of the specification and every row of the project's own is listed
 below, with the bench that gives its figure, the source that bench simulates
 and the run. The converter and the non-overlap generator are drawn, and every
 bench that holds them simulates their extraction (Magic, wiring capacitance).
-The other blocks are simulated from their schematics.
+The other blocks are simulated from their schematics. signoff's own table
+marks the rows of ``signoff/mekref.toml`` "on the schematic", though the
+cell netlists of the run hold the converter and the non-overlap generator
+as extracted by Magic.
 
 The runs are these.
 
-spec 68a1cb7
-   ``signoff run signoff/mekref.toml --only spec`` of revision 68a1cb7 on the
-   design machine, with the converter and the non-overlap generator simulated
-   from their extracted layout in every bench that holds them. It ended with
-   no failing row but those on the list of open items and a stale entry for
-   the row lock, which was met and has since left the list.
+CI d656277
+   The clean-clone run of ``.ci/run`` of revision d656277 on the design
+   machine (8 cores, empty HOME), which ran ``make test`` in 4473 s: the
+   Python tests, ``signoff run`` of both configurations and the refpath
+   own check on the kit's primary set, side by side. Both configurations
+   ended SIGNOFF OPEN, so every failing item is on the list of open items.
+   ``signoff/converter.toml`` passed DRC in KLayout and Magic, LVS and the
+   extraction, and its layout fault was caught by LVS. Every figure of the
+   table comes from this run. Later revisions change documents and the list
+   of open items only.
 
-CI 5ad0efc
-   The clean-clone CI run (``make test``) of revision 5ad0efc, which ran
-   ``signoff run signoff/converter.toml`` to SIGNOFF PASS (DRC clean in
-   KLayout and Magic, LVS matched, and the layout fault caught by LVS). The
-   drawn converter has changed since (its two source resistors are now single
-   segments).
+a83d127
+   ``make plots`` of revision a83d127, the ring bench at tt that drew the
+   tuning curves. Its ring is that of CI d656277.
 
-b707232
-   Runs of ``python3 -m mekref.refpath --primary-corner`` of revision
-   b707232, the refpath bench on the kit's primary model set, the project's
-   own check that stands in for temp_span. Cc, which that bench holds at a
-   forced voltage, was 1.9 pF there and is 2.3 pF now.
+6b61c44
+   The ring bench's drift runs of revision 6b61c44, read for the ring's
+   frequency shift at a fixed vc, and its band table. Its ring is that of
+   CI d656277.
 
-Since revision 68a1cb7 the ring has been replaced by its second revision
-(revisions 25428ac to 6b61c44), and the bias's trim selector has been
-written as a nested two-way cell with the same devices, junctions and wire
-loads (revision c9ae088). The layout and the logic are unchanged. The ring,
-loop and model rows of the table are therefore those of the first ring. A
-row marked "n/a" at a corner is judged at tt only, with the reason given in
-the limits. "not run" marks a row whose bench was not built at that
-revision, and "not recorded" a figure that the run made but that was not
-kept. Stretch rows are printed and gate nothing.
+A row marked "n/a" at a corner is judged at tt or at ss only, with the
+reason given in the limits; a figure in brackets is printed by the same
+run at a corner where the row is not judged. Stretch rows are printed and
+gate nothing. The flow bench runs once, under tt, and its figure is the
+worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
+(ff, -40 C, 1.95 V).
 
 .. csv-table::
-   :header: "Row", "Limit", "Bench", "Source", "Run", "tt", "ss", "ff", "Status"
-   :widths: 14, 10, 9, 13, 11, 10, 10, 10, 13
+   :header: "Row", "Limit", "Bench", "Source", "tt", "ss", "ff", "Status"
+   :widths: 16, 10, 9, 15, 11, 11, 11, 17
 
-   "lock_typical, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "spec 68a1cb7", "0.084%", "n/a", "n/a", "met"
-   "lock, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "spec 68a1cb7", "0.084%", "0.129%", "0.092%", "met"
-   "start_offset", "at least 10%", "loop", "transistors, converter extracted", "spec 68a1cb7", "10.60%", "14.20%", "24.20%", "met"
-   "lock_detect", "at least 1", "loop", "transistors, converter extracted", "spec 68a1cb7", "1", "1", "1", "met"
-   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "transistors, converter extracted", "spec 68a1cb7", "0.126%", "n/a", "n/a", "met"
-   "duty at the loaded pin", "48% to 52%", "loop", "transistors, converter extracted", "spec 68a1cb7", "49.94%", "49.69%", "49.64%", "met"
-   "power", "at most 1.5 mW", "loop", "transistors, converter extracted", "spec 68a1cb7", "0.394 mW", "n/a", "n/a", "met"
-   "model_agreement, settling time", "at most 20%", "loop and model", "converter extracted", "spec 68a1cb7", "27.1%", "9.8%", "30.1%", "pending, missed at tt and ff"
-   "trim, after the search at 27 C and 1.8 V", "at most 0.5%", "model", "model with the RTL, converter extracted", "spec 68a1cb7", "0.188% (code 59)", "0.017% (code 120)", "0.062% (code 10)", "met"
-   "lock_time from en", "at most 8 us", "model", "model with the RTL, converter extracted", "spec 68a1cb7", "5.46 us", "7.53 us", "5.44 us", "met"
-   "bandwidth", "at most 1000 kHz", "model", "model, converter extracted", "spec 68a1cb7", "222 kHz", "147 kHz", "377 kHz", "met"
-   "jitter, 16 output cycles, rms", "at most 80 ps", "model", "model estimate", "not run", "n/a", "not run", "n/a", "pending, the noise estimate is not built"
-   "jitter_period, rms (stretch)", "at most 10 ps", "model", "model estimate", "not run", "n/a", "not run", "n/a", "stretch, the noise estimate is not built"
-   "temp_span", "at most 2.5%", "refpath", "signoff's set, converter extracted", "spec 68a1cb7", "8.76%", "8.85%", "8.51%", "pending, tool: Rn has no TC there"
-   "temp_span_stretch (stretch)", "at most 1.2%", "refpath", "signoff's set, converter extracted", "spec 68a1cb7", "8.76%", "8.85%", "8.51%", "stretch, missed, tool: Rn has no TC there"
-   "supply_shift", "at most 1%", "refpath", "signoff's set, converter extracted", "spec 68a1cb7", "0.141%", "0.187%", "0.093%", "met"
-   "duty_mismatch, 20 samples", "48% to 52%", "divbuf", "schematic", "spec 68a1cb7", "49.64% to 50.35%", "not recorded", "not recorded", "met"
-   "band_span", "at most 2.0", "ring", "schematic", "spec 68a1cb7", "1.775", "1.675", "1.891", "met"
-   "band_overlap", "at least 10%", "ring", "schematic", "spec 68a1cb7", "32.4%", "24.9%", "39.7%", "met"
-   "band_target", "at least 10%", "ring", "schematic", "spec 68a1cb7", "17.7%", "14.8%", "13.0%", "met"
-   "trim_range_low", "at most -30%", "bias", "schematic", "spec 68a1cb7", "-31.58%", "-31.59%", "-31.57%", "met"
-   "trim_range_high", "at least 30%", "bias", "schematic", "spec 68a1cb7", "31.12%", "31.14%", "31.11%", "met"
-   "trim_step", "at most 0.5%", "bias", "schematic", "spec 68a1cb7", "0.494%", "0.495%", "0.494%", "met"
-   "logic_bench, failed checks", "0", "logic", "RTL around the model", "spec 68a1cb7", "0", "n/a", "n/a", "met"
-   "logic_cases", "at least 6", "logic", "RTL around the model", "spec 68a1cb7", "49", "n/a", "n/a", "met"
-   "logic_reset, unknown output bits", "0", "logic", "RTL in Icarus", "spec 68a1cb7", "0", "n/a", "n/a", "met"
-   "flow_violations", "0", "flow", "logic layout", "not run", "not run", "n/a", "n/a", "pending, the flow script is not built"
-   "flow_setup, worst slack", "at least 0 ns", "flow", "logic layout", "not run", "not run", "n/a", "n/a", "pending, the flow script is not built"
-   "flow_hold, worst slack", "at least 0 ns", "flow", "logic layout", "not run", "not run", "n/a", "n/a", "pending, the flow script is not built"
-   "ceff_supply, drawn converter", "at most 0.5%", "converter", "extracted layout", "CI 5ad0efc", "0.186%", "0.181%", "0.164%", "met"
-   "converter_start, after the bias (own row)", "at most 1.0 us", "converter", "extracted layout", "CI 5ad0efc", "0.569 us", "0.062 us", "1.189 us", "pending, missed at ff"
-   "comparator_output (own row)", "at most 0.1%", "comparator", "schematic", "spec 68a1cb7, Cc 2.3 pF", "0.028%", "0.048%", "0.026%", "met"
-   "period_spread (own row)", "at most 0.5%", "loop", "transistors, converter extracted", "spec 68a1cb7", "0.417%", "0.112%", "0.477%", "met"
-   "ring_start, vc = 0 (own row)", "at least 10 MHz", "ring", "schematic", "spec 68a1cb7", "198 MHz", "144 MHz", "269 MHz", "met"
-   "narrow_overlap (own row)", "at least 4%", "ring", "schematic", "spec 68a1cb7", "11.5%", "6.8%", "15.1%", "met"
-   "drift_margin (own row)", "at least 0 mV", "ring", "schematic", "spec 68a1cb7", "-11.7 mV", "-215 mV", "+74 mV", "pending, missed at tt and ss"
-   "trim_code (own row)", "8 to 120", "refpath", "signoff's set, converter extracted", "spec 68a1cb7", "58", "120", "10", "met, ss at the row's edge"
-   "phase_margin (own row)", "at least 50 deg", "model", "model, converter extracted", "spec 68a1cb7", "69.4", "72.4", "63.1", "met"
-   "overshoot (own row)", "at most 10%", "model", "model, converter extracted", "spec 68a1cb7", "0.84%", "0.045%", "5.75%", "met"
-   "lock_early (own row)", "0", "model", "model with the RTL, converter extracted", "spec 68a1cb7", "0", "0", "0", "met"
-   "temp_span, own check", "at most 2.5%", "refpath", "primary set, converter extracted", "b707232", "1.30%", "1.35%", "1.04%", "met (own check)"
-   "supply_shift, own check", "at most 1%", "refpath", "primary set, converter extracted", "b707232", "0.189%", "0.181%", "0.045%", "met (own check)"
-   "trim_code, own check", "8 to 120", "refpath", "primary set, converter extracted", "b707232", "59", "115", "13", "printed by the own check"
+   "lock_typical, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.027%", "n/a", "n/a", "met"
+   "lock, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.027%", "0.016%", "0.049%", "met"
+   "start_offset", "at least 10%", "loop", "transistors, converter extracted", "13.93%", "16.55%", "16.32%", "met"
+   "lock_detect", "at least 1", "loop", "transistors with the logic in d_cosim", "1", "1", "1", "met"
+   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "transistors, converter extracted", "0.265% (code 59)", "n/a", "n/a", "met"
+   "duty at the loaded pin", "48% to 52%", "loop", "transistors, converter extracted", "49.94%", "49.70%", "49.65%", "met"
+   "power", "at most 1.5 mW", "loop", "transistors, converter extracted", "0.420 mW", "(0.379 mW)", "(0.469 mW)", "met"
+   "model_agreement, settling time", "at most 20%", "loop and model", "transistors and model, converter extracted", "6.38%", "5.73%", "11.17%", "met"
+   "trim, after the search at 27 C and 1.8 V", "at most 0.5%", "model", "model with the RTL, converter extracted", "0.190% (code 59)", "0.011% (code 120)", "0.068% (code 10)", "met"
+   "lock_time from en", "at most 8 us", "model", "model with the RTL, converter extracted", "5.33 us", "6.08 us", "5.66 us", "met"
+   "bandwidth", "at most 1000 kHz", "model", "model, converter extracted", "233 kHz", "200 kHz", "326 kHz", "met"
+   "jitter, 16 output cycles, rms", "at most 80 ps", "model", "model estimate from the ISF and .noise", "(74.7 ps)", "67.9 ps", "(89.3 ps)", "met at ss; tt and ff on the open item jitter_corners"
+   "jitter_period, rms (stretch)", "at most 10 ps", "model", "model estimate from the ISF and .noise", "(6.27 ps)", "5.56 ps", "(7.20 ps)", "met at ss"
+   "temp_span", "at most 2.5%", "refpath", "signoff's set, converter extracted", "8.76%", "8.85%", "8.51%", "pending, tool: Rn has no TC there"
+   "temp_span_stretch (stretch)", "at most 1.2%", "refpath", "signoff's set, converter extracted", "8.76%", "8.85%", "8.51%", "stretch, missed, tool: Rn has no TC there"
+   "supply_shift", "at most 1%", "refpath", "signoff's set, converter extracted", "0.141%", "0.187%", "0.093%", "met"
+   "duty_mismatch, 20 samples", "48% to 52%", "divbuf", "schematic", "49.64% to 50.35%", "n/a", "n/a", "met"
+   "band_span", "at most 2.0", "ring", "schematic", "1.860", "1.726", "1.923", "met"
+   "band_overlap", "at least 10%", "ring", "schematic", "53.4%", "40.3%", "58.7%", "met"
+   "band_target", "at least 10%", "ring", "schematic", "21.5%", "16.9%", "19.6%", "met"
+   "trim_range_low", "at most -30%", "bias", "schematic", "-31.58%", "-31.59%", "-31.57%", "met"
+   "trim_range_high", "at least 30%", "bias", "schematic", "31.12%", "31.14%", "31.11%", "met"
+   "trim_step", "at most 0.5%", "bias", "schematic", "0.494%", "0.495%", "0.494%", "met"
+   "logic_bench, failed checks", "0", "logic", "RTL around the model", "0", "n/a", "n/a", "met"
+   "logic_cases", "at least 6", "logic", "RTL around the model", "49", "n/a", "n/a", "met"
+   "logic_reset, unknown output bits", "0", "logic", "RTL in Icarus", "0", "n/a", "n/a", "met"
+   "flow_violations", "0", "flow", "routed logic", "0", "n/a", "n/a", "met"
+   "flow_setup, worst slack", "at least 0 ns", "flow", "routed logic, OpenRCX", "75.10 ns", "n/a", "n/a", "met"
+   "flow_hold, worst slack", "at least 0 ns", "flow", "routed logic, OpenRCX", "0.098 ns", "n/a", "n/a", "met"
+   "ceff_supply, drawn converter", "at most 0.5%", "converter", "extracted layout", "0.186%", "0.181%", "0.164%", "met"
+   "converter_start, after the bias (own row)", "at most 1.0 us", "converter", "extracted layout", "0.562 us", "0.063 us", "1.190 us", "pending, missed at ff"
+   "comparator_output (own row)", "at most 0.1%", "comparator", "schematic", "0.028%", "0.048%", "0.026%", "met"
+   "period_spread (own row)", "at most 0.5%", "loop", "transistors, converter extracted", "0.404%", "0.097%", "0.261%", "met"
+   "ring_start, vc = 0 (own row)", "at least 10 MHz", "ring", "schematic", "178 MHz", "146 MHz", "223 MHz", "met"
+   "narrow_overlap (own row)", "at least 4%", "ring", "schematic", "16.6%", "12.3%", "18.2%", "met"
+   "drift_margin (own row)", "at least 0 mV", "ring", "schematic", "49.5 mV", "44.1 mV", "4.7 mV", "met"
+   "trim_code (own row)", "8 to 120", "refpath", "signoff's set, converter extracted", "58", "120", "10", "met, ss at the row's edge"
+   "phase_margin (own row)", "at least 50 deg", "model", "model, converter extracted", "68.4", "66.3", "66.6", "met"
+   "overshoot (own row)", "at most 10%", "model", "model, converter extracted", "1.41%", "3.40%", "2.31%", "met"
+   "lock_early (own row)", "0", "model", "model with the RTL, converter extracted", "0", "0", "0", "met"
+   "temp_span, own check", "at most 2.5%", "refpath", "primary set, converter extracted", "1.299%", "1.359%", "1.043%", "met (own check)"
+   "supply_shift, own check", "at most 1%", "refpath", "primary set, converter extracted", "0.189%", "0.172%", "0.046%", "met (own check)"
+   "trim_code, own check", "8 to 120", "refpath", "primary set, converter extracted", "59", "115", "13", "printed by the own check"
 
 temp_span_stretch reads the same figure as temp_span. The own check's
-temperature span on the primary set (1.30%, 1.35% and 1.04%) also lies above
-the stretch row's 1.2% at tt and ss.
+temperature span on the primary set (1.299%, 1.359% and 1.043%) also lies
+above the stretch row's 1.2% at tt and ss. drift_margin is read in
+fractions of each run's vdd, because the window's thresholds are
+ratiometric.
 
-Later runs meet rows that the table gives as pending or not run. The flow
-bench of revision 02fc30f (routed logic) reads 0 violations, a worst setup
-slack of 75.10 ns and a worst hold slack of 0.098 ns over its slow and fast
-corners, so flow_violations, flow_setup and flow_hold are met. The model
-bench of revision e7eb12e (model estimate, converter extracted) reads
-jitter 67.9 ps and jitter_period 5.56 ps at ss, both inside their limits
-(jitter_period is a stretch row). With the second ring, drift_margin reads
-49.5, 44.1 and 4.7 mV at tt, ss and ff (ring bench of revision a83d127,
-schematic), and model_agreement 6.5%, 9.4% and 11.2% (loop bench of
-revision 540f73d, transistors and model, converter extracted), both met.
-The ring bench now reads the lock voltage in fractions of each run's vdd,
-because the window's thresholds are ratiometric. The table's drift_margin
-was read in volts, and read again in fractions the first ring gives -97.8,
--274.8 and -13.0 mV (files of the CI run of revision 7b06791).
+In the same run the transistor loop took 2240, 3316 and 2301 s of CPU at
+tt, ss and ff, beside the other runs of CI, so the ss run lies over the
+30 minutes a corner past which the specification asks for the loop's
+two-run form (open item loop_two_run).
 
 ``signoff/mekref.toml`` holds three planted faults (logic_lock_count,
 model_cc_area and comparator_cascode_bias), each a patch applied to a copy
-of the sources, and its faults check expects each to fail its row. The
-fault comparator_cascode_bias straps the nfet cascode replica's gate to
-its source, and the comparator's output current then moves 2.72%, 2.33% and
-3.38% of Iref over the window at tt, ss and ff, against 0.028%, 0.048% and
-0.026% without it (comparator bench, schematic, revision c193ed7), so
-comparator_output catches it at every corner.
+of the sources, and its faults check expects each to fail its row. In CI
+d656277 every one was caught: logic_lock_count by logic_bench (15 failed
+checks), model_cc_area by phase_margin (21.3 to 26.7 deg over the three
+corners), and comparator_cascode_bias by comparator_output at every corner
+(2.33% to 3.38% of Iref over the window, against 0.026% to 0.048% without
+it). The fault comparator_cascode_bias straps the nfet cascode replica's
+gate to its source, a diode-connected device turned the wrong way. In
+``signoff/converter.toml`` the layout fault converter_layout_cascode was
+caught by LVS, and converter_boost_inputs stands open because its row
+converter_start misses at ff without it.
 
 Plots
 -----
@@ -746,19 +741,20 @@ Plots
    Ring frequency against vc in each band at tt (27 C, 1.80 V), the ring's
    second revision, drawn by the post script of the ring bench on the
    schematic (``make plots``, ring bench of revision a83d127, whose ring is
-   that of revision 6b61c44). The dashed lines mark the wide thresholds
+   that of CI d656277). The dashed lines mark the wide thresholds
    (0.3 and 0.7 vdd), the dotted lines the narrow ones (0.4 and 0.6 vdd),
    and the horizontal line 320 MHz.
 
 .. figure:: img/lock_transient_tt.png
    :width: 80%
 
-   Lock in band 0 from a start 10.0% off, transistor loop at tt in manual
-   entry, from ``make loop``. The plot comes from a schematic loop of an
-   earlier revision, before the converter was drawn, and is committed with
-   revision 2eac5c9. It predates the ring's second revision. The upper trace
-   is clk_out averaged over each clk10 period against the final frequency's
-   +/-0.2% band, the lower one vc and the time of manual entry.
+   Lock in band 1 from a start 13.9% off, the whole transistor loop at tt
+   in manual entry at the trimmed code 59, with the converter and the
+   non-overlap generator extracted and the logic in d_cosim. Drawn by the
+   loop bench of CI d656277 and copied from its run folder (``make loop``
+   draws the same plot). The upper trace is clk_out averaged over each
+   clk10 period against the final frequency's +/-0.2% band, the lower one
+   vc and the time of manual entry.
 
 .. figure:: img/converter_layout.png
    :width: 90%
@@ -771,14 +767,14 @@ Plots
 
    Phase noise of clk_out by source at ss (the ring's white and flicker
    noise, the reference path, the hold's sampling and their total), drawn by
-   ``mekref/jitter.py`` from the model bench at ss (``make phase-noise``,
-   revision d9ae01d, converter and non-overlap generator extracted). It is a
+   ``mekref/jitter.py`` in the model bench at ss of CI d656277 and copied
+   from its run folder (``make phase-noise`` draws the same plot). It is a
    model estimate from the ring's impulse sensitivity function and the
    ``.noise`` of the blocks, carried through the model's loop, because
    ngspice has no periodic noise analysis and its devices are silent in
-   transient. It predates the ring's second revision. That run read
-   58.8 ps of accumulated jitter at ss, where the model bench of revision
-   e7eb12e with the present ring reads 67.9 ps.
+   transient. Of the accumulated variance over 16 output cycles (67.9 ps
+   rms), the reference path gives 93.3%, the ring's white noise 5.0%, the
+   hold's sampling 1.6% and the ring's flicker noise 0.2%.
 
 Open items
 ----------
@@ -792,10 +788,9 @@ Each item below stands on the list of open items with its reason, shortened.
    * - Item
      - Reason
    * - converter_start
-     - The extracted converter reaches 1% of its running current 1.189 us
-       after the bias at ff (0.569 us at tt and 0.062 us at ss, CI run of
-       revision 5ad0efc, converter bench on the extraction; 0.33 us at ff on
-       the schematic). While start is high the boost holds comp 4.7 mV above
+     - The extracted converter reaches 1% of its running current 1.190 us
+       after the bias at ff (0.562 us at tt and 0.063 us at ss, CI d656277,
+       converter bench on the extraction; 0.33 us at ff on the schematic). While start is high the boost holds comp 4.7 mV above
        gate_sense, where the loop alone holds it 1.2 mV above, so at the
        release icnv swings -1.1% and +1.4% over three periods. Four attempts
        failed (a stronger boost tail, a larger bias current, a switched
@@ -814,16 +809,19 @@ Each item below stands on the list of open items with its reason, shortened.
        res_xhigh_po's temperature coefficient, because its body law is an
        expression of the terminal voltages, so Rn is flat. temp_span reads
        8.76%, 8.85% and 8.51% at tt, ss and ff (refpath under signoff,
-       converter extracted, spec 68a1cb7 and the CI runs of a66bfb9 and
-       7b06791), and 8.70%, 8.98% and 8.56% on the schematic. The own check
-       on the kit's primary set stands in and gates CI (1.30%, 1.35% and
-       1.04% with the converter extracted, b707232; 1.18%, 1.16% and 1.00%
+       converter extracted, spec 68a1cb7, the CI runs of a66bfb9 and
+       7b06791, and CI d656277), and 8.70%, 8.98% and 8.56% on the
+       schematic. The own check on the kit's primary set stands in and gates
+       CI (1.299%, 1.359% and 1.043% with the converter extracted, CI
+       d656277; 1.18%, 1.16% and 1.00%
        on the schematic).
    * - loop_two_run
-     - The one-run transistor loop without device bypass took 1399, 1866
-       and 1427 s of CPU at tt, ss and ff with the ring's second revision
-       (loop bench of revision 540f73d, three runs side by side), so the ss
-       run lies just over the 30 minutes a corner past which the
+     - The one-run transistor loop without device bypass took 2240, 3316
+       and 2301 s of CPU at tt, ss and ff with the ring's second revision
+       beside the other runs of CI (CI d656277), and 1399, 1866 and 1427 s
+       as three loop runs alone side by side (loop bench of revision
+       540f73d), so the ss run lies over the 30 minutes a corner past which
+       the
        specification asks for its two-run form. The first ring took 2860,
        4255 and 2984 s (spec 68a1cb7). The two-run form (behavioural
        oscillator and dividers fitted at the corner, then ten reference
@@ -855,8 +853,8 @@ Each item below stands on the list of open items with its reason, shortened.
    * - jitter_corners
      - With the ring's second revision the accumulated-jitter estimate reads
        74.7 ps at tt and 89.3 ps at ff against the 80 ps that the
-       specification sets at ss, where it reads 67.9 ps (model bench of
-       revision e7eb12e, estimate from the impulse sensitivity function and
+       specification sets at ss, where it reads 67.9 ps (model bench of CI
+       d656277, estimate from the impulse sensitivity function and
        ``.noise``). The reference path's current noise, mostly the
        comparator's, gives most of it, and the wider loop bandwidth at ff
        lets more through. The ring's current source, common to its seven
@@ -902,6 +900,15 @@ Each item below stands on the list of open items with its reason, shortened.
        1.71 V, both in band 0, and reads 2.028 on the kit's primary set at
        the ff corner (``mekref.crossings``, revisions 540f73d and 6b61c44).
        Not mended.
+   * - logic_power
+     - The routed logic draws 151 uW at the flow's slow corner (ss, 100 C,
+       1.60 V) and 212 uW at its fast corner (ff, -40 C, 1.95 V) with the
+       flow's default switching activity (flow bench of CI d656277, as of
+       revision 02fc30f),
+       against the 50 uW that the plan's budget gives the logic. The
+       flip-flops and the clock tree take 79% of it at the slow corner. The
+       specification's power row holds with the analog macro's 0.420 mW
+       beside it, but no run gives the whole IP's power at one corner.
 
 Integration notes
 -----------------
@@ -913,7 +920,7 @@ Supply
    1.89 V. No supply ripple, supply step or decoupling case has been run, so
    no decoupling requirement is given here. The ring's rail is fed from
    vdd through the pfet mirror, and at a fixed vc the ring still moves 3.3%
-   to 3.9% over 1.71 to 1.89 V (ring bench, schematic, revision 6b61c44,
+   to 3.9% over 1.71 to 1.89 V (ring bench drift runs, schematic, revision 6b61c44,
    open item ring_drift_budget), which the loop takes up through vc. Note
    also that after a supply step the converter current jumps by about 0.4%
    for one clock period roughly every 0.8 us for a while (design notes,
@@ -979,7 +986,7 @@ Lock loss
    A locked loop loses lock after four readings beyond the wide window and
    searches again from its band, as described under Lock loss and re-search.
    drift_margin is met with 49.5, 44.1 and 4.7 mV at tt, ss and ff (ring
-   bench of revision a83d127, schematic), so a part locked at one end of the
+   bench of CI d656277, schematic), so a part locked at one end of the
    temperature and supply range stays inside the wide thresholds at the
    other end at the signoff corners, with little room at ff. The margin at
    the crossings of the corners was read in volts, before the bench took

@@ -399,6 +399,17 @@ CPU                   1399 s           1866 s           1427 s
 The trim error is judged at tt alone (trim_loop). The ss run's settling
 time and trim error were not copied before its run folder was removed.
 
+The clean-clone CI run of revision d656277, whose ring is the present one
+with the native follower in its bin, ran the same loop at every corner
+beside the other runs of CI. It read start offsets of 13.93%, 16.55% and
+16.32%, hold errors of 0.027%, 0.016% and 0.049%, period spreads of
+0.404%, 0.097% and 0.261%, duties of 49.94%, 49.70% and 49.65%, power of
+0.420, 0.379 and 0.469 mW, model agreement of 6.4%, 5.7% and 11.2% and a
+trim error of 0.265% at tt (code 59), in bands 1, 2 and 0 at tt, ss and ff.
+The runs took 2240, 3316 and 2301 s of CPU, longer than the three loop
+runs alone above, and its model bench gave every figure of the model table
+above again.
+
 The inverters' nfets use twice the minimum length (0.3 um), for flicker.
 The pfets use the lvt pfet's minimum of 0.35 um: at ss and 1.71 V the rail
 reaches 1.27 V at the top of band 3, and a longer pfet needs a higher rail
@@ -1185,7 +1196,7 @@ Through the loop
    The ring's phase noise, ``S = 7 / (qmax^2 w^2) (mean(Gamma^2 W) +
    mean(Gamma sqrt(F))^2 / f)`` in rad^2/Hz single-sided (Hajimiri and Lee,
    A general theory of phase noise in electrical oscillators), is shaped by
-   |1 / (1 + L)|^2 from the model's sampled loop gain. The reference path
+   ``|1 / (1 + L)|^2`` from the model's sampled loop gain. The reference path
    is the current noise of the bias (its output at the trimmed code into a
    copy of the comparator's input device) and of the comparator (its output
    current with both inputs from ideal current sources and vc held at the
@@ -1234,7 +1245,17 @@ strong inversion in the comparator, whose current noise falls with gm at
 the same current) or a lower bandwidth would lower the figure at every
 corner. The period row, a stretch row, is met at every corner.
 
-The phase noise of clk_out by source at ss is in ``doc/img/phase_noise_ss.png``.
+The figures above are those of the first ring. With the ring's second
+revision the estimate reads 74.7, 67.9 and 89.3 ps over 16 output cycles
+and 6.27, 5.56 and 7.20 ps over one output period at tt, ss and ff (model
+bench of the clean-clone CI run of revision d656277, as of revision
+e7eb12e); at ss the reference path gives 93.3% of the accumulated
+variance, the ring's white noise 5.0%, the hold's sampling 1.6% and the
+ring's flicker noise 0.2%, with Gamma_rms 0.507 and a stage flicker corner
+of 1.21 MHz.
+
+The phase noise of clk_out by source at ss is in ``doc/img/phase_noise_ss.png``,
+drawn with the second ring by the model bench at ss of that CI run.
 ``mekref/jitter.py`` draws it in the run folder, and ``make phase-noise``
 runs the bench at ss and copies it.
 
@@ -1395,7 +1416,8 @@ Logic power over budget (open)
    of it at the slow corner. The figures use the flow's default switching
    activity, not activity from the logic bench, and the ref_clk domain is
    counted as running, which it does only during the factory trim. No
-   power-saving change is made yet.
+   power-saving change is made yet, and the item stands on the list of open
+   items (logic_power).
 
 Flow stopped under a parent make -j
    In the clean-clone CI run of revision 551c6f5 the flow bench printed no

@@ -37,75 +37,98 @@ typical part trims to code 59.
 
 ## Results
 
-The converter and the non-overlap generator are drawn, and every bench that
-uses them simulates their extraction (Magic, wiring capacitance); the other
-blocks are simulated from their schematics. The Source column says which run
-gave each figure. "spec 68a1cb7" is `signoff run signoff/mekref.toml --only
-spec` of revision 68a1cb7 on this machine (8 cores, with up to four single
-ngspice runs of other work beside it), with the converter and the non-overlap generator
-simulated from their extracted layout in every bench that holds them; it
-ended with no failing row but those on `signoff/pending` and the stale entry
-for the row lock, which is now met and off the list. "CI 5ad0efc" is the
-clean-clone CI run of that revision (`make test`). The own-check rows come
-from `python3 -m mekref.refpath --primary-corner` runs of revision b707232,
-whose refpath bench is the present one (Cc, which the bench holds at a forced
-voltage, was 1.9 pF). Rows marked pending are on `signoff/pending`.
+Every figure of the table comes from one run, "CI d656277": the clean-clone run of
+`.ci/run` of revision d656277 on this machine (8 cores, empty HOME), which
+ran `make test` in 4473 s and ended SIGNOFF OPEN on both configurations, so
+every failing item is on `signoff/pending`. The converter and the
+non-overlap generator are drawn, and every bench that holds them simulates
+their extraction (Magic, wiring capacitance); the other blocks are
+simulated from their schematics. signoff's own table marks the rows of
+`signoff/mekref.toml` "on the schematic", though the cell netlists of that
+run hold the converter and the non-overlap generator as extracted by
+Magic. The Source column
+says which bench gave each figure and what it simulates: transistors (the
+whole loop at transistor level), model (the fitted loop model), schematic,
+extracted layout, or the routed logic. Revisions after d656277 change
+documents and the list of open items only. Rows marked pending are on
+`signoff/pending`; stretch rows are printed and gate nothing.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| ceff_supply, drawn converter | at most 0.5% | converter, extracted (CI 5ad0efc) | 0.186% | 0.181% | 0.164% | met |
-| converter_start, after the bias (own row) | at most 1.0 us | converter, extracted (CI 5ad0efc) | 0.569 us | 0.062 us | 1.189 us | pending, missed at ff |
-| temp_span, own check | at most 2.5% | refpath, primary set, converter extracted (b707232) | 1.30% | 1.35% | 1.04% | met (own check) |
-| supply_shift, own check | at most 1% | refpath, primary set, converter extracted (b707232) | 0.189% | 0.181% | 0.045% | met (own check) |
-| trim_code, primary set | 8 to 120 | refpath, primary set, converter extracted (b707232) | 59 | 115 | 13 | printed by the own check |
-| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL, converter extracted (spec 68a1cb7) | 0.188% (code 59) | 0.017% (code 120) | 0.062% (code 10) | met |
-| lock_time from en | at most 8 us | model with the RTL, converter extracted (spec 68a1cb7) | 5.46 us | 7.53 us | 5.44 us | met |
-| bandwidth | at most 1000 kHz | model, converter extracted (spec 68a1cb7) | 222 kHz | 147 kHz | 377 kHz | met |
-| phase_margin (own row) | at least 50 deg | model, converter extracted (spec 68a1cb7) | 69.4 | 72.4 | 63.1 | met |
-| overshoot (own row) | at most 10% | model, converter extracted (spec 68a1cb7) | 0.84% | 0.045% | 5.75% | met |
-| lock_early (own row) | 0 | model with the RTL, converter extracted (spec 68a1cb7) | 0 | 0 | 0 | met |
-| lock and lock_typical, hold error | at most 0.2% | loop, transistors, converter extracted (spec 68a1cb7) | 0.084% | 0.129% | 0.092% | met |
-| start_offset | at least 10% | loop, converter extracted (spec 68a1cb7) | 10.60% | 14.20% | 24.20% | met |
-| lock_detect | at least 1 | loop, converter extracted (spec 68a1cb7) | 1 | 1 | 1 | met |
-| duty at the loaded pin | 48% to 52% | loop, converter extracted (spec 68a1cb7) | 49.94% | 49.69% | 49.64% | met |
-| power | at most 1.5 mW | loop, converter extracted (spec 68a1cb7) | 0.394 mW | | | met |
-| trim_loop, error at the trimmed code | at most 0.5% | loop, converter extracted (spec 68a1cb7) | 0.126% | | | met |
-| model_agreement, settling time | at most 20% | loop and model, converter extracted (spec 68a1cb7) | 27.1% | 9.8% | 30.1% | pending, missed at tt and ff |
-| period_spread (own row) | at most 0.5% | loop, converter extracted (spec 68a1cb7) | 0.417% | 0.112% | 0.477% | met |
-| temp_span | at most 2.5% | refpath, signoff's set, converter extracted (spec 68a1cb7) | 8.76% | 8.85% | 8.51% | pending, tool: Rn has no TC there |
-| supply_shift | at most 1% | refpath, signoff's set, converter extracted (spec 68a1cb7) | 0.141% | 0.187% | 0.093% | met |
-| trim_code (own row) | 8 to 120 | refpath, signoff's set, converter extracted (spec 68a1cb7) | 58 | 120 | 10 | met, ss at the row's edge |
-| duty_mismatch, 20 samples at tt | 48% to 52% | divbuf, schematic (spec 68a1cb7) | 49.64% to 50.35% | | | met |
-| band_span | at most 2.0 | ring, schematic (spec 68a1cb7) | 1.775 | 1.675 | 1.891 | met |
-| band_overlap | at least 10% | ring, schematic (spec 68a1cb7) | 32.4% | 24.9% | 39.7% | met |
-| band_target | at least 10% | ring, schematic (spec 68a1cb7) | 17.7% | 14.8% | 13.0% | met |
-| narrow_overlap (own row) | at least 4% | ring, schematic (spec 68a1cb7) | 11.5% | 6.8% | 15.1% | met |
-| drift_margin (own row) | at least 0 mV | ring, schematic (spec 68a1cb7) | -11.7 mV | -215 mV | +74 mV | pending, missed at tt and ss |
-| ring_start, vc = 0 (own row) | at least 10 MHz | ring, schematic (spec 68a1cb7) | 198 MHz | 144 MHz | 269 MHz | met |
-| trim_range_low | at most -30% | bias, schematic (spec 68a1cb7) | -31.58% | -31.59% | -31.57% | met |
-| trim_range_high | at least 30% | bias, schematic (spec 68a1cb7) | 31.12% | 31.14% | 31.11% | met |
-| trim_step | at most 0.5% | bias, schematic (spec 68a1cb7) | 0.494% | 0.495% | 0.494% | met |
-| comparator_output (own row) | at most 0.1% | comparator, schematic (spec 68a1cb7, Cc 2.3 pF) | 0.028% | 0.048% | 0.026% | met |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | logic bench, RTL around the model (spec 68a1cb7) | 0, 49, 0 | | | met |
-| jitter, jitter_period | | | | | | pending, the noise estimate is not built |
-| flow_violations, flow_setup, flow_hold | | | | | | pending, the flow script is not built |
+| lock_typical and lock, hold error | at most 0.2% | loop, transistors, converter extracted | 0.027% | 0.016% | 0.049% | met |
+| start_offset | at least 10% | loop, transistors, converter extracted | 13.93% | 16.55% | 16.32% | met |
+| lock_detect | at least 1 | loop, transistors with the logic in d_cosim | 1 | 1 | 1 | met |
+| trim_loop, error at the trimmed code | at most 0.5% | loop, transistors, converter extracted | 0.265% (code 59) | | | met |
+| duty at the loaded pin | 48% to 52% | loop, transistors, converter extracted | 49.94% | 49.70% | 49.65% | met |
+| power, analog macro with its pin load | at most 1.5 mW | loop, transistors, converter extracted | 0.420 mW | | | met |
+| model_agreement, settling time | at most 20% | loop and model, converter extracted | 6.38% | 5.73% | 11.17% | met |
+| period_spread (own row) | at most 0.5% | loop, transistors, converter extracted | 0.404% | 0.097% | 0.261% | met |
+| trim, after the search at 27 C and 1.8 V | at most 0.5% | model with the RTL, converter extracted | 0.190% (code 59) | 0.011% (code 120) | 0.068% (code 10) | met |
+| lock_time from en | at most 8 us | model with the RTL, converter extracted | 5.33 us | 6.08 us | 5.66 us | met |
+| bandwidth | at most 1000 kHz | model, converter extracted | 233 kHz | 200 kHz | 326 kHz | met |
+| phase_margin (own row) | at least 50 deg | model, converter extracted | 68.4 | 66.3 | 66.6 | met |
+| overshoot (own row) | at most 10% | model, converter extracted | 1.41% | 3.40% | 2.31% | met |
+| lock_early (own row) | 0 | model with the RTL, converter extracted | 0 | 0 | 0 | met |
+| jitter, 16 output cycles, rms | at most 80 ps | model estimate (ISF and .noise) | (74.7 ps) | 67.9 ps | (89.3 ps) | met at ss, where it is judged; tt and ff printed, pending as jitter_corners |
+| jitter_period, rms (stretch) | at most 10 ps | model estimate (ISF and .noise) | (6.27 ps) | 5.56 ps | (7.20 ps) | met at ss |
+| temp_span | at most 2.5% | refpath, signoff's set, converter extracted | 8.76% | 8.85% | 8.51% | pending, tool: Rn has no TC there |
+| temp_span_stretch (stretch) | at most 1.2% | refpath, signoff's set, converter extracted | 8.76% | 8.85% | 8.51% | missed, same cause |
+| supply_shift | at most 1% | refpath, signoff's set, converter extracted | 0.141% | 0.187% | 0.093% | met |
+| trim_code (own row) | 8 to 120 | refpath, signoff's set, converter extracted | 58 | 120 | 10 | met, ss at the row's edge |
+| temp_span, own check | at most 2.5% | refpath, primary set, converter extracted | 1.299% | 1.359% | 1.043% | met (own check) |
+| supply_shift, own check | at most 1% | refpath, primary set, converter extracted | 0.189% | 0.172% | 0.046% | met (own check) |
+| trim_code, own check | 8 to 120 | refpath, primary set, converter extracted | 59 | 115 | 13 | printed by the own check |
+| duty_mismatch, 20 samples at tt | 48% to 52% | divbuf, schematic | 49.64% to 50.35% | | | met |
+| band_span | at most 2.0 | ring, schematic | 1.860 | 1.726 | 1.923 | met |
+| band_overlap | at least 10% | ring, schematic | 53.4% | 40.3% | 58.7% | met |
+| band_target | at least 10% | ring, schematic | 21.5% | 16.9% | 19.6% | met |
+| narrow_overlap (own row) | at least 4% | ring, schematic | 16.6% | 12.3% | 18.2% | met |
+| drift_margin (own row) | at least 0 mV | ring, schematic | 49.5 mV | 44.1 mV | 4.7 mV | met |
+| ring_start, vc = 0 (own row) | at least 10 MHz | ring, schematic | 178 MHz | 146 MHz | 223 MHz | met |
+| trim_range_low | at most -30% | bias, schematic | -31.58% | -31.59% | -31.57% | met |
+| trim_range_high | at least 30% | bias, schematic | 31.12% | 31.14% | 31.11% | met |
+| trim_step | at most 0.5% | bias, schematic | 0.494% | 0.495% | 0.494% | met |
+| comparator_output (own row) | at most 0.1% | comparator, schematic | 0.028% | 0.048% | 0.026% | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | logic bench, RTL around the model | 0, 49, 0 | | | met |
+| flow_violations | 0 | flow, routed logic | 0 | | | met |
+| flow_setup, worst slack at the slow and fast corners | at least 0 ns | flow, routed logic (OpenRCX) | 75.10 ns | | | met |
+| flow_hold, worst slack at the slow and fast corners | at least 0 ns | flow, routed logic (OpenRCX) | 0.098 ns | | | met |
+| ceff_supply, drawn converter | at most 0.5% | converter, extracted layout | 0.186% | 0.181% | 0.164% | met |
+| converter_start, after the bias (own row) | at most 1.0 us | converter, extracted layout | 0.562 us | 0.063 us | 1.190 us | pending, missed at ff |
 
-The drawn converter measures 215 by 214 um (46,048 um2) with 924 fF of
+The flow bench's columns are its own slow corner (ss, 100 C, 1.60 V) and
+fast corner (ff, -40 C, 1.95 V) taken together; signoff runs it once, under
+tt. In the same run the routed logic drew 151 uW at the slow corner and
+212 uW at the fast corner with the flow's default switching activity,
+against the 50 uW of the plan's budget (open item logic_power). The model's
+drift case, the trimmed part swept over -40 to 125 C at each corner, took
+no band step and kept vc at least 235, 260 and 248 mV inside the wide
+thresholds at tt, ss and ff. The transistor loop took 2240, 3316 and 2301 s
+of CPU at tt, ss and ff, beside the other runs of CI (open item
+loop_two_run).
+
+The drawn converter measures 215 by 214 um (46,048 um2) with 919 fF of
 extracted wiring capacitance, and the non-overlap generator 37 by 60 um
-(2,244 um2) with 172 fF (`signoff run signoff/converter.toml` in CI
-5ad0efc, extracted layout), which ended SIGNOFF PASS: DRC clean in KLayout
-and Magic, LVS matched, and the layout fault caught by LVS. That
-configuration now also holds converter_start and the converter_boost_inputs
-fault, which stands pending while its row misses at ff. The layout is in
-`doc/img/converter_layout.png` (drawn from the GDS by `make layout-plot`),
-the lock transient at tt (schematic loop, an earlier revision) in `doc/img/lock_transient_tt.png`
-and the tuning curves at tt in `doc/img/ring_tuning.png`.
+(2,244 um2) with 172 fF. In CI d656277 both are DRC clean in KLayout and
+Magic, LVS matches, and the layout fault converter_layout_cascode is caught
+by LVS; the configuration stands SIGNOFF OPEN on converter_start at ff and
+the converter_boost_inputs fault that hangs on it. The plots are drawn by
+that run and copied from its run folders: the lock transient at tt (`doc/img/lock_transient_tt.png`,
+transistor loop with the converter extracted) and the phase noise by source
+at ss (`doc/img/phase_noise_ss.png`, model estimate). The layout
+(`doc/img/converter_layout.png`) is drawn from the GDS by `make
+layout-plot`, and the tuning curves at tt (`doc/img/ring_tuning.png`,
+schematic) by `make plots` from the ring bench of revision a83d127, whose
+ring is that of CI d656277. `doc/datasheet.rst` gives the same figures with
+the IP's ports, registers, start-up and trim.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice (with its shared library and XSPICE
-d_cosim), Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a
+d_cosim), Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD, the
+stock OpenROAD flow under `$FLOW_HOME` and the SKY130 PDK under
+`$PDK_ROOT`. Only a
 run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on `signoff/pending`, which CI prints after every run.
 
@@ -172,16 +195,13 @@ loop benches keep each fit of the blocks in `build/fit_cache/` under a hash
 of everything it reads (netlists, model headers, conditions and the fit's
 own source), so the benches of one run make each fit once; `make clean`
 empties it with the rest of `build/`. A clean-clone run of `.ci/run` of
-revision a66bfb9 on this machine, with an empty HOME, took 6120 s of the
-7200 s that CI allows and ended SIGNOFF OPEN on both configurations. The
-transistor loop at ss on the extracted converter is the longest run (4620 s
-of CPU, ending 94 minutes after the start of the spec check), and the
-specification's two-run form, which would shorten it, is not built (design
-notes, loop). Since that run the drawn converter's configuration and the
-refpath bench under signoff run at niceness 5, so that the loop runs keep
-their cores, and a clean-clone run of `.ci/run` of revision 7b06791 with
-that setting ended SIGNOFF OPEN on both configurations in 4689 s (its ss
-loop run 3754 s of CPU, its spec check of `signoff/mekref.toml` 4342 s).
+revision d656277 on this machine (8 cores), with an empty HOME, took 4473 s
+of the 7200 s that CI allows and ended SIGNOFF OPEN on both configurations.
+Its longest part is the spec check of `signoff/mekref.toml` (4443 s in all),
+in which the transistor loop at ss on the extracted converter took 3316 s of
+CPU; the specification's two-run form, which would shorten it, is not built
+(design notes, loop). The drawn converter's configuration runs at niceness
+5 beside it (2624 s) and the refpath own check at niceness 10 (2983 s).
 
 ```
 make loop
