@@ -201,7 +201,11 @@ Its longest part is the spec check of `signoff/mekref.toml` (4443 s in all),
 in which the transistor loop at ss on the extracted converter took 3316 s of
 CPU; the specification's two-run form, which would shorten it, is not built
 (design notes, loop). The drawn converter's configuration runs at niceness
-5 beside it (2624 s) and the refpath own check at niceness 10 (2983 s).
+5 beside it (2624 s) and the refpath own check at niceness 10 (2983 s). `make
+loop` on a clean clone of revision 5476ae3, with a HOME of its own, ran to
+its end in 2541 s (2279 s of CPU in the transistor loop), exited 0, printed
+the same loop figures at tt as CI d656277 and wrote a lock transient equal
+to the committed one byte for byte.
 
 ```
 make loop
