@@ -654,7 +654,9 @@ a83d127
    CI d656277.
 
 A row marked "n/a" at a corner is judged at tt or at ss only, with the
-reason given in the limits; a figure in brackets is printed by the same
+reason given in the limits. duty_mismatch names no corners in the limits,
+but signoff drew its 20 mismatch samples at tt alone in that run, so its ss
+and ff cells read "not run"; a figure in brackets is printed by the same
 run at a corner where the row is not judged. Stretch rows are printed and
 gate nothing. The flow bench runs once, under tt, and its figure is the
 worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
@@ -680,7 +682,7 @@ worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
    "temp_span", "at most 2.5%", "refpath", "signoff's set, converter extracted", "8.76%", "8.85%", "8.51%", "pending, tool: Rn has no TC there"
    "temp_span_stretch (stretch)", "at most 1.2%", "refpath", "signoff's set, converter extracted", "8.76%", "8.85%", "8.51%", "stretch, missed, tool: Rn has no TC there"
    "supply_shift", "at most 1%", "refpath", "signoff's set, converter extracted", "0.141%", "0.187%", "0.093%", "met"
-   "duty_mismatch, 20 samples", "48% to 52%", "divbuf", "schematic", "49.64% to 50.35%", "n/a", "n/a", "met"
+   "duty_mismatch, 20 samples", "48% to 52%", "divbuf", "schematic", "49.64% to 50.35%", "not run", "not run", "met at tt"
    "band_span", "at most 2.0", "ring", "schematic", "1.860", "1.726", "1.923", "met"
    "band_overlap", "at least 10%", "ring", "schematic", "53.4%", "40.3%", "58.7%", "met"
    "band_target", "at least 10%", "ring", "schematic", "21.5%", "16.9%", "19.6%", "met"
