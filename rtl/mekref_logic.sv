@@ -1,4 +1,11 @@
-module mekref_logic (
+// the reset values give manual entry with the bias on straight out of reset, which only a
+// bench that starts the loop from preset node states sets; the product keeps the defaults
+module mekref_logic #(
+  parameter logic       RESET_ENABLE = 1'b0,
+  parameter logic       RESET_MANUAL = 1'b0,
+  parameter logic [6:0] RESET_CODE = 7'd64,
+  parameter logic [1:0] RESET_BAND = 2'd1
+) (
   input  logic       clk10,
   input  logic       rst_n,
   input  logic       ref_clk,
@@ -29,7 +36,10 @@ module mekref_logic (
   // reset asserts at once and releases on the second clk10 edge
   mekref_sync u_reset (.clk(clk10), .rst_n(rst_n), .d(1'b1), .q(reset_n));
 
-  mekref_registers u_registers (
+  mekref_registers #(
+    .RESET_ENABLE(RESET_ENABLE), .RESET_MANUAL(RESET_MANUAL),
+    .RESET_CODE(RESET_CODE), .RESET_BAND(RESET_BAND)
+  ) u_registers (
     .clk(clk10), .rst_n(reset_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .enable(enable), .manual(manual), .code(code), .manual_band(manual_band),
@@ -38,7 +48,9 @@ module mekref_logic (
     .lock(lock), .cal_done(cal_done), .cal_error(cal_error),
     .band(band), .last_count(last_count));
 
-  mekref_sequencer u_sequencer (
+  mekref_sequencer #(
+    .RESET_MANUAL(RESET_ENABLE && RESET_MANUAL), .RESET_BAND(RESET_BAND)
+  ) u_sequencer (
     .clk(clk10), .rst_n(reset_n),
     .enable(enable), .manual(manual), .manual_band(manual_band),
     .above(above), .below(below),

@@ -6,6 +6,8 @@
 // 4     count   7:0 of the last gate count
 // 5     count   11:8 of the last gate count
 module mekref_registers #(
+  parameter logic       RESET_ENABLE = 1'b0,
+  parameter logic       RESET_MANUAL = 1'b0,
   parameter logic [6:0] RESET_CODE = 7'd64,
   parameter logic [1:0] RESET_BAND = 2'd1
 ) (
@@ -32,8 +34,8 @@ module mekref_registers #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      enable <= 1'b0;
-      manual <= 1'b0;
+      enable <= RESET_ENABLE;
+      manual <= RESET_MANUAL;
       code <= RESET_CODE;
       manual_band <= RESET_BAND;
       trim_go <= 1'b0;

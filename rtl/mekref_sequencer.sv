@@ -1,7 +1,9 @@
 module mekref_sequencer #(
   parameter logic [1:0] START_BAND = 2'd1,
   parameter int START_CYCLES = 20,
-  parameter int IGNORE_SAMPLES = 3
+  parameter int IGNORE_SAMPLES = 3,
+  parameter logic RESET_MANUAL = 1'b0,
+  parameter logic [1:0] RESET_BAND = START_BAND
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -54,13 +56,13 @@ module mekref_sequencer #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state <= OFF;
+      state <= RESET_MANUAL ? MANUAL : OFF;
       timer <= '0;
-      en <= 1'b0;
+      en <= RESET_MANUAL;
       park <= 1'b0;
       parklow <= 1'b0;
       start <= 1'b0;
-      band <= START_BAND;
+      band <= RESET_MANUAL ? RESET_BAND : START_BAND;
       end_wide <= 1'b0;
       high_run <= 1'b0;
       low_run <= 1'b0;
