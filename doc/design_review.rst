@@ -360,3 +360,189 @@ from that read, V6 from the ring's crossing runs on the kit's primary set.
      - 38 devices of w = 0.42, l = 0.8 um in parallel, a characterised bin.
      - the ring on the primary set at the ss and ff corners (crossings)
      - now
+
+Review of the built design
+--------------------------
+
+The whole design was read after the logic, the model, the drawn converter,
+the flow, the ring's second revision and the jitter estimate had landed:
+every leaf netlist and bench, the RTL with its bench and flow constraints,
+the model and the jitter estimate, against a clean-clone CI run. D1 to D16
+came from four independent reads, and E1 to E4 from a further read of the
+plan's changes. Items marked open are on signoff/pending under the key
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The converter's own current noise is left out of the jitter
+       estimate. A static .noise of the converter at ss gives as much at
+       1 kHz as the comparator's, and the ss estimate would read 78 to
+       120 ps against 80 ps.
+     - serious
+     - None yet. Every reference-path source is to be counted and the
+       reference path's noise brought down.
+     - jitter at ss, and the project's own rows at tt and ff once met
+     - open (pending, jitter_reference_sources)
+   * - D2
+     - The model reports bandwidth, phase margin, overshoot and jitter in
+       the band whose balance lies nearest mid-window, while the sequencer
+       locks in the first band inside the narrow window (band 1 at tt,
+       where the figures read 281 kHz, 64.1 deg, 5.22% and 83.1 ps).
+     - serious
+     - None yet. Figures in every band that can hold lock, the worst
+       printed with its band.
+     - model bench rows
+     - open (pending, model_lock_band)
+   * - D3
+     - Both window latches evaluate as clk10 rises and the flags move 0.22
+       to 0.47 ns later, while the sequencer and the lock detector sample
+       them on the same edge behind the clock tree. In SEARCH a step can
+       reach the park flop and not the state flops, and lock then asserts
+       with vc parked mid-window, about 340 MHz in band 1 at tt.
+     - serious
+     - DRAFT
+     - DRAFT
+     - DRAFT
+   * - D4
+     - The logic bench ran on parameter sets generated before the ring's
+       second revision.
+     - serious
+     - The logic bench fits the model at tt, ss and ff in its own run.
+     - logic bench rows
+     - DRAFT
+   * - D5
+     - A part 0.55% beyond the trim range reads 1018 or 1019 counts, within
+       the tolerance of 5, so parts up to 0.586% off pass without
+       cal_error.
+     - moderate
+     - Tolerance 4. The worst part inside the range (half the largest
+       step, 0.36% near code 0) still reads within it.
+     - logic cases with the target 0.55% beyond code 0 and beyond code 127
+     - DRAFT
+   * - D6
+     - The trim sweep's targets sat halfway between codes, where a search
+       without the neighbour check passes, the loss count was not checked
+       and the lock count was accepted at 36 or more.
+     - moderate
+     - Targets a tenth of a step from a code, the lock count checked
+       exactly from the last park, and a loss case of three and then four
+       readings beyond the wide window.
+     - logic bench, and a patch for each slip that the bench must catch
+     - DRAFT
+   * - D7
+     - The converter's start boost carries an offset of its own (its pair's
+       drains differ by +297 mV slow and cold and -128 mV fast and hot),
+       which the integrator must walk off at the release. This is why
+       converter_start misses at ff and at five crossings.
+     - serious
+     - None yet. A boost mirror that does not follow its drain voltage.
+     - converter_start at every corner and at the crossings, the fault
+       converter_boost_inputs
+     - open (pending, converter:spec:converter_start)
+   * - D8
+     - The benches hold start for 1.4 us, where the sequencer holds it for
+       20 parked clk10 cycles (1.82, 2.32 and 1.43 us at tt, ss and ff).
+     - moderate
+     - None yet. Each bench is to take start's length from the corner's
+       parked ring.
+     - converter_start, refpath
+     - open (pending, start_length)
+   * - D9
+     - Slow and cold with R and C high, the comparator's low park level
+       starves its pull-down replica and Cc parks 22 mV above the 0.40 vdd
+       tap, about 1.7% fast.
+     - moderate
+     - None yet. Headroom for the replica.
+     - comparator park level at the crossings, model peak frequency
+     - open (pending, comparator_park_cold)
+   * - D10
+     - band_span misses slow and cold, because the ring's floor returns to
+       a diode whose Vsg shrinks when cold.
+     - moderate
+     - None yet.
+     - band_span at the crossings
+     - open (pending, crossing_ring_band_span)
+   * - D11
+     - The ring's estimated wire loads (4 fF a node) may be optimistic; at
+       10 fF a node band 1's slope falls 47%.
+     - moderate
+     - None yet. The ring is to be drawn and extracted.
+     - ring_target_extracted on the drawn ring
+     - open (pending, ring_layout)
+   * - D12
+     - The bias bench is loaded by an nfet diode that is not its next stage,
+       and that load loses the operating point at the cold crossings.
+     - moderate
+     - None yet. The bias is to be loaded by the comparator.
+     - bias bench at the crossings
+     - open (pending, bias_bench_cold)
+   * - D13
+     - The model and loop benches kept their fits in a shared folder and
+       read one another's.
+     - moderate
+     - DRAFT
+     - DRAFT
+     - DRAFT
+   * - D14
+     - The transistor loop spent about half its time on a start-up that
+       the model and the converter bench cover (3316 s of CPU at ss).
+     - moderate
+     - DRAFT
+     - DRAFT
+     - DRAFT
+   * - D15
+     - 156 flops on an ungated clk10 and a heavy clock tree took about 77%
+       of the logic's 151 uW at the flow's slow corner, against 50 uW.
+     - moderate
+     - DRAFT
+     - DRAFT
+     - DRAFT
+   * - D16
+     - The phase margin rests on a converter pole and delay fitted at
+       10 MHz alone, while the regulator has a zero near 0.2 MHz.
+     - moderate
+     - None yet. The converter's response to a modulation of the clock
+       period near 100 to 300 kHz is to be fitted.
+     - phase_margin, model_agreement
+     - open (pending, converter_pole_fit)
+   * - E1
+     - A loop run that starts at manual entry still left reset with enable
+       low, so the comparator parked Cc and the bias was off for three or
+       four cycles and the preset was lost.
+     - serious
+     - Reset-value parameters of the registers and the sequencer, which only
+       the loop's d_cosim wrapper sets, so the logic leaves reset in manual
+       entry with en high.
+     - DRAFT
+     - DRAFT
+   * - E2
+     - The jitter cap used 1.6 times the crossover as the noise bandwidth,
+       where the model's transfer from Cc gives 2.3 to 2.6 times.
+     - serious
+     - The plan's cap is now near 3.5 pA/rtHz. The estimate is not yet
+       rebuilt on it.
+     - jitter at ss
+     - open (pending, jitter_reference_sources)
+   * - E3
+     - A logic bench with no corners gets only the tt header and no
+       netlist, so it cannot fit ss and ff on the extracted converter.
+     - moderate
+     - DRAFT
+     - DRAFT
+     - DRAFT
+   * - E4
+     - Starting at manual entry shortens the ss run to about 4.7 us, still
+       near 30 minutes of CPU.
+     - moderate
+     - DRAFT
+     - DRAFT
+     - DRAFT
