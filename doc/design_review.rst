@@ -409,16 +409,16 @@ named.
        reach the park flop and not the state flops, and lock then asserts
        with vc parked mid-window, about 340 MHz in band 1 at tt.
      - serious
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - Not in the product yet.
+     - not built
+     - open (pending, logic_second_revision)
    * - D4
      - The logic bench ran on parameter sets generated before the ring's
        second revision.
      - serious
      - The logic bench fits the model at tt, ss and ff in its own run.
      - logic bench rows
-     - DRAFT
+     - open (pending, logic_second_revision)
    * - D5
      - A part 0.55% beyond the trim range reads 1018 or 1019 counts, within
        the tolerance of 5, so parts up to 0.586% off pass without
@@ -427,7 +427,7 @@ named.
      - Tolerance 4. The worst part inside the range (half the largest
        step, 0.36% near code 0) still reads within it.
      - logic cases with the target 0.55% beyond code 0 and beyond code 127
-     - DRAFT
+     - open (pending, logic_second_revision)
    * - D6
      - The trim sweep's targets sat halfway between codes, where a search
        without the neighbour check passes, the loss count was not checked
@@ -437,7 +437,7 @@ named.
        exactly from the last park, and a loss case of three and then four
        readings beyond the wide window.
      - logic bench, and a patch for each slip that the bench must catch
-     - DRAFT
+     - open (pending, logic_second_revision)
    * - D7
      - The converter's start boost carries an offset of its own (its pair's
        drains differ by +297 mV slow and cold and -128 mV fast and hot),
@@ -489,23 +489,23 @@ named.
      - The model and loop benches kept their fits in a shared folder and
        read one another's.
      - moderate
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - Not in the product yet.
+     - not built
+     - open (pending, logic_second_revision)
    * - D14
      - The transistor loop spent about half its time on a start-up that
        the model and the converter bench cover (3316 s of CPU at ss).
      - moderate
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - Not in the product yet.
+     - not built
+     - open (pending, logic_second_revision)
    * - D15
      - 156 flops on an ungated clk10 and a heavy clock tree took about 77%
        of the logic's 151 uW at the flow's slow corner, against 50 uW.
      - moderate
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - Not in the product yet.
+     - not built
+     - open (pending, logic_second_revision)
    * - D16
      - The phase margin rests on a converter pole and delay fitted at
        10 MHz alone, while the regulator has a zero near 0.2 MHz.
@@ -522,8 +522,8 @@ named.
      - Reset-value parameters of the registers and the sequencer, which only
        the loop's d_cosim wrapper sets, so the logic leaves reset in manual
        entry with en high.
-     - DRAFT
-     - DRAFT
+     - not built
+     - open (pending, logic_second_revision)
    * - E2
      - The jitter cap used 1.6 times the crossover as the noise bandwidth,
        where the model's transfer from Cc gives 2.3 to 2.6 times.
@@ -536,13 +536,13 @@ named.
      - A logic bench with no corners gets only the tt header and no
        netlist, so it cannot fit ss and ff on the extracted converter.
      - moderate
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - Not in the product yet.
+     - not built
+     - open (pending, logic_second_revision)
    * - E4
      - Starting at manual entry shortens the ss run to about 4.7 us, still
        near 30 minutes of CPU.
      - moderate
-     - DRAFT
-     - DRAFT
-     - DRAFT
+     - Not in the product yet.
+     - not built
+     - open (pending, logic_second_revision)
