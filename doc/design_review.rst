@@ -416,7 +416,8 @@ named.
      - The logic bench ran on parameter sets generated before the ring's
        second revision.
      - serious
-     - The logic bench fits the model at tt, ss and ff in its own run.
+     - Planned, not built: the logic bench fits the model at tt, ss and
+       ff in its own run.
      - logic bench rows
      - open (pending, logic_second_revision)
    * - D5
@@ -424,7 +425,7 @@ named.
        the tolerance of 5, so parts up to 0.586% off pass without
        cal_error.
      - moderate
-     - Tolerance 4. The worst part inside the range (half the largest
+     - Planned, not built: tolerance 4. The worst part inside the range (half the largest
        step, 0.36% near code 0) still reads within it.
      - logic cases with the target 0.55% beyond code 0 and beyond code 127
      - open (pending, logic_second_revision)
@@ -433,7 +434,7 @@ named.
        without the neighbour check passes, the loss count was not checked
        and the lock count was accepted at 36 or more.
      - moderate
-     - Targets a tenth of a step from a code, the lock count checked
+     - Planned, not built: targets a tenth of a step from a code, the lock count checked
        exactly from the last park, and a loss case of three and then four
        readings beyond the wide window.
      - logic bench, and a patch for each slip that the bench must catch
@@ -519,9 +520,10 @@ named.
        low, so the comparator parked Cc and the bias was off for three or
        four cycles and the preset was lost.
      - serious
-     - Reset-value parameters of the registers and the sequencer, which only
-       the loop's d_cosim wrapper sets, so the logic leaves reset in manual
-       entry with en high.
+     - In part: the registers and the sequencer have reset-value
+       parameters that give manual entry with en high out of reset, kept
+       at the product's defaults. The loop's d_cosim wrapper does not set
+       them yet.
      - not built
      - open (pending, logic_second_revision)
    * - E2
