@@ -77,7 +77,8 @@ NICENESS_converter := 5
 
 $(SIGNOFF_RUNS): signoff-%: $(GDS)
 	@start=$$(date +%s); nice -n $(or $(NICENESS_$*),0) signoff run signoff/$*.toml; status=$$?; \
-	echo "wall time, signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s"; exit $$status
+	echo "wall time, signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s"; \
+	$(PYTHON) -m mekref.cpu_report build/signoff/$*; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
