@@ -14,5 +14,11 @@ set_input_delay $io_delay -clock clk10 [all_inputs -no_clocks]
 set_output_delay $io_delay -clock clk10 [all_outputs]
 set_load 0.02 [all_outputs]
 
+# window flags after clk10 rises, the bounds that the window bench holds its
+# clock-to-flag delay to (rows window_delay_min and window_delay_max)
+set flags [get_ports {above below}]
+set_input_delay -min 0.05 -clock clk10 $flags
+set_input_delay -max 5.0 -clock clk10 $flags
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -14,6 +14,8 @@ PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 LIBERTY = ("sky130_fd_sc_hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__ff_n40C_1v95.lib")
 CHECKS = ("max slew", "max cap", "max fanout")
+SLACKS = ("setup", "hold", "flag_setup", "flag_hold")
+GROUPS = ("Sequential", "Combinational", "Clock")
 
 
 class ReportError(RuntimeError):
@@ -65,19 +67,20 @@ def number(text, what):
 
 
 def corner_slacks(corners_report):
-    """Setup and hold slack at each corner, from the lines 'CORNER CHECK SLACK'."""
+    """Setup and hold slack at each corner, of every path and of the paths from the
+    window flags, from the lines 'CORNER CHECK SLACK'."""
     slacks = {}
     for line in corners_report.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in ("setup", "hold"):
+        if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in SLACKS:
             raise ReportError(f"unexpected line in the corner report: '{line}'")
         key = (fields[0], fields[1])
         if key in slacks:
             raise ReportError(f"the corner report gives {fields[1]} at {fields[0]} twice")
         slacks[key] = number(fields[2], f"{fields[1]} slack at {fields[0]}")
-    missing = [f"{check} at {corner}" for corner in CORNERS for check in ("setup", "hold")
+    missing = [f"{check} at {corner}" for corner in CORNERS for check in SLACKS
                if (corner, check) not in slacks]
     if missing:
         raise ReportError(f"the corner report gives no {', '.join(missing)}")
@@ -85,28 +88,38 @@ def corner_slacks(corners_report):
 
 
 def corner_power(finish_report):
-    """Total power in W at each corner, from the final report's power tables."""
+    """Total power in W at each corner, and that of each group, from the final
+    report's power tables."""
     section = finish_report.split("finish report_power", 1)
     if len(section) != 2:
         raise ReportError("the final report has no power section")
     power = {}
+    groups = {}
     corner = None
     for line in section[1].splitlines():
         if line.startswith("=" * 10):
             break
         heading = re.match(r"Corner: (\S+)$", line.strip())
+        fields = line.split()
         if heading:
             corner = heading.group(1)
-        elif line.startswith("Total") and corner is not None:
-            fields = line.split()
+            groups[corner] = {}
+        elif corner is not None and fields and fields[0] in GROUPS + ("Total",):
             if len(fields) < 5:
-                raise ReportError(f"the power table at {corner} has a short total line")
-            power[corner] = number(fields[4], f"total power at {corner}")
-            corner = None
+                raise ReportError(f"the power table at {corner} has a short {fields[0]} line")
+            value = number(fields[4], f"{fields[0]} power at {corner}")
+            if fields[0] == "Total":
+                power[corner] = value
+                corner = None
+            else:
+                groups[corner][fields[0].lower()] = value
     missing = [corner for corner in CORNERS if corner not in power]
     if missing:
         raise ReportError(f"the final report gives no total power at {', '.join(missing)}")
-    return power
+    short = [corner for corner in CORNERS if len(groups[corner]) != len(GROUPS)]
+    if short:
+        raise ReportError(f"the power table at {', '.join(short)} lacks a group")
+    return power, groups
 
 
 def figures(reports, logs):
@@ -116,7 +129,7 @@ def figures(reports, logs):
     antenna = antenna_violations(route_log)
     checks = check_violations(finish_report)
     slacks = corner_slacks(read(Path(reports) / "6_corners.rpt"))
-    power = corner_power(finish_report)
+    power, groups = corner_power(finish_report)
     return {
         "drc": drc,
         "antenna": antenna,
@@ -125,7 +138,10 @@ def figures(reports, logs):
         "slacks": slacks,
         "setup_slack_ns": min(slacks[corner, "setup"] for corner in CORNERS),
         "hold_slack_ns": min(slacks[corner, "hold"] for corner in CORNERS),
+        "flag_setup_slack_ns": min(slacks[corner, "flag_setup"] for corner in CORNERS),
+        "flag_hold_slack_ns": min(slacks[corner, "flag_hold"] for corner in CORNERS),
         "power_w": power,
+        "power_groups_w": groups,
     }
 
 
@@ -184,9 +200,12 @@ def main(argv=None):
     print("violations: route {}, antenna {}, {}".format(
         result["drc"], result["antenna"],
         ", ".join(f"{check} {count}" for check, count in result["checks"].items())))
-    for check in ("setup", "hold"):
-        print(f"{check} slack, ns: " + ", ".join(f"{corner} {slacks[corner, check]:.4f}"
-                                               for corner in CORNERS))
+    for check in SLACKS:
+        print(f"{check.replace('_', ' ')} slack, ns: " + ", ".join(
+            f"{corner} {slacks[corner, check]:.4f}" for corner in CORNERS))
+    for corner in CORNERS:
+        print(f"power at {corner} by group, uW: " + ", ".join(
+            f"{group} {watts * 1e6:.1f}" for group, watts in result["power_groups_w"][corner].items()))
     if not args.reports_only:
         children = os.times()
         print(f"wall seconds {time.time() - start:.0f}, "
@@ -194,6 +213,8 @@ def main(argv=None):
     print(f"violations = {result['violations']}")
     print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+    print(f"flag_setup_slack_ns = {result['flag_setup_slack_ns']:.4f}")
+    print(f"flag_hold_slack_ns = {result['flag_hold_slack_ns']:.4f}")
     for corner in CORNERS:
         print(f"power_{corner}_uw = {result['power_w'][corner] * 1e6:.1f}")
     return 0

@@ -27,14 +27,26 @@ module mekref_logic #(
 );
 
   logic reset_n;
-  logic enable, manual, trim_go, trim_busy, result_valid, cal_done;
+  logic above_held, below_held;
+  logic enable, manual, trim_go, trim_busy, code_load, cal_done;
   logic clear, in_window, wide_reading, lose, lose_high;
   logic [1:0] manual_band;
-  logic [6:0] code, trial, result;
-  logic [11:0] last_count;
+  logic [6:0] code, code_next;
+  logic [10:0] last_count;
 
   // reset asserts at once and releases on the second clk10 edge
   mekref_sync u_reset (.clk(clk10), .rst_n(rst_n), .d(1'b1), .q(reset_n));
+
+  // the window latches evaluate as clk10 rises and their flags settle a fraction of a
+  // nanosecond later, so they are taken once half a cycle on and only these copies are used
+  always_ff @(negedge clk10 or negedge reset_n)
+    if (!reset_n) begin
+      above_held <= 1'b0;
+      below_held <= 1'b0;
+    end else begin
+      above_held <= above;
+      below_held <= below;
+    end
 
   mekref_registers #(
     .RESET_ENABLE(RESET_ENABLE), .RESET_MANUAL(RESET_MANUAL),
@@ -44,7 +56,7 @@ module mekref_logic #(
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .enable(enable), .manual(manual), .code(code), .manual_band(manual_band),
     .trim_go(trim_go), .trim_busy(trim_busy),
-    .result_valid(result_valid), .result(result),
+    .code_load(code_load), .code_next(code_next),
     .lock(lock), .cal_done(cal_done), .cal_error(cal_error),
     .band(band), .last_count(last_count));
 
@@ -53,7 +65,7 @@ module mekref_logic #(
   ) u_sequencer (
     .clk(clk10), .rst_n(reset_n),
     .enable(enable), .manual(manual), .manual_band(manual_band),
-    .above(above), .below(below),
+    .above(above_held), .below(below_held),
     .lock(lock), .lose(lose), .lose_high(lose_high),
     .en(en), .park(park), .parklow(parklow), .start(start), .narrow(narrow),
     .band(band), .clear(clear), .in_window(in_window), .wide_reading(wide_reading));
@@ -61,15 +73,15 @@ module mekref_logic #(
   mekref_lock u_lock (
     .clk(clk10), .rst_n(reset_n),
     .clear(clear), .in_window(in_window),
-    .above(above), .below(below), .wide_reading(wide_reading),
+    .above(above_held), .below(below_held), .wide_reading(wide_reading),
     .lock(lock), .lose(lose), .lose_high(lose_high));
 
   mekref_trim u_trim (
     .clk(clk10), .rst_n(reset_n), .ref_clk(ref_clk),
-    .go(trim_go), .busy(trim_busy), .code(trial),
-    .result_valid(result_valid), .result(result),
+    .go(trim_go), .code(code), .busy(trim_busy),
+    .load(code_load), .load_code(code_next),
     .cal_done(cal_done), .cal_error(cal_error), .last_count(last_count));
 
-  assign trim = trim_busy ? trial : code;
+  assign trim = code;
 
 endmodule

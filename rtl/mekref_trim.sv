@@ -1,160 +1,163 @@
 module mekref_trim #(
   parameter int SETTLE_CYCLES = 40,
-  parameter logic [11:0] TARGET = 12'd1024,
-  parameter logic [11:0] TOLERANCE = 12'd5,
-  parameter logic [11:0] WATCHDOG = 12'd4095
+  parameter logic [10:0] TARGET = 11'd1024,
+  parameter logic [10:0] TOLERANCE = 11'd4,
+  parameter logic [10:0] WATCHDOG = 11'd2047
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        ref_clk,
   input  logic        go,
+  input  logic [6:0]  code,
   output logic        busy,
-  output logic [6:0]  code,
-  output logic        result_valid,
-  output logic [6:0]  result,
+  output logic        load,
+  output logic [6:0]  load_code,
   output logic        cal_done,
   output logic        cal_error,
-  output logic [11:0] last_count
+  output logic [10:0] last_count
 );
 
-  typedef enum logic [2:0] {IDLE, SETTLE, WAIT_LOW, WAIT_HIGH, COUNT} state_t;
+  typedef enum logic [1:0] {SETTLE, WAIT_LOW, WAIT_HIGH, COUNT} state_t;
 
   // steps 0 to 6 decide bits 6 to 0, step 7 counts the final code, step 8 its upper neighbour
   localparam logic [3:0] FINAL_STEP = 4'd7;
   localparam logic [3:0] NEIGHBOUR_STEP = 4'd8;
 
   state_t state;
-  logic gate_raw, gate;
+  logic search_clk, gate_raw, gate;
   logic [3:0] step;
-  logic [6:0] base;
-  logic [5:0] settle;
-  logic [11:0] timer, count, final_count;
+  logic [10:0] count;
+  logic [6:0] trial_bit;
+  logic fast, closer, timeout;
 
-  mekref_gate u_gate (.ref_clk(ref_clk), .rst_n(rst_n), .gate(gate_raw));
-  mekref_sync u_gate_sync (.clk(clk), .rst_n(rst_n), .d(gate_raw), .q(gate));
+  // the search keeps its trial code in the code register, so it holds only its step and counts
+  mekref_clock_gate u_clock (.clk(clk), .enable(go || busy), .gated(search_clk));
 
-  function automatic logic [11:0] distance(input logic [11:0] value);
+  mekref_gate u_gate (.ref_clk(ref_clk), .run(busy), .gate(gate_raw));
+  mekref_sync u_gate_sync (.clk(search_clk), .rst_n(rst_n), .d(gate_raw), .q(gate));
+
+  function automatic logic [10:0] distance(input logic [10:0] value);
     return (value > TARGET) ? value - TARGET : TARGET - value;
   endfunction
 
-  function automatic logic [6:0] bit_of(input logic [3:0] index);
-    return 7'd64 >> index;
-  endfunction
+  assign trial_bit = 7'd64 >> step;
+  assign fast = count > TARGET;
+  assign closer = distance(count) < distance(last_count);
+  assign timeout = count == WATCHDOG;
 
-  assign busy = (state != IDLE) || result_valid;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      state <= IDLE;
-      step <= '0;
-      base <= '0;
-      code <= 7'd64;
-      settle <= '0;
-      timer <= '0;
-      count <= '0;
-      final_count <= '0;
-      last_count <= '0;
-      result <= '0;
-      result_valid <= 1'b0;
-      cal_done <= 1'b0;
-      cal_error <= 1'b0;
-    end else begin
-      result_valid <= 1'b0;
-
+  // code register writes
+  always_comb begin
+    load = 1'b0;
+    load_code = 7'd64;
+    if (!busy)
+      load = go;
+    else
       case (state)
-        IDLE:
-          if (go) begin
-            step <= '0;
-            base <= '0;
-            code <= 7'd64;
-            settle <= 6'(SETTLE_CYCLES - 1);
-            cal_done <= 1'b0;
-            cal_error <= 1'b0;
-            state <= SETTLE;
+        WAIT_LOW:
+          if (gate && timeout) begin
+            load = 1'b1;
+            load_code = 7'd0;
           end
 
+        WAIT_HIGH:
+          if (!gate && timeout) begin
+            load = 1'b1;
+            load_code = 7'd127;
+          end
+
+        COUNT:
+          if (gate && timeout) begin
+            load = 1'b1;
+            load_code = 7'd0;
+          end else if (!gate) begin
+            // a count above the target means the clock runs fast, so the trial bit is dropped
+            if (step < FINAL_STEP) begin
+              load = 1'b1;
+              load_code = (fast ? code & ~trial_bit : code) | (trial_bit >> 1);
+            end else if (step == FINAL_STEP && code != 7'd127) begin
+              load = 1'b1;
+              load_code = code + 7'd1;
+            end else if (step == NEIGHBOUR_STEP && !closer) begin
+              load = 1'b1;
+              load_code = code - 7'd1;
+            end
+          end
+
+        default: ;
+      endcase
+  end
+
+  always_ff @(posedge search_clk or negedge rst_n)
+    if (!rst_n) begin
+      busy <= 1'b0;
+      state <= SETTLE;
+      step <= '0;
+      count <= '0;
+      last_count <= '0;
+      cal_done <= 1'b0;
+      cal_error <= 1'b0;
+    end else if (!busy) begin
+      if (go) begin
+        busy <= 1'b1;
+        state <= SETTLE;
+        step <= '0;
+        count <= '0;
+        cal_done <= 1'b0;
+        cal_error <= 1'b0;
+      end
+    end else begin
+      count <= count + 11'd1;
+
+      case (state)
         SETTLE:
-          if (settle == '0) begin
-            timer <= '0;
+          if (count == 11'(SETTLE_CYCLES - 1)) begin
+            count <= '0;
             state <= WAIT_LOW;
-          end else begin
-            settle <= settle - 6'd1;
           end
 
         // a trial counts one whole high level of the gate, so it waits for a low one first
         WAIT_LOW:
           if (!gate) begin
-            timer <= '0;
+            count <= '0;
             state <= WAIT_HIGH;
-          end else if (timer == WATCHDOG) begin
-            result <= 7'd0;
-            result_valid <= 1'b1;
-            cal_error <= 1'b1;
+          end else if (timeout) begin
+            busy <= 1'b0;
             cal_done <= 1'b1;
-            state <= IDLE;
-          end else begin
-            timer <= timer + 12'd1;
+            cal_error <= 1'b1;
           end
 
         WAIT_HIGH:
           if (gate) begin
-            count <= 12'd1;
+            count <= 11'd1;
             state <= COUNT;
-          end else if (timer == WATCHDOG) begin
-            result <= 7'd127;
-            result_valid <= 1'b1;
-            cal_error <= 1'b1;
+          end else if (timeout) begin
+            busy <= 1'b0;
             cal_done <= 1'b1;
-            state <= IDLE;
-          end else begin
-            timer <= timer + 12'd1;
+            cal_error <= 1'b1;
           end
 
         COUNT:
-          if (gate && count == WATCHDOG) begin
+          if (gate && timeout) begin
             last_count <= count;
-            result <= 7'd0;
-            result_valid <= 1'b1;
-            cal_error <= 1'b1;
+            busy <= 1'b0;
             cal_done <= 1'b1;
-            state <= IDLE;
-          end else if (gate) begin
-            count <= count + 12'd1;
-          end else begin
+            cal_error <= 1'b1;
+          end else if (!gate) begin
             last_count <= count;
-            settle <= 6'(SETTLE_CYCLES - 1);
+            count <= '0;
             state <= SETTLE;
-
-            if (step < FINAL_STEP) begin
-              // a count above the target means the clock runs fast, so the bit is dropped
-              if (count <= TARGET)
-                base <= code;
-              if (step == FINAL_STEP - 1)
-                code <= (count <= TARGET) ? code : base;
-              else
-                code <= ((count <= TARGET) ? code : base) | bit_of(step + 4'd1);
+            if (step < FINAL_STEP || (step == FINAL_STEP && code != 7'd127)) begin
               step <= step + 4'd1;
-            end else if (step == FINAL_STEP && base != 7'd127) begin
-              final_count <= count;
-              code <= base + 7'd1;
-              step <= NEIGHBOUR_STEP;
             end else begin
-              // 5 counts (0.49%) exceed half a code step and one count, so a trimmed part stays clear
-              if (step == NEIGHBOUR_STEP && distance(count) < distance(final_count)) begin
-                result <= code;
-                cal_error <= distance(count) > TOLERANCE;
-              end else begin
-                result <= base;
-                cal_error <= distance(step == NEIGHBOUR_STEP ? final_count : count) > TOLERANCE;
-              end
-              result_valid <= 1'b1;
+              // 4 counts (0.39%) cover half the largest code step, and a part 0.55% beyond the range reads 5 or more
+              busy <= 1'b0;
               cal_done <= 1'b1;
-              state <= IDLE;
+              cal_error <= distance((step == NEIGHBOUR_STEP && !closer) ? last_count : count) > TOLERANCE;
             end
           end
 
         default:
-          state <= IDLE;
+          state <= SETTLE;
       endcase
     end
 

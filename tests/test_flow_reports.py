@@ -13,7 +13,12 @@ def test_clean_run():
     assert result["violations"] == 0
     assert result["setup_slack_ns"] == pytest.approx(75.1033)
     assert result["hold_slack_ns"] == pytest.approx(0.0983)
+    assert result["flag_setup_slack_ns"] == pytest.approx(44.8120)
+    assert result["flag_hold_slack_ns"] == pytest.approx(49.5710)
     assert result["power_w"] == {"slow": pytest.approx(1.51e-4), "fast": pytest.approx(2.12e-4)}
+    assert result["power_groups_w"]["slow"] == {"sequential": pytest.approx(6.08e-5),
+                                                "combinational": pytest.approx(3.10e-5),
+                                                "clock": pytest.approx(5.90e-5)}
 
 
 def test_violations_add_up():
@@ -38,6 +43,8 @@ def test_worst_corner_is_taken(tmp_path, name, setup, hold):
 @pytest.mark.parametrize("report, case", [
     ("6_corners.rpt", "corners_garbled.rpt"),
     ("6_corners.rpt", "corners_short.rpt"),
+    ("6_corners.rpt", "corners_no_flags.rpt"),
+    ("6_finish.rpt", "finish_no_group.rpt"),
     ("6_finish.rpt", "finish_no_power.rpt"),
     ("6_finish.rpt", "finish_no_counts.rpt"),
     ("5_route_drc.rpt", "drc_two.rpt"),
