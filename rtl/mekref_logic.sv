@@ -29,7 +29,8 @@ module mekref_logic #(
   logic reset_n;
   logic above_held, below_held;
   logic enable, manual, trim_go, trim_busy, code_load, cal_done;
-  logic clear, in_window, wide_reading, lose, lose_high;
+  logic clear, timing, in_window, wide_reading, lose, lose_high;
+  logic [5:0] count;
   logic [1:0] manual_band;
   logic [6:0] code, code_next;
   logic [10:0] last_count;
@@ -66,15 +67,16 @@ module mekref_logic #(
     .clk(clk10), .rst_n(reset_n),
     .enable(enable), .manual(manual), .manual_band(manual_band),
     .above(above_held), .below(below_held),
-    .lock(lock), .lose(lose), .lose_high(lose_high),
+    .lock(lock), .lose(lose), .lose_high(lose_high), .count(count),
     .en(en), .park(park), .parklow(parklow), .start(start), .narrow(narrow),
-    .band(band), .clear(clear), .in_window(in_window), .wide_reading(wide_reading));
+    .band(band), .clear(clear), .in_window(in_window), .wide_reading(wide_reading),
+    .timing(timing));
 
   mekref_lock u_lock (
     .clk(clk10), .rst_n(reset_n),
-    .clear(clear), .in_window(in_window),
+    .clear(clear), .timing(timing), .in_window(in_window),
     .above(above_held), .below(below_held), .wide_reading(wide_reading),
-    .lock(lock), .lose(lose), .lose_high(lose_high));
+    .lock(lock), .lose(lose), .lose_high(lose_high), .count(count));
 
   mekref_trim u_trim (
     .clk(clk10), .rst_n(reset_n), .ref_clk(ref_clk),

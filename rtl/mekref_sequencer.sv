@@ -15,6 +15,7 @@ module mekref_sequencer #(
   input  logic       lock,
   input  logic       lose,
   input  logic       lose_high,
+  input  logic [5:0] count,
   output logic       en,
   output logic       park,
   output logic       parklow,
@@ -23,15 +24,16 @@ module mekref_sequencer #(
   output logic [1:0] band,
   output logic       clear,
   output logic       in_window,
-  output logic       wide_reading
+  output logic       wide_reading,
+  output logic       timing
 );
 
   typedef enum logic [2:0] {OFF, RELEASE, PARK, IGNORE, SEARCH, MANUAL} state_t;
 
   state_t state;
-  logic [4:0] timer;
   logic end_wide, narrow_last, high_run, low_run, up_pending;
   logic tolerated, step_up, step_down;
+  logic release_done, ignore_done;
 
   assign narrow = !lock && !end_wide;
 
@@ -54,10 +56,16 @@ module mekref_sequencer #(
 
   assign clear = !((state == SEARCH && enable && !manual) || (state == MANUAL && manual));
 
+  // the lock detector's count times the release and the ignored samples, and restarts from
+  // zero as each of them ends
+  assign release_done = count == 6'(START_CYCLES - 1);
+  assign ignore_done = count == 6'(IGNORE_SAMPLES);
+  assign timing = enable && !manual &&
+                  ((state == RELEASE && !release_done) || (state == IGNORE && !ignore_done));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= RESET_MANUAL ? MANUAL : OFF;
-      timer <= '0;
       en <= RESET_MANUAL;
       park <= 1'b0;
       parklow <= 1'b0;
@@ -99,7 +107,6 @@ module mekref_sequencer #(
       case (state)
         OFF, MANUAL: begin
           state <= RELEASE;
-          timer <= 5'(START_CYCLES - 1);
           en <= 1'b1;
           park <= 1'b1;
           parklow <= 1'b0;
@@ -110,19 +117,15 @@ module mekref_sequencer #(
 
         // start and park are held together over the same count
         RELEASE:
-          if (timer == '0) begin
+          if (release_done) begin
             state <= IGNORE;
-            timer <= 5'(IGNORE_SAMPLES);
             park <= 1'b0;
             start <= 1'b0;
-          end else begin
-            timer <= timer - 5'd1;
           end
 
         // an up-step takes its band as park is released
         PARK: begin
           state <= IGNORE;
-          timer <= 5'(IGNORE_SAMPLES);
           park <= 1'b0;
           parklow <= 1'b0;
           if (up_pending)
@@ -132,10 +135,8 @@ module mekref_sequencer #(
 
         // the park cycle's own reading is skipped as well as the three after it
         IGNORE:
-          if (timer == '0)
+          if (ignore_done)
             state <= SEARCH;
-          else
-            timer <= timer - 5'd1;
 
         SEARCH:
           if (lose) begin

@@ -36,13 +36,15 @@ module mekref_trim #(
   mekref_gate u_gate (.ref_clk(ref_clk), .run(busy), .gate(gate_raw));
   mekref_sync u_gate_sync (.clk(search_clk), .rst_n(rst_n), .d(gate_raw), .q(gate));
 
-  function automatic logic [10:0] distance(input logic [10:0] value);
-    return (value > TARGET) ? value - TARGET : TARGET - value;
+  function automatic logic outside(input logic [10:0] value);
+    return value > TARGET + TOLERANCE || value < TARGET - TOLERANCE;
   endfunction
 
   assign trial_bit = 7'd64 >> step;
   assign fast = count > TARGET;
-  assign closer = distance(count) < distance(last_count);
+  // the upper neighbour runs faster, so it counts no less than the final code, and it lies
+  // closer to the target exactly when the two counts add up to less than twice the target
+  assign closer = {1'b0, count} + {1'b0, last_count} < {TARGET, 1'b0};
   assign timeout = count == WATCHDOG;
 
   // code register writes
@@ -152,7 +154,7 @@ module mekref_trim #(
               // 4 counts (0.39%) cover half the largest code step, and a part 0.55% beyond the range reads 5 or more
               busy <= 1'b0;
               cal_done <= 1'b1;
-              cal_error <= distance((step == NEIGHBOUR_STEP && !closer) ? last_count : count) > TOLERANCE;
+              cal_error <= outside((step == NEIGHBOUR_STEP && !closer) ? last_count : count);
             end
           end
 
