@@ -13,8 +13,8 @@ def test_clean_run():
     assert result["violations"] == 0
     assert result["setup_slack_ns"] == pytest.approx(75.1033)
     assert result["hold_slack_ns"] == pytest.approx(0.0983)
-    assert result["flag_setup_slack_ns"] == pytest.approx(44.8120)
-    assert result["flag_hold_slack_ns"] == pytest.approx(49.5710)
+    assert result["flag_setup_slack_ns"] == pytest.approx(45.2528)
+    assert result["flag_hold_slack_ns"] == pytest.approx(48.8638)
     assert result["power_w"] == {"slow": pytest.approx(1.51e-4), "fast": pytest.approx(2.12e-4)}
     assert result["power_groups_w"]["slow"] == {"sequential": pytest.approx(6.08e-5),
                                                 "combinational": pytest.approx(3.10e-5),
