@@ -18,9 +18,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
-# clock tree sized for its load of a few dozen sinks a net, since the stock
-# choice of clkbuf_16 took about two fifths of the power
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+# clock tree sized for its load of a few dozen sinks a net at 10 MHz, since
+# the stock choice of clkbuf_16 took about two fifths of the power
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
 export CTS_CLUSTER_SIZE = 30
 
 export POST_FINAL_REPORT_TCL = $(PROJECT)/flow/corners.tcl

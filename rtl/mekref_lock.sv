@@ -18,7 +18,6 @@ module mekref_lock #(
 
   // one count serves the sequencer's timer while clear is high, the in-window samples until
   // lock, and the samples beyond the wide window after it
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count <= '0;

@@ -30,7 +30,7 @@ module mekref_trim #(
   logic [6:0] trial_bit;
   logic fast, closer, timeout;
 
-  // the search keeps its trial code in the code register, so it holds only its step and counts
+  // the trial code lives in the code register, and the search holds only its step and counts
   mekref_clock_gate u_clock (.clk(clk), .enable(go || busy), .gated(search_clk));
 
   mekref_gate u_gate (.ref_clk(ref_clk), .run(busy), .gate(gate_raw));
@@ -42,6 +42,7 @@ module mekref_trim #(
 
   assign trial_bit = 7'd64 >> step;
   assign fast = count > TARGET;
+
   // the upper neighbour runs faster, so it counts no less than the final code, and it lies
   // closer to the target exactly when the two counts add up to less than twice the target
   assign closer = {1'b0, count} + {1'b0, last_count} < {TARGET, 1'b0};
