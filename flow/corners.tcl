@@ -19,3 +19,19 @@ foreach corner $::env(CORNERS) {
   }
 }
 close $report
+
+# power with the trim, its reference counter and the register port at rest, their
+# clock gates' enables held low, after the final report has taken the default activity
+set idle $::env(REPORTS_DIR)/6_idle_power.rpt
+set report [open $idle w]
+puts $report "idle report_power"
+close $report
+foreach gate {u_trim.u_clock.u_cell u_trim.u_gate.u_clock.u_cell u_registers.u_clock.u_cell} {
+  set_power_activity -pins [get_pins $gate/GATE] -activity 0 -duty 0
+}
+foreach corner $::env(CORNERS) {
+  set report [open $idle a]
+  puts $report "Corner: $corner"
+  close $report
+  report_power -corner $corner >> $idle
+}

@@ -87,12 +87,12 @@ def corner_slacks(corners_report):
     return slacks
 
 
-def corner_power(finish_report):
-    """Total power in W at each corner, and that of each group, from the final
-    report's power tables."""
-    section = finish_report.split("finish report_power", 1)
+def corner_power(report, heading="finish report_power"):
+    """Total power in W at each corner, and that of each group, from the power
+    tables that follow the heading."""
+    section = report.split(heading, 1)
     if len(section) != 2:
-        raise ReportError("the final report has no power section")
+        raise ReportError(f"no power section under '{heading}'")
     power = {}
     groups = {}
     corner = None
@@ -115,7 +115,7 @@ def corner_power(finish_report):
                 groups[corner][fields[0].lower()] = value
     missing = [corner for corner in CORNERS if corner not in power]
     if missing:
-        raise ReportError(f"the final report gives no total power at {', '.join(missing)}")
+        raise ReportError(f"'{heading}' gives no total power at {', '.join(missing)}")
     short = [corner for corner in CORNERS if len(groups[corner]) != len(GROUPS)]
     if short:
         raise ReportError(f"the power table at {', '.join(short)} lacks a group")
@@ -130,6 +130,7 @@ def figures(reports, logs):
     checks = check_violations(finish_report)
     slacks = corner_slacks(read(Path(reports) / "6_corners.rpt"))
     power, groups = corner_power(finish_report)
+    idle, _ = corner_power(read(Path(reports) / "6_idle_power.rpt"), "idle report_power")
     return {
         "drc": drc,
         "antenna": antenna,
@@ -142,6 +143,7 @@ def figures(reports, logs):
         "flag_hold_slack_ns": min(slacks[corner, "flag_hold"] for corner in CORNERS),
         "power_w": power,
         "power_groups_w": groups,
+        "idle_power_w": idle,
     }
 
 
@@ -217,6 +219,12 @@ def main(argv=None):
     print(f"flag_hold_slack_ns = {result['flag_hold_slack_ns']:.4f}")
     for corner in CORNERS:
         print(f"power_{corner}_uw = {result['power_w'][corner] * 1e6:.1f}")
+
+    # a second activity condition, printed apart from the default one that the figures above keep
+    print("idle power: the default activity except that the clock gates of the trim, its "
+          "reference counter and the register port are held off (enable activity 0, duty 0)")
+    for corner in CORNERS:
+        print(f"idle_power_{corner}_uw = {result['idle_power_w'][corner] * 1e6:.1f}")
     return 0
 
 

@@ -19,6 +19,7 @@ def test_clean_run():
     assert result["power_groups_w"]["slow"] == {"sequential": pytest.approx(6.08e-5),
                                                 "combinational": pytest.approx(3.10e-5),
                                                 "clock": pytest.approx(5.90e-5)}
+    assert result["idle_power_w"] == {"slow": pytest.approx(2.53e-5), "fast": pytest.approx(3.30e-5)}
 
 
 def test_violations_add_up():
@@ -45,6 +46,7 @@ def test_worst_corner_is_taken(tmp_path, name, setup, hold):
     ("6_corners.rpt", "corners_short.rpt"),
     ("6_corners.rpt", "corners_no_flags.rpt"),
     ("6_finish.rpt", "finish_no_group.rpt"),
+    ("6_idle_power.rpt", "idle_no_fast.rpt"),
     ("6_finish.rpt", "finish_no_power.rpt"),
     ("6_finish.rpt", "finish_no_counts.rpt"),
     ("5_route_drc.rpt", "drc_two.rpt"),
@@ -56,7 +58,8 @@ def test_unreadable_report_fails(tmp_path, report, case):
         flow.figures(tmp_path, tmp_path)
 
 
-@pytest.mark.parametrize("report", ["5_2_route.log", "5_route_drc.rpt", "6_finish.rpt", "6_corners.rpt"])
+@pytest.mark.parametrize("report", ["5_2_route.log", "5_route_drc.rpt", "6_finish.rpt", "6_corners.rpt",
+                                    "6_idle_power.rpt"])
 def test_missing_report_prints_no_figure(tmp_path, capsys, report):
     stage = tmp_path / "reports" / flow.PLATFORM / flow.DESIGN / "base"
     logs = tmp_path / "logs" / flow.PLATFORM / flow.DESIGN / "base"
