@@ -182,7 +182,10 @@ Logic
    * - above, below
      - input
      - clk10
-     - Window readings from the macro.
+     - Window readings from the macro. They settle 0.2 to 1.6 ns after the
+       rising edge of clk10 (window bench at ff and ss), and the logic
+       captures each once on the falling edge. The flow's constraints give
+       them a minimum input delay of 0.05 ns and a maximum of 5.0 ns.
    * - reg_addr[2:0]
      - input
      - clk10
@@ -198,8 +201,8 @@ Logic
    * - reg_rdata[7:0]
      - output
      - clk10
-     - Read data of the register at reg_addr, registered, so it follows the
-       address by one clk10 cycle.
+     - Read data of the register at reg_addr, decoded without a register,
+       so it follows the address within the same clk10 cycle.
    * - en, park, parklow, start, narrow
      - output
      - clk10
@@ -211,8 +214,8 @@ Logic
    * - trim[6:0]
      - output
      - clk10
-     - To trim6 to trim0 of the macro. It carries the code register, or the
-       trial code while a search runs.
+     - To trim6 to trim0 of the macro. It carries the code register, which
+       holds the trial code while a search runs.
    * - lock
      - output
      - clk10
@@ -322,8 +325,8 @@ addresses 3 to 7 are ignored.
      - clk10 cycles counted over 1024 ref_clk cycles by the last trial.
    * - 5
      - count high
-     - 3:0
-     - count[11:8]
+     - 2:0
+     - count[10:8]
      - read
      - 0
      - Upper bits of the same count.
@@ -422,8 +425,12 @@ which closes timing at the slow and fast corners of the kit's Liberty with a
 5% derate, and are read from its final report with the flow's own extraction
 (OpenRCX). The power uses the flow's default switching activity, not
 activity from the logic bench, and counts the ref_clk domain as running,
-which it does only during the trim. The flip-flops and the clock tree take
-79% of it at the slow corner. Both figures lie above the 50 uW that Mekref
+which it does only during the trim. The trim's registers, its reference
+counter and the register port run on clk10 through the kit's clock gate
+(sky130_fd_sc_hd__dlclkp), but the flow's power estimate derives each gated
+clock's activity from the estimated duty of its enable, not from how rarely
+a search runs. The flow therefore also prints the power with those three
+gates held off, as they are outside a search and a register write. Both figures lie above the 50 uW that Mekref
 architecture (Budgets) allots the logic at typical, and the excess stands
 on the list of open items (logic_power). No run
 gives the power of the whole IP at one corner. The macro's 0.420 mW at tt
@@ -590,34 +597,40 @@ The trim sets the code once, at 27 C and 1.8 V with a 10 MHz reference on
 ref_clk. The logic bench runs it with the loop enabled and locked. Writing
 trim start runs the search of ``mekref_trim``.
 
-1. The trial code starts at 64, and cal_done and cal_error are cleared.
+1. The trial code starts at 64 in the code register, and cal_done and
+   cal_error are cleared. Writes to register 1 are ignored while the search
+   runs, because the search keeps its trial code there.
 2. Each trial waits 40 clk10 cycles (SETTLE_CYCLES) after its code is set.
    It then waits for the gate to go low and counts clk10 over one whole high
    level of the gate. The gate (``mekref_gate``) is a 10-bit counter on
    ref_clk that toggles at every wrap, so each level lasts 1024 ref_clk
-   cycles. Only the gate level crosses into clk10, through a two-flop
-   synchronizer.
+   cycles. The counter is held at zero outside a search, so the first trial
+   waits about one more gate level. Only the gate level crosses into clk10,
+   through a two-flop synchronizer.
 3. A count of at most 1024 keeps the trial bit, since the clock is slow or
    exact. A count above 1024 drops it. Seven trials decide bits 6 to 0, most
    significant first.
 4. The final code is counted again, and then its upper neighbour unless the
    code is 127. The code whose count lies closer to 1024 is kept, because
    keeping the better of the last two binary trials would leave up to one
-   step of error.
-5. The kept code is loaded into register 1, cal_done is set, and the trim
-   output returns to register 1. Registers 4 and 5 hold the count of the last
-   trial, which is the upper neighbour's where it was counted.
+   step of error. The neighbour runs faster, so it is the closer exactly when
+   the two counts add up to less than 2048.
+5. The kept code stays in register 1 and cal_done is set. Registers 4 and 5
+   hold the count of the last trial, which is the upper neighbour's where it
+   was counted.
 
 A trial takes about 2,100 clk10 cycles, and a search with the neighbour check
-about 19,000 (design notes, logic), about 1.9 ms at 10 MHz.
+about 20,000, about 2 ms at 10 MHz.
 
-cal_error is set when the kept count lies more than 5 counts (0.49%) from
-1024. That is more than half a code step plus one count, so a part trimmed in
-range does not raise it. A target beyond the range ends the search at code 127
-(the part is still slow there) or at code 0 (still fast there) with cal_error
-set. A watchdog of 4095 cycles on each wait ends the search at code 127 with
-cal_error when the gate never opens (ref_clk absent), and at code 0 when it
-never closes. A count that reaches 4095 also ends it at code 0 with cal_error.
+cal_error is set when the kept count lies more than 4 counts (0.39%) from
+1024. Half the largest code step (0.36%, near code 0) stays within that, so a
+part trimmed in range does not raise it, and a part 0.55% beyond either end
+of the range reads 5 counts or more off and raises it. A target beyond the
+range ends the search at code 127 (the part is still slow there) or at code 0
+(still fast there) with cal_error set. A watchdog of 2047 cycles on each wait
+ends the search at code 127 with cal_error when the gate never opens (ref_clk
+absent), and at code 0 when it never closes. A count that reaches 2047 also
+ends it at code 0 with cal_error.
 
 Results
 -------
@@ -973,8 +986,8 @@ Trim
    after the search before it measures the output.
 
 On cal_error
-   cal_error means that the kept code leaves clk10 more than 5 counts
-   (0.49%) from the reference, or that the gate never opened or never closed.
+   cal_error means that the kept code leaves clk10 more than 4 counts
+   (0.39%) from the reference, or that the gate never opened or never closed.
    Registers 4 and 5 hold the count of the last trial that counted, which
    tells a fast clock (above 1024) from a slow one. A search that ends at
    code 127 with that count below 1024, or at code 0 with it above 1024,

@@ -1335,12 +1335,13 @@ Start count too short at ff
 Trim count and error flag
    Each trial counts clk10 over one whole high level of the gate, so it
    first waits for a low level, and a trial takes about 2100 cycles and a
-   search with the neighbour check about 19,000. A watchdog of 4095 cycles
+   search with the neighbour check about 20,000. A watchdog of 2047 cycles
    on each wait ends the search at code 127 with cal_error when the gate
    never opens, and at code 0 when it never closes. cal_error is also set
-   when the kept count is more than 5 counts (0.49%) from 1024. That is
-   more than half a code step plus one count, so a part trimmed in range
-   does not raise it.
+   when the kept count is more than 4 counts (0.39%) from 1024. The
+   tolerance was 5 counts at first, and a part 0.55% beyond code 127 read
+   1018 or 1019 counts and passed, so parts up to 0.586% off the range went
+   unflagged. At 4 counts half the largest code step (0.36%) still passes.
 
 Lock count check
    Besides lock_early, the bench checks that every lock following a park
