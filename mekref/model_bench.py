@@ -668,6 +668,7 @@ def fit(folder, models, corner, vdd, temp=None, cache=FIT_CACHE):
 def fit_runs(folder, models, corner, vdd, temp=None):
     """Block runs at the corner and the model parameters they give. temp
     stands in for the run's own temperature where the lines were moved."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench = Bench(folder, models, corner, vdd, temp)
     log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V")
     log(f"ring, comparator, window, bias codes, converter start and supply drift: {bench.set_name}")
@@ -777,6 +778,12 @@ def fit_runs(folder, models, corner, vdd, temp=None):
         log(f"ring at {curve['temp']:g} C, {curve['vdd']:g} V: " + "; ".join(
             f"band {band} " + " ".join(f"{f / 1e6:.0f}" for f in curve["bands"][band])
             for band in range(BANDS)) + " MHz")
+
+    # children's CPU, so a fit that runs beside another also counts the
+    # other's decks that end meanwhile
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V: {cpu:.0f} s of CPU in ngspice while it ran")
     return Params(data)
 
 
