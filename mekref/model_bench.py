@@ -42,8 +42,11 @@ RING_DWELL = 30e-9
 RING_LEAD = 20e-9
 RING_SETTLE = 8e-9
 
-CONVERTER_STOP = 5e-6
-CONVERTER_FREE_STOP = 5e-6
+# at tt and at -40 C on the ff models, the start run's current at 4 us is
+# within 3e-5 of its value at 5 us, and the free run is inside its 1% band
+# by 1.9 us
+CONVERTER_STOP = 4e-6
+CONVERTER_FREE_STOP = 3.5e-6
 DRIFT_STOP = 3.5e-6
 EN_AT = 100e-9
 
@@ -520,8 +523,9 @@ class Bench:
         first, second = 200e-9, 700e-9
         reverse = 300e-9
         width = 5e-9
-        park, low = 760e-9, 1160e-9
-        stop = 1560e-9
+        # vc settles to 1e-6 vdd within 240 ns of either park at tt
+        park, low = 760e-9, 1060e-9
+        stop = 1360e-9
 
         def pulse(at):
             return (f"{at:.4g} 0 {at + 0.2e-9:.4g} {{vdd}} {at + width:.4g} {{vdd}} "
@@ -529,7 +533,7 @@ class Bench:
 
         body = self.comparator_body(current, f"{pulse(first)} {pulse(second)}",
                                     step, reverse, (park, low))
-        self.run("comparator_hold", body, [f"tran 0.1n {stop:.4g} 0 0.1n",
+        self.run("comparator_hold", body, [f"tran 0.2n {stop:.4g} 0 0.2n",
                                            "wrdata comparator v(xcomparator.cc) v(vc)"])
         wave = self.wave("comparator", ["cc", "vc"])
         time = wave["time"]
@@ -564,10 +568,12 @@ class Bench:
 
     def window(self):
         period = 1 / CLOCK_HZ
-        cycles = 30
+        # ramps of 0.015 vdd either side of each tap at 0.002 vdd a cycle, six
+        # times the offset that the window's own rows allow
+        cycles = 15
         lead = 0.2e-6
-        ramps = [(0.37, 0.43, 1, "narrow_low"), (0.57, 0.63, 1, "narrow_high"),
-                 (0.27, 0.33, 0, "wide_low"), (0.67, 0.73, 0, "wide_high")]
+        ramps = [(0.385, 0.415, 1, "narrow_low"), (0.585, 0.615, 1, "narrow_high"),
+                 (0.285, 0.315, 0, "wide_low"), (0.685, 0.715, 0, "wide_high")]
         points = [f"0 {ramps[0][0] * self.vdd:.5f}"]
         narrow = ["0 {vdd}"]
         level = "{vdd}"
