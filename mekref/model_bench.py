@@ -523,7 +523,8 @@ class Bench:
         first, second = 200e-9, 700e-9
         reverse = 300e-9
         width = 5e-9
-        # vc settles to 1e-6 vdd within 240 ns of either park at tt
+        # each park level is read 290 ns after the park, within 1e-5 vdd of
+        # where vc settles at tt and ss
         park, low = 760e-9, 1060e-9
         stop = 1360e-9
 
