@@ -7,7 +7,7 @@ PACKAGES := numpy scipy control matplotlib pytest cocotb gdstk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: setup gds loop phase-noise test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic flow crossings params refpath-primary extracted layout-plot plots clean
+.PHONY: setup gds loop phase-noise test pytest signoff $(SIGNOFF_RUNS) pending ring bias comparator divbuf converter logic flow crossings refpath-primary extracted layout-plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -98,7 +98,7 @@ ring bias comparator divbuf: $(GDS)
 converter: $(GDS)
 	signoff sim signoff/converter.toml converter --corner $(CORNER)
 
-# the logic bench runs at no corner
+# the logic bench fits the model at tt, ss and ff in its own run, then runs its cases
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 
@@ -106,10 +106,6 @@ logic: setup
 # from FLOW_HOME and PDK_ROOT, with its results in build/flow
 flow:
 	signoff sim $(CONFIG) flow --corner tt
-
-# parameter sets of the loop model for the logic bench, fitted outside signoff
-params: setup
-	$(PYTHON) -m mekref.model_bench --params benches/logic/params
 
 layout-plot: $(GDS)
 	mkdir -p doc/img

@@ -1,9 +1,8 @@
 """Fit of the sampled loop model to short block runs at one corner, and the
 model's figures.
 
-Run by signoff as bench model through mekref.loop, or by hand as
-`python3 -m mekref.model_bench --params DIR` to write the parameter sets
-that the logic bench loads.
+Run by signoff as bench model through mekref.loop. The logic bench runs
+`python3 -m mekref.model_bench` for each of its fits, in its own run folder.
 """
 
 import argparse
@@ -238,6 +237,7 @@ class Bench:
             ".end",
         ])
         began = time.monotonic()
+        log(f"deck {name}: {self.folder / (name + '.sp')}")
         loop.run_ngspice(deck, self.folder, name)
         log(f"deck {name}: {time.monotonic() - began:.0f} s")
         text = (self.folder / f"{name}.log").read_text()
@@ -611,58 +611,13 @@ class Bench:
         return levels
 
 
-# the model and loop benches of one sign-off fit the same blocks under the same
-# conditions, so a fit is kept under a key of everything it reads and made once
-FIT_CACHE = ROOT / "build" / "fit_cache"
-FIT_SOURCES = ("model_bench.py", "model.py", "kit.py", "edges.py", "loop.py")
-
-
-def spice_text(line):
-    """A model line with the text of a file it includes, comments dropped."""
-    words = line.split(None, 1)
-    if len(words) == 2 and words[0].lower() == ".include":
-        path = Path(words[1].strip().strip('"'))
-        if path.is_file() and not str(path).startswith(os.environ.get("PDK_ROOT", "\0")):
-            kept = [raw.strip() for raw in path.read_text(errors="replace").splitlines()]
-            return "\n".join(text for text in kept if text and not text.startswith("*"))
-    return line.strip()
-
-
-def fit_key(models, corner, vdd, temp):
-    import hashlib
-
-    digest = hashlib.sha256()
-    for name in FIT_SOURCES:
-        digest.update((Path(__file__).parent / name).read_bytes())
-    digest.update(repr((corner, float(vdd), None if temp is None else float(temp),
-                        bool(os.environ.get("SIGNOFF_HEADER")))).encode())
-    for line in models:
-        digest.update(spice_text(line).encode() + b"\0")
-    return digest.hexdigest()[:32]
-
-
-def fit(folder, models, corner, vdd, temp=None, cache=FIT_CACHE):
-    """fit_runs, or the parameters that the same fit already gave. A second
-    bench that asks while the first still runs waits for it."""
-    import fcntl
-
+def fit(folder, models, corner, vdd, temp=None):
+    """fit_runs in folder, saved there as fit.json."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    key = fit_key(models, corner, vdd, temp if temp is not None else os.environ.get("SIGNOFF_TEMP"))
-    cache.mkdir(parents=True, exist_ok=True)
-    kept = cache / f"{key}.json"
-    with open(cache / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            log(f"fit at {corner}: the same fit was made before, read from {kept}")
-            (folder / "fit_source.txt").write_text(f"parameters read from {kept}, a fit of the same inputs\n")
-            return Params.load(kept)
-        params = fit_runs(folder, models, corner, vdd, temp)
-        params.save(folder / "fit.json")
-        partial = cache / f"{key}.partial"
-        params.save(partial)
-        partial.replace(kept)
-        return params
+    params = fit_runs(folder, models, corner, vdd, temp)
+    params.save(folder / "fit.json")
+    return params
 
 
 def fit_runs(folder, models, corner, vdd, temp=None):
@@ -879,47 +834,21 @@ def run(folder, models, corner, vdd):
     }
 
 
-def corner_lines(corner, temp, vdd):
-    """The combined set at a corner with its own R and C, as signoff loads it."""
-    fets, passives, rescap = {"tt": ("tt", "nom", "res_typical__cap_typical"),
-                              "ss": ("ss", "high", "res_high__cap_high"),
-                              "ff": ("ff", "low", "res_low__cap_low")}[corner]
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    files = [f"continuous/parameters_fet_{fets}.spice",
-             f"continuous/parameters_res_{passives}.spice",
-             f"continuous/parameters_cap_{passives}.spice",
-             *(f"continuous/models_{kind}.spice"
-               for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
-             f"corners/{fets}.spice", f"corners/{fets}/specialized_cells.spice",
-             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for name in files:
-        if not (folder / name).is_file():
-            raise RuntimeError(f"missing model file {folder / name}")
-    return [".param mc_mm_switch=0", ".param mc_pr_switch=0", ".param corner_factor=1",
-            ".param process_mc_factor=1", ".param mismatch_factor=1",
-            *(f".include {folder / name}" for name in files),
-            f".temp {temp:g}", f".param vdd={vdd:g}",
-            *(f".include {ROOT / 'circuits' / (block + '.spice')}" for block in loop.BLOCKS)]
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="one fit of the model in a run folder")
+    parser.add_argument("--dir", type=Path, required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--models", type=Path, required=True,
+                        help="file of the deck's model and circuit lines, one a line")
+    args = parser.parse_args(argv)
 
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--params", required=True,
-                        help="folder for the parameter sets, one JSON file a corner")
-    parser.add_argument("--corner", action="append", choices=sorted(kit.CORNERS))
-    parser.add_argument("--dir", default="build/model/params")
-    args = parser.parse_args()
-
-    target = Path(args.params)
-    target.mkdir(parents=True, exist_ok=True)
-    for corner in args.corner or ["tt", "ss", "ff"]:
-        folder = Path(args.dir) / corner
-        params = fit(folder, corner_lines(corner, 27, 1.8), corner, 1.8)
-        params.data["generated_by"] = f"python3 -m mekref.model_bench --params {args.params}"
-        params.save(target / f"{corner}.json")
-        Params.load(target / f"{corner}.json")
-        log(f"wrote {target / (corner + '.json')}")
+    models = [line for line in args.models.read_text().splitlines() if line.strip()]
+    fit(args.dir, models, args.corner, args.vdd, args.temp)
+    log(f"wrote {args.dir / 'fit.json'}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

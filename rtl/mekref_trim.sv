@@ -1,7 +1,7 @@
 module mekref_trim #(
   parameter int SETTLE_CYCLES = 40,
   parameter logic [11:0] TARGET = 12'd1024,
-  parameter logic [11:0] TOLERANCE = 12'd5,
+  parameter logic [11:0] TOLERANCE = 12'd4,
   parameter logic [11:0] WATCHDOG = 12'd4095
 ) (
   input  logic        clk,

@@ -16,6 +16,7 @@ START_BAND = 1
 START_CYCLES = 20
 IGNORE_SAMPLES = 3
 LOCK_SAMPLES = 32
+LOSE_SAMPLES = 4
 LOCK_ERROR = 0.002
 TRIM_ERROR = 0.005
 EDGE_FS = 1000
@@ -51,6 +52,9 @@ class Bench:
         self.window = (0, 0)
         self.port = (0, 0, 0)
         self.trace = []
+        self.flags = []
+        self.forced = []
+        self.delays = self.options.get("flag_delays_fs", [EDGE_FS])
         self.failed = []
         self.balance_cache = {}
         self.handles = [(name, getattr(dut, name)) for name in OUTPUTS]
@@ -93,12 +97,20 @@ class Bench:
     async def tick(self):
         """One clk10 cycle, whose length the model gives from the outputs after the edge."""
         dut = self.dut
+        delay = self.delays[self.cycle % len(self.delays)]
         dut.clk10.value = 1
-        await Timer(EDGE_FS, "fs")
 
         # the window latched at this edge what the model saw in the cycle before
-        for name, value in zip(("above", "below", "reg_addr", "reg_wdata", "reg_we"),
-                               self.window + self.port):
+        # at a delay of zero the flags are written in the same time step as the edge and
+        # behind it, so a rising-edge flop that reads a flag sees the new value while a
+        # path through combinational logic may still hold the old one
+        if delay:
+            await Timer(delay, "fs")
+        for name, value in zip(("above", "below"), self.window):
+            self.drive(name, value)
+        if delay < EDGE_FS:
+            await Timer(EDGE_FS - delay, "fs")
+        for name, value in zip(("reg_addr", "reg_wdata", "reg_we"), self.port):
             self.drive(name, value)
         self.port = (self.port[0], 0, 0)
 
@@ -107,10 +119,13 @@ class Bench:
                                 start=out["start"], narrow=out["narrow"], band=out["band"],
                                 code=out["trim"])
         self.window = (int(sample.above), int(sample.below))
+        if self.forced:
+            self.window = self.forced.pop(0)
+        self.flags.append(self.window)
         self.trace.append((self.time, out, sample, self.loop.temp, self.loop.rc_scale))
 
         half = round(sample.period * 0.5e15)
-        await Timer(half - EDGE_FS, "fs")
+        await Timer(half - max(delay, EDGE_FS), "fs")
         dut.clk10.value = 0
         await Timer(half, "fs")
         self.time += 2 * half * 1e-15
@@ -245,6 +260,7 @@ class Bench:
         up-step, at the lower narrow threshold in the new band at a down-step."""
         for index, old, new, park, _ in self.steps(since):
             self.check(abs(new - old) == 1, f"band stepped from {old} to {new}")
+            self.check_cause(old, new, park)
             out = self.trace[park][1]
             self.check(out["park"] and not out["start"],
                        f"step to band {new} without its park, or with start")
@@ -255,8 +271,32 @@ class Bench:
                            f"park of the step to band {new} lasted over a cycle")
         self.check_lock_count(since)
 
+    def check_cause(self, old, new, park):
+        """A step follows two readings in a row beyond a narrow threshold, or, once locked,
+        LOSE_SAMPLES readings in a row beyond the wide window, whose loss takes one more edge."""
+        lost = park >= 2 and self.trace[park - 2][1]["lock"]
+        needed = LOSE_SAMPLES if lost else 2
+        last = park - 3 if lost else park - 2
+        readings = self.flags[max(last - needed + 1, 0):last + 1]
+        side = 0 if new > old else 1
+        self.check(len(readings) == needed and all(reading[side] for reading in readings),
+                   f"step from band {old} to {new} without {needed} readings "
+                   f"{'above' if side == 0 else 'below'} in a row")
+
+    def counts(self, index):
+        """Whether the reading of a cycle counts towards lock, as the lock detector judges it.
+
+        The reading is taken in the window of its own cycle and reaches the logic two edges
+        later, when the band is the one of the next cycle."""
+        above, below = self.flags[index]
+        band = self.trace[min(index + 1, len(self.trace) - 1)][1]["band"]
+        tolerated = self.trace[index][1]["narrow"] and (
+            (band == 0 and below) or (band == 3 and above))
+        return bool(tolerated or not (above or below))
+
     def check_lock_count(self, since=0):
-        """Every lock that follows a park comes after the ignored samples and the full count."""
+        """Every lock that follows a park rises exactly LOCK_SAMPLES readings after the
+        park's own reading, the ignored ones and the last reading out of the window."""
         park = None
         for index in range(since, len(self.trace)):
             out = self.trace[index][1]
@@ -264,8 +304,12 @@ class Bench:
                 park = index if out["park"] else None
             rising = out["lock"] and index > 0 and not self.trace[index - 1][1]["lock"]
             if rising and park is not None:
-                self.check(index - park >= 1 + IGNORE_SAMPLES + LOCK_SAMPLES,
-                           f"lock asserted {index - park} cycles after the last park")
+                first = park + 1 + IGNORE_SAMPLES
+                broken = [k for k in range(first, index - 1) if not self.counts(k)]
+                expected = (broken[-1] + 1 if broken else first) + LOCK_SAMPLES + 1
+                self.check(index == expected,
+                           f"lock asserted {index - park} cycles after the last park, "
+                           f"not {expected - park}")
 
     def mean_ring(self, cycles):
         return sum(sample.f_ring for _, _, sample, _, _ in self.trace[-cycles:]) / cycles
@@ -504,6 +548,44 @@ async def relock(dut):
 
 
 @cocotb.test()
+async def lose(dut):
+    bench = Bench(dut)
+    bench.start_reference(0)
+    code = bench.code_for()
+    locked, _, _ = await power_up_lock(bench, code)
+    bench.check(locked, "no lock before the readings beyond the wide window")
+    band = bench.trace[-1][1]["band"]
+    up = band < 3
+    beyond = (1, 0) if up else (0, 1)
+
+    # one reading fewer than the loss count keeps lock
+    first = len(bench.trace)
+    bench.forced = [beyond] * (LOSE_SAMPLES - 1)
+    await bench.until(lambda out, sample: False, LOSE_SAMPLES + 8)
+    held = all(out["lock"] for _, out, _, _, _ in bench.trace[first:])
+    bench.check(held, f"lock dropped after {LOSE_SAMPLES - 1} readings beyond the wide window")
+
+    # the full count drops lock two edges after its last reading, then steps once
+    first = len(bench.trace)
+    bench.forced = [beyond] * LOSE_SAMPLES
+    await bench.until(lambda out, sample: bool(bench.steps(first)), 60)
+    drop = bench.first("lock", 0, first)
+    bench.check(drop == first + LOSE_SAMPLES + 1,
+                f"lock dropped {'never' if drop is None else drop - first} cycles after the "
+                f"first of {LOSE_SAMPLES} readings beyond the wide window, not {LOSE_SAMPLES + 1}")
+    steps = bench.steps(first)
+    wanted = band + (1 if up else -1)
+    bench.check(steps and steps[0][2] == wanted,
+                f"steps {[(old, new) for _, old, new, _, _ in steps]} after the loss in band {band}")
+
+    relocked = await bench.until_locked(600)
+    bench.check(relocked, "no lock after the loss")
+    bench.check_parks(first)
+    save({"band": band, "lose_cycles": -1 if drop is None else drop - first,
+          "relock_band": bench.trace[-1][1]["band"]}, bench.failed)
+
+
+@cocotb.test()
 async def start_low(dut):
     bench = Bench(dut)
     bench.start_reference(0)
@@ -555,10 +637,11 @@ async def trim_at(bench, ref_hz=REF_HZ):
 @cocotb.test()
 async def trim_sweep(dut):
     bench = factory(Bench(dut))
-    targets = bench.options.get("codes", [10.5, 60.5, 115.5])
+    targets = bench.options.get("codes", [10.9, 60.9, 115.9])
     target = targets[bench.options.get("index", 0)]
 
-    # halfway between two codes is the hardest place for the neighbour check
+    # a target just below a code leaves the search one code under it, and only the
+    # count of the upper neighbour finds the nearer code
     below = bench.loop.balance_hz(math.floor(target))
     above = bench.loop.balance_hz(math.ceil(target))
     scale = (below + (above - below) * (target - math.floor(target))) / TARGET_RING_HZ
@@ -567,7 +650,7 @@ async def trim_sweep(dut):
     code, cal_error, out_hz = await trim_at(bench)
     error = out_hz / TARGET_OUT_HZ - 1
 
-    bench.check(abs(code - nearest) <= 1, f"code {code}, the model's nearest is {nearest}")
+    bench.check(code == nearest, f"code {code}, the model's nearest is {nearest}")
     bench.check(not cal_error, f"cal_error at code {code}")
     bench.check(abs(error) <= TRIM_ERROR, f"{100 * error:.3f}% off after trim at code {code}")
     save({"code": code, "nearest": nearest, "rc_scale": scale,
@@ -580,8 +663,10 @@ async def trim_beyond(dut):
     high = bench.options.get("high", True)
     end = 127 if high else 0
 
-    # 2% beyond the end code, slow at the top and fast at the bottom
-    bench.loop.rc_scale = bench.loop.balance_hz(end) / TARGET_RING_HZ * (1.02 if high else 1 / 1.02)
+    # slow at the top and fast at the bottom, just past the 0.5% that a part may be off
+    beyond = bench.options.get("beyond", 0.0055)
+    bench.loop.rc_scale = bench.loop.balance_hz(end) / TARGET_RING_HZ * (
+        1 + beyond if high else 1 / (1 + beyond))
     code, cal_error, out_hz = await trim_at(bench)
     bench.check(cal_error, f"no cal_error with the target beyond code {end}")
     bench.check(code == end, f"search ended at code {code}, not {end}")
