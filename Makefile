@@ -99,7 +99,7 @@ converter: $(GDS)
 	signoff sim signoff/converter.toml converter --corner $(CORNER)
 
 # the logic bench fits the model at tt, ss and ff in its own run, then runs its cases
-logic: setup
+logic: setup $(GDS)
 	signoff sim $(CONFIG) logic --corner tt
 
 # the logic through the stock OpenROAD flow at its own slow and fast corners,

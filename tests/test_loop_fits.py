@@ -50,45 +50,17 @@ class FakeParams:
         import json
         path.write_text(json.dumps(self.data))
 
-    @classmethod
-    def load(cls, path):
-        import json
-        return cls(json.loads(path.read_text()))
 
-
-def cached_fits(monkeypatch, tmp_path, cells_texts):
-    """Each (cells text) fitted from two threads at once; returns results and the runs made."""
-    from concurrent.futures import ThreadPoolExecutor
-    runs, lock = [], threading.Lock()
+def test_every_fit_is_made_in_its_own_folder(monkeypatch, tmp_path):
+    runs = []
 
     def fit_runs(folder, models, corner, vdd, temp=None):
-        with lock:
-            runs.append(folder.parent.name)
+        runs.append(folder)
         return FakeParams({"made_in": folder.parent.name})
 
     monkeypatch.setattr(model_bench, "fit_runs", fit_runs)
-    monkeypatch.setattr(model_bench, "Params", FakeParams)
-    jobs = []
-    for index, text in enumerate(cells_texts):
-        for bench in ("model", "loop"):
-            folder = tmp_path / f"{bench}{index}"
-            folder.mkdir()
-            # the same circuit in each bench's own copy, with its own comment line
-            (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{text}\n")
-            jobs.append((folder, [".temp 27", f".include {folder / 'cells.spice'}"]))
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        results = list(pool.map(lambda job: model_bench.fit(
-            job[0] / "fit", job[1], "tt", 1.8, 27.0, cache=tmp_path / "cache"), jobs))
-    return results, runs
-
-
-def test_one_fit_serves_both_benches(monkeypatch, tmp_path):
-    results, runs = cached_fits(monkeypatch, tmp_path, ["xdut a b cell"])
-    assert len(runs) == 1
-    assert results[0].data == results[1].data
-
-
-def test_another_circuit_is_fitted_again(monkeypatch, tmp_path):
-    results, runs = cached_fits(monkeypatch, tmp_path, ["xdut a b cell", "xdut a b other"])
-    assert len(runs) == 2
-    assert {result.data["made_in"] for result in results[:2]} != {result.data["made_in"] for result in results[2:]}
+    models = [".temp 27", ".include cells.spice"]
+    for bench in ("model", "loop"):
+        model_bench.fit(tmp_path / bench / "fit", models, "tt", 1.8, 27.0)
+    assert runs == [tmp_path / "model" / "fit", tmp_path / "loop" / "fit"]
+    assert (tmp_path / "loop" / "fit" / "fit.json").read_text() == '{"made_in": "loop"}'
