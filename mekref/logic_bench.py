@@ -34,7 +34,7 @@ CASES = [
     ("start_low", {"flag_delays_fs": EDGE_DELAYS_FS}),
     ("drift", {"start_temp": -40.0, "stop_temp": 125.0, "sweep_cycles": 3000}),
     ("registers", {}),
-    ("trim", {}),
+    ("trim", {"inside_range": True}),
     ("trim_sweep", {"codes": [10.9, 60.9, 115.9], "index": 0}),
     ("trim_sweep", {"codes": [10.9, 60.9, 115.9], "index": 1}),
     ("trim_sweep", {"codes": [10.9, 60.9, 115.9], "index": 2}),
@@ -51,7 +51,7 @@ def label(case, options, corner):
     for key, value in options.items():
         if key == "flag_delays_fs":
             shown.append(f"flags_late_ns={min(value) / 1e6:g}-{max(value) / 1e6:g}")
-        elif key not in ("codes", "sweep_cycles", "start_temp", "stop_temp"):
+        elif key not in ("codes", "sweep_cycles", "start_temp", "stop_temp", "inside_range"):
             shown.append(f"{key}={value}")
     return f"{case}[{','.join(shown)}]@{corner}" if shown else f"{case}@{corner}"
 

@@ -19,6 +19,7 @@ LOCK_SAMPLES = 32
 LOSE_SAMPLES = 4
 LOCK_ERROR = 0.002
 TRIM_ERROR = 0.005
+TRIM_CODES = (8, 120)
 EDGE_FS = 1000
 
 # register map of mekref_registers
@@ -365,6 +366,8 @@ async def trim(dut):
     bench = Bench(dut)
     bench.loop.temp = bench.options.get("temp", 27.0)
     bench.loop.vdd = bench.options.get("vdd", 1.8)
+    if bench.options.get("inside_range"):
+        inside_range(bench)
     ref_hz = bench.options.get("ref_hz", REF_HZ)
     bench.start_reference(ref_hz)
     await bench.reset()
@@ -623,6 +626,18 @@ def factory(bench):
     return bench
 
 
+def inside_range(bench):
+    """Move a target that the fit puts beyond codes 8 to 120 onto the nearer of them.
+
+    The ss and ff fits stand at 125 C and -40 C, and their reference reaches 27 C through
+    the primary set's drift, so their natural target can sit past the end of the range."""
+    natural = bench.code_for()
+    kept = min(max(natural, TRIM_CODES[0]), TRIM_CODES[1])
+    if kept != natural:
+        bench.loop.rc_scale = bench.loop.balance_hz(kept) / TARGET_RING_HZ
+    return bench
+
+
 async def trim_at(bench, ref_hz=REF_HZ):
     bench.start_reference(ref_hz)
     await bench.reset()
@@ -677,7 +692,7 @@ async def trim_beyond(dut):
 
 @cocotb.test()
 async def ref_offset(dut):
-    bench = factory(Bench(dut))
+    bench = inside_range(factory(Bench(dut)))
     offset = bench.options.get("offset", 5e-4)
     ref_hz = REF_HZ * (1 + offset)
     nearest = bench.code_for(TARGET_RING_HZ * (1 + offset))
@@ -746,7 +761,13 @@ async def registers(dut):
     bench.check(status == (band << 4) | 1, f"status reads {status:#x} in manual lock")
 
     # a wrong band in manual entry loses lock and never steps
-    wrong = 3 if band < 2 else 0
+    wide_low, wide_high = bench.loop.thresholds(False)
+    outside = [other for other in range(4)
+               if not wide_low < bench.settled_vc(code, other) < wide_high]
+    if not bench.check(outside, f"every band holds code {code} inside the wide window"):
+        save({"manual_band": band, "code": code}, bench.failed)
+        return
+    wrong = max(outside, key=lambda other: abs(other - band))
     await bench.write(BAND, wrong)
     lost = await bench.until(lambda out, sample: not out["lock"], 200)
     await bench.until(lambda out, sample: False, 100)
