@@ -102,9 +102,9 @@ class Bench:
         dut.clk10.value = 1
 
         # the window latched at this edge what the model saw in the cycle before
-        # at a delay of zero the flags are written in the same time step as the edge and
-        # behind it, so a rising-edge flop that reads a flag sees the new value while a
-        # path through combinational logic may still hold the old one
+        # flags with no delay are written in the same time step as the edge and after it,
+        # where a rising-edge flop that reads them can take the new value while logic
+        # behind a combinational path still holds the old one
         if delay:
             await Timer(delay, "fs")
         for name, value in zip(("above", "below"), self.window):
@@ -120,6 +120,8 @@ class Bench:
                                 start=out["start"], narrow=out["narrow"], band=out["band"],
                                 code=out["trim"])
         self.window = (int(sample.above), int(sample.below))
+
+        # directed readings replace the model's
         if self.forced:
             self.window = self.forced.pop(0)
         self.flags.append(self.window)
