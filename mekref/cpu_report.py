@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w*cpu_s) = (\S+)\s*$", re.M)
-LOGIC = re.compile(r"^cpu seconds, this process and its simulations: (\S+)\s*$", re.M)
+LOGIC = re.compile(r"^cpu seconds, [^:\n]*: (\S+)\s*$", re.M)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 
 
