@@ -58,10 +58,11 @@ cw_vc vc 0 10f
 .control
 set num_threads=1
 
-* clk10 period, en time and run length, as in vclk, ven and .tran
+* clk10 period and en time, as in vclk and ven, and the run lengths, the corner's as in .tran
 let period = 100n
 let enable = 200n
-let tstop = 5u
+let corner_length = 5u
+let supply_length = 3.5u
 let runs = 0
 
 * the corner's own supply first (0), then the rest of 1.71, 1.8 and 1.89 v
@@ -77,8 +78,16 @@ foreach supply 0 1.71 1.8 1.89
       reset
     end
   end
+* the other supplies need only a settled ceff, and at tt their 3.5 us runs read
+* within 0.011% of 5 us runs, so only the corner's run, which measures start, is longer
   if skip eq 0
-    run
+    if level eq 0
+      let tstop = corner_length
+      run
+    else
+      let tstop = supply_length
+      tran 0.5n $&supply_length 0 0.2n
+    end
     linearize
     let points = length(time)
     let step = time[1] - time[0]
@@ -194,6 +203,7 @@ foreach supply 0 1.71 1.8 1.89
     end
     let supply_level = v(vdd)[points - 1]
     echo "supply $&supply_level V: icnv $&final_cnv A, vr $&vr_mean V, ceff $&ceff F"
+    rusage time
     destroy all
     let runs = runs + 1
   end
@@ -218,7 +228,6 @@ echo "converter_us = $&converter_us"
 echo "icnv_ua = $&icnv_ua"
 echo "ceff_pf = $&ceff_pf"
 echo "ceff_shift_pct = $&ceff_shift_pct"
-rusage time
 quit 0
 .endc
 .end
