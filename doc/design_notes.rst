@@ -860,6 +860,23 @@ Start at ff on the extraction (open)
    (the pair's drains and the mirror diode at -40 C) is where the next
    attempt starts.
 
+Bench length
+   The converter bench ran 5 us at each supply. Only the run at the
+   corner's supply measures the start, and the other two need only a
+   settled Ceff, so they now last 3.5 us. In ``signoff sim
+   signoff/converter.toml converter --corner tt`` the 3.5 us runs read Ceff
+   0.002% lower at 1.71 V and 0.011% lower at 1.89 V than the 5 us runs,
+   ceff_shift went from 0.186% to 0.177%, and start_us stayed at 0.5615 us.
+   The bench took 1197 s of CPU against 1348 s, with the cores shared (the
+   1.89 V run 278 s against 416 s).
+
+   A 0.5 ns step cap with KLU, in place of 0.2 ns and ngspice's own solver,
+   cut the bench to 625 s of CPU at tt but moved start_us from 0.562 to
+   0.439 us. The 1% band is crossed at a ringing peak of icnv whose
+   one-period mean reads 0.99% off the running current (1.45 to 1.55 us in
+   that run), so a change of 0.01% in the waveform moves the figure by about a
+   clk10 period. The step stays at 0.2 ns.
+
 comparator
 ----------
 
@@ -1100,6 +1117,25 @@ Cost
    lines. A maximum step of 1 or 2 ns in place of 0.5 ns saved only 27%
    and 36% at tt, -40 C, moved the balance by 0.009% and 0.021%, and let
    one-period kicks of 0.2% into the readings, so the step stays.
+
+Trim trials
+   The chosen code is not read a second time after the search. The first
+   supply reading settles from the code step and the supply step together.
+
+   A shorter search placed each trial on the line through the two readings
+   nearest the target, and read codes 64, 58 and 59 at tt where the binary
+   search reads eight. It found code 120 at ss, as the binary search does,
+   but kept code 59 at tt, where the binary search keeps 58. The target lies
+   almost halfway between them: code 58 read -0.255%, and code 59 read
+   +0.257% after the binary search's trials and +0.252% after the shorter
+   search's, a difference below the 1e-4 to which a reading settles. At
+   code 59 the -40 C run stopped 150 ns after its start with a time step too
+   small at the body node of the comparator's xmpdn, so the bench keeps the
+   logic's binary search.
+
+   KLU stopped the bench at the start of the 125 C run at tt with a
+   singular matrix at a node of the extracted non-overlap generator, so the
+   bench keeps ngspice's own solver.
 
 model
 -----
