@@ -1119,11 +1119,8 @@ Cost
    one-period kicks of 0.2% into the readings, so the step stays.
 
 Trim trials
-   The chosen code is not read a second time after the search. The first
-   supply reading settles from the code step and the supply step together.
-
-   A shorter search placed each trial on the line through the two readings
-   nearest the target, and read codes 64, 58 and 59 at tt where the binary
+   A search that placed each trial on the line through the two readings
+   nearest the target read codes 64, 58 and 59 at tt where the binary
    search reads eight. It found code 120 at ss, as the binary search does,
    but kept code 59 at tt, where the binary search keeps 58. The target lies
    almost halfway between them: code 58 read -0.255%, and code 59 read
@@ -1132,6 +1129,11 @@ Trim trials
    code 59 the -40 C run stopped 150 ns after its start with a time step too
    small at the body node of the comparator's xmpdn, so the bench keeps the
    logic's binary search.
+
+   Leaving out the second reading of the chosen code saved only 0.5 us of
+   the run at tt, because the first supply reading then settled from the
+   code step and the supply step together in 4.1 us, where it takes 2.5 us
+   after the second reading. The bench keeps that reading.
 
    KLU stopped the bench at the start of the 125 C run at tt with a
    singular matrix at a node of the extracted non-overlap generator, so the

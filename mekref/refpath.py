@@ -512,8 +512,7 @@ class Bench:
         for command in source_levels(vdd, self.frequency) + code_levels(vdd, self.code):
             self.session.command(command)
         self.vdd = vdd
-        # a code step just made still holds the readings back
-        self.since = max(self.since, self.session.vector("time")[-1])
+        self.since = self.session.vector("time")[-1]
 
     def read(self):
         reading = self._reading(self.since)
@@ -526,11 +525,7 @@ class Bench:
 
 
 def trim(bench):
-    """The logic's search at the bench's present conditions; the code and its reading.
-
-    The bench is left at the chosen code without a new reading, so the next
-    reading settles from the code step and any supply step together.
-    """
+    """The logic's search at the bench's present conditions; the code and its reading."""
     trials = {}
 
     def balance_of(code):
@@ -540,7 +535,9 @@ def trim(bench):
         return trials[code]["balance"]
 
     code = trim_search(balance_of)
-    bench.set_code(code)
+    if bench.code != code:
+        bench.set_code(code)
+        trials[code] = bench.read()
     return code, trials[code]
 
 
