@@ -78,8 +78,8 @@ foreach supply 0 1.71 1.8 1.89
       reset
     end
   end
-* the other supplies need only a settled ceff, and at tt their 3.5 us runs read
-* within 0.011% of 5 us runs, so only the corner's run, which measures start, is longer
+* the other supplies need only a settled ceff, and at tt and ff their 3.5 us runs read
+* within 0.016% of 5 us runs, so only the corner's run, which measures start, is longer
   if skip eq 0
     if level eq 0
       let tstop = corner_length
