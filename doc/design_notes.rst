@@ -872,8 +872,8 @@ Bench length
    last, a run of the former deck in plain ngspice (1479 s of CPU) read
    ceff_shift 0.164%, and its 1 us windows ending at 3.5 us read Ceff
    0.016% high at 1.71 V and 0.005% high at 1.8 V, which gives 0.149%.
-   Shorter runs gain little more, because at ff and 1.71 V the window
-   still drifts by 0.011% between 4 and 5 us.
+   A 4 us run would read little closer, because at ff and 1.71 V the
+   window still drifts by 0.011% between 4 and 5 us.
 
    A 0.5 ns step cap with KLU, in place of 0.2 ns and ngspice's own solver,
    cut the bench to 625 s of CPU at tt but moved start_us from 0.562 to
