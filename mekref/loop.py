@@ -4,6 +4,7 @@ Run by signoff as the command of benches model and loop, once per corner.
 """
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -24,30 +25,38 @@ TARGET = 320e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 OUTPUT_TARGET = 160e6
-CYCLE = 100e-9
 SETTLED = 0.002
 HOLD_PERIODS = 10
 
-# preset planned on the model, with room for its error
-LEAST_OFFSET = 0.13
-LEAST_PARK_OFFSET = 0.11
-MOST_OFFSET = 0.30
+# preset planned on the model: the offset leaves room for the first
+# sample and for the model's ring error, and the transistor ring must land
+# between the two limits
+PRESET_OFFSET = 0.13
+LEAST_OFFSET = 0.12
+MOST_OFFSET = 0.15
 LEAST_MARGIN = 0.02
-DETOUR_LIMIT = 8
 PLAN_CYCLES = 80
 SETTLE_MARGIN = 1.2
 
-# register map of the logic
-CONTROL, CODE, BAND = 0, 1, 2
-ENABLE, MANUAL = 0x01, 0x02
+# the logic leaves reset on its second clk10 edge and then counts
 START_CYCLES = 20
-START_BAND = 1
+RELEASE_CYCLES = 2
 LOCK_SAMPLES = 32
-# clk10 edges from the run's start to enable: the logic's reset release
-# takes two and enable is written on the third
-WRITE_CYCLES = 3
-WRITE_LIMIT = 64
 LOGIC_DELAY = 5e-9
+# the bridges start low and take the logic's reset levels after its 300 ps
+# delay and their 100 ps edge, so the first nanosecond of the run is not read
+BRIDGE_START = 1e-9
+
+# presets: t = 0 of the loop run sits this share of a clk10 cycle before a
+# rising edge, in the low half, where the converter's Cs is empty
+LEAD = 0.3
+OSCILLATOR_CYCLES = 2.2
+OSCILLATOR_LEAD = 40e-9
+ENABLE_AT = 100e-9
+FREE_CYCLES = 16
+REFERENCE_STEP = 0.2e-9
+WINDOW = 2e-9
+CONVERTER_CYCLES = 3
 
 # block inputs that the logic drives, and the d_cosim output vector,
 # most significant bit first as the wrapper packs it
@@ -55,8 +64,21 @@ CONTROLS = ["en", "park", "parklow", "start", "narrow", "band0", "band1"] + [
     f"trim{bit}" for bit in range(7)]
 LOGIC_OUTPUTS = (["cal_error", "lock"] + [f"trim{bit}" for bit in range(6, -1, -1)]
                  + ["band1", "band0", "narrow", "start", "parklow", "park", "en"])
+# the converter's output current, read in the comparator's icnv cascode,
+# which carries all of it
+ICNV = "@m.xdut.xcomparator.xmcv.msky130_fd_pr__nfet_01v8[id]"
 SAVED = (["clk_out", "clk10", "i_vdd", "vc", "en", "park", "parklow", "start",
-          "narrow", "band0", "band1"] + [f"trim{bit}" for bit in range(7)] + ["lock"])
+          "narrow", "band0", "band1"] + [f"trim{bit}" for bit in range(7)] + ["lock", "icnv"])
+SAVED_VECTORS = (["v(clk_out)", "v(clk10)", "i(vdd)", "v(xdut.vc)"]
+                 + [f"v({name})" for name in SAVED[4:-2]] + ["v(lock_drive)", ICNV])
+
+# nodes of the presets carried into the loop run, by the instance or net
+# they belong to in the preset decks
+REFERENCE_BLOCKS = ("xbias", "xconverter", "xnonoverlap")
+REFERENCE_NETS = ("vr", "iref", "icnv", "ph1", "ph1b", "ph2", "ph2b", "sample")
+OSCILLATOR_BLOCKS = ("xring", "xdiv2", "xdiv16", "xbuffer")
+OSCILLATOR_NETS = ("ring_out", "clk160", "clk160b")
+OSCILLATOR_PORTS = ("clk10", "clk_out")
 
 
 def log(message):
@@ -103,44 +125,6 @@ def model_lines(corner, header, netlist):
     return lines
 
 
-def tuning_run(folder, models, band, vdd):
-    """Ring with its div2 load, vc in steps over the wide window."""
-    fractions = [0.30, 0.40, 0.50, 0.60, 0.70]
-    dwell = 40e-9
-    steps = " ".join(
-        f"{index * dwell + 0.1e-9:.4g} {fraction * vdd:.4f} "
-        f"{(index + 1) * dwell:.4g} {fraction * vdd:.4f}"
-        for index, fraction in enumerate(fractions))
-    deck = "\n".join([
-        f"* ring tuning for band {band}",
-        *models,
-        "vdd vdd 0 {vdd}",
-        f"vvc vc 0 pwl(0 {fractions[0] * vdd:.4f} {steps})",
-        f"vband0 band0 0 {vdd if band & 1 else 0}",
-        f"vband1 band1 0 {vdd if band >> 1 else 0}",
-        "xring vdd 0 vc band0 band1 ring_out ring",
-        "xdiv2 vdd 0 ring_out clk160 clk160b div2",
-        "cload1 clk160 0 5f",
-        "cload2 clk160b 0 5f",
-        f".tran 20p {len(fractions) * dwell:.4g} 0 20p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        f"wrdata tuning{band}.dat v(ring_out)",
-        "quit",
-        ".endc",
-        ".end",
-    ])
-    run_ngspice(deck, folder, f"tuning{band}")
-    wave = edges.read_wrdata(folder / f"tuning{band}.dat", ["ring_out"])
-    rising = edges.crossings(wave["time"], wave["ring_out"], vdd / 2)
-    result = []
-    for index, fraction in enumerate(fractions):
-        inside = edges.window(rising, index * dwell + 10e-9, (index + 1) * dwell)
-        result.append((fraction * vdd, edges.frequency(inside, least=3)))
-    return result
-
-
 def balance_margin(loop, vc, band):
     """Distance of a balance vc inside the window that the lock count
     takes, with the end bands' wide side."""
@@ -151,59 +135,37 @@ def balance_margin(loop, vc, band):
     return min(vc - low, high - vc)
 
 
-def entry_run(params, code, band, detour, cycles, after=0, started=False):
-    """Model of the bench's sequence: the start count from rest, that many
-    cycles of manual entry in the detour band, then after cycles in band.
-
-    Returns the entry frequency, whether every control voltage from the
-    end of the count to the entry stayed inside the lock window of its
-    band, and the samples after the entry. With started, the converter
-    runs at its full current from the start.
-    """
+def preset_run(params, code, band, vc, cycles):
+    """The model from a preset vc in its running state, cycles long."""
     from mekref.model import Loop
 
-    loop = Loop(params)
-    if started:
-        loop.readiness = 1.0
-    for _ in range(WRITE_CYCLES):
-        loop.step(en=0, band=START_BAND, code=code)
-    for _ in range(START_CYCLES):
-        loop.step(en=1, park=1, start=1, band=START_BAND, code=code)
-    inside = True
-    for _ in range(cycles):
-        sample = loop.step(en=1, band=detour, code=code)
-        inside = inside and balance_margin(loop, sample.vc, detour) > 0
-    inside = inside and balance_margin(loop, loop.vc, band) > 0
-    entry_hz = loop.ring_hz(loop.vc, band)
-    samples = [loop.step(en=1, band=band, code=code) for _ in range(after)]
-    return entry_hz, inside, samples
+    model = Loop(params)
+    model.preset(vc, band)
+    return [model.step(band=band, code=code) for _ in range(cycles)]
 
 
-def run_after_entry(cycles, settle):
-    """Run time from manual entry to a settled hold window and lock.
-
-    The lock count runs from manual entry, through the detour, so the
-    hold window must clear the detour and the settling, with a margin on
-    the model's settling time.
-    """
-    settled = (cycles + HOLD_PERIODS + 1) * CYCLE + SETTLE_MARGIN * settle
-    return max(settled, LOCK_SAMPLES * CYCLE)
+def lock_index(samples, loop, band):
+    """Clk10 edge at which the logic asserts lock: the count starts after
+    the reset release and after the last sample outside the lock window."""
+    outside = [index for index, sample in enumerate(samples)
+               if balance_margin(loop, sample.vc, band) <= 0]
+    first = max(RELEASE_CYCLES, outside[-1] + 1 if outside else 0)
+    return first + LOCK_SAMPLES
 
 
-def plan_entry(params, code):
-    """Manual band, detour band and detour length for the transistor run.
+def run_length(settle, lock_time, cycle):
+    """Run time from the first clk10 edge that covers lock and a settled
+    hold window, with a margin on the model's settling time."""
+    return max(lock_time, (HOLD_PERIODS + 1) * cycle + SETTLE_MARGIN * settle)
 
-    The loop leaves the start count at the park level. Where that is too
-    near the balance, a few cycles of manual entry in another band pull vc
-    away first, so the preset is set by the loop itself and no source
-    touches vc. The model is run twice, with the converter as fitted and
-    with it fully started, because its start is the least certain part
-    of the model over those cycles. A plan must give the same sign and
-    enough offset in both, and keep vc inside the lock window, so that the
-    lock count runs from manual entry. With no detour the offset rests on
-    the ring curve and the balance alone, so a smaller margin is asked.
-    Of those, the plan with the shortest run is taken, then the one with
-    the balance deepest inside.
+
+def plan_preset(params, code):
+    """Band, side and vc of the preset, taken on the model.
+
+    Every band whose balance lies inside the lock window is tried with vc
+    PRESET_OFFSET below and above the balance frequency, both inside the
+    window. The plan with the shortest run is taken, then the one with the
+    balance deepest inside.
     """
     from mekref.model import Loop
 
@@ -211,91 +173,255 @@ def plan_entry(params, code):
     plans = []
     for band in range(4):
         try:
-            vc = loop.balance_vc(code, band)
+            balance_vc = loop.balance_vc(code, band)
         except ValueError:
             log(f"band {band}: no balance for code {code}")
             continue
-        balance = loop.ring_hz(vc, band)
-        margin = balance_margin(loop, vc, band)
-        log(f"band {band}: balance {balance / 1e6:.1f} MHz at {vc:.3f} V, "
+        balance = loop.ring_hz(balance_vc, band)
+        margin = balance_margin(loop, balance_vc, band)
+        log(f"band {band}: balance {balance / 1e6:.1f} MHz at {balance_vc:.3f} V, "
             f"{1e3 * margin:.0f} mV inside the lock window (model)")
         if margin < LEAST_MARGIN:
             continue
-        for cycles in range(DETOUR_LIMIT + 1):
-            for detour in [band] if cycles == 0 else [b for b in range(4) if b != band]:
-                fitted_hz, fitted_inside, samples = entry_run(
-                    params, code, band, detour, cycles, after=PLAN_CYCLES)
-                started_hz, started_inside, _ = entry_run(
-                    params, code, band, detour, cycles, started=True)
-                offsets = (fitted_hz / balance - 1, started_hz / balance - 1)
-                least = LEAST_OFFSET if cycles else LEAST_PARK_OFFSET
-                if not (fitted_inside and started_inside
-                        and offsets[0] * offsets[1] > 0
-                        and least <= min(map(abs, offsets))
-                        and max(map(abs, offsets)) <= MOST_OFFSET):
-                    continue
-                settle = settle_time([sample.f_ring for sample in samples],
-                                     [sample.period for sample in samples])
-                plans.append((run_after_entry(cycles, settle), -margin, cycles,
-                              band, detour, offsets, settle))
+        for side in (-1, 1):
+            try:
+                vc = vc_for(loop, band, balance * (1 + side * PRESET_OFFSET))
+            except ValueError:
+                continue
+            if balance_margin(loop, vc, band) <= 0:
+                continue
+            samples = preset_run(params, code, band, vc, PLAN_CYCLES)
+            periods = [sample.period for sample in samples]
+            settle = settle_time([sample.f_ring for sample in samples], periods)
+            lock = lock_index(samples, loop, band)
+            lock_time = sum(periods[:lock])
+            plans.append((run_length(settle, lock_time, periods[-1]), -margin, band, side,
+                          vc, balance, settle, lock, lock_time))
     if not plans:
-        raise RuntimeError(f"no band and detour give code {code} a preset "
-                           f"{100 * LEAST_PARK_OFFSET:.0f}% to {100 * MOST_OFFSET:.0f}% off "
-                           "inside the lock window")
-    length, _, cycles, band, detour, offsets, settle = min(plans)
-    log(f"preset: {cycles} cycles in band {detour}, then band {band} from "
-        f"{100 * offsets[0]:+.1f}% ({100 * offsets[1]:+.1f}% with the converter started), "
-        f"settling in {1e6 * settle:.2f} us, {1e6 * length:.2f} us from manual entry "
+        raise RuntimeError(f"no band gives code {code} a preset {100 * PRESET_OFFSET:.0f}% "
+                           "off inside the lock window")
+    length, _, band, side, vc, balance, settle, lock, lock_time = min(plans)
+    log(f"preset: band {band}, vc {vc:.4f} V, {100 * PRESET_OFFSET:.0f}% "
+        f"{'below' if side < 0 else 'above'} the lock point, settling in "
+        f"{1e6 * settle:.2f} us, lock at clk10 edge {lock}, {1e6 * length:.2f} us "
         "to the end (model)")
-    return band, detour, cycles, length
+    return {"band": band, "side": side, "vc": vc, "balance_hz": balance,
+            "length": length, "lock_time": lock_time}
 
 
-def register_writes(code, band, detour, cycles):
-    """Register port writes, one a clk10 cycle, None for an idle cycle.
-
-    Manual entry lands on the edge that ends the start count, so start and
-    park run their full count and the converter has started. Written any
-    earlier, it would end the start. The band then follows after the
-    detour's cycles.
-    """
-    writes = ([(CONTROL, ENABLE), (CODE, code), (BAND, detour if cycles else band)]
-              + [None] * (START_CYCLES - 3)
-              + [(CONTROL, ENABLE | MANUAL)])
-    if cycles:
-        writes += [None] * (cycles - 1) + [(BAND, band)]
-    return writes
-
-
-def write_hex(writes, path):
-    if len(writes) > WRITE_LIMIT:
-        raise ValueError(f"{len(writes)} register writes, the wrapper takes {WRITE_LIMIT}")
-    lines = []
-    for write in writes + [None] * (WRITE_LIMIT - len(writes)):
-        if write is None:
-            lines.append("000")
-            continue
-        address, data = write
-        if not (0 <= address < 8 and 0 <= data < 256):
-            raise ValueError(f"register write {write} is out of range")
-        lines.append(f"{0x800 | address << 8 | data:03x}")
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def build_logic(folder):
+def build_logic(folder, code, band):
     from mekref import rtl
 
     target = folder / "logic.vvp"
     result = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(target), str(WRAPPER),
-         *map(str, rtl.sources())],
+        ["iverilog", "-g2012", f"-Pmekref_cosim.CODE={code}", f"-Pmekref_cosim.BAND={band}",
+         "-o", str(target), str(WRAPPER), *map(str, rtl.sources())],
         cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "logic_build.log").write_text(result.stdout)
-    if result.returncode != 0 or not target.is_file():
-        raise RuntimeError(f"Icarus could not build the logic, see {folder / 'logic_build.log'}")
+    if result.returncode != 0 or not target.is_file() or result.stdout.strip():
+        raise RuntimeError(f"Icarus could not build the logic cleanly, see "
+                           f"{folder / 'logic_build.log'}")
     return target
 
 
-def loop_deck(models, logic, vdd, stop, hold, ring_node):
+def read_raw(path):
+    """Names and values of an ngspice ASCII raw file, one row a time point."""
+    text = Path(path).read_text()
+    head, marker, body = text.partition("Values:")
+    if not marker:
+        raise edges.MeasurementError(f"{path} holds no values")
+    lines = head.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+    except (StopIteration, ValueError) as error:
+        raise edges.MeasurementError(f"{path} has no variable list") from error
+    names = [lines[start + index].split()[1] for index in range(count)]
+    numbers = np.array(body.split(), dtype=float)
+    if numbers.size == 0 or numbers.size % (count + 1):
+        raise edges.MeasurementError(f"{path} holds {numbers.size} numbers for {count} variables")
+    values = numbers.reshape(-1, count + 1)[:, 1:]
+    if names[0] != "time" or values.shape[0] < 2:
+        raise edges.MeasurementError(f"{path} is not a transient of two points or more")
+    return names, values
+
+
+def snapshot(names, values, moment, blocks, nets, ports):
+    """Node voltages at moment, renamed for the loop deck: blocks and nets
+    move inside xdut, ports keep their names. Model-internal nodes are left
+    to the operating point."""
+    time = values[:, 0]
+    if not time[0] <= moment <= time[-1]:
+        raise edges.MeasurementError(f"{moment:.4g} s is outside the saved span")
+    found = {}
+    for index, name in enumerate(names):
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node.split(".", 1)[0] in blocks and "." in node or node in nets:
+            found[f"xdut.{node}"] = float(np.interp(moment, time, values[:, index]))
+        elif node in ports:
+            found[node] = float(np.interp(moment, time, values[:, index]))
+    return found
+
+
+def oscillator_deck(models, vdd, vc, band, ring_node, period):
+    # room for the model's ring error on the expected clk10 period
+    stop = OSCILLATOR_LEAD + 1.15 * OSCILLATOR_CYCLES * period
+    step = 1 / (TARGET * 50)
+    return "\n".join([
+        "* mekref oscillator at the preset vc",
+        *models,
+        "vdd vdd 0 {vdd}",
+        f"vvc vc 0 {vc:.6g}",
+        f"vband0 band0 0 {vdd if band & 1 else 0}",
+        f"vband1 band1 0 {vdd if band >> 1 else 0}",
+        f"vnarrow narrow 0 {vdd}",
+        "xring vdd 0 vc band0 band1 ring_out ring",
+        "xdiv2 vdd 0 ring_out clk160 clk160b div2",
+        "xdiv16 vdd 0 clk160b clk10 div16",
+        "xbuffer vdd 0 clk160 clk_out buffer",
+        "xnonoverlap vdd 0 clk10 ph1 ph1b ph2 ph2b sample nonoverlap",
+        "xwindow vdd 0 clk10 narrow vc above below window",
+        "cpin clk_out 0 200f",
+        "cw_ring_out ring_out 0 3f",
+        "cw_clk160 clk160 0 5f",
+        "cw_clk160b clk160b 0 3f",
+        "cw_clk10 clk10 0 15f",
+        *(f"cw_{name} {name} 0 4f" for name in ("ph1", "ph1b", "ph2", "ph2b", "above", "below")),
+        "cw_sample sample 0 6f",
+        f".ic v(xring.{ring_node})=0",
+        ".options klu",
+        ".save all",
+        f".tran {step:.4g} {stop:.4g} {OSCILLATOR_LEAD:.4g} {step:.4g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set filetype=ascii",
+        "write oscillator.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+def clock_times(names, values, vdd):
+    time = values[:, 0]
+    clock = values[:, names.index("v(clk10)")]
+    return (edges.crossings(time, clock, vdd / 2), edges.crossings(time, clock, vdd / 2, "fall"))
+
+
+def oscillator_preset(folder, models, vdd, vc, band, ring_node, expected):
+    """The ring and dividers at a fixed vc: clk10's period and high time,
+    and every node LEAD of a period before a rising edge of clk10."""
+    run_ngspice(oscillator_deck(models, vdd, vc, band, ring_node, expected), folder,
+                "oscillator")
+    names, values = read_raw(folder / "oscillator.raw")
+    (folder / "oscillator.raw").unlink()
+    rising, falling = clock_times(names, values, vdd)
+    if rising.size < 2:
+        raise edges.MeasurementError("the oscillator run holds fewer than two clk10 edges")
+    period = rising[-1] - rising[-2]
+    highs = falling[(falling > rising[-2]) & (falling < rising[-1])]
+    if highs.size != 1:
+        raise edges.MeasurementError("clk10 does not fall once within its last period")
+    moment = rising[-1] - LEAD * period
+    nodes = snapshot(names, values, moment, OSCILLATOR_BLOCKS, OSCILLATOR_NETS,
+                     OSCILLATOR_PORTS)
+    return period, highs[0] - rising[-2], nodes
+
+
+def trim_sources(code, vdd):
+    lines = []
+    for bit in range(7):
+        lines += [f"vtrim{bit} trim{bit}_drive 0 {vdd if (code >> bit) & 1 else 0}",
+                  f"rtrim{bit} trim{bit}_drive trim{bit} 1k",
+                  f"cw_trim{bit} trim{bit} 0 5f"]
+    return lines
+
+
+def reference_deck(models, vdd, code, period, high, stop, begin):
+    """Bias, converter and comparator from power-up on an ideal clk10 of the
+    oscillator's period and high time, through the start count and on."""
+    count = START_CYCLES * period
+    return "\n".join([
+        "* mekref reference path on an ideal clk10",
+        *models,
+        "vdd vdd 0 {vdd}",
+        f"vclk clk_drive 0 pulse(0 {vdd:.4g} 0 100p 100p {high - 100e-12:.6g} {period:.6g})",
+        "rclk clk_drive clk10 50",
+        "cw_clk10 clk10 0 15f",
+        f"ven en_drive 0 pulse(0 {vdd:.4g} {ENABLE_AT:.4g} 100p 100p 1 2)",
+        "ren en_drive en 1k",
+        "cw_en en 0 10f",
+        f"vstart start_drive 0 pulse(0 {vdd:.4g} {ENABLE_AT:.4g} 100p 100p {count:.6g} 1)",
+        "rstart start_drive start 1k",
+        "cw_start start 0 6f",
+        # parked, so cc rests mid-window while the converter runs into its diode
+        f"vpark park 0 {vdd:.4g}",
+        "vparklow parklow 0 0",
+        *trim_sources(code, vdd),
+        "xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vr iref bias",
+        "xnonoverlap vdd 0 clk10 ph1 ph1b ph2 ph2b sample nonoverlap",
+        "xconverter vdd 0 vr ph1 ph1b ph2 ph2b start icnv converter",
+        "vmeter icnv icnv_load 0",
+        "xcomparator vdd 0 en park parklow sample iref icnv_load vc comparator",
+        "cw_vr vr 0 5f",
+        "cw_iref iref 0 8f",
+        "cw_icnv icnv 0 8f",
+        "cw_vc vc 0 10f",
+        *(f"cw_{name} {name} 0 4f" for name in ("ph1", "ph1b", "ph2", "ph2b")),
+        "cw_sample sample 0 6f",
+        kit.converter_power_up("xconverter", f"{vdd:.4g}"),
+        ".options klu",
+        ".save all",
+        f".tran {REFERENCE_STEP:.4g} {stop:.6g} {begin:.6g} {REFERENCE_STEP:.4g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set filetype=ascii",
+        "write reference.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+def reference_preset(folder, models, vdd, code, period, high):
+    """The reference path's nodes LEAD of a period before a clk10 rising
+    edge, FREE_CYCLES after the start count, and the converter's running
+    current over the cycle before."""
+    edge = math.ceil((ENABLE_AT + (START_CYCLES + FREE_CYCLES) * period) / period) * period
+    begin = edge - period - WINDOW
+    deck = reference_deck(models, vdd, code, period, high, edge + WINDOW, begin)
+    run_ngspice(deck, folder, "reference")
+    names, values = read_raw(folder / "reference.raw")
+    (folder / "reference.raw").unlink()
+    rising, _ = clock_times(names, values, vdd)
+    if rising.size != 2:
+        raise edges.MeasurementError(
+            f"the reference run's window holds {rising.size} clk10 rising edges, not two")
+    time = values[:, 0]
+    charge = cycle_charges(time, values[:, names.index("i(vmeter)")], rising)[0]
+    nodes = snapshot(names, values, rising[1] - LEAD * period, REFERENCE_BLOCKS,
+                     REFERENCE_NETS, ())
+    return nodes, charge / (rising[1] - rising[0])
+
+
+def initial_lines(nodes, vdd, vc, code, band):
+    """.ic lines of the loop run: the presets' nodes, cc and vc, and the
+    levels that the logic drives out of reset."""
+    levels = {"en": vdd, "park": 0.0, "parklow": 0.0, "start": 0.0, "narrow": vdd,
+              "band0": vdd * (band & 1), "band1": vdd * (band >> 1)}
+    levels.update({f"trim{bit}": vdd * ((code >> bit) & 1) for bit in range(7)})
+    values = dict(nodes)
+    values["xdut.vc"] = values["xdut.xcomparator.cc"] = vc
+    for name, level in levels.items():
+        values[name] = values[f"{name}_drive"] = level
+    return [f".ic v({node})={value:.9g}" for node, value in sorted(values.items())]
+
+
+def loop_deck(models, logic, vdd, stop, hold):
     step = 1 / (TARGET * 50)
     drives = [f"{name}_drive" for name in CONTROLS] + ["lock_drive"]
     digital = {name: f"{name}_d" for name in LOGIC_OUTPUTS}
@@ -324,16 +450,14 @@ def loop_deck(models, logic, vdd, stop, hold, ring_node):
         f".model drive dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={threshold:.4g} "
         "t_rise=100p t_fall=100p)",
         "",
-        # the ring's operating point is balanced on a threshold, so one node
-        # is pulled down to start it; the converter starts as the model's fit does
-        f".ic v({ring_node})=0",
-        kit.converter_power_up("xdut.xconverter", f"{vdd:.4g}"),
+        # the presets hold every node of the reference path and the oscillator
+        # at one phase of clk10, so the run starts running
+        ".include preset.ic",
         # no device bypass: it drops part of the gate charge that the
         # starving devices return each ring cycle, and that charge piled up
         # on the held vc as a creep of 3 mV a converter period
         ".options klu",
-        ".save v(clk_out) v(clk10) i(vdd) v(xdut.vc) "
-        + " ".join(f"v({name})" for name in SAVED[4:-1]) + " v(lock_drive)",
+        ".save " + " ".join(SAVED_VECTORS),
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
         "set num_threads=1",
@@ -352,8 +476,7 @@ def loop_deck(models, logic, vdd, stop, hold, ring_node):
         "  stop when time > finish",
         "  resume",
         "end",
-        "wrdata loop.dat v(clk_out) v(clk10) i(vdd) v(xdut.vc) "
-        + " ".join(f"v({name})" for name in SAVED[4:-1]) + " v(lock_drive)",
+        "wrdata loop.dat " + " ".join(SAVED_VECTORS),
         "quit",
         ".endc",
         ".end",
@@ -365,56 +488,32 @@ def level_edges(time, value, vdd, edge):
 
 
 def entry_time(wave, vdd, band, code):
-    """Clk10 edge from which the loop settles in the manual band.
-
-    Start and park must fall together, once, after one rise, at a clk10
-    edge (the end of the start count). From there the code must be the
-    manual entry's, and the band must change at most once more, at a
-    clk10 edge, to the manual band, and keep it.
-    """
+    """Start of the settling: the run's own start, where the logic must
+    already hold manual entry (en high, no start or park, the manual band
+    and code) and keep it to the end."""
     time = wave["time"]
-    found = {}
-    for name in ("start", "park"):
-        rises = level_edges(time, wave[name], vdd, "rise")
-        falls = level_edges(time, wave[name], vdd, "fall")
-        if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+    read = time >= time[0] + BRIDGE_START
+
+    def held(name, level):
+        return np.all((wave[name][read] > vdd / 2) == level)
+
+    for name, level in (("en", True), ("park", False), ("parklow", False), ("start", False)):
+        if not held(name, level):
             raise edges.MeasurementError(
-                f"{name} rose {rises.size} and fell {falls.size} times, "
-                "expected one start count")
-        found[name] = (rises[0], falls[0])
-    (start_rise, start_fall), (park_rise, park_fall) = found["start"], found["park"]
-    if abs(start_fall - park_fall) > 1e-9 or abs(start_rise - park_rise) > 1e-9:
-        raise edges.MeasurementError("start and park are not held together")
-    marks = level_edges(time, wave["clk10"], vdd, "rise")
-
-    def edge_before(moment, what):
-        earlier = marks[marks <= moment]
-        if earlier.size == 0 or moment - earlier[-1] > LOGIC_DELAY:
-            raise edges.MeasurementError(f"{what} does not follow a clk10 edge")
-        return earlier[-1]
-
-    count_end = edge_before(start_fall, "the end of the start count")
-    after = time > start_fall + LOGIC_DELAY
+                f"{name} is not held {'high' if level else 'low'} from the start")
     for bit in range(7):
-        level = wave[f"trim{bit}"][after] > vdd / 2
-        if level.size == 0 or np.any(level != bool((code >> bit) & 1)):
-            raise edges.MeasurementError(
-                f"trim{bit} does not hold the manual code from the end of the start count")
-
-    changes = np.concatenate([
-        level_edges(time[after], wave[name][after], vdd, edge)
-        for name in ("band0", "band1") for edge in ("rise", "fall")])
-    entry = count_end
-    if changes.size:
-        if changes.max() - changes.min() > LOGIC_DELAY:
-            raise edges.MeasurementError("the band changes more than once after the start count")
-        entry = edge_before(changes.min(), "the band change")
-    settled = time > entry + LOGIC_DELAY
+        if not held(f"trim{bit}", bool((code >> bit) & 1)):
+            raise edges.MeasurementError(f"trim{bit} does not hold the manual code")
     for bit, name in ((1, "band0"), (2, "band1")):
-        level = wave[name][settled] > vdd / 2
-        if level.size == 0 or np.any(level != bool(band & bit)):
-            raise edges.MeasurementError(f"{name} does not hold the manual band to the end")
-    return entry
+        if not held(name, bool(band & bit)):
+            raise edges.MeasurementError(f"{name} does not hold the manual band")
+    return time[0]
+
+
+def cycle_charges(time, current, marks):
+    """Charge of a current over each interval between two marks."""
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return np.diff(np.interp(marks, time, area))
 
 
 def measure(wave, vdd, stop, band, code):
@@ -451,6 +550,7 @@ def measure(wave, vdd, stop, band, code):
     # a supply that takes power back is a run gone wrong, not a low figure
     if not power_mw > 0:
         raise edges.MeasurementError(f"the supply delivers {power_mw:.4g} mW")
+
     hold_rising = edges.window(rising, hold_start, hold_stop)
     hold_falling = edges.window(falling, hold_start, hold_stop)
     figures = {
@@ -465,6 +565,30 @@ def measure(wave, vdd, stop, band, code):
         "trim_error_pct": 100 * abs(final / OUTPUT_TARGET - 1),
     }
     return figures, marks, per_period
+
+
+def converter_start(time, icnv, marks, running):
+    """The converter's current over the first clk10 cycle against its running
+    current in the reference preset, in percent, and a log line with the
+    first cycles' charges against the hold window's.
+
+    Its current follows the clock only through its filter, so the first
+    cycle, which still runs near the preset frequency, must carry the
+    preset's current. The charges of the next cycles move with the period.
+    """
+    charges = cycle_charges(time, icnv, marks)
+    if charges.size < HOLD_PERIODS + CONVERTER_CYCLES:
+        raise edges.MeasurementError(f"{charges.size} converter cycles, too few to compare")
+    settled = charges[-HOLD_PERIODS:].mean()
+    first = charges[0] / (marks[1] - marks[0])
+    if not (settled > 0 and running > 0 and first > 0):
+        raise edges.MeasurementError("the converter draws no current")
+    error = 100 * (first / running - 1)
+    line = (f"converter: {1e6 * first:.4f} uA over the first clk10 cycle against "
+            f"{1e6 * running:.4f} uA running in the preset ({error:+.2f}%); charge a cycle "
+            + ", ".join(f"{1e12 * charge:.4f}" for charge in charges[:CONVERTER_CYCLES])
+            + f" pC in the first cycles, {1e12 * settled:.4f} pC in the hold window")
+    return abs(error), line
 
 
 def controls_by_cycle(wave, vdd, marks):
@@ -526,22 +650,22 @@ def vc_for(loop, band, frequency):
     return 0.5 * (low + high)
 
 
-def model_settling(params, cycles, entry, code, start_hz, count):
-    """Settling time of the model over count cycles from the entry, with
-    the logic's outputs replayed cycle by cycle from rest and the start
-    frequency set to the transistors' own, so that both are measured alike.
+def model_settling(params, cycles, code, start_hz, count):
+    """Settling time of the model over count cycles, from the state that
+    the transistors start in: bias and converter running, cc and vc at the
+    vc of the transistors' first measured period, and the logic's outputs
+    replayed cycle by cycle. Both sides then take settle_time alike.
     """
     from mekref.model import Loop
 
-    if not 0 <= entry < len(cycles):
-        raise edges.MeasurementError(f"entry cycle {entry} is outside the run")
+    if not cycles:
+        raise edges.MeasurementError("no clk10 cycle to replay")
     loop = Loop(params)
-    for state in cycles[:entry]:
-        loop.step(code=code, **state)
-    loop.cc = loop.vc = vc_for(loop, cycles[entry]["band"], start_hz)
+    band = cycles[0]["band"]
+    loop.preset(vc_for(loop, band, start_hz), band)
 
     frequencies, periods = [], []
-    for index in range(entry, entry + count):
+    for index in range(count):
         sample = loop.step(code=code, **cycles[min(index, len(cycles) - 1)])
         frequencies.append(sample.f_ring)
         periods.append(sample.period)
@@ -624,8 +748,14 @@ def fits(folder, models, corner, vdd):
     return params, trimmed if trimmed is not None else params
 
 
+def ngspice_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def transistor_loop(folder, models, params, trim_params, corner, vdd, stop_us, ring_node):
     from mekref import rtl
+    from mekref.model import Loop, RING_PER_CYCLE
 
     # trim on the model at 27 C and 1.8 V, through the logic's own search
     params.save(folder / "params.json")
@@ -640,28 +770,74 @@ def transistor_loop(folder, models, params, trim_params, corner, vdd, stop_us, r
     log(f"trim on the model: code {code}, {trim['trim_error_pct']:.3f}% off, "
         f"cal_error {trim['cal_error']}")
 
-    band, detour, cycles, length = plan_entry(params, code)
-    hold = length - LOCK_SAMPLES * CYCLE + 2 * CYCLE
+    plan = plan_preset(params, code)
+    band, side, vc = plan["band"], plan["side"], plan["vc"]
+    balance = plan["balance_hz"]
+    cpu = 0.0
 
-    logic = build_logic(folder)
-    write_hex(register_writes(code, band, detour, cycles), folder / "register_writes.hex")
-    planned = (WRITE_CYCLES + 2 + START_CYCLES) * CYCLE + length
-    stop = stop_us * 1e-6 if stop_us else planned + 5 * CYCLE
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_ngspice(loop_deck(models, logic, vdd, stop, hold, ring_node), folder, "loop")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # oscillator at the preset vc; one correction by the model's slope
+    # where the transistor ring misses the offset
+    model = Loop(params)
+    target = balance * (1 + side * PRESET_OFFSET)
+    for attempt in range(2):
+        before = ngspice_cpu()
+        period, high, oscillator = oscillator_preset(
+            folder, models, vdd, vc, band, ring_node,
+            RING_PER_CYCLE / model.ring_hz(vc, band))
+        used = ngspice_cpu() - before
+        cpu += used
+        ring_hz = RING_PER_CYCLE / period
+        offset = ring_hz / balance - 1
+        log(f"oscillator at vc {vc:.4f} V: ring {ring_hz / 1e6:.2f} MHz, clk10 high "
+            f"{1e9 * high:.2f} of {1e9 * period:.2f} ns, {100 * offset:+.2f}% from the "
+            f"model's lock point ({used:.0f} s of CPU)")
+        if offset * side > 0 and LEAST_OFFSET <= abs(offset) <= MOST_OFFSET:
+            break
+        if attempt:
+            raise RuntimeError("the transistor ring misses the preset offset after a correction")
+        step = 1e-3 * vdd
+        slope = (model.ring_hz(vc + step, band) - model.ring_hz(vc - step, band)) / (2 * step)
+        vc += (target - ring_hz) / slope
+    if balance_margin(model, vc, band) <= 0:
+        raise RuntimeError(f"the preset vc {vc:.4f} V lies outside the lock window")
+
+    before = ngspice_cpu()
+    reference, running = reference_preset(folder, models, vdd, code, period, high)
+    used = ngspice_cpu() - before
+    cpu += used
+    nodes = {**reference, **oscillator}
+    (folder / "preset.ic").write_text(
+        "\n".join(initial_lines(nodes, vdd, vc, code, band)) + "\n")
+    log(f"preset: {len(reference)} nodes of the reference path after {START_CYCLES} start "
+        f"and {FREE_CYCLES} free cycles on an ideal clk10, {len(oscillator)} of the "
+        f"oscillator, cc and vc at {vc:.4f} V, t = 0 at {LEAD:g} of a clk10 cycle "
+        f"before a rising edge ({used:.0f} s of CPU)")
+
+    logic = build_logic(folder, code, band)
+    log(f"logic: leaves reset in manual entry with en high, code {code}, band {band} "
+        "(parameters of the d_cosim wrapper), no register writes")
+    hold = plan["length"] - plan["lock_time"] + 2 * period
+    stop = stop_us * 1e-6 if stop_us else LEAD * period + plan["length"] + 8 * period
+    before = ngspice_cpu()
+    run_ngspice(loop_deck(models, logic, vdd, stop, hold), folder, "loop")
+    cpu += ngspice_cpu() - before
+    report = (folder / "loop.log").read_text()
+    expected = f"mekref_cosim: manual entry from reset, code {code}, band {band}"
+    if expected not in report:
+        raise RuntimeError(f"loop.log does not show '{expected}'")
 
     wave = edges.read_wrdata(folder / "loop.dat", SAVED)
     figures, marks, per_period = measure(wave, vdd, stop, band, code)
     entry = marks[0]
+    figures["converter_start_pct"], line = converter_start(
+        wave["time"], wave["icnv"], marks, running)
+    log(line)
 
-    # model from the same band, code and start frequency
-    every = edges.crossings(wave["time"], wave["clk10"], vdd / 2)
-    states = controls_by_cycle(wave, vdd, every)
+    # model from the transistors' first measured period, in the same state
+    states = controls_by_cycle(wave, vdd, marks)
     start_hz = 2 * per_period[0]
     model_s, model_start, model_final = model_settling(
-        params, states, int(np.searchsorted(every, entry)), code, start_hz,
-        per_period.size)
+        params, states, code, start_hz, per_period.size)
     transistor_s = 1e-6 * figures["settle_us"]
     figures["agreement_pct"] = agreement_pct(model_s, transistor_s)
     log(f"settling from {start_hz / 1e6:.1f} MHz: transistors {1e6 * transistor_s:.3f} us, "
@@ -670,10 +846,9 @@ def transistor_loop(folder, models, params, trim_params, corner, vdd, stop_us, r
 
     figures["code"] = code
     figures["band"] = band
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime
-                        - before.ru_utime - before.ru_stime)
-    log(f"transistor loop: {figures['cpu_s']:.0f} s of CPU, "
-        f"ended at {1e6 * wave['time'][-1]:.3f} us, entry at {1e6 * entry:.3f} us")
+    figures["cpu_s"] = cpu
+    log(f"transistor loop: {cpu:.0f} s of CPU in the oscillator, reference and loop runs, "
+        f"ended at {1e6 * wave['time'][-1]:.3f} us, first clk10 edge at {1e6 * entry:.3f} us")
     plot(folder, marks, per_period, wave, entry,
          f"Mekref lock in band {band} from {figures['start_offset_pct']:.1f}% off, "
          f"transistors, {corner}")
@@ -689,8 +864,9 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stop-us", type=float,
                         help="bound of the transistor run, which ends soon after lock "
-                             "(default: the model's plan and half a microsecond)")
-    parser.add_argument("--ring-node", default="xdut.xring.n1")
+                             "(default: the model's plan and eight cycles)")
+    parser.add_argument("--ring-node", default="n1",
+                        help="ring node pulled down to start the oscillator run")
     args = parser.parse_args()
 
     if not args.corner or not args.dir:
@@ -709,9 +885,12 @@ def main():
     if args.stage == "model":
         figures = model_bench.run(folder, models, args.corner, vdd)
     else:
+        before = ngspice_cpu()
         params, trim = fits(folder, models, args.corner, vdd)
+        fit_cpu = ngspice_cpu() - before
         figures = transistor_loop(folder, models, params, trim, args.corner, vdd,
                                   args.stop_us, args.ring_node)
+        figures["fit_cpu_s"] = fit_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

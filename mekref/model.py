@@ -24,6 +24,9 @@ RING_DIP = 0.01
 BIAS_SETTLED = 0.002
 CONVERTER_SETTLED = 0.01
 
+# time since en of a loop preset in its running state, far past both starts
+RUNNING = 1e-3
+
 
 class ParamsError(ValueError):
     pass
@@ -273,6 +276,15 @@ class Loop:
     def thresholds(self, narrow):
         pair = self.params.narrow if narrow else self.params.wide
         return pair[0] * self.vdd, pair[1] * self.vdd
+
+    def preset(self, vc, band):
+        """Running state at a held vc: bias and converter started long ago,
+        and the converter owing what a steady clock at that vc leaves owed."""
+        self.since_enable = RUNNING
+        self.readiness = 1.0
+        kept, late_kept = self._filter(RING_PER_CYCLE / self.ring_hz(vc, band))
+        self.owed = self.dump * late_kept / (1 - kept)
+        self.cc = self.vc = vc
 
     # one clk10 cycle
 

@@ -8,56 +8,75 @@ BAND = 0
 CODE = 58
 
 
-def waves(stop=4e-6, release=1.0e-6, slow_until=2.0e-6, offset=0.12, step=25e-12,
-          lock_at=None, band=BAND, code=CODE, detour=None, detour_cycles=0):
+def waves(stop=4e-6, slow_until=2.0e-6, offset=0.12, step=25e-12, lock_at=None,
+          band=BAND, code=CODE, charge=0.48e-12, converter_error=0.0):
     time = np.arange(0, stop + step, step)
     high = lambda condition: np.where(condition, VDD, 0.0)
-    clk_phase = np.concatenate([[0.0], np.cumsum(np.full(time.size - 1, 170e6 * step))])
 
-    # the logic's outputs move 0.4 ns after the clk10 edge
-    marks = edges.crossings(time, high((clk_phase / 16 + 0.3 / 16) % 1.0 < 0.5), VDD / 2)
-    enable = marks[marks >= 0.2e-6][0] + 0.4e-9
-    count_end = marks[marks >= release][0] + 0.4e-9
-    entry = marks[np.searchsorted(marks, count_end) + detour_cycles - 1] + 0.4e-9 \
-        if detour_cycles else count_end
-
-    frequency = np.where(time < entry, 170e6,
-                         np.where(time < slow_until, 160e6 * (1 - offset), 160e6))
+    # ring/2 at the preset offset, then at 160 MHz; the converter draws the
+    # same charge every clk10 cycle, short by converter_error in the first ones
+    frequency = np.where(time < slow_until, 160e6 * (1 - offset), 160e6)
     phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * step)]) + 0.3
-    counting = (time >= enable) & (time < count_end)
-    current = np.where(time >= entry, band, np.where(time >= count_end, detour or 0, 1))
+    icnv = charge * frequency / 16 * np.where(time < 0.3e-6, 1 - converter_error, 1.0)
     wave = {
         "time": time,
         "clk_out": high(phase % 1.0 < 0.4),
         "clk10": high((phase / 16) % 1.0 < 0.5),
         "i_vdd": np.full(time.size, -0.5e-3),
         "vc": np.full(time.size, 0.9),
-        "en": high(time >= enable),
-        "park": high(counting),
+        "en": high(time >= 0),
+        "park": high(time < 0),
         "parklow": high(time < 0),
-        "start": high(counting),
+        "start": high(time < 0),
         "narrow": high(time >= 0),
-        "band0": high(current & 1 > 0),
-        "band1": high(current >> 1 > 0),
+        "band0": high(np.full(time.size, band & 1) > 0),
+        "band1": high(np.full(time.size, band >> 1) > 0),
         "lock": high(time >= (lock_at if lock_at is not None else stop)),
+        "icnv": icnv,
     }
     for bit in range(7):
-        wave[f"trim{bit}"] = high(np.where(time >= 0.3e-6, (code >> bit) & 1, 0) > 0)
+        wave[f"trim{bit}"] = high(np.full(time.size, (code >> bit) & 1) > 0)
     return wave
 
 
 def test_figures_of_a_known_settling():
-    figures, marks, per_period = loop.measure(waves(), VDD, 4e-6, BAND, CODE)
-    assert marks[0] == pytest.approx(1.0e-6, abs=0.11e-6)
+    wave = waves()
+    figures, marks, per_period = loop.measure(wave, VDD, 4e-6, BAND, CODE)
+    first = edges.crossings(wave["time"], wave["clk10"], VDD / 2)[0]
+    assert marks[0] == pytest.approx(first)
     assert figures["start_offset_pct"] == pytest.approx(12.0, rel=0.02)
     assert figures["hold_error_pct"] < 0.05
     assert figures["final_mhz"] == pytest.approx(160.0, rel=1e-3)
     assert figures["trim_error_pct"] < 0.05
     assert figures["duty_pct"] == pytest.approx(40.0, abs=0.5)
     assert figures["power_mw"] == pytest.approx(0.9, rel=1e-6)
-    assert figures["settle_us"] == pytest.approx(1.0, abs=0.15)
+    assert figures["settle_us"] == pytest.approx(2.0 - first * 1e6, abs=0.15)
     assert figures["lock_flag"] == 1
     assert per_period.size > 20
+
+
+def converter_figure(wave, running):
+    marks = edges.crossings(wave["time"], wave["clk10"], VDD / 2)
+    return loop.converter_start(wave["time"], wave["icnv"], marks, running)
+
+
+def test_a_converter_at_its_running_current_passes():
+    # 0.48 pC a cycle at the preset's clk10, 140.8 MHz / 16
+    error, line = converter_figure(waves(), 0.48e-12 * 140.8e6 / 16)
+    assert error < 0.2
+    assert "uA over the first clk10 cycle" in line
+
+
+def test_a_converter_short_of_its_current_shows():
+    error, _ = converter_figure(waves(converter_error=0.05), 0.48e-12 * 140.8e6 / 16)
+    assert error == pytest.approx(5.0, abs=0.3)
+
+
+def test_a_converter_with_no_current_fails():
+    wave = waves()
+    wave["icnv"] = np.zeros(wave["time"].size)
+    with pytest.raises(edges.MeasurementError):
+        converter_figure(wave, 5e-6)
 
 
 def test_trim_error_is_against_160_mhz():
@@ -90,42 +109,24 @@ def test_no_lock_reads_zero():
     assert figures["lock_flag"] == 0
 
 
-def test_entry_is_the_clk10_edge_that_ends_the_start_count():
+def test_entry_is_the_start_of_the_run():
     wave = waves()
-    marks = edges.crossings(wave["time"], wave["clk10"], VDD / 2)
-    edge = marks[marks >= 1.0e-6][0]
-    assert loop.entry_time(wave, VDD, BAND, CODE) == pytest.approx(edge, abs=1e-12)
+    assert loop.entry_time(wave, VDD, BAND, CODE) == wave["time"][0]
 
 
-def test_entry_after_a_detour_is_the_band_change():
-    wave = waves(detour=3, detour_cycles=2)
-    marks = edges.crossings(wave["time"], wave["clk10"], VDD / 2)
-    edge = marks[marks >= 1.0e-6][2]
-    assert loop.entry_time(wave, VDD, BAND, CODE) == pytest.approx(edge, abs=1e-12)
-    figures, _, _ = loop.measure(wave, VDD, 4e-6, BAND, CODE)
-    assert figures["start_offset_pct"] == pytest.approx(12.0, rel=0.02)
-
-
-def test_entry_away_from_a_clk10_edge_fails():
+def test_the_bridges_start_is_not_read():
     wave = waves()
-    late = (wave["time"] >= 0.2e-6) & (wave["time"] < 1.05e-6)
-    wave["start"] = wave["park"] = np.where(late, VDD, 0.0)
-    with pytest.raises(edges.MeasurementError):
-        loop.entry_time(wave, VDD, BAND, CODE)
+    wave["en"] = np.where(wave["time"] < 0.4e-9, 0.0, VDD)
+    assert loop.entry_time(wave, VDD, BAND, CODE) == wave["time"][0]
 
 
-def test_entry_needs_start_and_park_together():
+@pytest.mark.parametrize("name, level", [("en", 0.0), ("start", VDD), ("park", VDD),
+                                         ("parklow", VDD)])
+def test_entry_needs_manual_entry_from_the_start(name, level):
     wave = waves()
-    wave["park"] = np.where((wave["time"] >= 0.2e-6) & (wave["time"] < 1.2e-6), VDD, 0.0)
-    with pytest.raises(edges.MeasurementError):
-        loop.entry_time(wave, VDD, BAND, CODE)
-
-
-def test_entry_needs_one_start_count():
-    wave = waves()
-    again = (wave["time"] >= 2e-6) & (wave["time"] < 2.2e-6)
-    wave["start"] = np.maximum(wave["start"], np.where(again, VDD, 0.0))
-    with pytest.raises(edges.MeasurementError):
+    early = wave["time"] < 0.3e-6
+    wave[name] = np.where(early & (wave["time"] > loop.BRIDGE_START), level, wave[name])
+    with pytest.raises(edges.MeasurementError, match=name):
         loop.entry_time(wave, VDD, BAND, CODE)
 
 
@@ -136,27 +137,28 @@ def test_entry_needs_the_manual_band_and_code():
         loop.entry_time(waves(code=59), VDD, BAND, CODE)
 
 
-def test_a_second_band_change_fails():
+def test_a_band_change_fails():
     wave = waves()
-    late = wave["time"] >= 2.5e-6
-    wave["band1"] = np.where(late, VDD, wave["band1"])
-    with pytest.raises(edges.MeasurementError):
+    wave["band1"] = np.where(wave["time"] >= 2.5e-6, VDD, wave["band1"])
+    with pytest.raises(edges.MeasurementError, match="band1"):
         loop.entry_time(wave, VDD, BAND, CODE)
 
 
 def test_controls_are_read_mid_cycle():
     wave = waves()
+    wave["narrow"] = np.where(wave["time"] >= 3.05e-6, 0.0, VDD)
     marks = edges.crossings(wave["time"], wave["clk10"], VDD / 2)
     cycles = loop.controls_by_cycle(wave, VDD, marks)
     assert len(cycles) == marks.size - 1
-    enable = marks[marks >= 0.2e-6][0]
-    release = marks[marks >= 1.0e-6][0]
-    parked = [cycle["park"] for cycle in cycles]
-    assert parked == [int(enable <= begin < release) for begin in marks[:-1]]
-    assert sum(parked) == np.count_nonzero((marks >= enable) & (marks < release))
-    assert cycles[0]["band"] == 1 and cycles[-1]["band"] == BAND
-    assert all(cycle["start"] == cycle["park"] for cycle in cycles)
-    assert not any(cycle["parklow"] for cycle in cycles)
+    middles = 0.5 * (marks[:-1] + marks[1:])
+    assert [cycle["narrow"] for cycle in cycles] == [int(middle < 3.05e-6) for middle in middles]
+    assert all(cycle["en"] and not cycle["park"] and cycle["band"] == BAND for cycle in cycles)
+
+
+def test_cycle_charges_integrate_between_marks():
+    time = np.linspace(0, 1e-6, 1001)
+    charges = loop.cycle_charges(time, np.full(time.size, 5e-6), np.array([0.1e-6, 0.2e-6, 0.5e-6]))
+    assert charges == pytest.approx([0.5e-12, 1.5e-12])
 
 
 def test_settle_time_of_a_known_step():
@@ -197,35 +199,7 @@ def test_agreement_refuses_a_zero_time():
         loop.agreement_pct(1e-6, float("nan"))
 
 
-def test_manual_entry_lands_at_the_end_of_the_start_count(tmp_path):
-    writes = loop.register_writes(77, 2, 2, 0)
-    enable = writes.index((loop.CONTROL, loop.ENABLE))
-    manual = writes.index((loop.CONTROL, loop.ENABLE | loop.MANUAL))
-    assert manual - enable == loop.START_CYCLES
-    assert (loop.CODE, 77) in writes and (loop.BAND, 2) in writes
-    assert len(writes) == manual + 1
-    loop.write_hex(writes, tmp_path / "writes.hex")
-    lines = (tmp_path / "writes.hex").read_text().split()
-    assert len(lines) == loop.WRITE_LIMIT
-    assert lines[enable] == "801" and lines[manual] == "803" and lines[3] == "000"
-
-
-def test_the_band_follows_after_the_detour():
-    writes = loop.register_writes(77, 0, 3, 2)
-    manual = writes.index((loop.CONTROL, loop.ENABLE | loop.MANUAL))
-    assert writes[2] == (loop.BAND, 3)
-    assert writes[manual + 1] is None and writes[manual + 2] == (loop.BAND, 0)
-    assert len(writes) == manual + 3
-
-
-def test_register_writes_out_of_range_fail(tmp_path):
-    with pytest.raises(ValueError):
-        loop.write_hex([(loop.CODE, 256)], tmp_path / "writes.hex")
-    with pytest.raises(ValueError):
-        loop.write_hex([None] * (loop.WRITE_LIMIT + 1), tmp_path / "writes.hex")
-
-
-def straight_params(cc=1.9e-12):
+def straight_params(cc=1.9e-12, filter_tau=1e-12, filter_delay=0.0, initial=1.0):
     """A model with straight ring curves, balancing at 320 MHz in band 1."""
     from mekref.model import Params
 
@@ -239,20 +213,15 @@ def straight_params(cc=1.9e-12):
             "codes": [0, 64, 127], "iref": [5e-6] * 3, "ceff": 1e-12, "vr": 0.5,
             "drift": {"temp": [-40, 125], "temp_factor": [1, 1],
                       "vdd": [1.71, 1.89], "vdd_factor": [1, 1]}},
-        "converter": {"filter_tau": 1e-12, "filter_delay": 0.0, "start_s": 1e-6,
-                      "start_delay_s": 0.0, "free_s": 5e-6, "free_delay_s": 0.0,
-                      "initial": 1.0},
+        "converter": {"filter_tau": filter_tau, "filter_delay": filter_delay,
+                      "start_s": 1e-6, "start_delay_s": 0.0, "free_s": 5e-6,
+                      "free_delay_s": 0.0, "initial": initial},
         "bias": {"start_s": 0.3e-6, "start_delay_s": 0.0},
         "comparator": {"cc": cc, "hold_capacitance": 1e-18, "conductance": 0.0,
                        "offset": 0.0},
         "window": {"narrow": [0.4, 0.6], "wide": [0.3, 0.7]},
         "park": {"mid": 0.5, "low": 0.4},
     })
-
-
-def manual_states(cycles=80):
-    start = [{"en": 1, "park": 1, "parklow": 0, "start": 1, "narrow": 1, "band": 1}] * 14
-    return start + [{"en": 1, "park": 0, "parklow": 0, "start": 0, "narrow": 1, "band": 1}] * cycles
 
 
 def test_vc_for_inverts_the_ring_curve():
@@ -265,29 +234,140 @@ def test_vc_for_inverts_the_ring_curve():
         loop.vc_for(model, 1, 1e12)
 
 
-def test_model_settling_follows_the_integrating_capacitor():
-    states = manual_states()
-    slow, start, final = loop.model_settling(straight_params(cc=3.8e-12), states, 14, 64,
-                                             288e6, 60)
-    fast, _, _ = loop.model_settling(straight_params(cc=1.9e-12), states, 14, 64, 288e6, 60)
-    assert start == pytest.approx(288e6, rel=1e-6)
-    assert final == pytest.approx(320e6, rel=0.002)
-    assert slow / fast == pytest.approx(2.0, rel=0.2)
-
-
-def test_model_settling_needs_an_entry_inside_the_run():
-    with pytest.raises(edges.MeasurementError):
-        loop.model_settling(straight_params(), manual_states(), 200, 64, 288e6, 60)
-
-
-def test_the_run_covers_the_lock_count_and_a_settled_hold_window():
-    assert loop.run_after_entry(0, 1e-6) == pytest.approx(loop.LOCK_SAMPLES * loop.CYCLE)
-    assert loop.run_after_entry(8, 2e-6) == pytest.approx(
-        (8 + loop.HOLD_PERIODS + 1) * loop.CYCLE + loop.SETTLE_MARGIN * 2e-6)
-
-
 def test_supply_that_takes_power_back_fails():
     wave = waves()
     wave["i_vdd"] = -wave["i_vdd"]
     with pytest.raises(edges.MeasurementError, match="supply"):
         loop.measure(wave, VDD, 4e-6, BAND, CODE)
+
+
+def running_states(cycles=80, band=1):
+    return [{"en": 1, "park": 0, "parklow": 0, "start": 0, "narrow": 1, "band": band}] * cycles
+
+
+def test_model_settling_follows_the_integrating_capacitor():
+    states = running_states()
+    slow, start, final = loop.model_settling(straight_params(cc=3.8e-12), states, 64, 288e6, 60)
+    fast, _, _ = loop.model_settling(straight_params(cc=1.9e-12), states, 64, 288e6, 60)
+    assert start == pytest.approx(288e6, rel=1e-6)
+    assert final == pytest.approx(320e6, rel=0.002)
+    assert slow / fast == pytest.approx(2.0, rel=0.2)
+
+
+def test_a_preset_model_holds_its_balance():
+    """Started at the balance in its running state, the model stays there; from
+    rest, with the converter's filter empty and its bias off, it does not."""
+    from mekref.model import Loop
+
+    params = straight_params(filter_tau=30e-9, filter_delay=10e-9, initial=0.5)
+    running = Loop(params)
+    vc = running.balance_vc(64, 1)
+    running.preset(vc, 1)
+    steady = [running.step(band=1, code=64).f_ring for _ in range(50)]
+    assert max(abs(f / steady[0] - 1) for f in steady) < 1e-4
+
+    rest = Loop(params)
+    rest.cc = rest.vc = vc
+    moved = [rest.step(band=1, code=64).f_ring for _ in range(50)]
+    assert max(abs(f / moved[0] - 1) for f in moved) > 0.01
+
+
+def test_model_settling_starts_at_the_transistors_first_period():
+    params = straight_params(filter_tau=30e-9, filter_delay=10e-9)
+    settle, start, final = loop.model_settling(params, running_states(), 64, 320e6, 60)
+    assert start == pytest.approx(320e6, rel=1e-6)
+    assert settle == 0.0
+
+
+def test_model_settling_needs_cycles():
+    with pytest.raises(edges.MeasurementError):
+        loop.model_settling(straight_params(), [], 64, 288e6, 60)
+
+
+def test_the_run_covers_the_lock_count_and_a_settled_hold_window():
+    assert loop.run_length(1e-6, 3.4e-6, 100e-9) == pytest.approx(3.4e-6)
+    assert loop.run_length(2.5e-6, 3.4e-6, 100e-9) == pytest.approx(
+        (loop.HOLD_PERIODS + 1) * 100e-9 + loop.SETTLE_MARGIN * 2.5e-6)
+
+
+def test_the_plan_presets_vc_off_the_balance_inside_the_window():
+    from mekref.model import Loop
+
+    params = straight_params()
+    plan = loop.plan_preset(params, 64)
+    model = Loop(params)
+    frequency = model.ring_hz(plan["vc"], plan["band"])
+    assert frequency / plan["balance_hz"] - 1 == pytest.approx(
+        plan["side"] * loop.PRESET_OFFSET, rel=1e-4)
+    assert loop.balance_margin(model, plan["vc"], plan["band"]) > 0
+    assert plan["lock_time"] >= (loop.RELEASE_CYCLES + loop.LOCK_SAMPLES) * 90e-9
+    assert plan["length"] >= plan["lock_time"]
+
+
+RAW = """Title: * preset
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(vr)	voltage
+	2	v(xconverter.x)	voltage
+	3	v(m.xconverter.x0.msky130_fd_pr__pfet_01v8#body)	voltage
+	4	v(clk10)	voltage
+	5	i(vdd)	current
+Values:
+ 0	0.000000e+00
+	0.4
+	0.5
+	1.8
+	0.0
+	-1e-4
+ 1	1.000000e-09
+	0.6
+	0.7
+	1.8
+	1.8
+	-1e-4
+"""
+
+
+def test_raw_file_and_snapshot(tmp_path):
+    path = tmp_path / "preset.raw"
+    path.write_text(RAW)
+    names, values = loop.read_raw(path)
+    assert names[2] == "v(xconverter.x)" and values.shape == (2, 6)
+    nodes = loop.snapshot(names, values, 0.5e-9, ("xconverter",), ("vr",), ("clk10",))
+    assert nodes == pytest.approx({"xdut.vr": 0.5, "xdut.xconverter.x": 0.6, "clk10": 0.9})
+    with pytest.raises(edges.MeasurementError):
+        loop.snapshot(names, values, 2e-9, ("xconverter",), (), ())
+
+
+def test_a_truncated_raw_file_fails(tmp_path):
+    path = tmp_path / "preset.raw"
+    path.write_text(RAW[:-6])
+    with pytest.raises(edges.MeasurementError):
+        loop.read_raw(path)
+
+
+def test_initial_lines_hold_the_preset_and_the_logic_levels():
+    lines = loop.initial_lines({"xdut.xconverter.x": 0.5, "clk10": 0.1}, VDD, 0.85, 0b1000001, 2)
+    values = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert values["xdut.vc"] == values["xdut.xcomparator.cc"] == 0.85
+    assert values["xdut.xconverter.x"] == 0.5 and values["clk10"] == 0.1
+    assert values["en"] == values["en_drive"] == VDD and values["start"] == 0.0
+    assert values["band1"] == VDD and values["band0"] == 0.0
+    assert values["trim0"] == values["trim6"] == VDD and values["trim1"] == 0.0
+
+
+def test_the_wrapper_takes_code_and_band(tmp_path):
+    import shutil
+    import subprocess
+
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    logic = loop.build_logic(tmp_path, 77, 2)
+    result = subprocess.run(["vvp", str(logic)], cwd=tmp_path, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, timeout=60)
+    assert "manual entry from reset, code 77, band 2" in result.stdout
