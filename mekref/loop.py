@@ -373,7 +373,8 @@ def reference_deck(models, vdd, code, period, high, stop, begin):
         *(f"cw_{name} {name} 0 4f" for name in ("ph1", "ph1b", "ph2", "ph2b")),
         "cw_sample sample 0 6f",
         kit.converter_power_up("xconverter", f"{vdd:.4g}"),
-        ".options klu",
+        # no KLU: from the power-up state its operating point needs gmin
+        # stepping at ss, whose iterates overflow a body-resistor expression
         ".save all",
         f".tran {REFERENCE_STEP:.4g} {stop:.6g} {begin:.6g} {REFERENCE_STEP:.4g}",
         ".control",
