@@ -239,6 +239,32 @@ Two-run form, first attempt
    half of the loop's time, and was not kept; the loop stays in its one-run
    form, on the pending list.
 
+
+Loop run from manual entry
+   The transistor run spent about 3 us of its 6.3 us at tt on the bias and
+   converter start, which the model and the converter bench cover. It now
+   starts at manual entry. An oscillator run at the preset vc and a
+   reference-path run on an ideal clk10 of the oscillator's measured period
+   give every node at one clk10 phase, cc and vc are preset 13% off the
+   lock point on the side the plan picks, and the logic leaves reset in
+   manual entry with en high through the reset-value parameters that only
+   the d_cosim wrapper sets. A first try at this read agreement_pct 44.2%
+   at tt and 39.3% at ss, because the model started from rest (bias off,
+   converter not ready, its filter owing nothing) while the transistors
+   started running. The model now starts from the same state
+   (``Loop.preset``), and at tt the two settle in 1.559 and 1.858 us, 19.2%
+   apart (signoff sim of the loop bench on a branch). At ss the transistors
+   settle with a slow tail of about 0.6 us that the model lacks, and the
+   figure reads 33.1% (transistor runs made outside signoff on the fits of
+   a signoff run); that is D16's converter pole, fitted at 10 MHz alone,
+   and the row is on the pending list. The reference preset's operating
+   point overflowed under KLU at ss (an error from a body-resistor
+   expression), so that deck runs with the default solver. The d_cosim
+   bridges start low for about 0.35 ns before they take the logic's reset
+   levels, so the entry search ignores the first nanosecond. The run still
+   takes 2568 s of CPU at tt (oscillator 65 s, reference 303 s, loop about
+   2200 s) and 2243 s at ss with the cores shared, over 30 minutes a corner.
+
 ring
 ----
 
@@ -1387,10 +1413,52 @@ Trim count and error flag
    unflagged. At 4 counts half the largest code step (0.36%) still passes.
 
 Lock count check
-   Besides lock_early, the bench checks that every lock following a park
-   comes at least 1 + 3 + 32 cycles after it. This catches a short count
-   even where the model settles fast enough to hide it (the logic fault
-   gives lock_early 0 at tt).
+   The bench first accepted any lock 1 + 3 + 32 cycles or more after the
+   last park, and a search without the neighbour check passed its sweep,
+   whose targets sat halfway between two codes. The bench now checks the
+   lock count exactly from the last park, counts the readings beyond the
+   wide window that drop lock (three keep it, four drop it), and sets each
+   sweep target a tenth of a step from a code. Each of these slips, and
+   flags taken on the rising edge, is a patch in tests/slips/ that
+   tests/test_logic_slips.py applies to a copy and runs the bench's cases
+   against on a parameter set it writes itself.
+
+Flags sampled on their own launch edge
+   Both window latches evaluate as clk10 rises and above and below move a
+   fraction of a nanosecond later, while the sequencer and the lock detector
+   sampled them on that same edge. In SEARCH a step could reach the park
+   flop and not the state flops, and lock then asserted with vc parked
+   mid-window. The logic now captures each flag once on the falling edge of
+   clk10, and the flow's constraints hold the flags to a minimum input
+   delay of 0.05 ns and a maximum of 5.0 ns, which the window bench's rows
+   check at each corner. In Icarus the race shows as band steps taken on a
+   single reading rather than as a false lock, since the order in which
+   writes of one time step apply decides it.
+
+Ring fast after a down-step (open)
+   On fits made from the present ring the relock case fails at tt and ff.
+   After a down-step the sequencer parks Cc at 0.4 vdd in the band below,
+   and there the ring runs 2.72% (tt) and 3.23% (ff) fast of the balance
+   while lock is low, against the bench's 2% (1.49% at ss). The park level
+   was set for the first ring's band table, where it ran between 9% slow and
+   1% fast. The bench ran on parameter sets of that ring until it made its
+   own fits. Figures from a signoff sim of the logic bench on a branch of
+   the second revision of the logic (schematic blocks with the extracted
+   converter, 58 cases, 3222 s of CPU).
+
+Logic power
+   156 flops on an ungated clk10 took 151 uW at the flow's slow corner. The
+   trim, its reference counter and the register port now run through the
+   kit's clock gate (sky130_fd_sc_hd__dlclkp), the trial code lives in the
+   code register, the lock detector's count also times the sequencer's
+   release and counts loss, the reference counter is held outside a search,
+   and the clock tree is built of clkbuf_1 alone, which cut the clock
+   group's power by about a quarter. The flow then reads 76.8 uW slow and
+   108 uW fast. Its estimate takes each gated clock's activity from the
+   estimated duty of its enable (0.5 to 0.78 here), so gating shows little
+   there, and with the three gates held off the flow reads 25.3 and 32.5 uW.
+   Turning off one-hot state encoding and a core utilisation of 55% both
+   raised the figure.
 
 
 logic flow

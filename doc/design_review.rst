@@ -409,36 +409,50 @@ named.
        reach the park flop and not the state flops, and lock then asserts
        with vc parked mid-window, about 340 MHz in band 1 at tt.
      - serious
-     - Not in the product yet.
-     - not built
-     - open (pending, logic_second_revision)
+     - above and below are captured once on the falling edge of clk10, and
+       only those copies reach the sequencer and the lock detector. The
+       flow's constraints give the flags a minimum input delay of 0.05 ns
+       and a maximum of 5.0 ns against clk10.
+     - the window bench's rows window_delay_min and window_delay_max (0.202
+       to 1.587 ns over tt, ss and ff), the flow's flag hold and setup slack
+       (48.53 and 45.32 ns), and the logic bench's cases with the flags
+       changing up to 1 ns after the rising edge, which the slip
+       flags_rising_edge fails
+     - closed
    * - D4
      - The logic bench ran on parameter sets generated before the ring's
        second revision.
      - serious
-     - Planned, not built: the logic bench fits the model at tt, ss and
-       ff in its own run.
-     - logic bench rows
-     - open (pending, logic_second_revision)
+     - The logic bench fits the model at tt, ss and ff in its own run
+       folder, on the extracted converter, and runs every case on those
+       fits. The committed parameter sets and their generator are gone.
+     - logic bench rows. On its own fits the bench fails its relock case
+       at tt and ff (ring 2.72% and 3.23% fast while out of lock, against
+       2%), a finding of the ring's second revision against R4.
+     - fixed, with the relock miss open (pending, mekref:spec:logic_bench)
    * - D5
      - A part 0.55% beyond the trim range reads 1018 or 1019 counts, within
        the tolerance of 5, so parts up to 0.586% off pass without
        cal_error.
      - moderate
-     - Planned, not built: tolerance 4. The worst part inside the range (half the largest
+     - Tolerance 4. The worst part inside the range (half the largest
        step, 0.36% near code 0) still reads within it.
-     - logic cases with the target 0.55% beyond code 0 and beyond code 127
-     - open (pending, logic_second_revision)
+     - the logic bench's trim_beyond cases, 0.55% beyond code 0 and beyond
+       code 127 at tt, ss and ff, which must raise cal_error
+     - closed
    * - D6
      - The trim sweep's targets sat halfway between codes, where a search
        without the neighbour check passes, the loss count was not checked
        and the lock count was accepted at 36 or more.
      - moderate
-     - Planned, not built: targets a tenth of a step from a code, the lock count checked
+     - Targets a tenth of a step from a code, the lock count checked
        exactly from the last park, and a loss case of three and then four
        readings beyond the wide window.
-     - logic bench, and a patch for each slip that the bench must catch
-     - open (pending, logic_second_revision)
+     - the logic bench, and the slip patches in tests/slips/ (no neighbour
+       check, a lock count of 30, a loss count of 3 and of 5, flags taken
+       on the rising edge), each of which tests/test_logic_slips.py applies
+       to a copy and the bench's cases fail on a synthetic parameter set
+     - closed
    * - D7
      - The converter's start boost carries an offset of its own (its pair's
        drains differ by +297 mV slow and cold and -128 mV fast and hot),
@@ -490,23 +504,32 @@ named.
      - The model and loop benches kept their fits in a shared folder and
        read one another's.
      - moderate
-     - Not in the product yet.
-     - not built
-     - open (pending, logic_second_revision)
+     - The cache is gone. Every bench fits the model in its own run folder
+       and keeps nothing between runs.
+     - each fit's log, which names the decks it ran, and
+       tests/test_loop_fits.py
+     - closed
    * - D14
      - The transistor loop spent about half its time on a start-up that
        the model and the converter bench cover (3316 s of CPU at ss).
      - moderate
-     - Not in the product yet.
-     - not built
-     - open (pending, logic_second_revision)
+     - The run starts at manual entry from preset node states, made by an
+       oscillator run and a reference-path run in the same bench run, with
+       vc 13% off the lock point. It still takes 2568 s of CPU at tt and
+       2243 s at ss, so the two-run form is still needed.
+     - the loop's cpu_s at each corner
+     - fixed, with the loop's CPU open (pending, loop_two_run)
    * - D15
      - 156 flops on an ungated clk10 and a heavy clock tree took about 77%
        of the logic's 151 uW at the flow's slow corner, against 50 uW.
      - moderate
-     - Not in the product yet.
-     - not built
-     - open (pending, logic_second_revision)
+     - The trim, its reference counter and the register port are clocked
+       through the kit's clock gate, the trial code is kept in the code
+       register, the lock detector's count also times the sequencer and
+       counts loss, and the clock tree is built of clkbuf_1 alone. The
+       flow reads 76.8 uW slow and 108 uW fast with its default activity.
+     - the flow's power figures
+     - fixed in part, open (pending, logic_power)
    * - D16
      - The phase margin rests on a converter pole and delay fitted at
        10 MHz alone, while the regulator has a zero near 0.2 MHz.
@@ -520,12 +543,13 @@ named.
        low, so the comparator parked Cc and the bias was off for three or
        four cycles and the preset was lost.
      - serious
-     - In part: the registers and the sequencer have reset-value
-       parameters that give manual entry with en high out of reset, kept
-       at the product's defaults. The loop's d_cosim wrapper does not set
-       them yet.
-     - not built
-     - open (pending, logic_second_revision)
+     - The registers and the sequencer have reset-value parameters that
+       give manual entry with en high out of reset, kept at the product's
+       defaults. Only the loop's d_cosim wrapper sets them, to the
+       trimmed code and the planned band, and the loop log says so.
+     - the loop bench's log and its converter_start_pct (first-cycle
+       current within 0.2% of the preset's running current)
+     - closed
    * - E2
      - The jitter cap used 1.6 times the crossover as the noise bandwidth,
        where the model's transfer from Cc gives 2.3 to 2.6 times.
@@ -538,13 +562,16 @@ named.
      - A logic bench with no corners gets only the tt header and no
        netlist, so it cannot fit ss and ff on the extracted converter.
      - moderate
-     - Not in the product yet.
-     - not built
-     - open (pending, logic_second_revision)
-   * - E4
+     - The logic bench lists the loop's nine cells, so signoff gives it
+       the netlist with the extracted converter, and it builds the ss and
+       ff lines of signoff's combined set at 125 C, 1.71 V with R and C
+       high and at -40 C, 1.89 V with R and C low.
+     - the logic bench's log
+     - closed
      - Starting at manual entry shortens the ss run to about 4.7 us, still
        near 30 minutes of CPU.
      - moderate
-     - Not in the product yet.
-     - not built
-     - open (pending, logic_second_revision)
+     - The run from manual entry is built, and it still takes over 30
+       minutes of CPU at tt and ss. The two-run form is not built.
+     - the loop's cpu_s at each corner
+     - open (pending, loop_two_run)
