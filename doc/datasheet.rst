@@ -530,7 +530,9 @@ the last park and asserts lock at 32 (LOCK_SAMPLES). The band is then frozen,
 narrow falls, and the wide window is used. With no band step, lock comes at
 the earliest 56 clk10 cycles after en rises (20 for the start count, 4 skipped
 readings, 32 counted). The logic bench checks that every lock after a park
-comes at least 1 + 3 + 32 cycles after it.
+comes exactly 1 + 3 + 32 cycles after it where no reading broke the count.
+The window's flags are captured on the falling edge of clk10, so each
+reading describes vc at the rising edge before it.
 
 Lock time budget
 ~~~~~~~~~~~~~~~~
@@ -584,7 +586,10 @@ The parks are placed to keep the clock from running fast while lock is low,
 since the ADC may still be converting. An up-step parks vc mid-window in the
 old band and takes the new band only as park falls, so the faster band never
 runs at the high vc that asked for the step. A down-step changes band at once,
-because the old, faster band parked at 0.4 vdd would run fast. The model's
+because the old, faster band parked at 0.4 vdd would run fast. On the
+present ring the band below still runs 2.72% (tt) and 3.23% (ff) fast of
+the balance at that park while lock is low, against the 2% that the logic
+bench allows (open item logic_bench). The model's
 drift case sweeps the trimmed part over temperature at each corner. In the
 model bench of CI d656277 it took no band step at tt, ss or ff, and vc
 stayed at least 235, 260 and 248 mV inside the wide thresholds. clk_out is
