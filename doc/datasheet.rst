@@ -565,7 +565,7 @@ the runs named.
    * - Lock from en, band selection included
      - 5.7 us of 8 us
      - 5.33, 6.08 and 5.66 us at tt, ss and ff (model with the RTL, model
-       bench, CI d656277, converter extracted)
+       bench, CI a478859, converter extracted)
 
 The model carries the measured start times of the bias and the converter, so
 its lock time includes them.
@@ -658,9 +658,15 @@ CI d656277
    own check on the kit's primary set, side by side. Both configurations
    ended SIGNOFF OPEN, so every failing item is on the list of open items.
    ``signoff/converter.toml`` passed DRC in KLayout and Magic, LVS and the
-   extraction, and its layout fault was caught by LVS. Every figure of the
-   table comes from this run. Later revisions change documents and the list
-   of open items only.
+   extraction, and its layout fault was caught by LVS. The figures of the
+   table not named under CI a478859 come from this run.
+
+CI a478859
+   The clean-clone run of ``.ci/run`` of revision a478859 on the same
+   machine, after the logic's second revision, the loop from manual entry
+   and the removal of kept fits. The rows of the loop bench, the logic bench
+   and the flow come from it. The table's other rows were not updated from
+   it.
 
 a83d127
    ``make plots`` of revision a83d127, the ring bench at tt that drew the
@@ -684,14 +690,14 @@ worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
    :header: "Row", "Limit", "Bench", "Source", "tt", "ss", "ff", "Status"
    :widths: 16, 10, 9, 15, 11, 11, 11, 17
 
-   "lock_typical, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.027%", "n/a", "n/a", "met"
-   "lock, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.027%", "0.016%", "0.049%", "met"
-   "start_offset", "at least 10%", "loop", "transistors, converter extracted", "13.93%", "16.55%", "16.32%", "met"
+   "lock_typical, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.013%", "n/a", "n/a", "met"
+   "lock, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.013%", "0.126%", "0.027%", "met"
+   "start_offset", "at least 10%", "loop", "transistors, converter extracted", "11.61%", "12.43%", "11.40%", "met"
    "lock_detect", "at least 1", "loop", "transistors with the logic in d_cosim", "1", "1", "1", "met"
-   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "transistors, converter extracted", "0.265% (code 59)", "n/a", "n/a", "met"
-   "duty at the loaded pin", "48% to 52%", "loop", "transistors, converter extracted", "49.94%", "49.70%", "49.65%", "met"
-   "power", "at most 1.5 mW", "loop", "transistors, converter extracted", "0.420 mW", "(0.379 mW)", "(0.469 mW)", "met"
-   "model_agreement, settling time", "at most 20%", "loop and model", "transistors and model, converter extracted", "6.38%", "5.73%", "11.17%", "met"
+   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "transistors, converter extracted", "0.258% (code 59)", "n/a", "n/a", "met"
+   "duty at the loaded pin", "48% to 52%", "loop", "transistors, converter extracted", "49.95%", "49.81%", "49.64%", "met"
+   "power", "at most 1.5 mW", "loop", "transistors, converter extracted", "0.420 mW", "(0.385 mW)", "(0.469 mW)", "met"
+   "model_agreement, settling time", "at most 20%", "loop and model", "transistors and model, converter extracted", "19.19%", "33.10%", "0.64%", "missed at ss (open)"
    "trim, after the search at 27 C and 1.8 V", "at most 0.5%", "model", "model with the RTL, converter extracted", "0.190% (code 59)", "0.011% (code 120)", "0.068% (code 10)", "met"
    "lock_time from en", "at most 8 us", "model", "model with the RTL, converter extracted", "5.33 us", "6.08 us", "5.66 us", "met"
    "bandwidth", "at most 1000 kHz", "model", "model, converter extracted", "233 kHz", "200 kHz", "326 kHz", "met"
@@ -707,16 +713,16 @@ worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
    "trim_range_low", "at most -30%", "bias", "schematic", "-31.58%", "-31.59%", "-31.57%", "met"
    "trim_range_high", "at least 30%", "bias", "schematic", "31.12%", "31.14%", "31.11%", "met"
    "trim_step", "at most 0.5%", "bias", "schematic", "0.494%", "0.495%", "0.494%", "met"
-   "logic_bench, failed checks", "0", "logic", "RTL around the model", "0", "n/a", "n/a", "met"
-   "logic_cases", "at least 6", "logic", "RTL around the model", "49", "n/a", "n/a", "met"
+   "logic_bench, failed checks", "0", "logic", "RTL around the model", "2", "n/a", "n/a", "missed (open)"
+   "logic_cases", "at least 6", "logic", "RTL around the model", "58", "n/a", "n/a", "met"
    "logic_reset, unknown output bits", "0", "logic", "RTL in Icarus", "0", "n/a", "n/a", "met"
    "flow_violations", "0", "flow", "routed logic", "0", "n/a", "n/a", "met"
-   "flow_setup, worst slack", "at least 0 ns", "flow", "routed logic, OpenRCX", "75.10 ns", "n/a", "n/a", "met"
-   "flow_hold, worst slack", "at least 0 ns", "flow", "routed logic, OpenRCX", "0.098 ns", "n/a", "n/a", "met"
+   "flow_setup, worst slack", "at least 0 ns", "flow", "routed logic, OpenRCX", "45.32 ns", "n/a", "n/a", "met"
+   "flow_hold, worst slack", "at least 0 ns", "flow", "routed logic, OpenRCX", "0.112 ns", "n/a", "n/a", "met"
    "ceff_supply, drawn converter", "at most 0.5%", "converter", "extracted layout", "0.186%", "0.181%", "0.164%", "met"
    "converter_start, after the bias (own row)", "at most 1.0 us", "converter", "extracted layout", "0.562 us", "0.063 us", "1.190 us", "pending, missed at ff"
    "comparator_output (own row)", "at most 0.1%", "comparator", "schematic", "0.028%", "0.048%", "0.026%", "met"
-   "period_spread (own row)", "at most 0.5%", "loop", "transistors, converter extracted", "0.404%", "0.097%", "0.261%", "met"
+   "period_spread (own row)", "at most 0.5%", "loop", "transistors, converter extracted", "0.449%", "0.104%", "0.283%", "met"
    "ring_start, vc = 0 (own row)", "at least 10 MHz", "ring", "schematic", "178 MHz", "146 MHz", "223 MHz", "met"
    "narrow_overlap (own row)", "at least 4%", "ring", "schematic", "16.6%", "12.3%", "18.2%", "met"
    "drift_margin (own row)", "at least 0 mV", "ring", "schematic", "49.5 mV", "44.1 mV", "4.7 mV", "met"
@@ -836,19 +842,14 @@ Each item below stands on the list of open items with its reason, shortened.
        d656277; 1.18%, 1.16% and 1.00%
        on the schematic).
    * - loop_two_run
-     - The one-run transistor loop without device bypass took 2240, 3316
-       and 2301 s of CPU at tt, ss and ff with the ring's second revision
-       beside the other runs of CI (CI d656277), and 1399, 1866 and 1427 s
-       as three loop runs alone side by side (loop bench of revision
-       540f73d), so the ss run lies over the 30 minutes a corner past which
-       the
-       specification asks for its two-run form. The first ring took 2860,
-       4255 and 2984 s (spec 68a1cb7). The two-run form (behavioural
-       oscillator and dividers fitted at the corner, then ten reference
-       cycles on transistors from lock) is not built. A first attempt, with
-       the reference path on transistors in the settling run, used over
-       25 minutes of CPU at tt in each of three step settings, and at a 1 ns
-       step the extracted non-overlap generator's delay node ran away.
+     - The transistor loop starts at manual entry from preset node states
+       and took 2983, 3100 and 3246 s of CPU at tt, ss and ff beside the
+       other runs of CI a478859, over the 30 minutes a corner past which
+       the specification asks for its two-run form. The two-run form
+       (behavioural oscillator and dividers fitted at the corner, then ten
+       reference cycles on transistors from lock) is not built. A first
+       attempt, with the reference path on transistors in the settling run,
+       used over 25 minutes of CPU at tt in each of three step settings.
    * - cold_start
      - The run is not built. It is a short transistor start of the whole
        loop from vc at 0 V through the sequencer. The converter reaches 1% of
@@ -921,14 +922,30 @@ Each item below stands on the list of open items with its reason, shortened.
        the ff corner (``mekref.crossings``, revisions 540f73d and 6b61c44).
        Not mended.
    * - logic_power
-     - The routed logic draws 151 uW at the flow's slow corner (ss, 100 C,
-       1.60 V) and 212 uW at its fast corner (ff, -40 C, 1.95 V) with the
-       flow's default switching activity (flow bench of CI d656277, as of
-       revision 02fc30f),
-       against the 50 uW that the plan's budget gives the logic. The
-       flip-flops and the clock tree take 79% of it at the slow corner. The
+     - The routed logic draws 76.8 uW at the flow's slow corner (ss, 100 C,
+       1.60 V) and 108 uW at its fast corner (ff, -40 C, 1.95 V) with the
+       flow's default switching activity (flow bench on a branch of the
+       logic's second revision), against the 50 uW that the plan's budget
+       gives the logic. With the trim's, the reference counter's and the
+       register port's clock gates held off, as they are outside a search
+       and a register write, the flow reads 25.3 and 32.5 uW. The
        specification's power row holds with the analog macro's 0.420 mW
        beside it, but no run gives the whole IP's power at one corner.
+   * - logic_bench
+     - The relock case fails at tt and ff. After a down-step the park at
+       0.4 vdd in the band below runs the ring 2.85% and 2.96% fast of the
+       balance while lock is low, against the bench's 2% (CI a478859).
+   * - logic_lock_count (fault)
+     - The fault's row logic_bench already misses, so the faults check finds
+       no item that goes from pass to fail.
+   * - model_agreement
+     - From manual entry the transistors settle at ss with a slow tail that
+       the model lacks, and the figure reads 33.1% against 20% (19.2% at tt,
+       0.64% at ff, CI a478859). The converter's pole is fitted at 10 MHz
+       alone.
+   * - ci_time
+     - A clean-clone CI run takes longer than 45 minutes of wall time and
+       3.5 hours of CPU on 8 cores (design notes, CI time).
 
 Integration notes
 -----------------
