@@ -194,18 +194,14 @@ that signoff's runs, which have time-outs, keep their cores. Every bench that us
 folder (the model and loop benches at their corner, and at 27 C and 1.8 V
 for the trim, the logic bench at tt, ss and ff), and no fit is kept between
 runs or read by another bench. Each fit's log names the decks it ran.
-A clean-clone run of `.ci/run` of
-revision d656277 on this machine (8 cores), with an empty HOME, took 4473 s
-of the 7200 s that CI allows and ended SIGNOFF OPEN on both configurations.
-Its longest part is the spec check of `signoff/mekref.toml` (4443 s in all),
-in which the transistor loop at ss on the extracted converter took 3316 s of
-CPU; the specification's two-run form, which would shorten it, is not built
-(design notes, loop). The drawn converter's configuration runs at niceness
-5 beside it (2624 s) and the refpath own check at niceness 10 (2983 s). `make
-loop` on a clean clone of revision 5476ae3, with a HOME of its own, ran to
-its end in 2541 s (2279 s of CPU in the transistor loop), exited 0, printed
-the same loop figures at tt as CI d656277 and wrote a lock transient equal
-to the committed one byte for byte.
+A clean-clone run of `.ci/run` of revision a478859 on this machine (8
+cores), with an empty HOME, took 7124 s of wall time and 890 minutes of CPU
+and ended SIGNOFF OPEN on both configurations. That is over the 45 minutes
+and 3.5 hours that CI is to take, and only just inside its 120 minutes
+(design notes, CI time). The spec and faults checks of
+`signoff/mekref.toml` took 7066 s, the drawn converter's configuration 6000 s
+at niceness 5 and the refpath own check 6883 s at niceness 10. The run prints
+each configuration's wall time and the CPU seconds of each bench run.
 
 ```
 make loop
