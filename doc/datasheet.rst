@@ -183,7 +183,7 @@ Logic
      - input
      - clk10
      - Window readings from the macro. They settle 0.2 to 1.6 ns after the
-       rising edge of clk10 (window bench at ff and ss), and the logic
+       rising edge of clk10 (window bench at ff and ss, schematic, CI a478859), and the logic
        captures each once on the falling edge. The flow's constraints give
        them a minimum input delay of 0.05 ns and a maximum of 5.0 ns.
    * - reg_addr[2:0]
@@ -587,7 +587,7 @@ since the ADC may still be converting. An up-step parks vc mid-window in the
 old band and takes the new band only as park falls, so the faster band never
 runs at the high vc that asked for the step. A down-step changes band at once,
 because the old, faster band parked at 0.4 vdd would run fast. On the
-present ring the band below still runs 2.72% (tt) and 3.23% (ff) fast of
+present ring the band below still runs 2.85% (tt) and 2.96% (ff) fast of
 the balance at that park while lock is low, against the 2% that the logic
 bench allows (open item logic_bench). The model's
 drift case sweeps the trimmed part over temperature at each corner. In the
@@ -774,11 +774,12 @@ Plots
 .. figure:: img/lock_transient_tt.png
    :width: 80%
 
-   Lock in band 1 from a start 13.9% off, the whole transistor loop at tt
-   in manual entry at the trimmed code 59, with the converter and the
-   non-overlap generator extracted and the logic in d_cosim. Drawn by the
-   loop bench of CI d656277 and copied from its run folder (``make loop``
-   draws the same plot). The upper trace is clk_out averaged over each
+   Lock in band 1 from a start 11.6% off, the whole transistor loop at tt
+   started at manual entry from preset node states at the trimmed code 59,
+   with the converter and the non-overlap generator extracted and the logic
+   in d_cosim. Drawn by the loop bench of CI a478859 and copied from its run
+   folder (``make loop`` draws the same plot; it was not run on this
+   revision). The upper trace is clk_out averaged over each
    clk10 period against the final frequency's +/-0.2% band, the lower one
    vc and the time of manual entry.
 
@@ -925,7 +926,7 @@ Each item below stands on the list of open items with its reason, shortened.
      - The routed logic draws 76.8 uW at the flow's slow corner (ss, 100 C,
        1.60 V) and 108 uW at its fast corner (ff, -40 C, 1.95 V) with the
        flow's default switching activity (flow bench on a branch of the
-       logic's second revision), against the 50 uW that the plan's budget
+       logic's second revision, and the same in CI a478859), against the 50 uW that the plan's budget
        gives the logic. With the trim's, the reference counter's and the
        register port's clock gates held off, as they are outside a search
        and a register write, the flow reads 25.3 and 32.5 uW. The

@@ -253,17 +253,17 @@ Loop run from manual entry
    converter not ready, its filter owing nothing) while the transistors
    started running. The model now starts from the same state
    (``Loop.preset``), and at tt the two settle in 1.559 and 1.858 us, 19.2%
-   apart (signoff sim of the loop bench on a branch). At ss the transistors
-   settle with a slow tail of about 0.6 us that the model lacks, and the
-   figure reads 33.1% (transistor runs made outside signoff on the fits of
-   a signoff run); that is D16's converter pole, fitted at 10 MHz alone,
-   and the row is on the pending list. The reference preset's operating
+   apart, with 0.64% at ff (loop bench in the clean-clone CI run of
+   revision a478859). At ss the transistors settle with a slow tail of
+   about 0.6 us that the model lacks, and the figure reads 33.1% in the
+   same run; that is D16's converter pole, fitted at 10 MHz alone, and the
+   row is on the pending list. The reference preset's operating
    point overflowed under KLU at ss (an error from a body-resistor
    expression), so that deck runs with the default solver. The d_cosim
    bridges start low for about 0.35 ns before they take the logic's reset
    levels, so the entry search ignores the first nanosecond. The run still
-   takes 2568 s of CPU at tt (oscillator 65 s, reference 303 s, loop about
-   2200 s) and 2243 s at ss with the cores shared, over 30 minutes a corner.
+   took 2983, 3100 and 3246 s of CPU at tt, ss and ff in that CI run, the
+   reference preset 396 to 480 s of it, over 30 minutes a corner.
 
 ring
 ----
@@ -1438,13 +1438,14 @@ Flags sampled on their own launch edge
 Ring fast after a down-step (open)
    On fits made from the present ring the relock case fails at tt and ff.
    After a down-step the sequencer parks Cc at 0.4 vdd in the band below,
-   and there the ring runs 2.72% (tt) and 3.23% (ff) fast of the balance
-   while lock is low, against the bench's 2% (1.49% at ss). The park level
-   was set for the first ring's band table, where it ran between 9% slow and
-   1% fast. The bench ran on parameter sets of that ring until it made its
-   own fits. Figures from a signoff sim of the logic bench on a branch of
-   the second revision of the logic (schematic blocks with the extracted
-   converter, 58 cases, 3222 s of CPU).
+   and there the ring runs 2.85% (tt) and 2.96% (ff) fast of the balance
+   while lock is low, against the bench's 2%. The park level was set for
+   the first ring's band table, where it ran between 9% slow and 1% fast.
+   The bench ran on parameter sets of that ring until it made its own fits.
+   On a branch the same case read 2.72% and 3.23%, and 1.49% at ss, on fits
+   made there. Figures of the logic bench in the clean-clone CI run of
+   revision a478859 unless named otherwise (schematic blocks with the
+   extracted converter, 58 cases, 2874 s of CPU).
 
 Logic power
    156 flops on an ungated clk10 took 151 uW at the flow's slow corner. The
@@ -1454,7 +1455,7 @@ Logic power
    release and counts loss, the reference counter is held outside a search,
    and the clock tree is built of clkbuf_1 alone, which cut the clock
    group's power by about a quarter. The flow then reads 76.8 uW slow and
-   108 uW fast. Its estimate takes each gated clock's activity from the
+   108 uW fast (flow bench of the clean-clone CI run of revision a478859). Its estimate takes each gated clock's activity from the
    estimated duty of its enable (0.5 to 0.78 here), so gating shows little
    there, and with the three gates held off the flow reads 25.3 and 32.5 uW.
    Turning off one-hot state encoding and a core utilisation of 55% both

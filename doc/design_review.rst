@@ -415,7 +415,7 @@ named.
        and a maximum of 5.0 ns against clk10.
      - the window bench's rows window_delay_min and window_delay_max (0.202
        to 1.587 ns over tt, ss and ff), the flow's flag hold and setup slack
-       (48.53 and 45.32 ns), and the logic bench's cases with the flags
+       (48.53 and 45.32 ns), both in CI a478859, and the logic bench's cases with the flags
        changing up to 1 ns after the rising edge, which the slip
        flags_rising_edge fails
      - closed
@@ -427,8 +427,8 @@ named.
        folder, on the extracted converter, and runs every case on those
        fits. The committed parameter sets and their generator are gone.
      - logic bench rows. On its own fits the bench fails its relock case
-       at tt and ff (ring 2.72% and 3.23% fast while out of lock, against
-       2%), a finding of the ring's second revision against R4.
+       at tt and ff (ring 2.85% and 2.96% fast while out of lock, against
+       2%, CI a478859), a finding of the ring's second revision against R4.
      - fixed, with the relock miss open (pending, mekref:spec:logic_bench)
    * - D5
      - A part 0.55% beyond the trim range reads 1018 or 1019 counts, within
@@ -515,8 +515,9 @@ named.
      - moderate
      - The run starts at manual entry from preset node states, made by an
        oscillator run and a reference-path run in the same bench run, with
-       vc 13% off the lock point. It still takes 2568 s of CPU at tt and
-       2243 s at ss, so the two-run form is still needed.
+       vc 13% off the lock point. It still took 2983, 3100 and 3246 s of
+       CPU at tt, ss and ff in CI a478859, so the two-run form is still
+       needed.
      - the loop's cpu_s at each corner
      - fixed, with the loop's CPU open (pending, loop_two_run)
    * - D15

@@ -113,8 +113,8 @@ extracted wiring capacitance, and the non-overlap generator 37 by 60 um
 Magic, LVS matches, and the layout fault converter_layout_cascode is caught
 by LVS; the configuration stands SIGNOFF OPEN on converter_start at ff and
 the converter_boost_inputs fault that hangs on it. The plots are drawn by
-that run and copied from its run folders: the lock transient at tt (`doc/img/lock_transient_tt.png`,
-transistor loop with the converter extracted) and the phase noise by source
+that run and copied from its run folders, but for the lock transient at tt (`doc/img/lock_transient_tt.png`,
+transistor loop from manual entry with the converter extracted), which CI a478859 drew and the phase noise by source
 at ss (`doc/img/phase_noise_ss.png`, model estimate). The layout
 (`doc/img/converter_layout.png`) is drawn from the GDS by `make
 layout-plot`, and the tuning curves at tt (`doc/img/ring_tuning.png`,
