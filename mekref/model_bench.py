@@ -134,8 +134,24 @@ def filter_fit(time, current, dumps, cycles=5):
 
 
 def cycle_means(time, current, marks):
-    return np.array([edges.time_average(time, current, begin, end)
-                     for begin, end in zip(marks[:-1], marks[1:])])
+    """Mean of the current between each pair of marks.
+
+    The samples are joined by straight lines and each mark is placed on them.
+    At ngspice's own step a dump can fall nearly a nanosecond from the nearest
+    sample, where the current sits about 20% below its mean, and leaving that
+    piece out biased the running current by 0.15%."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if time.size < 2 or marks.size < 2:
+        raise edges.MeasurementError("too few samples or marks for a cycle mean")
+    if marks[0] < time[0] or marks[-1] > time[-1] or np.any(np.diff(marks) <= 0):
+        raise edges.MeasurementError("the marks are not rising inside the run")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    index = np.clip(np.searchsorted(time, marks, side="right") - 1, 0, time.size - 2)
+    level = np.interp(marks, time, current)
+    below = area[index] + 0.5 * (current[index] + level) * (marks - time[index])
+    return np.diff(below) / np.diff(marks)
 
 
 def start_fit(times, fractions, settled):

@@ -247,6 +247,24 @@ def test_slope_and_cycle_means():
         model_bench.slope(time, time, 2e-6, 3e-6)
 
 
+def test_cycle_means_place_the_marks_between_samples():
+    # a ramp sampled every 7 ns, so no mark falls on a sample
+    time = np.arange(0, 1.001e-6, 7e-9)
+    current = 1e-6 + 2.0 * time
+    marks = [3e-9, 103e-9, 203e-9, 303e-9]
+    means = model_bench.cycle_means(time, current, marks)
+    expected = [1e-6 + 2.0 * (begin + end) / 2 for begin, end in zip(marks[:-1], marks[1:])]
+    assert means == pytest.approx(expected, rel=1e-12)
+
+
+def test_cycle_means_need_marks_inside_the_run():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.cycle_means(time, np.ones_like(time), [0.5e-6, 1.5e-6])
+    with pytest.raises(edges.MeasurementError):
+        model_bench.cycle_means(time, np.ones_like(time), [0.5e-6, 0.4e-6])
+
+
 @pytest.mark.parametrize("cold, hot, expected", [(1.05, 0.95, -40.0), (0.95, 1.05, 125.0)])
 def test_fast_end_is_the_faster_temperature(cold, hot, expected):
     data = linear_params()
