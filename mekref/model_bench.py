@@ -46,8 +46,19 @@ RING_SETTLE = 8e-9
 # by 1.9 us
 CONVERTER_STOP = 4e-6
 CONVERTER_FREE_STOP = 3.5e-6
-DRIFT_STOP = 3.5e-6
 EN_AT = 100e-9
+
+# releasing start at 2.1 us moves the current by up to 1.6%, and at tt, ss and
+# ff its mean over 3 to 3.5 us is within 6e-4 of that over 3.5 to 4 us, so the
+# drift runs average their last 0.5 us and not the settling before it
+DRIFT_STOP = 3.5e-6
+DRIFT_WINDOW = 0.5e-6
+
+# the converter runs leave the step to ngspice's error control, which places
+# it at the clock edges and dumps. Against the 0.2 ns cap that was used before,
+# a 5 ns cap moves the start run's current by 2e-4, the filter's pole by 0.03%
+# and its delay by 0.08 ns, on a sixth of the timepoints
+CONVERTER_MAX_STEP = 5e-9
 
 SWEEP_CYCLES = 2000
 
@@ -430,10 +441,9 @@ class Bench:
     def converter(self, vr, start):
         name = "converter_start" if start else "converter_free"
         stop = CONVERTER_STOP if start else CONVERTER_FREE_STOP
-        # the running current and filter need the fine step, a start time does not
-        step = "0.2n" if start else "0.5n"
         self.run(name, self.converter_body(vr, start),
-                 [f"tran {step} {stop:.4g} 0 {step}", f"wrdata {name} i(vmeas) v(ph1)"])
+                 [f"tran 2n {stop:.4g} 0 {CONVERTER_MAX_STEP:.4g}",
+                  f"wrdata {name} i(vmeas) v(ph1)"])
         wave = self.wave(name, ["icnv", "ph1"])
         time = wave["time"]
         if time[-1] < 0.999 * stop:
@@ -460,9 +470,9 @@ class Bench:
         for index, (temp, supply, vr) in enumerate(conditions):
             control += [f"alterparam vdd = {supply:g}", "reset", f"option temp = {temp:g}",
                         f"alter vvr dc = {vr:.6g}",
-                        f"tran 0.5n {DRIFT_STOP:.4g} 0 0.5n",
-                        f"meas tran icnv_{index} avg i(vmeas) from={DRIFT_STOP - 1e-6:.4g} "
-                        f"to={DRIFT_STOP:.4g}",
+                        f"tran 2n {DRIFT_STOP:.4g} 0 {CONVERTER_MAX_STEP:.4g}",
+                        f"meas tran icnv_{index} avg i(vmeas) "
+                        f"from={DRIFT_STOP - DRIFT_WINDOW:.4g} to={DRIFT_STOP:.4g}",
                         f"print icnv_{index}"]
             names.append(f"icnv_{index}")
             first = first or vr
