@@ -465,19 +465,28 @@ class Bench:
     def converter_drift(self, name, models, conditions):
         """Running converter current at each (temp, vdd, vr), started as the sequencer does."""
         control = []
-        names = []
         first = None
         for index, (temp, supply, vr) in enumerate(conditions):
             control += [f"alterparam vdd = {supply:g}", "reset", f"option temp = {temp:g}",
                         f"alter vvr dc = {vr:.6g}",
                         f"tran 2n {DRIFT_STOP:.4g} 0 {CONVERTER_MAX_STEP:.4g}",
-                        f"meas tran icnv_{index} avg i(vmeas) "
-                        f"from={DRIFT_STOP - DRIFT_WINDOW:.4g} to={DRIFT_STOP:.4g}",
-                        f"print icnv_{index}"]
-            names.append(f"icnv_{index}")
+                        f"wrdata {name}_{index} i(vmeas)"]
             first = first or vr
-        values = printed(self.run(name, self.converter_body(first, True), control, models), names)
-        return [abs(values[name]) for name in names]
+        for index in range(len(conditions)):
+            (self.folder / f"{name}_{index}").unlink(missing_ok=True)
+        self.run(name, self.converter_body(first, True), control, models)
+
+        # the mean is taken here, because meas avg drops the piece between each end
+        # of its window and the nearest sample, which at this step biased it by 3e-4
+        currents = []
+        for index in range(len(conditions)):
+            wave = self.wave(f"{name}_{index}", ["icnv"])
+            time = wave["time"]
+            if time[-1] < 0.999 * DRIFT_STOP:
+                raise edges.MeasurementError(f"{name} run {index} ended early")
+            window = [DRIFT_STOP - DRIFT_WINDOW, min(DRIFT_STOP, time[-1])]
+            currents.append(abs(float(cycle_means(time, wave["icnv"], window)[0])))
+        return currents
 
     # comparator, hold and park
 

@@ -265,6 +265,38 @@ def test_cycle_means_need_marks_inside_the_run():
         model_bench.cycle_means(time, np.ones_like(time), [0.5e-6, 0.4e-6])
 
 
+def drift_bench(tmp_path, monkeypatch, stops):
+    models = [".temp 27", f".include {model_bench.ROOT / 'circuits' / 'converter.spice'}"]
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    bench = model_bench.Bench(tmp_path, models, "tt", 1.8)
+
+    def run(name, body, control, models=None):
+        # a ramp sampled every 7 ns, so neither end of the window falls on a sample
+        for index, stop in enumerate(stops):
+            time = np.arange(0, stop + 1e-12, 7e-9)
+            current = (index + 1) * 1e-6 + 2.0 * time
+            np.savetxt(tmp_path / f"{name}_{index}", np.column_stack([time, current]))
+        return ""
+
+    monkeypatch.setattr(bench, "run", run)
+    return bench
+
+
+def test_converter_drift_averages_the_window_before_the_stop(tmp_path, monkeypatch):
+    stop = model_bench.DRIFT_STOP
+    bench = drift_bench(tmp_path, monkeypatch, [stop, stop])
+    currents = bench.converter_drift("drift", bench.models, [(27, 1.8, 0.5), (27, 1.71, 0.475)])
+    middle = stop - model_bench.DRIFT_WINDOW / 2
+    assert currents == pytest.approx([1e-6 + 2.0 * middle, 2e-6 + 2.0 * middle], rel=1e-9)
+
+
+def test_converter_drift_fails_a_run_that_ended_early(tmp_path, monkeypatch):
+    stop = model_bench.DRIFT_STOP
+    bench = drift_bench(tmp_path, monkeypatch, [stop, 0.9 * stop])
+    with pytest.raises(edges.MeasurementError):
+        bench.converter_drift("drift", bench.models, [(27, 1.8, 0.5), (27, 1.71, 0.475)])
+
+
 @pytest.mark.parametrize("cold, hot, expected", [(1.05, 0.95, -40.0), (0.95, 1.05, 125.0)])
 def test_fast_end_is_the_faster_temperature(cold, hot, expected):
     data = linear_params()
