@@ -728,13 +728,17 @@ def trim_models(folder, models):
 
 def trim_fit(folder, models, corner):
     """Fit for the factory trim, at 27 C and 1.8 V, or None where the corner
-    already stands there and its own fit serves."""
+    already stands there and its own fit serves.
+
+    The trim reads the model at 27 C and 1.8 V alone, so the fit leaves out
+    the drift runs, and its model refuses any other condition."""
     from mekref import model_bench
 
     lines = trim_models(folder, models)
     if lines is None:
         return None
-    return model_bench.fit(folder / "fit_trim", lines, corner, TRIM_VDD, temp=TRIM_TEMP)
+    return model_bench.fit(folder / "fit_trim", lines, corner, TRIM_VDD, temp=TRIM_TEMP,
+                           drift=False)
 
 
 def fits(folder, models, corner, vdd):

@@ -27,9 +27,16 @@ CONVERTER_SETTLED = 0.01
 # time since en of a loop preset in its running state, far past both starts
 RUNNING = 1e-3
 
+CONDITION_TOLERANCE = 1e-6
+
 
 class ParamsError(ValueError):
     pass
+
+
+class ConditionError(RuntimeError):
+    """A temperature or supply outside what the fit covers. Not a ValueError,
+    so that a search over bands or codes does not pass it over."""
 
 
 def _number(data, key, where, positive=True):
@@ -144,14 +151,23 @@ class Params:
             raise ParamsError("reference.iref does not match reference.codes")
         self.ceff = _number(reference, "ceff", "reference")
         self.vr = _number(reference, "vr", "reference")
+        # a fit without drift runs holds one point on each axis, its own
         drift = _section(reference, "drift")
-        self.ref_temps = _vector(drift, "temp", "reference.drift", rising=True)
-        self.ref_temp_factor = _vector(drift, "temp_factor", "reference.drift", positive=True)
-        self.ref_vdds = _vector(drift, "vdd", "reference.drift", rising=True)
-        self.ref_vdd_factor = _vector(drift, "vdd_factor", "reference.drift", positive=True)
+        self.ref_temps = _vector(drift, "temp", "reference.drift", least=1, rising=True)
+        self.ref_temp_factor = _vector(drift, "temp_factor", "reference.drift", least=1,
+                                       positive=True)
+        self.ref_vdds = _vector(drift, "vdd", "reference.drift", least=1, rising=True)
+        self.ref_vdd_factor = _vector(drift, "vdd_factor", "reference.drift", least=1,
+                                      positive=True)
         if (self.ref_temp_factor.size != self.ref_temps.size
                 or self.ref_vdd_factor.size != self.ref_vdds.size):
             raise ParamsError("reference.drift factors do not match their axes")
+        self.span = ((float(self.ref_temps[0]) - CONDITION_TOLERANCE,
+                      float(self.ref_temps[-1]) + CONDITION_TOLERANCE),
+                     (float(self.ref_vdds[0]) - CONDITION_TOLERANCE,
+                      float(self.ref_vdds[-1]) + CONDITION_TOLERANCE))
+        if not self.covers(self.temp, self.vdd):
+            raise ParamsError("reference.drift does not cover the fit's own condition")
 
         converter = _section(data, "converter")
         self.filter_tau = _number(converter, "filter_tau", "converter")
@@ -181,6 +197,11 @@ class Params:
         self.park_low = _number(park, "low", "park")
         if not (self.park_low <= self.park_mid < 1):
             raise ParamsError("park levels are out of order")
+
+    def covers(self, temp, vdd):
+        """Whether temp and vdd lie inside the span of the fitted drift."""
+        (cold, hot), (low, high) = self.span
+        return cold <= temp <= hot and low <= vdd <= high
 
     def _curve(self, temp, vdd):
         for curve in self.curves:
@@ -233,7 +254,17 @@ class Loop:
 
     # ring and reference at the present conditions
 
+    def _check_condition(self):
+        # the drift is held flat past its ends, so a model asked beyond them
+        # would give its own condition's figures without a word
+        if not self.params.covers(self.temp, self.vdd):
+            raise ConditionError(
+                f"the fit at {self.params.corner} covers {self.params.ref_temps[0]:g} to "
+                f"{self.params.ref_temps[-1]:g} C and {self.params.ref_vdds[0]:g} to "
+                f"{self.params.ref_vdds[-1]:g} V, not {self.temp:g} C and {self.vdd:g} V")
+
     def ring_hz(self, vc, band):
+        self._check_condition()
         p = self.params
         frequency = p.nominal.frequency(vc, band)
         frequency *= self._ring_ratio(vc, band, [c for c in p.curves if c.vdd == p.vdd],
@@ -252,6 +283,7 @@ class Loop:
         return float(np.interp(value, points, ratios))
 
     def reference_factor(self):
+        self._check_condition()
         p = self.params
         return (float(np.interp(self.temp, p.ref_temps, p.ref_temp_factor))
                 * float(np.interp(self.vdd, p.ref_vdds, p.ref_vdd_factor)))

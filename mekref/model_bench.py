@@ -191,14 +191,16 @@ def printed(text, names):
 # decks
 
 class Bench:
-    def __init__(self, folder, models, corner, vdd, temp=None):
+    def __init__(self, folder, models, corner, vdd, temp=None, drift=True):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.models = list(models)
         self.corner = corner
         self.vdd = vdd
         self.temp = self._temp() if temp is None else float(temp)
-        self.supplies = [supply for supply in DRIFT_SUPPLIES if abs(supply - vdd) > 1e-9]
+        self.drift = drift
+        self.supplies = ([supply for supply in DRIFT_SUPPLIES if abs(supply - vdd) > 1e-9]
+                         if drift else [])
         netlist = os.environ.get("SIGNOFF_NETLIST")
         self.circuits = [line for line in self.models if self._is_circuit(line, netlist)]
         if not self.circuits:
@@ -255,10 +257,16 @@ class Bench:
 
     # ring
 
-    def ring(self, band):
+    def ring_conditions(self):
+        """(temp, vdd) of each ring run, the fit's own first."""
         conditions = [(self.temp, self.vdd)]
-        conditions += [(temp, self.vdd) for temp in DRIFT_TEMPS if temp != self.temp]
+        if self.drift:
+            conditions += [(temp, self.vdd) for temp in DRIFT_TEMPS if temp != self.temp]
         conditions += [(self.temp, supply) for supply in self.supplies]
+        return conditions
+
+    def ring(self, band):
+        conditions = self.ring_conditions()
         steps = " ".join(
             f"{RING_LEAD + index * RING_DWELL + 0.1e-9:.4g} {fraction} "
             f"{RING_LEAD + (index + 1) * RING_DWELL:.4g} {fraction}"
@@ -618,27 +626,36 @@ class Bench:
         return levels
 
 
-def fit(folder, models, corner, vdd, temp=None):
+def fit(folder, models, corner, vdd, temp=None, drift=True):
     """fit_runs in folder, saved there as fit.json."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = fit_runs(folder, models, corner, vdd, temp)
+    params = fit_runs(folder, models, corner, vdd, temp, drift=drift)
     params.save(folder / "fit.json")
     return params
 
 
-def fit_runs(folder, models, corner, vdd, temp=None):
+def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
     """Block runs at the corner and the model parameters they give. temp
-    stands in for the run's own temperature where the lines were moved."""
+    stands in for the run's own temperature where the lines were moved.
+
+    Without drift the ring runs at the fit's own condition alone and the
+    reference has no drift runs, so the model holds that one condition and
+    refuses any other."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench = Bench(folder, models, corner, vdd, temp)
-    log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V")
-    log(f"ring, comparator, window, bias codes, converter start and supply drift: {bench.set_name}")
-    log("reference drift over temperature: the kit's primary set (mekref.kit.primary_lines)")
+    bench = Bench(folder, models, corner, vdd, temp, drift)
+    log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V"
+        + ("" if drift else ", without drift runs"))
+    if drift:
+        log(f"ring, comparator, window, bias codes, converter start and supply drift: "
+            f"{bench.set_name}")
+        log("reference drift over temperature: the kit's primary set (mekref.kit.primary_lines)")
+    else:
+        log(f"ring, comparator, window, bias codes and converter start: {bench.set_name}")
 
     with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
         bias_job = pool.submit(bench.bias)
-        primary_job = pool.submit(bench.primary_bias)
+        primary_job = pool.submit(bench.primary_bias) if drift else None
         comparator_jobs = [pool.submit(bench.comparator_dc, 5e-6),
                            pool.submit(bench.comparator_hold, 5e-6)]
         window_job = pool.submit(bench.window)
@@ -648,23 +665,26 @@ def fit_runs(folder, models, corner, vdd, temp=None):
         vr = values["vr_64"]
         start_job = pool.submit(bench.converter, vr, True)
         free_job = pool.submit(bench.converter, vr, False)
-        supply_job = pool.submit(
-            bench.converter_drift, "converter_supply", bench.models,
-            [(bench.temp, vdd, vr)] + [(bench.temp, supply, values[f"vr_v{round(supply * 100)}"])
-                                       for supply in bench.supplies])
-        temps, primary_iref, primary_vr = primary_job.result()
-        temp_job = pool.submit(
-            bench.converter_drift, "converter_primary",
-            kit.primary_lines(corner, bench.temp, vdd) + bench.circuits,
-            [(temp, vdd, level) for temp, level in zip(temps, primary_vr)])
+        if drift:
+            supply_job = pool.submit(
+                bench.converter_drift, "converter_supply", bench.models,
+                [(bench.temp, vdd, vr)]
+                + [(bench.temp, supply, values[f"vr_v{round(supply * 100)}"])
+                   for supply in bench.supplies])
+            temps, primary_iref, primary_vr = primary_job.result()
+            temp_job = pool.submit(
+                bench.converter_drift, "converter_primary",
+                kit.primary_lines(corner, bench.temp, vdd) + bench.circuits,
+                [(temp, vdd, level) for temp, level in zip(temps, primary_vr)])
 
         comparator = {**comparator_jobs[0].result(), **comparator_jobs[1].result()}
         window = window_job.result()
         rings = [job.result() for job in ring_jobs]
         started = start_job.result()
         free = free_job.result()
-        supply_icnv = supply_job.result()
-        temp_icnv = temp_job.result()
+        if drift:
+            supply_icnv = supply_job.result()
+            temp_icnv = temp_job.result()
 
     # ring curves, one per condition
     curves = []
@@ -681,25 +701,32 @@ def fit_runs(folder, models, corner, vdd, temp=None):
     # reference: balance relative to the fit conditions, each drift from
     # converter runs of one length, so the converter's slow tail cancels
     iref_nominal = abs(values["iref_64"])
-    ratio_nominal = iref_nominal / supply_icnv[0]
-    supply_ratio = {s: abs(values[f"iref_v{round(s * 100)}"]) / i
-                    for s, i in zip(bench.supplies, supply_icnv[1:])}
-    supply_ratio[vdd] = ratio_nominal
-    supplies = sorted(supply_ratio)
-    supply_factor = [supply_ratio[s] / ratio_nominal for s in supplies]
-    temp_ratio = [i / c for i, c in zip(primary_iref, temp_icnv)]
-    base = temp_ratio[temps.index(bench.temp)]
-    temp_factor = [r / base for r in temp_ratio]
+    if drift:
+        ratio_nominal = iref_nominal / supply_icnv[0]
+        supply_ratio = {s: abs(values[f"iref_v{round(s * 100)}"]) / i
+                        for s, i in zip(bench.supplies, supply_icnv[1:])}
+        supply_ratio[vdd] = ratio_nominal
+        supplies = sorted(supply_ratio)
+        supply_factor = [supply_ratio[s] / ratio_nominal for s in supplies]
+        temp_ratio = [i / c for i, c in zip(primary_iref, temp_icnv)]
+        base = temp_ratio[temps.index(bench.temp)]
+        temp_factor = [r / base for r in temp_ratio]
+    else:
+        temps, temp_factor = [bench.temp], [1.0]
+        supplies, supply_factor = [vdd], [1.0]
 
     tau, delay, period = started["filter"]
     ceff = started["final"] / (started["clock"] * vr)
     data = {
         "generated_by": "",
         "corner": corner, "temp": bench.temp, "vdd": vdd,
-        "sources": {
+        "sources": ({
             "ring, comparator, window, bias, converter, supply drift": bench.set_name,
             "reference drift over temperature": "the kit's primary set",
-        },
+        } if drift else {
+            "ring, comparator, window, bias, converter": bench.set_name,
+            "drift": "none, the fit holds its own temperature and supply only",
+        }),
         "ring": {"curves": curves, "input_capacitance": input_capacitance},
         "reference": {
             "codes": list(CODES),
@@ -856,10 +883,13 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--models", type=Path, required=True,
                         help="file of the deck's model and circuit lines, one a line")
+    parser.add_argument("--no-drift", action="store_true",
+                        help="a fit of the temperature and supply given alone, without "
+                             "the drift runs")
     args = parser.parse_args(argv)
 
     models = [line for line in args.models.read_text().splitlines() if line.strip()]
-    fit(args.dir, models, args.corner, args.vdd, args.temp)
+    fit(args.dir, models, args.corner, args.vdd, args.temp, drift=not args.no_drift)
     log(f"wrote {args.dir / 'fit.json'}")
     return 0
 

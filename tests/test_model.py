@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from mekref import edges, model_bench
-from mekref.model import Loop, Params, ParamsError
+from mekref.model import ConditionError, Loop, Params, ParamsError
 
 PERIOD = 100e-9
 DUMP = 0.5e-12
@@ -279,3 +279,133 @@ def test_a_ring_curve_may_dip_only_slightly(low, accepted):
     else:
         with pytest.raises(ParamsError):
             Params(data)
+
+
+# a fit at one condition
+
+def one_condition_params():
+    data = linear_params()
+    data["reference"]["drift"] = {"temp": [27], "temp_factor": [1.0],
+                                  "vdd": [1.8], "vdd_factor": [1.0]}
+    return data
+
+
+def test_a_fit_at_one_condition_serves_that_condition():
+    loop = Loop(Params(one_condition_params()))
+    assert model_bench.nearest_code(loop, 320e6) == 64
+    assert loop.balance_vc(64, 1) == pytest.approx(0.9, abs=1e-6)
+    for _ in range(30):
+        sample = loop.step(en=1, park=1, start=1, band=1, code=64)
+    assert sample.vc == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("temp, vdd", [(125, 1.8), (-40, 1.8), (27, 1.71), (27, 1.89)])
+def test_a_fit_at_one_condition_refuses_another(temp, vdd):
+    loop = Loop(Params(one_condition_params()))
+    loop.temp, loop.vdd = temp, vdd
+    with pytest.raises(ConditionError):
+        loop.ring_hz(0.9, 1)
+    with pytest.raises(ConditionError):
+        loop.balance_hz(64)
+    with pytest.raises(ConditionError):
+        model_bench.lock_band(loop, 64)
+    with pytest.raises(ConditionError):
+        loop.step(en=1, band=1, code=64)
+
+
+def test_a_full_fit_refuses_a_condition_beyond_its_drift_runs():
+    loop = Loop(Params(linear_params()))
+    loop.temp = 125
+    loop.balance_hz(64, 1)
+    loop.temp = 150
+    with pytest.raises(ConditionError):
+        loop.balance_hz(64, 1)
+
+
+def test_drift_that_leaves_out_the_fit_condition_fails():
+    data = linear_params()
+    data["reference"]["drift"]["temp"] = [-40, 0]
+    with pytest.raises(ParamsError):
+        Params(data)
+
+
+class FakeDecks:
+    """Bench methods that return fixed block figures and note the drift decks."""
+
+    def __init__(self, monkeypatch):
+        self.drift_decks = []
+        bench = model_bench.Bench
+        monkeypatch.setattr(bench, "bias", self.bias)
+        monkeypatch.setattr(bench, "primary_bias", lambda bench: self.primary_bias(bench))
+        monkeypatch.setattr(bench, "comparator_dc", lambda self, current: {
+            "conductance": 1e-9, "offset": 0.0})
+        monkeypatch.setattr(bench, "comparator_hold", lambda self, current: {
+            "cc": 2e-12, "hold": 0.2e-12, "share": 0.1, "park_mid": 0.5, "park_low": 0.4})
+        monkeypatch.setattr(bench, "window", lambda self: {
+            "narrow_low": 0.4, "narrow_high": 0.6, "wide_low": 0.3, "wide_high": 0.7})
+        monkeypatch.setattr(bench, "ring", self.ring)
+        monkeypatch.setattr(bench, "converter", lambda self, vr, start: {
+            "final": 5e-6, "delay": 0.1e-6, "settle": 1e-6, "initial": 0.5,
+            "filter": (100e-9, 20e-9, 100e-9) if start else None, "clock": 10e6})
+        monkeypatch.setattr(bench, "converter_drift", lambda bench, name, models, conditions:
+                            self.converter_drift(bench, name, models, conditions))
+
+    @staticmethod
+    def bias(bench):
+        values = {}
+        for code in model_bench.CODES:
+            values[f"iref_{code}"] = -5e-6 * (1 + 0.005 * (code - 64))
+            values[f"vr_{code}"] = 0.5
+        for supply in bench.supplies:
+            values[f"iref_v{round(supply * 100)}"] = -5e-6
+            values[f"vr_v{round(supply * 100)}"] = 0.5
+        return values, (0.05e-6, 0.7e-6)
+
+    def primary_bias(self, bench):
+        self.drift_decks.append("bias_primary")
+        temps = sorted(set(model_bench.DRIFT_TEMPS) | {bench.temp})
+        return temps, [5e-6] * len(temps), [0.5] * len(temps)
+
+    def converter_drift(self, bench, name, models, conditions):
+        self.drift_decks.append(name)
+        return [5e-6] * len(conditions)
+
+    @staticmethod
+    def ring(bench, band):
+        fractions = list(model_bench.RING_FRACTIONS)
+        result = []
+        for index, (temp, supply) in enumerate(bench.ring_conditions()):
+            count = len(fractions) if index == 0 else model_bench.DRIFT_STEPS
+            freqs = [(200e6 + 400e6 * fraction) * (1 + 0.1 * band) for fraction in fractions]
+            result.append((temp, supply, fractions[:count], freqs[:count],
+                           50e-15 if index == 0 else None))
+        return result
+
+
+@pytest.mark.parametrize("drift", [True, False])
+def test_a_fit_without_drift_runs_no_drift_deck(monkeypatch, tmp_path, drift):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    decks = FakeDecks(monkeypatch)
+    models = [".temp 27", f".include {model_bench.ROOT / 'circuits' / 'ring.spice'}"]
+    params = model_bench.fit(tmp_path, models, "tt", 1.8, 27.0, drift=drift)
+
+    saved = Params.load(tmp_path / "fit.json")
+    conditions = [(curve.temp, curve.vdd) for curve in saved.curves]
+    if drift:
+        assert sorted(decks.drift_decks) == ["bias_primary", "converter_primary",
+                                             "converter_supply"]
+        assert conditions == [(27, 1.8), (-40, 1.8), (125, 1.8), (27, 1.71), (27, 1.89)]
+        assert list(saved.ref_temps) == [-40, 27, 125]
+        assert list(saved.ref_vdds) == [1.71, 1.8, 1.89]
+        return
+    assert decks.drift_decks == []
+    assert conditions == [(27, 1.8)]
+    drift_data = saved.data["reference"]["drift"]
+    assert drift_data == {"temp": [27.0], "temp_factor": [1.0], "vdd": [1.8], "vdd_factor": [1.0]}
+    loop = Loop(params)
+    model_bench.nearest_code(loop, 320e6)
+    loop.temp = 125
+    with pytest.raises(ConditionError):
+        model_bench.nearest_code(loop, 320e6)
