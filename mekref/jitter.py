@@ -22,14 +22,15 @@ STAGES = 7
 OUTPUT_CYCLES = 16
 
 # kicks into the first stage's output
-KICKS = 32
-KICK_GAP = 6
+KICKS = 20
+KICK_GAP = 5
 KICK_SKIP = 3
 KICK_SHARE = 0.02
 NODE_GUESS = 6e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 8e-12
-LEAD_CYCLES = 30
+# the ring is within 2e-4 of its period four cycles after its initial condition
+LEAD_CYCLES = 12
 STEPS_PER_CYCLE = 200
 RAIL_SHARE = 0.1
 LEAST_SHARE, MOST_SHARE = 0.005, 0.05

@@ -40,6 +40,20 @@ RING_DWELL = 30e-9
 # than a settling time to reach its running amplitude
 RING_LEAD = 20e-9
 RING_SETTLE = 8e-9
+RING_STEP = 25e-12
+RING_STEPS_PER_CYCLE = 50
+RING_PERIODS = 3
+# the drift conditions ran up to 12% faster and 19% slower than the fit's
+# own in the first fits (both at ss)
+DRIFT_FASTER = 1.25
+DRIFT_SLOWER = 0.75
+
+# ngspice refines its own step at every edge of these runs; against a limit
+# at the print step, at tt, Cc moved 0.02%, the bias start 0.5% and no
+# window level
+BIAS_STEP, BIAS_MAX_STEP = 0.5e-9, 2e-9
+HOLD_STEP, HOLD_MAX_STEP = 0.2e-9, 1e-9
+WINDOW_STEP, WINDOW_MAX_STEP = 0.5e-9, 5e-9
 
 # at tt and at -40 C on the ff models, the start run's current at 4 us is
 # within 3e-5 of its value at 5 us, and the free run is inside its 1% band
@@ -61,8 +75,9 @@ def log(message):
 def step_frequencies(time, wave, level, starts, dwell, settle):
     """Mean frequency over each step of a staircase, after its settling time."""
     rising = edges.crossings(time, wave, level)
-    return [edges.frequency(edges.window(rising, start + settle, start + dwell), least=2)
-            for start in starts]
+    dwells = np.broadcast_to(dwell, len(starts))
+    return [edges.frequency(edges.window(rising, start + settle, start + length), least=2)
+            for start, length in zip(starts, dwells)]
 
 
 def step_capacitance(time, current, steps, volts, before=10e-9, after=10e-9):
@@ -267,13 +282,30 @@ class Bench:
 
     def ring(self, band):
         conditions = self.ring_conditions()
+        dwells = [RING_DWELL] * len(RING_FRACTIONS)
+        result = self.ring_runs(f"ring{band}", band, conditions[:1], RING_FRACTIONS, dwells,
+                                RING_STEP)
+        if len(conditions) == 1:
+            return result
+
+        # the drift runs take their step and dwells from the own run's
+        # frequencies, with room for the drift either way
+        freqs = result[0][3][:DRIFT_STEPS]
+        dwells = [RING_SETTLE + RING_PERIODS / (DRIFT_SLOWER * f) for f in freqs]
+        step = 1 / (RING_STEPS_PER_CYCLE * DRIFT_FASTER * max(freqs))
+        return result + self.ring_runs(f"ring{band}_drift", band, conditions[1:],
+                                       RING_FRACTIONS[:DRIFT_STEPS], dwells, step, first=1)
+
+    def ring_runs(self, name, band, conditions, fractions, dwells, step, first=0):
+        """Staircase of vc, one step of each fraction of vdd, at each condition."""
+        starts = list(RING_LEAD + np.concatenate([[0.0], np.cumsum(dwells)]))
+        stop = starts.pop()
         steps = " ".join(
-            f"{RING_LEAD + index * RING_DWELL + 0.1e-9:.4g} {fraction} "
-            f"{RING_LEAD + (index + 1) * RING_DWELL:.4g} {fraction}"
-            for index, fraction in enumerate(RING_FRACTIONS))
+            f"{begin + 0.1e-9:.6g} {fraction} {begin + dwell:.6g} {fraction}"
+            for begin, dwell, fraction in zip(starts, dwells, fractions))
         body = [
             "vdd vdd 0 {vdd}",
-            f"vfrac frac 0 pwl(0 {RING_FRACTIONS[0]} {RING_LEAD:.4g} {RING_FRACTIONS[0]} {steps})",
+            f"vfrac frac 0 pwl(0 {fractions[0]} {RING_LEAD:.4g} {fractions[0]} {steps})",
             "bvc vc_drive 0 v=v(frac)*v(vdd)",
             "vvc vc_drive vc 0",
             f"bband0 band0 0 v={band & 1}*v(vdd)",
@@ -284,31 +316,28 @@ class Bench:
             "cload2 clk160b 0 5f",
         ]
         control = []
-        for index, (temp, supply) in enumerate(conditions):
-            count = len(RING_FRACTIONS) if index == 0 else DRIFT_STEPS
+        for index, (temp, supply) in enumerate(conditions, first):
             control += [
                 f"option temp = {temp:g}",
                 f"alter vdd dc = {supply:g}",
-                f"tran 25p {RING_LEAD + count * RING_DWELL:.4g} 0 25p",
+                f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                 f"wrdata ring{band}_{index} v(ring_out) i(vvc)",
             ]
-        self.run(f"ring{band}", body, control)
+        self.run(name, body, control)
 
         result = []
-        for index, (temp, supply) in enumerate(conditions):
-            count = len(RING_FRACTIONS) if index == 0 else DRIFT_STEPS
+        for index, (temp, supply) in enumerate(conditions, first):
             wave = self.wave(f"ring{band}_{index}", ["ring_out", "i_vc"])
-            if wave["time"][-1] < 0.999 * (RING_LEAD + count * RING_DWELL):
+            if wave["time"][-1] < 0.999 * stop:
                 raise edges.MeasurementError(f"ring run {band}_{index} ended early")
-            starts = [RING_LEAD + step * RING_DWELL for step in range(count)]
             freqs = step_frequencies(wave["time"], wave["ring_out"], supply / 2,
-                                     starts, RING_DWELL, RING_SETTLE)
+                                     starts, dwells, RING_SETTLE)
             capacitance = None
             if index == 0:
                 capacitance = float(np.median(step_capacitance(
                     wave["time"], wave["i_vc"], starts[1:DRIFT_STEPS],
                     [0.1 * supply] * (DRIFT_STEPS - 1))))
-            result.append((temp, supply, list(RING_FRACTIONS[:count]), freqs, capacitance))
+            result.append((temp, supply, list(fractions), freqs, capacitance))
         return result
 
     # bias
@@ -368,7 +397,7 @@ class Bench:
             names += [f"iref_v{tag}", f"vr_v{tag}", f"offset_v{tag}"]
         control += [f"alter vdd dc = {self.vdd:g}", *self.code_lines(64, self.vdd),
                     "alter ven dc = 0", "option reltol=1e-4",
-                    f"tran 0.5n {EN_AT + 1.5e-6:.4g} 0 0.5n",
+                    f"tran {BIAS_STEP:.4g} {EN_AT + 1.5e-6:.4g} 0 {BIAS_MAX_STEP:.4g}",
                     "wrdata bias_start i(vmeas)"]
         values = printed(self.run("bias", self.bias_body(), control), names)
         self.regulated(values, names)
@@ -542,7 +571,7 @@ class Bench:
 
         body = self.comparator_body(current, f"{pulse(first)} {pulse(second)}",
                                     step, reverse, (park, low))
-        self.run("comparator_hold", body, [f"tran 0.2n {stop:.4g} 0 0.2n",
+        self.run("comparator_hold", body, [f"tran {HOLD_STEP:.4g} {stop:.4g} 0 {HOLD_MAX_STEP:.4g}",
                                            "wrdata comparator v(xcomparator.cc) v(vc)"])
         wave = self.wave("comparator", ["cc", "vc"])
         time = wave["time"]
@@ -608,7 +637,7 @@ class Bench:
             "cabove above 0 3f",
             "cbelow below 0 3f",
         ]
-        self.run("window", body, [f"tran 0.5n {stop:.5g} 0 0.5n",
+        self.run("window", body, [f"tran {WINDOW_STEP:.4g} {stop:.5g} 0 {WINDOW_MAX_STEP:.4g}",
                                   "wrdata window v(vc) v(above) v(below) v(clk)"])
         wave = self.wave("window", ["vc", "above", "below", "clk"])
         time = wave["time"]

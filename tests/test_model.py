@@ -409,3 +409,15 @@ def test_a_fit_without_drift_runs_no_drift_deck(monkeypatch, tmp_path, drift):
     loop.temp = 125
     with pytest.raises(ConditionError):
         model_bench.nearest_code(loop, 320e6)
+
+
+def test_step_frequencies_with_a_dwell_for_each_step():
+    step = 10e-12
+    time = np.arange(0, 70e-9, step)
+    frequency = np.where(time < 40e-9, 200e6, 400e6)
+    phase = np.cumsum(frequency) * step
+    wave = np.where(phase % 1 < 0.5, 1.8, 0.0)
+    found = model_bench.step_frequencies(time, wave, 0.9, [0, 40e-9], [40e-9, 30e-9], 8e-9)
+    assert found == pytest.approx([200e6, 400e6], rel=0.01)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.step_frequencies(time, wave, 0.9, [0, 40e-9], [10e-9, 30e-9], 8e-9)
