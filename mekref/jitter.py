@@ -29,8 +29,9 @@ KICK_SHARE = 0.02
 NODE_GUESS = 6e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 8e-12
-# the ring is within 2e-4 of its period four cycles after its initial condition
-LEAD_CYCLES = 12
+# from its third cycle after the initial condition the ring is within 2e-4
+# of its period, and the period run averages the second half of the lead
+LEAD_CYCLES = 14
 STEPS_PER_CYCLE = 200
 RAIL_SHARE = 0.1
 LEAST_SHARE, MOST_SHARE = 0.005, 0.05
