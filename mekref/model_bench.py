@@ -49,8 +49,8 @@ DRIFT_FASTER = 1.25
 DRIFT_SLOWER = 0.75
 
 # ngspice refines its own step at every edge of these runs; against a limit
-# at the print step, at tt, Cc moved 0.02%, the bias start 0.5% and no
-# window level
+# at the print step, the bias start moved 0.5% (tt), Cc and the hold 0.03%
+# (tt, and ss models at 27 C) and no window level
 BIAS_STEP, BIAS_MAX_STEP = 0.5e-9, 2e-9
 HOLD_STEP, HOLD_MAX_STEP = 0.2e-9, 1e-9
 WINDOW_STEP, WINDOW_MAX_STEP = 0.5e-9, 5e-9
@@ -105,7 +105,10 @@ def slope(time, value, start, stop):
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 3:
         raise edges.MeasurementError(f"too few samples for a slope from {start:.4g} s")
-    return float(np.polyfit(time[keep], value[keep], 1)[0])
+
+    # ngspice crowds its steps at events, so the fit is made on an even grid
+    grid = np.linspace(start, stop, 1001)
+    return float(np.polyfit(grid, np.interp(grid, time, value), 1)[0])
 
 
 def at(time, value, instant):
