@@ -40,6 +40,20 @@ RING_DWELL = 30e-9
 # than a settling time to reach its running amplitude
 RING_LEAD = 20e-9
 RING_SETTLE = 8e-9
+RING_STEP = 25e-12
+RING_STEPS_PER_CYCLE = 50
+RING_PERIODS = 3
+# the drift conditions ran up to 12% faster and 19% slower than the fit's
+# own in the first fits (both at ss)
+DRIFT_FASTER = 1.25
+DRIFT_SLOWER = 0.75
+
+# ngspice refines its own step at every edge of these runs; against a limit
+# at the print step, the bias start moved 0.5% (tt), Cc and the hold 0.03%
+# (tt, and ss models at 27 C) and no window level
+BIAS_STEP, BIAS_MAX_STEP = 0.5e-9, 2e-9
+HOLD_STEP, HOLD_MAX_STEP = 0.2e-9, 1e-9
+WINDOW_STEP, WINDOW_MAX_STEP = 0.5e-9, 5e-9
 
 # at tt and at -40 C on the ff models, the start run's current at 4 us is
 # within 3e-5 of its value at 5 us, and the free run is inside its 1% band
@@ -72,8 +86,9 @@ def log(message):
 def step_frequencies(time, wave, level, starts, dwell, settle):
     """Mean frequency over each step of a staircase, after its settling time."""
     rising = edges.crossings(time, wave, level)
-    return [edges.frequency(edges.window(rising, start + settle, start + dwell), least=2)
-            for start in starts]
+    dwells = np.broadcast_to(dwell, len(starts))
+    return [edges.frequency(edges.window(rising, start + settle, start + length), least=2)
+            for start, length in zip(starts, dwells)]
 
 
 def step_capacitance(time, current, steps, volts, before=10e-9, after=10e-9):
@@ -101,7 +116,10 @@ def slope(time, value, start, stop):
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 3:
         raise edges.MeasurementError(f"too few samples for a slope from {start:.4g} s")
-    return float(np.polyfit(time[keep], value[keep], 1)[0])
+
+    # ngspice crowds its steps at events, so the fit is made on an even grid
+    grid = np.linspace(start, stop, 1001)
+    return float(np.polyfit(grid, np.interp(grid, time, value), 1)[0])
 
 
 def at(time, value, instant):
@@ -218,14 +236,16 @@ def printed(text, names):
 # decks
 
 class Bench:
-    def __init__(self, folder, models, corner, vdd, temp=None):
+    def __init__(self, folder, models, corner, vdd, temp=None, drift=True):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.models = list(models)
         self.corner = corner
         self.vdd = vdd
         self.temp = self._temp() if temp is None else float(temp)
-        self.supplies = [supply for supply in DRIFT_SUPPLIES if abs(supply - vdd) > 1e-9]
+        self.drift = drift
+        self.supplies = ([supply for supply in DRIFT_SUPPLIES if abs(supply - vdd) > 1e-9]
+                         if drift else [])
         netlist = os.environ.get("SIGNOFF_NETLIST")
         self.circuits = [line for line in self.models if self._is_circuit(line, netlist)]
         if not self.circuits:
@@ -282,17 +302,40 @@ class Bench:
 
     # ring
 
-    def ring(self, band):
+    def ring_conditions(self):
+        """(temp, vdd) of each ring run, the fit's own first."""
         conditions = [(self.temp, self.vdd)]
-        conditions += [(temp, self.vdd) for temp in DRIFT_TEMPS if temp != self.temp]
+        if self.drift:
+            conditions += [(temp, self.vdd) for temp in DRIFT_TEMPS if temp != self.temp]
         conditions += [(self.temp, supply) for supply in self.supplies]
+        return conditions
+
+    def ring(self, band):
+        conditions = self.ring_conditions()
+        dwells = [RING_DWELL] * len(RING_FRACTIONS)
+        result = self.ring_runs(f"ring{band}", band, conditions[:1], RING_FRACTIONS, dwells,
+                                RING_STEP)
+        if len(conditions) == 1:
+            return result
+
+        # the drift runs take their step and dwells from the own run's
+        # frequencies, with room for the drift either way
+        freqs = result[0][3][:DRIFT_STEPS]
+        dwells = [RING_SETTLE + RING_PERIODS / (DRIFT_SLOWER * f) for f in freqs]
+        step = 1 / (RING_STEPS_PER_CYCLE * DRIFT_FASTER * max(freqs))
+        return result + self.ring_runs(f"ring{band}_drift", band, conditions[1:],
+                                       RING_FRACTIONS[:DRIFT_STEPS], dwells, step, first=1)
+
+    def ring_runs(self, name, band, conditions, fractions, dwells, step, first=0):
+        """Staircase of vc, one step of each fraction of vdd, at each condition."""
+        starts = list(RING_LEAD + np.concatenate([[0.0], np.cumsum(dwells)]))
+        stop = starts.pop()
         steps = " ".join(
-            f"{RING_LEAD + index * RING_DWELL + 0.1e-9:.4g} {fraction} "
-            f"{RING_LEAD + (index + 1) * RING_DWELL:.4g} {fraction}"
-            for index, fraction in enumerate(RING_FRACTIONS))
+            f"{begin + 0.1e-9:.6g} {fraction} {begin + dwell:.6g} {fraction}"
+            for begin, dwell, fraction in zip(starts, dwells, fractions))
         body = [
             "vdd vdd 0 {vdd}",
-            f"vfrac frac 0 pwl(0 {RING_FRACTIONS[0]} {RING_LEAD:.4g} {RING_FRACTIONS[0]} {steps})",
+            f"vfrac frac 0 pwl(0 {fractions[0]} {RING_LEAD:.4g} {fractions[0]} {steps})",
             "bvc vc_drive 0 v=v(frac)*v(vdd)",
             "vvc vc_drive vc 0",
             f"bband0 band0 0 v={band & 1}*v(vdd)",
@@ -303,31 +346,28 @@ class Bench:
             "cload2 clk160b 0 5f",
         ]
         control = []
-        for index, (temp, supply) in enumerate(conditions):
-            count = len(RING_FRACTIONS) if index == 0 else DRIFT_STEPS
+        for index, (temp, supply) in enumerate(conditions, first):
             control += [
                 f"option temp = {temp:g}",
                 f"alter vdd dc = {supply:g}",
-                f"tran 25p {RING_LEAD + count * RING_DWELL:.4g} 0 25p",
+                f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                 f"wrdata ring{band}_{index} v(ring_out) i(vvc)",
             ]
-        self.run(f"ring{band}", body, control)
+        self.run(name, body, control)
 
         result = []
-        for index, (temp, supply) in enumerate(conditions):
-            count = len(RING_FRACTIONS) if index == 0 else DRIFT_STEPS
+        for index, (temp, supply) in enumerate(conditions, first):
             wave = self.wave(f"ring{band}_{index}", ["ring_out", "i_vc"])
-            if wave["time"][-1] < 0.999 * (RING_LEAD + count * RING_DWELL):
+            if wave["time"][-1] < 0.999 * stop:
                 raise edges.MeasurementError(f"ring run {band}_{index} ended early")
-            starts = [RING_LEAD + step * RING_DWELL for step in range(count)]
             freqs = step_frequencies(wave["time"], wave["ring_out"], supply / 2,
-                                     starts, RING_DWELL, RING_SETTLE)
+                                     starts, dwells, RING_SETTLE)
             capacitance = None
             if index == 0:
                 capacitance = float(np.median(step_capacitance(
                     wave["time"], wave["i_vc"], starts[1:DRIFT_STEPS],
                     [0.1 * supply] * (DRIFT_STEPS - 1))))
-            result.append((temp, supply, list(RING_FRACTIONS[:count]), freqs, capacitance))
+            result.append((temp, supply, list(fractions), freqs, capacitance))
         return result
 
     # bias
@@ -387,7 +427,7 @@ class Bench:
             names += [f"iref_v{tag}", f"vr_v{tag}", f"offset_v{tag}"]
         control += [f"alter vdd dc = {self.vdd:g}", *self.code_lines(64, self.vdd),
                     "alter ven dc = 0", "option reltol=1e-4",
-                    f"tran 0.5n {EN_AT + 1.5e-6:.4g} 0 0.5n",
+                    f"tran {BIAS_STEP:.4g} {EN_AT + 1.5e-6:.4g} 0 {BIAS_MAX_STEP:.4g}",
                     "wrdata bias_start i(vmeas)"]
         values = printed(self.run("bias", self.bias_body(), control), names)
         self.regulated(values, names)
@@ -569,7 +609,7 @@ class Bench:
 
         body = self.comparator_body(current, f"{pulse(first)} {pulse(second)}",
                                     step, reverse, (park, low))
-        self.run("comparator_hold", body, [f"tran 0.2n {stop:.4g} 0 0.2n",
+        self.run("comparator_hold", body, [f"tran {HOLD_STEP:.4g} {stop:.4g} 0 {HOLD_MAX_STEP:.4g}",
                                            "wrdata comparator v(xcomparator.cc) v(vc)"])
         wave = self.wave("comparator", ["cc", "vc"])
         time = wave["time"]
@@ -635,7 +675,7 @@ class Bench:
             "cabove above 0 3f",
             "cbelow below 0 3f",
         ]
-        self.run("window", body, [f"tran 0.5n {stop:.5g} 0 0.5n",
+        self.run("window", body, [f"tran {WINDOW_STEP:.4g} {stop:.5g} 0 {WINDOW_MAX_STEP:.4g}",
                                   "wrdata window v(vc) v(above) v(below) v(clk)"])
         wave = self.wave("window", ["vc", "above", "below", "clk"])
         time = wave["time"]
@@ -653,27 +693,36 @@ class Bench:
         return levels
 
 
-def fit(folder, models, corner, vdd, temp=None):
+def fit(folder, models, corner, vdd, temp=None, drift=True):
     """fit_runs in folder, saved there as fit.json."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = fit_runs(folder, models, corner, vdd, temp)
+    params = fit_runs(folder, models, corner, vdd, temp, drift=drift)
     params.save(folder / "fit.json")
     return params
 
 
-def fit_runs(folder, models, corner, vdd, temp=None):
+def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
     """Block runs at the corner and the model parameters they give. temp
-    stands in for the run's own temperature where the lines were moved."""
+    stands in for the run's own temperature where the lines were moved.
+
+    Without drift the ring runs at the fit's own condition alone and the
+    reference has no drift runs, so the model holds that one condition and
+    refuses any other."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench = Bench(folder, models, corner, vdd, temp)
-    log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V")
-    log(f"ring, comparator, window, bias codes, converter start and supply drift: {bench.set_name}")
-    log("reference drift over temperature: the kit's primary set (mekref.kit.primary_lines)")
+    bench = Bench(folder, models, corner, vdd, temp, drift)
+    log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V"
+        + ("" if drift else ", without drift runs"))
+    if drift:
+        log(f"ring, comparator, window, bias codes, converter start and supply drift: "
+            f"{bench.set_name}")
+        log("reference drift over temperature: the kit's primary set (mekref.kit.primary_lines)")
+    else:
+        log(f"ring, comparator, window, bias codes and converter start: {bench.set_name}")
 
     with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
         bias_job = pool.submit(bench.bias)
-        primary_job = pool.submit(bench.primary_bias)
+        primary_job = pool.submit(bench.primary_bias) if drift else None
         comparator_jobs = [pool.submit(bench.comparator_dc, 5e-6),
                            pool.submit(bench.comparator_hold, 5e-6)]
         window_job = pool.submit(bench.window)
@@ -683,23 +732,26 @@ def fit_runs(folder, models, corner, vdd, temp=None):
         vr = values["vr_64"]
         start_job = pool.submit(bench.converter, vr, True)
         free_job = pool.submit(bench.converter, vr, False)
-        supply_job = pool.submit(
-            bench.converter_drift, "converter_supply", bench.models,
-            [(bench.temp, vdd, vr)] + [(bench.temp, supply, values[f"vr_v{round(supply * 100)}"])
-                                       for supply in bench.supplies])
-        temps, primary_iref, primary_vr = primary_job.result()
-        temp_job = pool.submit(
-            bench.converter_drift, "converter_primary",
-            kit.primary_lines(corner, bench.temp, vdd) + bench.circuits,
-            [(temp, vdd, level) for temp, level in zip(temps, primary_vr)])
+        if drift:
+            supply_job = pool.submit(
+                bench.converter_drift, "converter_supply", bench.models,
+                [(bench.temp, vdd, vr)]
+                + [(bench.temp, supply, values[f"vr_v{round(supply * 100)}"])
+                   for supply in bench.supplies])
+            temps, primary_iref, primary_vr = primary_job.result()
+            temp_job = pool.submit(
+                bench.converter_drift, "converter_primary",
+                kit.primary_lines(corner, bench.temp, vdd) + bench.circuits,
+                [(temp, vdd, level) for temp, level in zip(temps, primary_vr)])
 
         comparator = {**comparator_jobs[0].result(), **comparator_jobs[1].result()}
         window = window_job.result()
         rings = [job.result() for job in ring_jobs]
         started = start_job.result()
         free = free_job.result()
-        supply_icnv = supply_job.result()
-        temp_icnv = temp_job.result()
+        if drift:
+            supply_icnv = supply_job.result()
+            temp_icnv = temp_job.result()
 
     # ring curves, one per condition
     curves = []
@@ -716,25 +768,32 @@ def fit_runs(folder, models, corner, vdd, temp=None):
     # reference: balance relative to the fit conditions, each drift from
     # converter runs of one length, so the converter's slow tail cancels
     iref_nominal = abs(values["iref_64"])
-    ratio_nominal = iref_nominal / supply_icnv[0]
-    supply_ratio = {s: abs(values[f"iref_v{round(s * 100)}"]) / i
-                    for s, i in zip(bench.supplies, supply_icnv[1:])}
-    supply_ratio[vdd] = ratio_nominal
-    supplies = sorted(supply_ratio)
-    supply_factor = [supply_ratio[s] / ratio_nominal for s in supplies]
-    temp_ratio = [i / c for i, c in zip(primary_iref, temp_icnv)]
-    base = temp_ratio[temps.index(bench.temp)]
-    temp_factor = [r / base for r in temp_ratio]
+    if drift:
+        ratio_nominal = iref_nominal / supply_icnv[0]
+        supply_ratio = {s: abs(values[f"iref_v{round(s * 100)}"]) / i
+                        for s, i in zip(bench.supplies, supply_icnv[1:])}
+        supply_ratio[vdd] = ratio_nominal
+        supplies = sorted(supply_ratio)
+        supply_factor = [supply_ratio[s] / ratio_nominal for s in supplies]
+        temp_ratio = [i / c for i, c in zip(primary_iref, temp_icnv)]
+        base = temp_ratio[temps.index(bench.temp)]
+        temp_factor = [r / base for r in temp_ratio]
+    else:
+        temps, temp_factor = [bench.temp], [1.0]
+        supplies, supply_factor = [vdd], [1.0]
 
     tau, delay, period = started["filter"]
     ceff = started["final"] / (started["clock"] * vr)
     data = {
         "generated_by": "",
         "corner": corner, "temp": bench.temp, "vdd": vdd,
-        "sources": {
+        "sources": ({
             "ring, comparator, window, bias, converter, supply drift": bench.set_name,
             "reference drift over temperature": "the kit's primary set",
-        },
+        } if drift else {
+            "ring, comparator, window, bias, converter": bench.set_name,
+            "drift": "none, the fit holds its own temperature and supply only",
+        }),
         "ring": {"curves": curves, "input_capacitance": input_capacitance},
         "reference": {
             "codes": list(CODES),
@@ -891,10 +950,13 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--models", type=Path, required=True,
                         help="file of the deck's model and circuit lines, one a line")
+    parser.add_argument("--no-drift", action="store_true",
+                        help="a fit of the temperature and supply given alone, without "
+                             "the drift runs")
     args = parser.parse_args(argv)
 
     models = [line for line in args.models.read_text().splitlines() if line.strip()]
-    fit(args.dir, models, args.corner, args.vdd, args.temp)
+    fit(args.dir, models, args.corner, args.vdd, args.temp, drift=not args.no_drift)
     log(f"wrote {args.dir / 'fit.json'}")
     return 0
 
