@@ -13,7 +13,7 @@ def fake_fits(monkeypatch, tmp_path, temp, vdd):
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
     calls, lock = [], threading.Lock()
 
-    def fit(folder, models, corner, supply, temp=None):
+    def fit(folder, models, corner, supply, temp=None, drift=True):
         with lock:
             calls.append((folder.name, list(models), corner, supply, temp))
         return {"folder": folder.name, "temp": temp}
@@ -54,7 +54,7 @@ class FakeParams:
 def test_every_fit_is_made_in_its_own_folder(monkeypatch, tmp_path):
     runs = []
 
-    def fit_runs(folder, models, corner, vdd, temp=None):
+    def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
         runs.append(folder)
         return FakeParams({"made_in": folder.parent.name})
 
