@@ -54,7 +54,11 @@ OSCILLATOR_CYCLES = 2.2
 OSCILLATOR_LEAD = 40e-9
 ENABLE_AT = 100e-9
 FREE_CYCLES = 16
-REFERENCE_STEP = 0.2e-9
+# the reference path's step is left to ngspice's error control under a
+# 1 ns cap, because nothing in it moves fast between clk10 edges; against a
+# 0.2 ns cap its nodes outside the non-overlap generator moved under 1 mV at tt
+# with under a third of the time points
+REFERENCE_STEP = 1e-9
 WINDOW = 2e-9
 CONVERTER_CYCLES = 3
 
