@@ -53,15 +53,22 @@ cw_vc vc 0 10f
 .ic v(xconverter.x)=0 v(xconverter.comp)={vdd} v(xconverter.gate)={vdd}
 
 .save v(vdd) v(vr) i(vmref) i(vmcnv)
-.tran 0.5n 5u 0 0.2n
+
+* trtol=2 tightens the truncation error check. at the default of 7, the period means of
+* icnv scatter by up to 1% with 2 ns steps and 0.2% with 1 ns steps, which the start band
+* and the ceff window both read.
+.options trtol=2
+.tran 0.5n 4u 0 2n
 
 .control
 set num_threads=1
 
 * clk10 period and en time, as in vclk and ven, and the run lengths, the corner's as in .tran
+* a 4 us corner's run still reads start with the swapped boost inputs fault, whose icnv
+* settles 2.8 us into the run at ff, before the last 10 periods begin
 let period = 100n
 let enable = 200n
-let corner_length = 5u
+let corner_length = 4u
 let supply_length = 3.5u
 let runs = 0
 
@@ -86,8 +93,9 @@ foreach supply 0 1.71 1.8 1.89
       run
     else
       let tstop = supply_length
-      tran 0.5n $&supply_length 0 0.2n
+      tran 0.5n $&supply_length 0 2n
     end
+    rusage time tranpoints traniter
     linearize
     let points = length(time)
     let step = time[1] - time[0]
@@ -203,7 +211,6 @@ foreach supply 0 1.71 1.8 1.89
     end
     let supply_level = v(vdd)[points - 1]
     echo "supply $&supply_level V: icnv $&final_cnv A, vr $&vr_mean V, ceff $&ceff F"
-    rusage time
     destroy all
     let runs = runs + 1
   end
@@ -228,6 +235,7 @@ echo "converter_us = $&converter_us"
 echo "icnv_ua = $&icnv_ua"
 echo "ceff_pf = $&ceff_pf"
 echo "ceff_shift_pct = $&ceff_shift_pct"
+rusage totalcputime
 quit 0
 .endc
 .end

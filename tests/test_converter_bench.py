@@ -27,7 +27,7 @@ def step_current(name, level, *steps):
 
 
 def run(tmp_path, supply=1.8, slope=0.0, bow=0.0, ref_steps=((0.5e-6, 1),),
-        cnv_steps=((1.5e-6, 1), (1.8e-6, 1.03), (1.9e-6, 1)), stop="5u", meter="vmcnv"):
+        cnv_steps=((1.5e-6, 1), (1.8e-6, 1.03), (1.9e-6, 1)), stop="4u", meter="vmcnv"):
     # icnv is ceff vr f, with ceff moved by the supply through slope and bow
     ceff = f"({CEFF}*(1+{slope}*(vdd-1.8)/0.09+{bow}*((vdd-1.8)/0.09)**2))"
     current = f"({ceff}*0.278*vdd*10e6)"
@@ -36,7 +36,7 @@ def run(tmp_path, supply=1.8, slope=0.0, bow=0.0, ref_steps=((0.5e-6, 1),),
     lines += step_current("ref", "5u", *ref_steps)
     lines += step_current("cnv", current, *cnv_steps)
     lines[-1] = lines[-1].replace("vmcnv", meter)
-    lines += [f".tran 0.5n {stop} 0 0.2n", control(), ".end"]
+    lines += [f".tran 0.5n {stop} 0 2n", control(), ".end"]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
@@ -81,7 +81,7 @@ def test_shift_peaking_mid_range(tmp_path):
 
 
 @pytest.mark.parametrize("case", [
-    {"cnv_steps": ((1.5e-6, 1), (4.5e-6, 1.03))},
+    {"cnv_steps": ((1.5e-6, 1), (3.5e-6, 1.03))},
     {"stop": "3u"},
     {"meter": "vmother"},
     {"ref_steps": ()},
