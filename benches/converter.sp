@@ -56,16 +56,17 @@ cw_vc vc 0 10f
 
 * trtol=2 tightens the truncation error check. at the default of 7, the period means of
 * icnv scatter by up to 1% with 2 ns steps and 0.2% with 1 ns steps, which the start band
-* and the ceff window both read.
+* and the ceff window both read. at trtol=2 with steps up to 5 ns, ceff reads within 0.04%
+* of a run held to 0.2 ns steps at every corner and supply.
 .options trtol=2
-.tran 0.5n 4u 0 2n
+.tran 0.5n 4u 0 5n
 
 .control
 set num_threads=1
 
 * clk10 period and en time, as in vclk and ven, and the run lengths, the corner's as in .tran
 * a 4 us corner's run still reads start with the swapped boost inputs fault, whose icnv
-* settles 2.8 us into the run at ff, before the last 10 periods begin
+* settles 2.66 us into the run at ff, before the last 10 periods begin
 let period = 100n
 let enable = 200n
 let corner_length = 4u
@@ -93,7 +94,7 @@ foreach supply 0 1.71 1.8 1.89
       run
     else
       let tstop = supply_length
-      tran 0.5n $&supply_length 0 2n
+      tran 0.5n $&supply_length 0 5n
     end
     rusage time tranpoints traniter
     linearize

@@ -36,7 +36,7 @@ def run(tmp_path, supply=1.8, slope=0.0, bow=0.0, ref_steps=((0.5e-6, 1),),
     lines += step_current("ref", "5u", *ref_steps)
     lines += step_current("cnv", current, *cnv_steps)
     lines[-1] = lines[-1].replace("vmcnv", meter)
-    lines += [f".tran 0.5n {stop} 0 2n", control(), ".end"]
+    lines += [f".tran 0.5n {stop} 0 5n", control(), ".end"]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
