@@ -70,8 +70,9 @@ DRIFT_WINDOW = 0.5e-6
 
 # the converter runs leave the step to ngspice's error control, which places
 # it at the clock edges and dumps. Against the 0.2 ns cap that was used before,
-# a 5 ns cap moves the start run's current by 2e-4, the filter's pole by 0.03%
-# and its delay by 0.08 ns, on a sixth of the timepoints
+# a 5 ns cap at the default trtol moved the start run's current by 2e-4, the
+# filter's pole by 0.03% and its delay by 0.08 ns at tt; with trtol 2 the free
+# run at ff, 27 C and 1.8 V settles in 1.827 us against 1.83 us before
 CONVERTER_MAX_STEP = 5e-9
 
 SWEEP_CYCLES = 2000
@@ -476,6 +477,9 @@ class Bench:
             "xload load load 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58",
             "csample sample 0 6f",
             kit.converter_power_up("xconverter", f"{self.vdd:.4g}"),
+            # at the default trtol the longer steps scatter the cycle means by up to 1%,
+            # which left the free run at ff, 27 C and 1.8 V unsettled at its end
+            ".options trtol=2",
         ]
 
     def converter(self, vr, start):
