@@ -906,7 +906,21 @@ Bench length
    0.439 us. The 1% band is crossed at a ringing peak of icnv whose
    one-period mean reads 0.99% off the running current (1.45 to 1.55 us in
    that run), so a change of 0.01% in the waveform moves the figure by about a
-   clk10 period. The step stays at 0.2 ns.
+   clk10 period. The step stayed at 0.2 ns.
+
+   The scatter comes from ngspice's truncation error check, not from the step
+   cap itself. At the default trtol of 7 the period means of icnv scatter by
+   up to 1% with 2 ns steps and 0.2% with 1 ns steps. At trtol 2, with steps
+   of up to 5 ns, Ceff reads within 0.04% of the 0.2 ns runs at every corner
+   and supply, and start_us reads 0.5615, 0.063 and 1.189 us at tt, ss and ff
+   against 0.5615, 0.063 and 1.1895 us (``signoff sim
+   signoff/converter.toml converter`` at each corner, extracted converter);
+   trtol 3 brings back a 0.04% scatter. The bench now runs at trtol 2 with a
+   5 ns cap, and its corner run lasts 4 us, since start is read before 2 us
+   at every corner. At tt this took 19,503 time points and 566 s of ngspice
+   analysis time against 63,334 and 1338 s, with the cores shared. With the
+   boost's inputs swapped (the converter_boost_inputs fault, on a copy) the
+   ff run still reads start_us 1.84 us and fails converter_start.
 
 comparator
 ----------
