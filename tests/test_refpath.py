@@ -126,6 +126,80 @@ def test_trim_search_ends_at_the_range_ends():
     assert refpath.trim_search(linear_part(-20)) == 0
 
 
+def code_balance(crossing, below=0.0049, above=None, jump=0.0):
+    """Balance over the code, steps relative to code 64, through the target at crossing."""
+    above = below if above is None else above
+
+    def rise(code):
+        return below * (code - 64) if code < 64 else above * (code - 64) + jump
+
+    return lambda code: refpath.TARGET * (1 + rise(code)) / (1 + rise(crossing))
+
+
+def counted(balance_of):
+    asked = []
+
+    def reading(code):
+        asked.append(code)
+        return balance_of(code)
+
+    return reading, asked
+
+
+CROSSINGS = np.arange(-4.95, 132, 0.1)
+
+
+@pytest.mark.parametrize("step", [0.0042, 0.0049, 0.0056])
+def test_predicted_search_agrees_on_a_linear_balance(step):
+    for crossing in CROSSINGS:
+        balance_of = code_balance(crossing, step)
+        reading, asked = counted(balance_of)
+        assert refpath.predicted_search(reading) == refpath.trim_search(balance_of), crossing
+        assert asked[0] == 64
+        assert len(asked) == len(set(asked))
+        if step == 0.0049 and 1 < crossing < 126:
+            assert len(asked) <= 4, (crossing, asked)
+
+
+def test_predicted_search_reads_the_code_and_its_neighbour():
+    reading, asked = counted(code_balance(58.4))
+    assert refpath.predicted_search(reading) == 58
+    assert asked == [64, 58, 59]
+    reading, asked = counted(code_balance(58.6))
+    assert refpath.predicted_search(reading) == 59
+    assert sorted(asked[1:]) == [58, 59]
+
+
+@pytest.mark.parametrize("below, above, jump", [
+    (0.0040, 0.0060, 0.0), (0.0060, 0.0040, 0.0),
+    (0.0049, 0.0049, 0.03), (0.0049, 0.0049, 0.002)])
+def test_predicted_search_agrees_on_a_kinked_balance(below, above, jump):
+    for crossing in CROSSINGS:
+        balance_of = code_balance(crossing, below, above, jump)
+        reading, asked = counted(balance_of)
+        assert refpath.predicted_search(reading) == refpath.trim_search(balance_of), crossing
+        assert len(asked) <= 7, (crossing, asked)
+
+
+def test_predicted_search_at_the_range_ends():
+    assert refpath.predicted_search(code_balance(140)) == 127
+    assert refpath.predicted_search(code_balance(-20)) == 0
+    reading, asked = counted(code_balance(126.8))
+    assert refpath.predicted_search(reading) == 127
+    assert asked[-1] == 127
+
+
+def test_predicted_search_fails_on_garbled_readings():
+    rising = code_balance(58.4)
+    # a balance that falls between the codes read
+    with pytest.raises(MeasurementError):
+        refpath.predicted_search(lambda code: rising(code) * (1.2 if code == 58 else 1.0))
+    with pytest.raises(MeasurementError):
+        refpath.predicted_search(lambda code: rising(code) if code == 64 else np.nan)
+    with pytest.raises(MeasurementError):
+        refpath.predicted_search(lambda code: 0.0)
+
+
 def test_pair_figures_known_tc_in_either_order():
     temps = [-40, 27, 125]
     resistances = [100e3 * (1 + 1e-4 * (t - 27)) for t in temps]
