@@ -445,8 +445,7 @@ def deck(models, pair):
         ".nodeset v(xbias.src)=0.5 v(xbias.gate)=1.1",
         # the supply of each run sets vdd with alterparam
         kit.converter_power_up("xconverter", "{vdd}"),
-        # KLU gives the same readings as Sparse to about 1e-11 and cuts the factor time in half
-        ".options method=trap bypass=0 klu",
+        ".options method=trap bypass=0",
         ".end",
     ]) + "\n"
 
