@@ -32,8 +32,6 @@ TRIM_VDD = 1.8
 TEMPS = [-40.0, -5.0, 27.0, 70.0, 125.0]
 SUPPLIES = [1.71, 1.80, 1.89]
 BITS = 7
-# the balance's rise per code, as a fraction of its value at code 64
-CODE_STEP = 0.0049
 
 EN_AT = 20e-9
 START_LENGTH = 1.4e-6
@@ -169,49 +167,6 @@ def trim_search(balance_of, target=TARGET, bits=BITS):
     lower = abs(balance_of(code) / target - 1)
     upper = abs(balance_of(code + 1) / target - 1)
     return code + 1 if upper < lower else code
-
-
-def predicted_search(balance_of, target=TARGET, bits=BITS, step=CODE_STEP):
-    """The code that trim_search chooses on a balance that rises with the code.
-
-    trim_search ends on the last code at or below the target and then weighs it
-    against its upper neighbour, so once two adjacent codes bracket the target
-    the same check gives the same code. The first trial is the search's own
-    middle code, the next comes from the nominal step per code, and later ones
-    are interpolated within the bracket.
-    """
-    top = (1 << bits) - 1
-    read = {}
-
-    def reading(code):
-        value = balance_of(code)
-        if not np.isfinite(value) or value <= 0:
-            raise edges.MeasurementError(f"the balance at code {code} is not a positive number")
-        read[code] = value
-        values = [read[c] for c in sorted(read)]
-        if np.any(np.diff(values) <= 0):
-            raise edges.MeasurementError("the balance does not rise with the code")
-
-    reading(1 << (bits - 1))
-    while True:
-        low = max((c for c in read if read[c] <= target), default=-1)
-        high = min((c for c in read if read[c] > target), default=top + 1)
-        if high == low + 1:
-            break
-        if low >= 0 and high <= top:
-            crossing = low + (high - low) * (target - read[low]) / (read[high] - read[low])
-        else:
-            near = low if low >= 0 else high
-            crossing = near + (target / read[near] - 1) / step
-        reading(int(min(max(np.floor(crossing), low + 1), high - 1)))
-
-    if low == top:
-        return top
-    if low < 0:
-        return 0
-    lower = abs(read[low] / target - 1)
-    upper = abs(read[high] / target - 1)
-    return high if upper < lower else low
 
 
 def pair_figures(temps, resistances):
@@ -557,8 +512,7 @@ class Bench:
         for command in source_levels(vdd, self.frequency) + code_levels(vdd, self.code):
             self.session.command(command)
         self.vdd = vdd
-        # a code step just before keeps its own wait
-        self.since = max(self.since, self.session.vector("time")[-1])
+        self.since = self.session.vector("time")[-1]
 
     def read(self):
         reading = self._reading(self.since)
@@ -571,19 +525,19 @@ class Bench:
 
 
 def trim(bench):
-    """The logic's code at the bench's present conditions, and its reading.
-
-    The bench is left at that code, and the next reading waits for the bias.
-    """
+    """The logic's search at the bench's present conditions; the code and its reading."""
     trials = {}
 
     def balance_of(code):
-        bench.set_code(code)
-        trials[code] = bench.read()
+        if code not in trials:
+            bench.set_code(code)
+            trials[code] = bench.read()
         return trials[code]["balance"]
 
-    code = predicted_search(balance_of)
-    bench.set_code(code)
+    code = trim_search(balance_of)
+    if bench.code != code:
+        bench.set_code(code)
+        trials[code] = bench.read()
     return code, trials[code]
 
 
