@@ -512,7 +512,8 @@ class Bench:
         for command in source_levels(vdd, self.frequency) + code_levels(vdd, self.code):
             self.session.command(command)
         self.vdd = vdd
-        self.since = self.session.vector("time")[-1]
+        # a code step just before keeps its own wait
+        self.since = max(self.since, self.session.vector("time")[-1])
 
     def read(self):
         reading = self._reading(self.since)
@@ -525,7 +526,10 @@ class Bench:
 
 
 def trim(bench):
-    """The logic's search at the bench's present conditions; the code and its reading."""
+    """The logic's search at the bench's present conditions; the code and its reading.
+
+    The bench is left at that code, and its next reading waits for the bias.
+    """
     trials = {}
 
     def balance_of(code):
@@ -535,9 +539,7 @@ def trim(bench):
         return trials[code]["balance"]
 
     code = trim_search(balance_of)
-    if bench.code != code:
-        bench.set_code(code)
-        trials[code] = bench.read()
+    bench.set_code(code)
     return code, trials[code]
 
 
