@@ -265,6 +265,19 @@ Loop run from manual entry
    took 2983, 3100 and 3246 s of CPU at tt, ss and ff in that CI run, the
    reference preset 396 to 480 s of it, over 30 minutes a corner.
 
+   The reference preset now runs with a 1 ns step cap in place of 0.2 ns,
+   5488, 6349 and 6043 time points at tt, ss and ff against at least
+   16,800. Its running current moved by 0.06%, 0.03% and 0.01%, and the
+   bias, converter and comparator nodes by under 1 mV at tt and 3.4 mV at ss
+   and ff. The loop deck's 62.5 ps cap stays: at 125 ps the tt deck took
+   1399 s against 2491 s but read period_spread 2.03% and hold_error
+   0.115%, and at 250 ps 52% and 2.75%. Its 4.6 Newton iterations a time
+   point are the same with the logic replaced by fixed sources. The run ends
+   about two clk10 periods after lock, which the ss hold window needs. Even
+   at 62.5 ps period_spread at tt reads mostly the solution's own error:
+   successive output periods alternate by about 20 ps, and crossings found
+   by cubic interpolation give the same figure.
+
 ring
 ----
 
@@ -1175,14 +1188,26 @@ Trim trials
    small at the body node of the comparator's xmpdn, so the bench keeps the
    logic's binary search.
 
-   Leaving out the second reading of the chosen code saved only 0.5 us of
-   the run at tt, because the first supply reading then settled from the
-   code step and the supply step together in 4.1 us, where it takes 2.5 us
-   after the second reading. The bench keeps that reading.
+   The chosen code was read a second time after the search. The bench now
+   keeps the search's own reading of it. In ``signoff sim
+   signoff/mekref.toml refpath`` this cut the simulated time from 49.05 to
+   45.75 us at ss, but only from 45.6 to 45.48 us at tt, because there the
+   first supply reading then settles from the code step and the supply step
+   together. trim_code stayed 58 and 120, supply_shift read 0.1458% against
+   0.1412% at tt and 0.1870% against 0.1875% at ss, and temp_span moved by
+   under 0.003 points.
 
    KLU stopped the bench at the start of the 125 C run at tt with a
    singular matrix at a node of the extracted non-overlap generator, so the
    bench keeps ngspice's own solver.
+
+   The converter bench's trtol 2 with a 5 ns step cap (see the converter's
+   bench length) does not carry over. On the first reading at tt (27 C,
+   code 64) a 2 ns cap at trtol 2 read a balance 2.8e-4 low and a 5 ns cap
+   2.5e-4 low, more than ten times the gap between codes 58 and 59, for
+   about the same CPU as the 0.5 ns step. A 0.25 ns step moves it by 1.8e-5,
+   so the bench keeps 0.5 ns. About half of a corner's time is its five
+   power-up runs of 4 to 10 us.
 
 model
 -----
@@ -1229,6 +1254,50 @@ Converter start state
    then failed at ff. The fit now starts it from the power-up state, as the
    converter bench does, because the ring runs before en.
 
+Fit cost
+   Every bench that uses the model makes its own fits, so the fit's cost is
+   paid about two dozen times in a CI run. The converter runs held a 0.2 or
+   0.5 ns step cap. They now leave the step to ngspice's error control at
+   trtol 2 under a 5 ns cap, which at tt took the four converter decks from
+   79,610 to 25,649 time points and from 508 to 203 s of analysis time with
+   the cores shared. The 0.2 ns cap was not needed: against a 0.1 ns run
+   (Ceff 0.96700 pF) caps of 0.2 to 5 ns all read within 3.5e-4. At the
+   default trtol the free run at ff, 27 C and 1.8 V scattered enough that
+   it never came within its 1% band, so trtol 2 is set, as on the converter
+   bench; that run now settles in 1.827 us against 1.83 us before. The
+   cycle means had skipped the piece of each cycle next to its dump, which
+   read Ceff 0.04% high at 0.2 ns and 0.15% at 5 ns; they now place each
+   dump on the samples. The drift runs read their current over 3.0 to
+   3.5 us in place of 2.5 to 3.5 us, because the settling after start is
+   released at 2.1 us had moved the drift ratios by up to 1.2e-3 at ss and
+   ff. At tt Ceff moved from 0.96742 to 0.96728 pF, and the model's trim
+   then picks code 58 (0.299%) in place of 59 (0.192%): 320 MHz lies almost
+   halfway between them, and code 59 came from the 0.04% high bias.
+
+   The ring's drift conditions run in a second deck for each band, whose
+   step and dwells come from the band's run at the fit's own condition (50
+   steps a cycle at 1.25 times the fastest step there, and each dwell 8 ns
+   plus three periods at 0.75 of that frequency). The window, hold and bias
+   transients take caps of 5, 1 and 2 ns. The hold's slopes are fitted on
+   an even time grid, because a fit over ngspice's uneven steps moved Cc by
+   up to 0.24%. At tt these decks and the jitter estimate's two kick runs
+   went from 620 to 309 s of analysis time, the drift curves moved by at
+   most 0.17%, and lock_us, trim, bandwidth, phase margin, overshoot, kvco
+   and the drift figures read the same to four or five digits.
+
+   The fit for the factory trim, at 27 C and 1.8 V where the corner stands
+   elsewhere, now leaves out the drift runs (the ring at the other
+   temperatures and supplies, the bias and converter runs over temperature
+   on the primary set and over supply), which a model at 27 C and 1.8 V
+   never reads. Its fit file holds one drift point at factor 1 on each axis,
+   and a model asked for another temperature or supply stops with an error
+   rather than extrapolate. At ss the trim fit alone took 375 s, and
+   trim_code and trim_error_pct stayed 120 and 0.0141%. In ``signoff sim
+   signoff/mekref.toml model --corner ff`` on the merged revision the bench
+   took 800 s of CPU at ff and 684 s at 27 C, against 2054 and 1160 s in
+   the CI run of revision a478859, with trim code 10 and lock_us 5.654 us
+   against 5.656 us.
+
 
 jitter estimate
 ---------------
@@ -1249,21 +1318,21 @@ res_xhigh_po above). The estimate reads the ring's stage nodes n1 and n7
 by name, and the ring subcircuit must have exactly seven stages.
 
 Impulse sensitivity
-   A 30-cycle run first measures the ring's period, and the kicks are
-   spaced by it, because a fitted frequency off by 0.3% bunched the phases
-   of the kicks into half of the cycle at tt. Two transients of about 220
-   cycles at 200 points a cycle follow. One has 32 current pulses of about
+   A 14-cycle run first measures the ring's period over its second half,
+   and the kicks are spaced by it, because a fitted frequency off by 0.3%
+   bunched the phases of the kicks into half of the cycle at tt. Two
+   transients of about 120 cycles at 200 points a cycle follow. One has 20 current pulses of about
    0.2 fC (2 ps rise, 8 ps flat, 2 ps fall, against a stage delay near
    220 ps) into n1, the first stage's output, and the other has the same
    source at zero, so that both share their breakpoints. The kicks are
-   6 1/32 periods apart, so their phases step by 1/32 of a cycle. A kick's
+   5 1/20 periods apart, so their phases step by 1/20 of a cycle. A kick's
    delay is the mean shift of the output edges from three periods after it
    to the next kick, less the same shift before it. Then
    Gamma = -2 pi dt / T x qmax / dq, with qmax = C vdd and C read from the
    step that the kicks landing at a rail leave on n1. The stages are equal
    by symmetry, but for the seventh, which carries the longer return wire
    and the output buffer, so n1 stands for all seven. Gamma_rms and
-   Gamma_dc are taken over the cycle from the 32 points, resampled on a
+   Gamma_dc are taken over the cycle from the 20 points, resampled on a
    uniform phase grid.
 
 Device noise
@@ -1379,7 +1448,11 @@ Limits of the estimate:
 * C is read from the few kicks that land at a rail, so it moves by a few
   percent when the kicks' phases move (4.97 fF here, 5.12 fF at ss before
   the kicks were spaced by the measured period). Gamma scales with C, but
-  the jitter does not, since the noise is divided by qmax^2.
+  the jitter does not, since the noise is divided by qmax^2. With 20 kicks
+  in place of 32, 8 land at a rail at tt in place of 13, C reads 9.01 fF
+  against 9.65 fF, and isf_gamma_rms and isf_gamma_dc read 0.689 and 0.460
+  against 0.736 and 0.491, while jitter_acc_ps reads 74.76 against 74.75 ps
+  (``signoff sim signoff/mekref.toml model --corner tt``).
 
 logic
 -----
