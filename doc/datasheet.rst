@@ -844,8 +844,8 @@ Each item below stands on the list of open items with its reason, shortened.
        on the schematic).
    * - loop_two_run
      - The transistor loop starts at manual entry from preset node states
-       and took 2983, 3100 and 3246 s of CPU at tt, ss and ff beside the
-       other runs of CI a478859, over the 30 minutes a corner past which
+       and took 2598, 2693 and 2916 s of CPU at tt, ss and ff beside the
+       other runs of CI 84d0423, over the 30 minutes a corner past which
        the specification asks for its two-run form. The two-run form
        (behavioural oscillator and dividers fitted at the corner, then ten
        reference cycles on transistors from lock) is not built. A first
@@ -946,7 +946,8 @@ Each item below stands on the list of open items with its reason, shortened.
        alone.
    * - ci_time
      - A clean-clone CI run takes longer than 45 minutes of wall time and
-       3.5 hours of CPU on 8 cores (design notes, CI time).
+       3.5 hours of CPU on 8 cores: 5088 s and 608 minutes for revision
+       84d0423 (design notes, CI time).
 
 Integration notes
 -----------------

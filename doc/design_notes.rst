@@ -1927,59 +1927,52 @@ CI time
 -------
 
 CI is to finish in under 45 minutes of wall time and 3.5 hours of CPU on 8
-cores. It does not. The clean-clone run of ``.ci/run`` of revision a478859
-on this machine (8 cores, empty HOME) took 7124 s of wall time and
-890 minutes of CPU (user and system time of the run's processes), against
-5025 s and 481 minutes for revision 8cfd80d. It ended SIGNOFF OPEN on both
-configurations, and it would not finish inside CI's 120 minutes on a machine
-of 2 cores.
-Each configuration's wall time and each bench run's CPU seconds are printed
-by the run (``mekref.cpu_report`` reads them from the run logs; deck benches
-without a ``rusage`` line print none). CPU seconds here rose with the load
-as well as with the work: the machine ran at a load of 14 to 28 for most of
-the run, and the converter bench's 5 us run at tt took 2799 s of CPU there
-against about 1200 s for its three runs with the cores less shared.
+cores. It does not yet. The clean-clone run of ``.ci/run`` of revision
+84d0423 on this machine (8 cores, empty HOME) took 5088 s of wall time and
+608 minutes of CPU (user and system time of the run's processes), against
+7124 s and 890 minutes for revision a478859, and ended SIGNOFF OPEN on both
+configurations. Each configuration's wall time and each bench run's CPU
+seconds are printed by the run (``mekref.cpu_report`` reads them from the
+run logs; deck benches without a ``rusage`` line print none). CPU seconds
+rise with the load as well as with the work, and the machine ran at a load
+of 10 to 21 for most of the run.
 
-Where the CPU of that run went, in seconds:
+Where the CPU of the two runs went, in seconds:
 
-============================================ =========================
-Runs                                         CPU
-============================================ =========================
-transistor loop, tt, ss and ff               2983, 3100 and 3246
-the loop bench's own fits, tt, ss and ff     964, 1744 and 1888
-model bench at each corner and at 27 C       1116, 1888, 2054 and
-(tt, ss, ff; then tt, ss, ff moved)          1091, 1073, 1160
-logic bench with its three fits              2874
-refpath bench under signoff, tt, ss and ff   2092, 2297 and 2219
-refpath on the primary set, tt, ss and ff   1620, 1665 and 1955
-converter bench, tt, ss and ff               4301, 4325 and 4339
-converter fault rerun, tt, ss and ff         1503, 1635 and 1602
-model fault rerun (model_cc_area), tt, ss,   947, 1564 and 1611
-ff
-logic fault rerun (logic_lock_count)         2183
-============================================ =========================
+============================================ ================== ==================
+Runs                                         a478859            84d0423
+============================================ ================== ==================
+transistor loop, tt, ss and ff               2983, 3100, 3246   2598, 2693, 2916
+the loop bench's own fits, tt, ss and ff     964, 1744, 1888    695, 703, 813
+model bench at tt, ss and ff                 1116, 1888, 2054   746, 838, 899
+model bench at 27 C and 1.8 V, tt, ss, ff    1091, 1073, 1160   784, 743, 814
+logic bench with its three fits              2874               1773
+refpath bench under signoff, tt, ss and ff   2092, 2297, 2219   1993, 1946, 2001
+refpath on the primary set, tt, ss and ff    1620, 1665, 1955   1601, 1645, 1944
+converter bench, tt, ss and ff               4301, 4325, 4339   1836, 1722, 1836
+converter fault rerun, tt, ss and ff         1503, 1635, 1602   1022, 990, 991
+model fault rerun (model_cc_area)            947, 1564, 1611    599, 637, 606
+logic fault rerun (logic_lock_count)         2183               1417
+============================================ ================== ==================
 
-The fits are the new cost. The fit cache of ``build/fit_cache`` (see the
-entry above that added it) made each fit once for the model and loop
-benches, and the logic bench read committed parameter sets. Now no fit is
-kept or shared, so each bench makes its own: the model bench one fit at tt
-and two at ss and ff, and signoff runs it again at each corner moved to
-27 C and 1.8 V for the trim row, the loop bench the same, the fault rerun
-of the model bench at every corner (model_cc_area) its own, and the logic
-bench three. That is about 20 fits of 800 to 1100 s of CPU each on the
-loaded machine. A fit was cut by about 14% (shorter converter start and free
-runs, the comparator's hold at a 0.2 ns step, the window's ramps about each
-tap alone); a larger ring step or dwell, shorter drift runs and coarser
-steps elsewhere moved the fitted figures by more than they may, so they were
-not taken. The converter bench's two runs at the other supplies are 3.5 us
-long, with the corner's 5 us run unchanged. The refpath bench is unchanged,
-because a faster trim search picked code 59 where the binary search picks
-58 at tt (the target lies halfway between them) and the -40 C run then
-stopped on a time step too small, and KLU found the matrix singular.
+The converter bench and the fits gave most of the saving (see the
+converter's bench length and the model's fit cost): their converter runs
+now take ngspice's own step at trtol 2 under a 5 ns cap, the ring's drift
+conditions run on a step and dwells sized from the fit's own condition,
+and the fit for the factory trim leaves out the drift runs that a model at
+27 C and 1.8 V never reads. The drawn converter's configuration took 2894 s
+of wall time against 6000 s.
 
-The transistor loop from manual entry did not save what the plan expected
-(D14): its oscillator and reference-path preset take about 400 to 480 s
-and the loop itself over 2000 s at each corner, over 30 minutes a corner,
-so the two-run form is still the step that would shorten CI most. No row,
+Two parts did not shrink. The refpath bench keeps its 0.5 ns step and the
+logic's binary search, because every faster setting tried moved its
+readings by more than the gap between codes 58 and 59 at tt or stopped a run
+(see the refpath bench's trim trials). The transistor loop's deck keeps its
+62.5 ps step, which period_spread needs, so only its reference preset got
+cheaper (see the loop run from manual entry). The loop at ff, with its fits
+first, is now the longest path of the spec check (4097 s), and the faults
+check, which starts after it, took 921 s more. The two-run form of the loop
+(behavioural oscillator and dividers in the settling run, then ten reference
+cycles on transistors from lock) is the next step; it would take about 1 us
+of the present deck at each corner in place of 3.5 to 3.9 us. No row,
 corner, fault or sample was dropped.
 

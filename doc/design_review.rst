@@ -516,8 +516,9 @@ named.
      - The run starts at manual entry from preset node states, made by an
        oscillator run and a reference-path run in the same bench run, with
        vc 13% off the lock point. It still took 2983, 3100 and 3246 s of
-       CPU at tt, ss and ff in CI a478859, so the two-run form is still
-       needed.
+       CPU at tt, ss and ff in CI a478859, and 2598, 2693 and 2916 s in CI
+       84d0423 with the reference preset at a 1 ns step cap, so the two-run
+       form is still needed.
      - the loop's cpu_s at each corner
      - fixed, with the loop's CPU open (pending, loop_two_run)
    * - D15
@@ -573,6 +574,7 @@ named.
        near 30 minutes of CPU.
      - moderate
      - The run from manual entry is built, and it still takes over 30
-       minutes of CPU at tt and ss. The two-run form is not built.
+       minutes of CPU at every corner (2598, 2693 and 2916 s in CI
+       84d0423). The two-run form is not built.
      - the loop's cpu_s at each corner
      - open (pending, loop_two_run)

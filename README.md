@@ -194,13 +194,13 @@ that signoff's runs, which have time-outs, keep their cores. Every bench that us
 folder (the model and loop benches at their corner, and at 27 C and 1.8 V
 for the trim, the logic bench at tt, ss and ff), and no fit is kept between
 runs or read by another bench. Each fit's log names the decks it ran.
-A clean-clone run of `.ci/run` of revision a478859 on this machine (8
-cores), with an empty HOME, took 7124 s of wall time and 890 minutes of CPU
+A clean-clone run of `.ci/run` of revision 84d0423 on this machine (8
+cores), with an empty HOME, took 5088 s of wall time and 608 minutes of CPU
 and ended SIGNOFF OPEN on both configurations. That is over the 45 minutes
-and 3.5 hours that CI is to take, and only just inside its 120 minutes
-(design notes, CI time). The spec and faults checks of
-`signoff/mekref.toml` took 7066 s, the drawn converter's configuration 6000 s
-at niceness 5 and the refpath own check 6883 s at niceness 10. The run prints
+and 3.5 hours that CI is to take (design notes, CI time). The spec and
+faults checks of `signoff/mekref.toml` took 5019 s, the drawn converter's
+configuration 2894 s at niceness 5 and the refpath own check 4920 s at
+niceness 10. The run prints
 each configuration's wall time and the CPU seconds of each bench run.
 
 ```
