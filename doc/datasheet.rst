@@ -59,7 +59,8 @@ positive coefficient like res_generic_po's, so no ratio of the two cancels
 0.967 pF at tt on the extracted layout (converter bench). The trim code
 selects a tap of a resistor string through a tree of two-way nfet pass cells
 nested in seven levels, so alpha, and with it the frequency, steps by about
-0.495% a code, and the typical part trims to code 59.
+0.495% a code, and the typical part trims to code 58 or 59, which lie almost
+equally far from the target (code 58 in CI 84d0423).
 
 The ring is seven lvt inverters on a rail of their own (vr), which a pfet
 mirror feeds from vdd. The current of the mirror's diode is set by vc
@@ -659,14 +660,21 @@ CI d656277
    ended SIGNOFF OPEN, so every failing item is on the list of open items.
    ``signoff/converter.toml`` passed DRC in KLayout and Magic, LVS and the
    extraction, and its layout fault was caught by LVS. The figures of the
-   table not named under CI a478859 come from this run.
+   table not named under CI a478859 or CI 84d0423 come from this run.
 
 CI a478859
    The clean-clone run of ``.ci/run`` of revision a478859 on the same
    machine, after the logic's second revision, the loop from manual entry
-   and the removal of kept fits. The rows of the loop bench, the logic bench
-   and the flow come from it. The table's other rows were not updated from
-   it.
+   and the removal of kept fits. The rows of the logic bench and the flow
+   come from it.
+
+CI 84d0423
+   The clean-clone run of ``.ci/run`` of revision 84d0423 on the same
+   machine, after the cheaper fits and converter bench. The rows of the
+   loop bench and of the model bench (trim, lock_time, bandwidth, jitter
+   and jitter_period) come from it. Its logic bench again read 2 failed
+   checks in 58 cases with no unknown output. The table's other rows were
+   not updated from it.
 
 a83d127
    ``make plots`` of revision a83d127, the ring bench at tt that drew the
@@ -690,19 +698,19 @@ worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
    :header: "Row", "Limit", "Bench", "Source", "tt", "ss", "ff", "Status"
    :widths: 16, 10, 9, 15, 11, 11, 11, 17
 
-   "lock_typical, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.013%", "n/a", "n/a", "met"
-   "lock, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.013%", "0.126%", "0.027%", "met"
-   "start_offset", "at least 10%", "loop", "transistors, converter extracted", "11.61%", "12.43%", "11.40%", "met"
+   "lock_typical, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.017%", "n/a", "n/a", "met"
+   "lock, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.017%", "0.122%", "0.017%", "met"
+   "start_offset", "at least 10%", "loop", "transistors, converter extracted", "11.60%", "12.41%", "11.43%", "met"
    "lock_detect", "at least 1", "loop", "transistors with the logic in d_cosim", "1", "1", "1", "met"
-   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "transistors, converter extracted", "0.258% (code 59)", "n/a", "n/a", "met"
-   "duty at the loaded pin", "48% to 52%", "loop", "transistors, converter extracted", "49.95%", "49.81%", "49.64%", "met"
-   "power", "at most 1.5 mW", "loop", "transistors, converter extracted", "0.420 mW", "(0.385 mW)", "(0.469 mW)", "met"
-   "model_agreement, settling time", "at most 20%", "loop and model", "transistors and model, converter extracted", "19.19%", "33.10%", "0.64%", "missed at ss (open)"
-   "trim, after the search at 27 C and 1.8 V", "at most 0.5%", "model", "model with the RTL, converter extracted", "0.190% (code 59)", "0.011% (code 120)", "0.068% (code 10)", "met"
-   "lock_time from en", "at most 8 us", "model", "model with the RTL, converter extracted", "5.33 us", "6.08 us", "5.66 us", "met"
+   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "transistors, converter extracted", "0.254% (code 58)", "n/a", "n/a", "met"
+   "duty at the loaded pin", "48% to 52%", "loop", "transistors, converter extracted", "49.98%", "49.82%", "49.64%", "met"
+   "power", "at most 1.5 mW", "loop", "transistors, converter extracted", "0.417 mW", "(0.385 mW)", "(0.469 mW)", "met"
+   "model_agreement, settling time", "at most 20%", "loop and model", "transistors and model, converter extracted", "19.17%", "33.11%", "0.66%", "missed at ss (open)"
+   "trim, after the search at 27 C and 1.8 V", "at most 0.5%", "model", "model with the RTL, converter extracted", "0.280% (code 58)", "0.022% (code 120)", "0.085% (code 10)", "met"
+   "lock_time from en", "at most 8 us", "model", "model with the RTL, converter extracted", "5.32 us", "6.08 us", "5.65 us", "met"
    "bandwidth", "at most 1000 kHz", "model", "model, converter extracted", "233 kHz", "200 kHz", "326 kHz", "met"
-   "jitter, 16 output cycles, rms", "at most 80 ps", "model", "model estimate from the ISF and .noise", "(74.7 ps)", "67.9 ps", "(89.3 ps)", "met at ss; tt and ff on the open item jitter_corners"
-   "jitter_period, rms (stretch)", "at most 10 ps", "model", "model estimate from the ISF and .noise", "(6.27 ps)", "5.56 ps", "(7.20 ps)", "met at ss"
+   "jitter, 16 output cycles, rms", "at most 80 ps", "model", "model estimate from the ISF and .noise", "(74.8 ps)", "67.9 ps", "(89.4 ps)", "met at ss; tt and ff on the open item jitter_corners"
+   "jitter_period, rms (stretch)", "at most 10 ps", "model", "model estimate from the ISF and .noise", "(6.28 ps)", "5.55 ps", "(7.23 ps)", "met at ss"
    "temp_span", "at most 2.5%", "refpath", "signoff's set, converter extracted", "8.76%", "8.85%", "8.51%", "pending, tool: Rn has no TC there"
    "temp_span_stretch (stretch)", "at most 1.2%", "refpath", "signoff's set, converter extracted", "8.76%", "8.85%", "8.51%", "stretch, missed, tool: Rn has no TC there"
    "supply_shift", "at most 1%", "refpath", "signoff's set, converter extracted", "0.141%", "0.187%", "0.093%", "met"
@@ -775,11 +783,12 @@ Plots
    :width: 80%
 
    Lock in band 1 from a start 11.6% off, the whole transistor loop at tt
-   started at manual entry from preset node states at the trimmed code 59,
+   started at manual entry from preset node states at the trimmed code 58,
    with the converter and the non-overlap generator extracted and the logic
-   in d_cosim. Drawn by the loop bench of CI a478859 and copied from its run
-   folder (``make loop`` draws the same plot; it was not run on this
-   revision). The upper trace is clk_out averaged over each
+   in d_cosim. Drawn by the loop bench of CI 84d0423 and copied from its run
+   folder. ``make loop`` on a clean clone of the same code (revision
+   2d02489, whose later commits change only documents) printed the same
+   figures and drew the same plot. The upper trace is clk_out averaged over each
    clk10 period against the final frequency's +/-0.2% band, the lower one
    vc and the time of manual entry.
 

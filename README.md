@@ -33,7 +33,8 @@ Balance falls at f_ring = 32 alpha / (R Cs), with R = Rp + Rn near 100 kOhm
 their first-order temperature coefficients on the kit's primary models) and
 an effective Cs of 0.967 pF at tt on the extracted layout (cap_mim_m3_1). The trim code selects a tap of a
 resistor string, so alpha and the frequency step by 0.495% per code, and the
-typical part trims to code 59.
+typical part trims to code 58 or 59, which lie almost equally far from the
+target (code 58 in CI 84d0423).
 
 ## Results
 
@@ -49,8 +50,9 @@ run hold the converter and the non-overlap generator as extracted by
 Magic. The Source column
 says which bench gave each figure and what it simulates: transistors (the
 whole loop at transistor level), model (the fitted loop model), schematic,
-extracted layout, or the routed logic. Revisions after d656277 change
-documents and the list of open items only. Rows marked pending are on
+extracted layout, or the routed logic. The table was not updated after
+d656277; the datasheet's results table carries the loop, model, logic and
+flow rows of the later clean-clone runs a478859 and 84d0423. Rows marked pending are on
 `signoff/pending`; stretch rows are printed and gate nothing.
 
 | Row | Limit | Source | tt | ss | ff | Status |
@@ -114,7 +116,7 @@ Magic, LVS matches, and the layout fault converter_layout_cascode is caught
 by LVS; the configuration stands SIGNOFF OPEN on converter_start at ff and
 the converter_boost_inputs fault that hangs on it. The plots are drawn by
 that run and copied from its run folders, but for the lock transient at tt (`doc/img/lock_transient_tt.png`,
-transistor loop from manual entry with the converter extracted), which CI a478859 drew and the phase noise by source
+transistor loop from manual entry with the converter extracted), which CI 84d0423 drew and the phase noise by source
 at ss (`doc/img/phase_noise_ss.png`, model estimate). The layout
 (`doc/img/converter_layout.png`) is drawn from the GDS by `make
 layout-plot`, and the tuning curves at tt (`doc/img/ring_tuning.png`,
