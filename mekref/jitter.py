@@ -30,7 +30,7 @@ NODE_GUESS = 6e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 8e-12
 # from its third cycle after the initial condition the ring is within 2e-4
-# of its period, and the period run averages the second half of the lead
+# of its period, and the period run averages the second half of these cycles
 LEAD_CYCLES = 14
 STEPS_PER_CYCLE = 200
 RAIL_SHARE = 0.1

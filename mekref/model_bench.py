@@ -954,13 +954,10 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--models", type=Path, required=True,
                         help="file of the deck's model and circuit lines, one a line")
-    parser.add_argument("--no-drift", action="store_true",
-                        help="a fit of the temperature and supply given alone, without "
-                             "the drift runs")
     args = parser.parse_args(argv)
 
     models = [line for line in args.models.read_text().splitlines() if line.strip()]
-    fit(args.dir, models, args.corner, args.vdd, args.temp, drift=not args.no_drift)
+    fit(args.dir, models, args.corner, args.vdd, args.temp)
     log(f"wrote {args.dir / 'fit.json'}")
     return 0
 
