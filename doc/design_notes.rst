@@ -1271,7 +1271,8 @@ Fit cost
    3.5 us in place of 2.5 to 3.5 us, because the settling after start is
    released at 2.1 us had moved the drift ratios by up to 1.2e-3 at ss and
    ff. At tt Ceff moved from 0.96742 to 0.96728 pF, and the model's trim
-   then picks code 58 (0.299%) in place of 59 (0.192%): 320 MHz lies almost
+   then picks code 58 (0.299% in that run, 0.280% in CI 84d0423) in place of
+   59 (0.192%): 320 MHz lies almost
    halfway between them, and code 59 came from the 0.04% high bias.
 
    The ring's drift conditions run in a second deck for each band, whose
