@@ -27,7 +27,8 @@ gds: $(GDS)
 
 extracted: $(EXTRACTED)
 
-# the transistor loop at one corner, its figures and its lock transient
+# the transistor loop at one corner in the specification's two-run form,
+# its figures and the settling run's lock transient
 # signoff sim exits 1 while any row is missed or unmeasured, so the run is
 # taken as complete when it has printed every figure and drawn the plot
 loop: setup $(GDS)
@@ -36,7 +37,8 @@ loop: setup $(GDS)
 	signoff sim $(CONFIG) loop --corner $(CORNER); \
 	test -s $$run/lock_transient.png || { echo "loop run drew no lock transient" >&2; exit 1; }; \
 	for figure in hold_error_pct start_offset_pct period_spread_pct duty_pct power_mw \
-	    settle_us final_mhz lock_flag trim_error_pct agreement_pct code band cpu_s; do \
+	    settle_us final_mhz lock_flag trim_error_pct agreement_pct count_error correction_pct \
+	    code band settling_cpu_s lock_cpu_s cpu_s; do \
 	  grep -q "^$$figure = " $$run/command.log || { echo "loop run printed no $$figure" >&2; exit 1; }; \
 	done; \
 	mkdir -p doc/img; \

@@ -236,8 +236,9 @@ Two-run form, first attempt
    were not read because they were stopped, spent their time on the
    reference path's own switching each converter period. The
    two-run form with the reference path on transistors would save less than
-   half of the loop's time, and was not kept; the loop stays in its one-run
-   form, on the pending list.
+   half of the loop's time, and was not kept; the loop stayed in its one-run
+   form. That estimate did not hold once the runs started from the presets
+   of manual entry (see the two-run form below).
 
 
 Loop run from manual entry
@@ -277,6 +278,75 @@ Loop run from manual entry
    at 62.5 ps period_spread at tt reads mostly the solution's own error:
    successive output periods alternate by about 20 ps, and crossings found
    by cubic interpolation give the same figure.
+
+Two-run form
+   The one-run loop above took 2598, 2693 and 2916 s of CPU at tt, ss and
+   ff in the clean-clone CI run of revision 84d0423, past the 30 minutes a
+   corner at which the specification asks for its two-run form. The loop
+   bench now runs that form (``mekref.loop``):
+
+   - the settling run: the IP's top with the ring, div2, div16 and the
+     buffer replaced by one XSPICE ``d_osc`` at clk10, whose table is the
+     corner's fitted ring curve of the held band divided by 32, with the
+     ring's fitted input capacitance on vc; bias, comparator, window,
+     converter and non-overlap generator on transistors, the logic in
+     d_cosim; from the reference preset 13% off until lock and the hold
+     window, under a 1 ns step cap. It gives start_offset_pct,
+     hold_error_pct, settle_us, final_mhz, lock_flag, trim_error_pct,
+     converter_start_pct and agreement_pct;
+   - the lock run: ten clk10 cycles with every block on transistors under
+     the 62.5 ps cap, the reference path preset from the settling run's
+     node voltages 0.3 of a cycle before its last clk10 rising edge (in
+     lock), the ring, dividers and buffer from an oscillator run at the vc
+     where the transistor ring runs 1% fast of the settling run's final
+     frequency (one correction by the model's slope where it lands outside
+     0.5% to 1.5%), and cc and vc at that vc. It gives count_error (ring and
+     pin cycles in each clk10 cycle off 32 and 16), correction_pct (the share
+     of the step that the ten cycles remove, negative for a correction of
+     the wrong sign), period_spread_pct, duty_pct and power_mw. The ring
+     runs 1% fast so that the power figure is, if anything, high.
+
+   The log names the run of each figure. Plain runs of the two decks on the
+   fits of that CI run gave, against its one-run figures: at tt settle_us
+   1.567 against 1.567, final 159.558 against 159.594 MHz, hold_error
+   0.037% against 0.017%; at ss 2.631 against 2.631 us and 151.448 against
+   151.422 MHz; the settling run's vc followed the one-run's to 1 mV over
+   the first eight samples at tt. Its cost was 135 s of CPU at tt against
+   about 2400 s for the one-run deck.
+
+   Two faults showed in those runs and are mended:
+
+   - the lock run at tt read +0.49% in its first cycle and -2.43% in its
+     second from a 0.91% step, and the same drop of about 28 mV on vc in
+     the second cycle came in a behavioural run preset with every node of
+     the settling run's locked state, comparator and window included. With
+     the logic's outputs replaced by fixed sources at the same levels, that
+     run held lock within 0.06%. The d_cosim bridges start low and take the
+     logic's reset levels only after its 300 ps delay and their 100 ps edge,
+     so for about 0.4 ns en was low and the trim code 0, and about 65 fC
+     reached cc (the supply drew 0.18 pC more in each of the next two
+     cycles); which input moved it was not isolated. Every loop run before
+     carried it, the one-run form too. Each control input now takes its
+     reset level from a source of its own until 2 ns, when the bridges hold
+     the logic's levels, and the entry check reads every point from t = 0.
+     From the same locked state the loop then read -0.2% in its first cycle,
+     where the window goes from its wide to its narrow levels, and held
+     within 0.05% after;
+   - at ff the settling run under ngspice's truncation tolerance 7 (which
+     the one-run deck sets back after XSPICE cuts it to 1) read
+     hold_error_pct 0.195% against 0.017%: vc stepped by 1 to 2 mV in some
+     cycles and came back in the next, where the sample switch shares cc
+     with the hold capacitor. Read as hold_error_pct over the same ten
+     cycles, a 0.5 ns and a 0.25 ns cap at that tolerance gave 0.108% and
+     0.105%, a tolerance of 3 gave 0.035%, and 1 gave 0.017%; Gear
+     integration gave 0.035% at 7 and 0.025% at 1 for more CPU. The
+     settling run keeps XSPICE's 1. At that tolerance the tt run stopped on
+     a timestep too small at the body node of the comparator's follower
+     replicas, which float while it runs (at 1, 2 and 3, and with Gear at
+     1); ``rshunt=1e12`` gives every node 1 pA a volt, against the
+     comparator's 0.4 nA offset, and with it the hold window read 0.029% at
+     tt and 0.024% at ff, whose final frequency moved by 1 kHz. The settling
+     run then took about 300 s of CPU at tt and 330 s at ff.
 
 ring
 ----

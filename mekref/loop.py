@@ -1,6 +1,20 @@
 """Closed-loop bench on transistors, with the logic in d_cosim.
 
 Run by signoff as the command of benches model and loop, once per corner.
+
+The closed loop on transistors alone took 2600 to 2900 s of CPU a corner,
+past the 30 minutes at which the specification's two-run form takes its
+place, so the bench runs that form:
+
+- the settling run: the reference path, window and logic as in the IP,
+  with the ring and its dividers as a behavioural oscillator whose curve is
+  the corner's fit of the ring bench, from a preset 13% off until settled
+  and locked;
+- the lock run: ten clk10 cycles with every block on transistors, started
+  from the settling run's locked reference path with the ring preset 1%
+  fast, which shows the dividers' count and a correction of the right sign.
+
+Each figure's log line names the run that made it.
 """
 
 import argparse
@@ -15,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from mekref import edges, kit
+from mekref.model import RING_PER_CYCLE
 
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "loop" / "mekref_cosim.sv"
@@ -25,6 +40,8 @@ TARGET = 320e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 OUTPUT_TARGET = 160e6
+# the pin runs at half the ring
+OUTPUT_PER_CYCLE = RING_PER_CYCLE // 2
 SETTLED = 0.002
 HOLD_PERIODS = 10
 
@@ -44,8 +61,10 @@ RELEASE_CYCLES = 2
 LOCK_SAMPLES = 32
 LOGIC_DELAY = 5e-9
 # the bridges start low and take the logic's reset levels after its 300 ps
-# delay and their 100 ps edge, so the first nanosecond of the run is not read
-BRIDGE_START = 1e-9
+# delay and their 100 ps edge; until HANDOVER the blocks' control inputs take
+# the reset levels from sources of their own, so that start does not reach
+# them (it put about 65 fC on cc in the second clk10 cycle, design notes)
+HANDOVER = 2e-9
 
 # presets: t = 0 of the loop run sits this share of a clk10 cycle before a
 # rising edge, in the low half, where the converter's Cs is empty
@@ -62,6 +81,23 @@ REFERENCE_STEP = 1e-9
 WINDOW = 2e-9
 CONVERTER_CYCLES = 3
 
+# the settling run: the ring and dividers as one behavioural oscillator at
+# clk10, whose first rising edge comes LEAD of a cycle after t = 0 (d_osc
+# rises at 180 degrees of its phase), and the step cap of the reference preset
+OSCILLATOR_PHASE_DEG = 180 - 360 * LEAD
+SETTLING_STEP = REFERENCE_STEP
+# blocks and wires of the IP's top that the behavioural oscillator replaces
+BEHAVIOURAL = ("xring", "xdiv2", "xdiv16", "xbuffer", "cw_ring_out", "cw_clk160",
+               "cw_clk160b")
+
+# the lock run: ten clk10 cycles from lock with the transistor ring preset
+# LOCK_STEP fast of the settling run's final frequency; the oscillator run
+# must land between the two limits
+LOCK_CYCLES = 10
+LOCK_STEP = 0.01
+LEAST_STEP = 0.005
+MOST_STEP = 0.015
+
 # block inputs that the logic drives, and the d_cosim output vector,
 # most significant bit first as the wrapper packs it
 CONTROLS = ["en", "park", "parklow", "start", "narrow", "band0", "band1"] + [
@@ -75,6 +111,13 @@ SAVED = (["clk_out", "clk10", "i_vdd", "vc", "en", "park", "parklow", "start",
           "narrow", "band0", "band1"] + [f"trim{bit}" for bit in range(7)] + ["lock", "icnv"])
 SAVED_VECTORS = (["v(clk_out)", "v(clk10)", "i(vdd)", "v(xdut.vc)"]
                  + [f"v({name})" for name in SAVED[4:-2]] + ["v(lock_drive)", ICNV])
+# the lock run also counts the ring's own cycles
+LOCK_SAVED = SAVED + ["ring_out"]
+LOCK_VECTORS = SAVED_VECTORS + ["v(xdut.ring_out)"]
+# the settling run has no clk_out and no ring, and keeps every node for the
+# lock run's preset
+SETTLING_SAVED = SAVED[1:]
+SETTLING_VECTORS = SAVED_VECTORS[1:]
 
 # nodes of the presets carried into the loop run, by the instance or net
 # they belong to in the preset decks
@@ -229,22 +272,39 @@ def build_logic(folder, code, band):
 
 
 def read_raw(path):
-    """Names and values of an ngspice ASCII raw file, one row a time point."""
-    text = Path(path).read_text()
-    head, marker, body = text.partition("Values:")
-    if not marker:
+    """Names and values of an ngspice raw file, ASCII or binary, one row a
+    time point."""
+    data = Path(path).read_bytes()
+    ascii_at = data.find(b"Values:\n")
+    binary_at = data.find(b"Binary:\n")
+    if binary_at >= 0 and (ascii_at < 0 or binary_at < ascii_at):
+        head, body, binary = data[:binary_at].decode(errors="replace"), \
+            data[binary_at + len(b"Binary:\n"):], True
+    elif ascii_at >= 0:
+        head, body, binary = data[:ascii_at].decode(errors="replace"), \
+            data[ascii_at + len(b"Values:\n"):].decode(errors="replace"), False
+    else:
         raise edges.MeasurementError(f"{path} holds no values")
     lines = head.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].split()
     except (StopIteration, ValueError) as error:
         raise edges.MeasurementError(f"{path} has no variable list") from error
+    if "real" not in flags:
+        raise edges.MeasurementError(f"{path} is not a real-valued analysis")
     names = [lines[start + index].split()[1] for index in range(count)]
-    numbers = np.array(body.split(), dtype=float)
-    if numbers.size == 0 or numbers.size % (count + 1):
-        raise edges.MeasurementError(f"{path} holds {numbers.size} numbers for {count} variables")
-    values = numbers.reshape(-1, count + 1)[:, 1:]
+    if binary:
+        if len(body) == 0 or len(body) % (8 * count):
+            raise edges.MeasurementError(f"{path} holds {len(body)} bytes for {count} variables")
+        values = np.frombuffer(body, dtype="<f8").reshape(-1, count)
+    else:
+        numbers = np.array(body.split(), dtype=float)
+        if numbers.size == 0 or numbers.size % (count + 1):
+            raise edges.MeasurementError(
+                f"{path} holds {numbers.size} numbers for {count} variables")
+        values = numbers.reshape(-1, count + 1)[:, 1:]
     if names[0] != "time" or values.shape[0] < 2:
         raise edges.MeasurementError(f"{path} is not a transient of two points or more")
     return names, values
@@ -413,65 +473,112 @@ def reference_preset(folder, models, vdd, code, period, high):
     return nodes, charge / (rising[1] - rising[0])
 
 
-def initial_lines(nodes, vdd, vc, code, band):
-    """.ic lines of the loop run: the presets' nodes, cc and vc, and the
-    levels that the logic drives out of reset."""
+def reset_levels(vdd, code, band):
+    """The levels that the logic drives out of reset in manual entry."""
     levels = {"en": vdd, "park": 0.0, "parklow": 0.0, "start": 0.0, "narrow": vdd,
               "band0": vdd * (band & 1), "band1": vdd * (band >> 1)}
     levels.update({f"trim{bit}": vdd * ((code >> bit) & 1) for bit in range(7)})
+    return levels
+
+
+def initial_lines(nodes, vdd, vc, code, band, cc_offset=0.0):
+    """.ic lines of the loop run: the presets' nodes, vc, cc cc_offset
+    above it, and the levels that the logic drives out of reset."""
     values = dict(nodes)
-    values["xdut.vc"] = values["xdut.xcomparator.cc"] = vc
-    for name, level in levels.items():
-        values[name] = values[f"{name}_drive"] = level
+    values["xdut.vc"] = vc
+    values["xdut.xcomparator.cc"] = vc + cc_offset
+    values.update(reset_levels(vdd, code, band))
     return [f".ic v({node})={value:.9g}" for node, value in sorted(values.items())]
 
 
-def loop_deck(models, logic, vdd, stop, hold):
-    step = 1 / (TARGET * 50)
+def settling_top(text):
+    """The IP's top netlist with the ring, its dividers and the buffer taken
+    out and the behavioural oscillator in their place, as subckt
+    mekref_settling, which has no clk_out port."""
+    lines = text.splitlines()
+    header = lines[0].split()
+    if header[:2] != [".subckt", "mekref"] or "clk_out" not in header:
+        raise RuntimeError("the top netlist does not open with subckt mekref and its clk_out port")
+    header[1] = "mekref_settling"
+    header.remove("clk_out")
+    kept, dropped = [" ".join(header)], []
+    for line in lines[1:]:
+        name = line.split()[0].lower() if line.split() else ""
+        if name in BEHAVIOURAL:
+            dropped.append(name)
+            if name == "xring":
+                kept.append("xoscillator vdd vss vc clk10 oscillator")
+            continue
+        kept.append(line)
+    if sorted(dropped) != sorted(BEHAVIOURAL):
+        raise RuntimeError(f"the top netlist holds {sorted(dropped)}, not {sorted(BEHAVIOURAL)}")
+    return "\n".join(kept) + "\n"
+
+
+def oscillator_model(params, band, vdd):
+    """The ring and its dividers as one d_osc at clk10, on the fit's ring
+    curve of the band that the manual entry holds, with the ring's input
+    capacitance on vc. The model's curve is linear between its points, so
+    the table of those points and the window's ends is the same curve."""
+    from mekref.model import Loop
+
+    model = Loop(params)
+    points = sorted({0.0, vdd, *(float(v) for v in params.nominal.vc if 0 < v < vdd)})
+    clock = [model.ring_hz(v, band) / RING_PER_CYCLE for v in points]
+    return "\n".join([
+        "* behavioural ring and dividers, written by mekref.loop from the fit of",
+        f"* the ring bench at {params.corner}, {params.temp:g} C and {params.vdd:g} V, band {band}",
+        ".subckt oscillator vdd vss vc clk10",
+        "aosc vc clk10_d osc",
+        ".model osc d_osc(cntl_array=[" + " ".join(f"{v:.6g}" for v in points)
+        + "] freq_array=[" + " ".join(f"{f:.8g}" for f in clock) + "] duty_cycle=0.5 "
+        f"init_phase={OSCILLATOR_PHASE_DEG:.6g} rise_delay=1p fall_delay=1p)",
+        # the same edge and source resistance as the reference preset's clock
+        "abridge [clk10_d] [clk10_drive] bridge",
+        f".model bridge dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+        "t_rise=100p t_fall=100p)",
+        "rclk clk10_drive clk10 50",
+        f"cvc vc vss {params.hold_load:.6g}",
+        ".ends",
+        ""])
+
+
+def logic_lines(vdd, code, band):
+    """The logic in d_cosim and its bridges, read at one threshold so that
+    no edge passes through unknown, each control handed from its reset level
+    to its bridge at HANDOVER."""
     drives = [f"{name}_drive" for name in CONTROLS] + ["lock_drive"]
     digital = {name: f"{name}_d" for name in LOGIC_OUTPUTS}
     threshold = 0.5 * vdd
-    return "\n".join([
-        "* mekref closed loop with the logic in d_cosim",
-        *models,
-        f".include {ROOT / 'circuits' / 'mekref.spice'}",
-        "vdd vdd 0 {vdd}",
-        "xdut vdd 0 en park parklow start narrow band0 band1 trim0 trim1 trim2 trim3 "
-        "trim4 trim5 trim6 clk_out clk10 above below mekref",
-        "cpin clk_out 0 200f",
-        "",
-        "* logic, read at one threshold so that no edge passes through unknown",
+    levels = reset_levels(vdd, code, band)
+    return [
         "asense [clk10 above below] [clk10_d above_d below_d] sense",
         "alogic [below_d above_d clk10_d] ["
         + " ".join(digital[name] for name in LOGIC_OUTPUTS) + "] logic",
         "adrive [" + " ".join(digital[name] for name in CONTROLS + ["lock"]) + "] ["
         + " ".join(drives) + "] drive",
-        *(f"r{name} {name}_drive {name} 1k" for name in CONTROLS),
+        *(f"bhold_{name} {name}_hold 0 v = time < {HANDOVER:.4g} ? {levels[name]:.4g} : "
+          f"v({name}_drive)" for name in CONTROLS),
+        *(f"r{name} {name}_hold {name} 1k" for name in CONTROLS),
         "clock lock_drive 0 2f",
         f".model sense adc_bridge(in_low={threshold:.4g} in_high={threshold:.4g} "
         "rise_delay=1p fall_delay=1p)",
         # clock to output of a small flip-flop of the kit at typical
-        f'.model logic d_cosim simulation="ivlng" sim_args=["./{logic.name}"] delay=300p',
+        '.model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=300p',
         f".model drive dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={threshold:.4g} "
         "t_rise=100p t_fall=100p)",
-        "",
-        # the presets hold every node of the reference path and the oscillator
-        # at one phase of clk10, so the run starts running
-        ".include preset.ic",
-        # no device bypass: it drops part of the gate charge that the
-        # starving devices return each ring cycle, and that charge piled up
-        # on the held vc as a creep of 3 mV a converter period
-        ".options klu",
-        ".save " + " ".join(SAVED_VECTORS),
-        f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+    ]
+
+
+def run_control(vdd, hold, tail, trtol=None):
+    """The control block: the run ends hold after the logic asserts lock,
+    or at the analysis's stop. XSPICE devices cut the truncation tolerance
+    to 1 for the whole circuit; trtol, where given, sets it back."""
+    threshold = 0.5 * vdd
+    return [
         ".control",
         "set num_threads=1",
-        # XSPICE devices cut the truncation tolerance to 1 for the whole
-        # circuit, which nearly doubles the time points; the analog part
-        # keeps ngspice's default, as in runs without them, and the step
-        # limit still gives 50 points a ring cycle
-        "set xtrtol=7",
-        # the run ends a set time after the logic asserts lock, or at stop
+        *([f"set xtrtol={trtol:g}"] if trtol else []),
         f"stop when v(lock_drive) > {threshold:.4g}",
         "run",
         "let last = length(time) - 1",
@@ -481,10 +588,75 @@ def loop_deck(models, logic, vdd, stop, hold):
         "  stop when time > finish",
         "  resume",
         "end",
-        "wrdata loop.dat " + " ".join(SAVED_VECTORS),
+        *tail,
         "quit",
         ".endc",
         ".end",
+    ]
+
+
+def settling_deck(models, vdd, code, band, stop, hold):
+    """The settling run: every block of the IP but the ring, its dividers
+    and the buffer on transistors, from the reference preset."""
+    return "\n".join([
+        "* mekref settling run: behavioural oscillator, the rest on transistors",
+        *models,
+        ".include oscillator.spice",
+        ".include settling_top.spice",
+        "vdd vdd 0 {vdd}",
+        "xdut vdd 0 en park parklow start narrow band0 band1 trim0 trim1 trim2 trim3 "
+        "trim4 trim5 trim6 clk10 above below mekref_settling",
+        "",
+        *logic_lines(vdd, code, band),
+        "",
+        ".include settling.ic",
+        # the comparator's follower replicas float while it runs, and at the
+        # truncation tolerance below they stopped the tt run on a timestep
+        # too small at their body node; rshunt gives every node a path of
+        # 1 pA a volt, against the comparator's 0.4 nA offset
+        ".options klu rshunt=1e12",
+        # every node, for the lock run's preset of the reference path
+        ".save all " + ICNV,
+        f".tran {SETTLING_STEP:.4g} {stop:.4g} 0 {SETTLING_STEP:.4g}",
+        # the truncation tolerance stays at the 1 that XSPICE sets: at 7 the
+        # sample switch's charge sharing at ff moved vc by up to 2 mV in
+        # some cycles, 0.2% of the frequency (design notes, two-run form)
+        *run_control(vdd, hold, [
+            "wrdata settling.dat " + " ".join(SETTLING_VECTORS),
+            "set filetype=binary",
+            "write settling.raw",
+        ]),
+    ])
+
+
+def lock_deck(models, vdd, code, band, stop):
+    """The lock run: the whole IP on transistors."""
+    step = 1 / (TARGET * 50)
+    return "\n".join([
+        "* mekref lock run: every block on transistors",
+        *models,
+        f".include {ROOT / 'circuits' / 'mekref.spice'}",
+        "vdd vdd 0 {vdd}",
+        "xdut vdd 0 en park parklow start narrow band0 band1 trim0 trim1 trim2 trim3 "
+        "trim4 trim5 trim6 clk_out clk10 above below mekref",
+        "cpin clk_out 0 200f",
+        "",
+        *logic_lines(vdd, code, band),
+        "",
+        # the presets hold every node of the reference path and the oscillator
+        # at one phase of clk10, so the run starts running
+        ".include lock.ic",
+        # no device bypass: it drops part of the gate charge that the
+        # starving devices return each ring cycle, and that charge piled up
+        # on the held vc as a creep of 3 mV a converter period; rshunt as in
+        # the settling run, whose floating replicas stopped the ff run too
+        ".options klu rshunt=1e12",
+        ".save " + " ".join(LOCK_VECTORS),
+        # the step limit gives 50 points a ring cycle
+        f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        # with the step limit, ngspice's default truncation tolerance for
+        # the analog part nearly halves the time points against XSPICE's 1
+        *run_control(vdd, stop, ["wrdata lock.dat " + " ".join(LOCK_VECTORS)], trtol=7),
     ])
 
 
@@ -493,14 +665,14 @@ def level_edges(time, value, vdd, edge):
 
 
 def entry_time(wave, vdd, band, code):
-    """Start of the settling: the run's own start, where the logic must
-    already hold manual entry (en high, no start or park, the manual band
-    and code) and keep it to the end."""
+    """Start of the settling: the run's own start, where the blocks' control
+    inputs must already hold manual entry (en high, no start or park, the
+    manual band and code), first from their reset sources and from HANDOVER
+    from the logic, and keep it to the end."""
     time = wave["time"]
-    read = time >= time[0] + BRIDGE_START
 
     def held(name, level):
-        return np.all((wave[name][read] > vdd / 2) == level)
+        return np.all((wave[name] > vdd / 2) == level)
 
     for name, level in (("en", True), ("park", False), ("parklow", False), ("start", False)):
         if not held(name, level):
@@ -521,55 +693,89 @@ def cycle_charges(time, current, marks):
     return np.diff(np.interp(marks, time, area))
 
 
-def measure(wave, vdd, stop, band, code):
+def measure_settling(wave, vdd, stop, band, code):
+    """Figures of the settling run, from its clk10 periods: the output runs
+    at RING_PER_CYCLE / 2 periods of clk_out to one of clk10."""
     time = wave["time"]
     lock_flag = int(wave["lock"][-1] > vdd / 2)
     if time[-1] < 0.999 * stop and not lock_flag:
         raise edges.MeasurementError(
             f"run ended at {time[-1]:.4g} s, before {stop:.4g} s and without lock")
-    level = vdd / 2
     entry = entry_time(wave, vdd, band, code)
-    rising = edges.crossings(time, wave["clk_out"], level)
-    falling = edges.crossings(time, wave["clk_out"], level, "fall")
-    marks = edges.crossings(time, wave["clk10"], level)
-    marks = marks[(marks >= entry) & (marks <= rising[-1])]
-
-    per_period = edges.grouped_frequencies(rising, marks)
-    if per_period.size < HOLD_PERIODS + 2:
+    marks = edges.crossings(time, wave["clk10"], vdd / 2)
+    marks = marks[marks >= entry]
+    if marks.size < HOLD_PERIODS + 3:
         raise edges.MeasurementError(
-            f"{per_period.size} converter periods after the entry, too few for the hold window")
+            f"{marks.size - 1} converter periods after the entry, too few for the hold window")
+    per_period = OUTPUT_PER_CYCLE / np.diff(marks)
     hold = per_period[-HOLD_PERIODS:]
     final = hold.mean()
-    hold_start = marks[-HOLD_PERIODS - 1]
-    hold_stop = marks[-1]
-
     outside = np.flatnonzero(np.abs(per_period / final - 1) > SETTLED)
     settle_index = outside[-1] + 1 if outside.size else 0
-
-    spread = 0.0
-    for begin, end in zip(marks[-HOLD_PERIODS - 1:-1], marks[-HOLD_PERIODS:]):
-        inside = edges.window(rising, begin, end)
-        spread = max(spread, edges.deviation_pct(edges.periods(inside, least=4)))
-
-    power_mw = -1e3 * vdd * edges.time_average(time, wave["i_vdd"], hold_start, hold_stop)
-    # a supply that takes power back is a run gone wrong, not a low figure
-    if not power_mw > 0:
-        raise edges.MeasurementError(f"the supply delivers {power_mw:.4g} mW")
-
-    hold_rising = edges.window(rising, hold_start, hold_stop)
-    hold_falling = edges.window(falling, hold_start, hold_stop)
+    # a non-overlap generator that stops switching leaves the supply taking
+    # power back (design notes, two-run form): a run gone wrong
+    supply_mw = -1e3 * vdd * edges.time_average(time, wave["i_vdd"], marks[-HOLD_PERIODS - 1],
+                                                marks[-1])
+    if not supply_mw > 0:
+        raise edges.MeasurementError(f"the supply delivers {supply_mw:.4g} mW")
     figures = {
         "start_offset_pct": 100 * abs(per_period[0] / final - 1),
         "hold_error_pct": edges.deviation_pct(hold),
-        "period_spread_pct": spread,
-        "duty_pct": edges.duty_pct(hold_rising, hold_falling, least=HOLD_PERIODS),
-        "power_mw": power_mw,
         "settle_us": 1e6 * (marks[settle_index] - marks[0]),
         "final_mhz": final / 1e6,
         "lock_flag": lock_flag,
         "trim_error_pct": 100 * abs(final / OUTPUT_TARGET - 1),
     }
     return figures, marks, per_period
+
+
+def measure_lock(wave, vdd, stop, band, code, final_hz):
+    """Figures of the lock run over its LOCK_CYCLES clk10 cycles: the
+    dividers' count, the correction of the preset step against the settling
+    run's final frequency, and the pin's period spread, duty and power."""
+    time = wave["time"]
+    if time[-1] < 0.999 * stop:
+        raise edges.MeasurementError(f"run ended at {time[-1]:.4g} s, before {stop:.4g} s")
+    level = vdd / 2
+    entry = entry_time(wave, vdd, band, code)
+    marks = edges.crossings(time, wave["clk10"], level)
+    marks = marks[marks >= entry]
+    if marks.size < LOCK_CYCLES + 1:
+        raise edges.MeasurementError(
+            f"{marks.size - 1} whole clk10 cycles in the lock run, not {LOCK_CYCLES}")
+    marks = marks[:LOCK_CYCLES + 1]
+    rising = edges.crossings(time, wave["clk_out"], level)
+    falling = edges.crossings(time, wave["clk_out"], level, "fall")
+    ring = edges.crossings(time, wave["ring_out"], level)
+    if rising.size < 2 or ring.size < 2:
+        raise edges.MeasurementError("the lock run's ring or pin does not run")
+    out_counts = np.diff(np.searchsorted(rising, marks))
+    ring_counts = np.diff(np.searchsorted(ring, marks))
+    count_error = int(max(np.abs(ring_counts - RING_PER_CYCLE).max(),
+                          np.abs(out_counts - OUTPUT_PER_CYCLE).max()))
+
+    per_period = edges.grouped_frequencies(rising, marks)
+    errors = per_period / final_hz - 1
+    if errors[0] == 0:
+        raise edges.MeasurementError("the lock run starts with no frequency error to correct")
+    spread = 0.0
+    for begin, end in zip(marks[:-1], marks[1:]):
+        inside = edges.window(rising, begin, end)
+        spread = max(spread, edges.deviation_pct(edges.periods(inside, least=4)))
+    power_mw = -1e3 * vdd * edges.time_average(time, wave["i_vdd"], marks[0], marks[-1])
+    # a supply that takes power back is a run gone wrong, not a low figure
+    if not power_mw > 0:
+        raise edges.MeasurementError(f"the supply delivers {power_mw:.4g} mW")
+    figures = {
+        "count_error": count_error,
+        "correction_pct": 100 * (errors[0] - errors[-1]) / errors[0],
+        "period_spread_pct": spread,
+        "duty_pct": edges.duty_pct(edges.window(rising, marks[0], marks[-1]),
+                                   edges.window(falling, marks[0], marks[-1]),
+                                   least=LOCK_CYCLES),
+        "power_mw": power_mw,
+    }
+    return figures, marks, per_period, ring_counts, out_counts
 
 
 def converter_start(time, icnv, marks, running):
@@ -762,9 +968,163 @@ def ngspice_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def logic_banner(folder, name, code, band):
+    report = (folder / f"{name}.log").read_text()
+    expected = f"mekref_cosim: manual entry from reset, code {code}, band {band}"
+    if expected not in report:
+        raise RuntimeError(f"{name}.log does not show '{expected}'")
+
+
+def settling_run(folder, models, params, plan, code, vdd, stop_us):
+    """The settling run from the reference preset, 13% off: its figures, and
+    the reference path's nodes LEAD of a cycle before its last clk10 rising
+    edge, where it is locked, for the lock run."""
+    from mekref.model import Loop
+
+    band, vc = plan["band"], plan["vc"]
+    model = Loop(params)
+    period = RING_PER_CYCLE / model.ring_hz(vc, band)
+    before = ngspice_cpu()
+    reference, running = reference_preset(folder, models, vdd, code, period, period / 2)
+    preset_cpu = ngspice_cpu() - before
+    (folder / "settling.ic").write_text(
+        "\n".join(initial_lines({**reference, "clk10": 0.0}, vdd, vc, code, band)) + "\n")
+    log(f"settling preset: {len(reference)} nodes of the reference path after {START_CYCLES} "
+        f"start and {FREE_CYCLES} free cycles on an ideal clk10 of {1e9 * period:.2f} ns, "
+        f"cc and vc at {vc:.4f} V, t = 0 at {LEAD:g} of a clk10 cycle before a rising edge "
+        f"({preset_cpu:.0f} s of CPU)")
+
+    (folder / "oscillator.spice").write_text(oscillator_model(params, band, vdd))
+    (folder / "settling_top.spice").write_text(
+        settling_top((ROOT / "circuits" / "mekref.spice").read_text()))
+    hold = plan["length"] - plan["lock_time"] + 2 * period
+    stop = stop_us * 1e-6 if stop_us else LEAD * period + plan["length"] + 8 * period
+    before = ngspice_cpu()
+    run_ngspice(settling_deck(models, vdd, code, band, stop, hold), folder, "settling")
+    run_cpu = ngspice_cpu() - before
+    logic_banner(folder, "settling", code, band)
+
+    wave = edges.read_wrdata(folder / "settling.dat", SETTLING_SAVED)
+    figures, marks, per_period = measure_settling(wave, vdd, stop, band, code)
+    figures["converter_start_pct"], line = converter_start(
+        wave["time"], wave["icnv"], marks, running)
+    log(line)
+
+    # model from the first measured period, in the same state
+    states = controls_by_cycle(wave, vdd, marks)
+    start_hz = 2 * per_period[0]
+    model_s, model_start, model_final = model_settling(
+        params, states, code, start_hz, per_period.size)
+    figures["agreement_pct"] = agreement_pct(model_s, 1e-6 * figures["settle_us"])
+    log(f"settling from {start_hz / 1e6:.1f} MHz: settling run {figures['settle_us']:.3f} us, "
+        f"model {1e6 * model_s:.3f} us (model {model_start / 1e6:.1f} to "
+        f"{model_final / 1e6:.1f} MHz)")
+
+    names, values = read_raw(folder / "settling.raw")
+    (folder / "settling.raw").unlink()
+    moment = marks[-1] - LEAD * (marks[-1] - marks[-2])
+    names = [name.replace("v(xdut.", "v(", 1) for name in names]
+    nodes = snapshot(names, values, moment, REFERENCE_BLOCKS, REFERENCE_NETS, ())
+    # cc runs ahead of vc within a cycle by what it has integrated since the
+    # last sample, and the lock run starts with the same lead
+    comparator = snapshot(names, values, moment, (), ("vc", "xcomparator.cc"), ())
+    cc_offset = comparator["xdut.xcomparator.cc"] - comparator["xdut.vc"]
+    locked = cycle_charges(wave["time"], wave["icnv"], marks[-2:])[0] / (marks[-1] - marks[-2])
+    log(f"settling run: ended at {1e6 * wave['time'][-1]:.3f} us, {run_cpu:.0f} s of CPU; "
+        f"{len(nodes)} nodes of the reference path kept at {1e6 * moment:.3f} us, cc "
+        f"{1e3 * cc_offset:+.2f} mV from vc, the converter drawing {1e6 * locked:.4f} uA over "
+        "the last cycle")
+    plot(folder, marks, per_period, wave, marks[0],
+         f"Mekref lock in band {band} from {figures['start_offset_pct']:.1f}% off, "
+         f"settling run, {params.corner}")
+    return {"figures": figures, "nodes": nodes, "cc_offset": cc_offset,
+            "final_hz": 1e6 * figures["final_mhz"], "running": locked,
+            "cpu": preset_cpu + run_cpu}
+
+
+def lock_run(folder, models, params, settling, code, band, vdd, ring_node):
+    """The lock run: the settling run's locked reference path with the
+    transistor ring preset LOCK_STEP fast, for LOCK_CYCLES clk10 cycles."""
+    from mekref.model import Loop
+
+    model = Loop(params)
+    final_hz = settling["final_hz"]
+    target = 2 * final_hz * (1 + LOCK_STEP)
+    vc = vc_for(model, band, target)
+    cpu = 0.0
+    # one correction by the model's slope where the transistor ring misses
+    for attempt in range(2):
+        before = ngspice_cpu()
+        period, high, oscillator = oscillator_preset(
+            folder, models, vdd, vc, band, ring_node, RING_PER_CYCLE / model.ring_hz(vc, band))
+        used = ngspice_cpu() - before
+        cpu += used
+        ring_hz = RING_PER_CYCLE / period
+        step = ring_hz / (2 * final_hz) - 1
+        log(f"oscillator at vc {vc:.4f} V: ring {ring_hz / 1e6:.2f} MHz, clk10 high "
+            f"{1e9 * high:.2f} of {1e9 * period:.2f} ns, {100 * step:+.2f}% from the settling "
+            f"run's final frequency ({used:.0f} s of CPU)")
+        if LEAST_STEP <= step <= MOST_STEP:
+            break
+        if attempt:
+            raise RuntimeError("the transistor ring misses the lock run's step after a correction")
+        delta = 1e-3 * vdd
+        slope = (model.ring_hz(vc + delta, band) - model.ring_hz(vc - delta, band)) / (2 * delta)
+        vc += (target - ring_hz) / slope
+    if balance_margin(model, vc, band) <= 0:
+        raise RuntimeError(f"the lock run's vc {vc:.4f} V lies outside the lock window")
+
+    (folder / "lock.ic").write_text("\n".join(initial_lines(
+        {**settling["nodes"], **oscillator}, vdd, vc, code, band, settling["cc_offset"])) + "\n")
+    log(f"lock preset: {len(settling['nodes'])} nodes of the settling run's reference path, "
+        f"{len(oscillator)} of the oscillator, vc at {vc:.4f} V and cc "
+        f"{1e3 * settling['cc_offset']:+.2f} mV from it, as in the settling run")
+    stop = LEAD * period + (LOCK_CYCLES + 0.3) * period
+    before = ngspice_cpu()
+    run_ngspice(lock_deck(models, vdd, code, band, stop), folder, "lock")
+    used = ngspice_cpu() - before
+    cpu += used
+    logic_banner(folder, "lock", code, band)
+
+    wave = edges.read_wrdata(folder / "lock.dat", LOCK_SAVED)
+    figures, marks, per_period, ring_counts, out_counts = measure_lock(
+        wave, vdd, stop, band, code, final_hz)
+    first = cycle_charges(wave["time"], wave["icnv"], marks[:2])[0] / (marks[1] - marks[0])
+    log(f"lock run: {figures['correction_pct']:.1f}% of the {100 * step:.2f}% step removed in "
+        f"{LOCK_CYCLES} cycles; the model removes "
+        f"{model_correction(params, code, band, step):.1f}% of the same step")
+    log(f"lock run: ring cycles a clk10 cycle {', '.join(map(str, ring_counts))}; pin cycles "
+        f"{', '.join(map(str, out_counts))}")
+    log("lock run: pin frequency against the settling run's final, a clk10 cycle "
+        + ", ".join(f"{100 * (f / final_hz - 1):+.3f}" for f in per_period) + " %")
+    log(f"lock run: the converter draws {1e6 * first:.4f} uA over the first cycle against "
+        f"{1e6 * settling['running']:.4f} uA over the settling run's last "
+        f"({100 * (first / settling['running'] - 1):+.2f}%); {used:.0f} s of CPU, ended at "
+        f"{1e6 * wave['time'][-1]:.3f} us")
+    return figures, cpu
+
+
+def model_correction(params, code, band, step, cycles=LOCK_CYCLES):
+    """Share of a frequency step that the model removes in cycles clk10
+    cycles, from its own balance with the converter running there and cc
+    and vc moved to the step, as the lock run starts."""
+    from mekref.model import Loop
+
+    model = Loop(params)
+    model.preset(model.balance_vc(code, band), band)
+    balance = model.balance_hz(code, band)
+    model.cc = model.vc = vc_for(model, band, balance * (1 + step))
+    errors = [model.step(band=band, code=code).f_ring / balance - 1 for _ in range(cycles)]
+    return 100 * (errors[0] - errors[-1]) / errors[0]
+
+
+SETTLING_FIGURES = ("start_offset_pct", "hold_error_pct", "settle_us", "final_mhz", "lock_flag",
+                    "trim_error_pct", "converter_start_pct", "agreement_pct")
+LOCK_FIGURES = ("count_error", "correction_pct", "period_spread_pct", "duty_pct", "power_mw")
+
+
 def transistor_loop(folder, models, params, trim_params, corner, vdd, stop_us, ring_node):
     from mekref import rtl
-    from mekref.model import Loop, RING_PER_CYCLE
 
     # trim on the model at 27 C and 1.8 V, through the logic's own search
     params.save(folder / "params.json")
@@ -780,87 +1140,25 @@ def transistor_loop(folder, models, params, trim_params, corner, vdd, stop_us, r
         f"cal_error {trim['cal_error']}")
 
     plan = plan_preset(params, code)
-    band, side, vc = plan["band"], plan["side"], plan["vc"]
-    balance = plan["balance_hz"]
-    cpu = 0.0
-
-    # oscillator at the preset vc; one correction by the model's slope
-    # where the transistor ring misses the offset
-    model = Loop(params)
-    target = balance * (1 + side * PRESET_OFFSET)
-    for attempt in range(2):
-        before = ngspice_cpu()
-        period, high, oscillator = oscillator_preset(
-            folder, models, vdd, vc, band, ring_node,
-            RING_PER_CYCLE / model.ring_hz(vc, band))
-        used = ngspice_cpu() - before
-        cpu += used
-        ring_hz = RING_PER_CYCLE / period
-        offset = ring_hz / balance - 1
-        log(f"oscillator at vc {vc:.4f} V: ring {ring_hz / 1e6:.2f} MHz, clk10 high "
-            f"{1e9 * high:.2f} of {1e9 * period:.2f} ns, {100 * offset:+.2f}% from the "
-            f"model's lock point ({used:.0f} s of CPU)")
-        if offset * side > 0 and LEAST_OFFSET <= abs(offset) <= MOST_OFFSET:
-            break
-        if attempt:
-            raise RuntimeError("the transistor ring misses the preset offset after a correction")
-        step = 1e-3 * vdd
-        slope = (model.ring_hz(vc + step, band) - model.ring_hz(vc - step, band)) / (2 * step)
-        vc += (target - ring_hz) / slope
-    if balance_margin(model, vc, band) <= 0:
-        raise RuntimeError(f"the preset vc {vc:.4f} V lies outside the lock window")
-
-    before = ngspice_cpu()
-    reference, running = reference_preset(folder, models, vdd, code, period, high)
-    used = ngspice_cpu() - before
-    cpu += used
-    nodes = {**reference, **oscillator}
-    (folder / "preset.ic").write_text(
-        "\n".join(initial_lines(nodes, vdd, vc, code, band)) + "\n")
-    log(f"preset: {len(reference)} nodes of the reference path after {START_CYCLES} start "
-        f"and {FREE_CYCLES} free cycles on an ideal clk10, {len(oscillator)} of the "
-        f"oscillator, cc and vc at {vc:.4f} V, t = 0 at {LEAD:g} of a clk10 cycle "
-        f"before a rising edge ({used:.0f} s of CPU)")
-
-    logic = build_logic(folder, code, band)
+    band = plan["band"]
+    build_logic(folder, code, band)
     log(f"logic: leaves reset in manual entry with en high, code {code}, band {band} "
         "(parameters of the d_cosim wrapper), no register writes")
-    hold = plan["length"] - plan["lock_time"] + 2 * period
-    stop = stop_us * 1e-6 if stop_us else LEAD * period + plan["length"] + 8 * period
-    before = ngspice_cpu()
-    run_ngspice(loop_deck(models, logic, vdd, stop, hold), folder, "loop")
-    cpu += ngspice_cpu() - before
-    report = (folder / "loop.log").read_text()
-    expected = f"mekref_cosim: manual entry from reset, code {code}, band {band}"
-    if expected not in report:
-        raise RuntimeError(f"loop.log does not show '{expected}'")
 
-    wave = edges.read_wrdata(folder / "loop.dat", SAVED)
-    figures, marks, per_period = measure(wave, vdd, stop, band, code)
-    entry = marks[0]
-    figures["converter_start_pct"], line = converter_start(
-        wave["time"], wave["icnv"], marks, running)
-    log(line)
-
-    # model from the transistors' first measured period, in the same state
-    states = controls_by_cycle(wave, vdd, marks)
-    start_hz = 2 * per_period[0]
-    model_s, model_start, model_final = model_settling(
-        params, states, code, start_hz, per_period.size)
-    transistor_s = 1e-6 * figures["settle_us"]
-    figures["agreement_pct"] = agreement_pct(model_s, transistor_s)
-    log(f"settling from {start_hz / 1e6:.1f} MHz: transistors {1e6 * transistor_s:.3f} us, "
-        f"model {1e6 * model_s:.3f} us (model {model_start / 1e6:.1f} to "
-        f"{model_final / 1e6:.1f} MHz)")
-
+    settling = settling_run(folder, models, params, plan, code, vdd, stop_us)
+    locked, lock_cpu = lock_run(folder, models, params, settling, code, band, vdd, ring_node)
+    figures = {**settling["figures"], **locked}
+    log("figures of the settling run (behavioural ring and dividers fitted at this corner, "
+        "the rest on transistors): " + ", ".join(SETTLING_FIGURES))
+    log(f"figures of the lock run ({LOCK_CYCLES} clk10 cycles, every block on transistors): "
+        + ", ".join(LOCK_FIGURES))
     figures["code"] = code
     figures["band"] = band
-    figures["cpu_s"] = cpu
-    log(f"transistor loop: {cpu:.0f} s of CPU in the oscillator, reference and loop runs, "
-        f"ended at {1e6 * wave['time'][-1]:.3f} us, first clk10 edge at {1e6 * entry:.3f} us")
-    plot(folder, marks, per_period, wave, entry,
-         f"Mekref lock in band {band} from {figures['start_offset_pct']:.1f}% off, "
-         f"transistors, {corner}")
+    figures["settling_cpu_s"] = settling["cpu"]
+    figures["lock_cpu_s"] = lock_cpu
+    figures["cpu_s"] = settling["cpu"] + lock_cpu
+    log(f"transistor loop: {figures['cpu_s']:.0f} s of CPU, {settling['cpu']:.0f} s in the "
+        f"settling run and its preset, {lock_cpu:.0f} s in the lock run and its oscillator runs")
     return figures
 
 

@@ -9,18 +9,23 @@ CODE = 58
 
 
 def waves(stop=4e-6, slow_until=2.0e-6, offset=0.12, step=25e-12, lock_at=None,
-          band=BAND, code=CODE, charge=0.48e-12, converter_error=0.0):
+          band=BAND, code=CODE, charge=0.48e-12, converter_error=0.0, frequency=None):
     time = np.arange(0, stop + step, step)
     high = lambda condition: np.where(condition, VDD, 0.0)
 
-    # ring/2 at the preset offset, then at 160 MHz; the converter draws the
-    # same charge every clk10 cycle, short by converter_error in the first ones
-    frequency = np.where(time < slow_until, 160e6 * (1 - offset), 160e6)
+    # ring/2 at the preset offset, then at 160 MHz, unless a frequency is
+    # given; the converter draws the same charge every clk10 cycle, short by
+    # converter_error in the first ones
+    if frequency is None:
+        frequency = np.where(time < slow_until, 160e6 * (1 - offset), 160e6)
+    else:
+        frequency = frequency(time)
     phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * step)]) + 0.3
     icnv = charge * frequency / 16 * np.where(time < 0.3e-6, 1 - converter_error, 1.0)
     wave = {
         "time": time,
         "clk_out": high(phase % 1.0 < 0.4),
+        "ring_out": high((2 * phase) % 1.0 < 0.5),
         "clk10": high((phase / 16) % 1.0 < 0.5),
         "i_vdd": np.full(time.size, -0.5e-3),
         "vc": np.full(time.size, 0.9),
@@ -41,18 +46,71 @@ def waves(stop=4e-6, slow_until=2.0e-6, offset=0.12, step=25e-12, lock_at=None,
 
 def test_figures_of_a_known_settling():
     wave = waves()
-    figures, marks, per_period = loop.measure(wave, VDD, 4e-6, BAND, CODE)
+    figures, marks, per_period = loop.measure_settling(wave, VDD, 4e-6, BAND, CODE)
     first = edges.crossings(wave["time"], wave["clk10"], VDD / 2)[0]
     assert marks[0] == pytest.approx(first)
     assert figures["start_offset_pct"] == pytest.approx(12.0, rel=0.02)
     assert figures["hold_error_pct"] < 0.05
     assert figures["final_mhz"] == pytest.approx(160.0, rel=1e-3)
     assert figures["trim_error_pct"] < 0.05
-    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.5)
-    assert figures["power_mw"] == pytest.approx(0.9, rel=1e-6)
     assert figures["settle_us"] == pytest.approx(2.0 - first * 1e6, abs=0.15)
     assert figures["lock_flag"] == 1
     assert per_period.size > 20
+
+
+def lock_wave(start_error=0.01, rate=-0.01 / 1.2e-6, stop=1.2e-6):
+    """The pin's frequency from start_error off 160 MHz, moving at rate a second,
+    on a 5 ps grid, whose edge times read each cycle's frequency to 2e-5."""
+    return waves(stop=stop, lock_at=np.inf, step=5e-12,
+                 frequency=lambda time: 160e6 * (1 + start_error + rate * time))
+
+
+def test_figures_of_a_known_lock_run():
+    figures, marks, per_period, ring_counts, out_counts = loop.measure_lock(
+        lock_wave(), VDD, 1.2e-6, BAND, CODE, 160e6)
+    assert marks.size == loop.LOCK_CYCLES + 1 and per_period.size == loop.LOCK_CYCLES
+    assert list(ring_counts) == [32] * loop.LOCK_CYCLES
+    assert list(out_counts) == [16] * loop.LOCK_CYCLES
+    assert figures["count_error"] == 0
+    # each cycle reads the frequency at its middle, which the error leaves
+    # at the rate: the share removed is the fall between the first cycle's
+    # middle and the last's over the first cycle's error
+    rate = 0.01 / 1.2e-6
+    moved = rate * (marks[-2] + marks[-1] - marks[0] - marks[1]) / 2
+    first = 0.01 - rate * (marks[0] + marks[1]) / 2
+    assert figures["correction_pct"] == pytest.approx(100 * moved / first, rel=0.02)
+    assert 50 < figures["correction_pct"] < 100
+    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(0.9, rel=1e-6)
+    # the ramp moves the period by 0.08% within a clk10 cycle
+    assert 0.05 < figures["period_spread_pct"] < 0.15
+
+
+def test_a_correction_of_the_wrong_sign_reads_negative():
+    figures = loop.measure_lock(lock_wave(rate=0.01 / 1.2e-6), VDD, 1.2e-6, BAND, CODE,
+                                160e6)[0]
+    assert figures["correction_pct"] < 0
+
+
+def test_a_ring_cycle_lost_in_the_dividers_shows_in_the_count():
+    wave = lock_wave()
+    # the ring's second pulse of the third cycle, 3.1 to 4.7 ns after its mark, lost
+    marks = edges.crossings(wave["time"], wave["clk10"], VDD / 2)
+    third = (wave["time"] > marks[2] + 2.5e-9) & (wave["time"] < marks[2] + 5e-9)
+    wave["ring_out"] = np.where(third, 0.0, wave["ring_out"])
+    figures, _, _, ring_counts, _ = loop.measure_lock(wave, VDD, 1.2e-6, BAND, CODE, 160e6)
+    assert figures["count_error"] == 1 and ring_counts[2] == 31
+
+
+def test_a_lock_run_short_of_ten_cycles_fails():
+    with pytest.raises(edges.MeasurementError, match="clk10 cycles"):
+        loop.measure_lock(lock_wave(stop=0.9e-6), VDD, 0.9e-6, BAND, CODE, 160e6)
+
+
+def test_a_lock_run_that_stopped_early_fails():
+    wave = lock_wave()
+    with pytest.raises(edges.MeasurementError, match="before"):
+        loop.measure_lock(wave, VDD, 1.5e-6, BAND, CODE, 160e6)
 
 
 def converter_figure(wave, running):
@@ -80,32 +138,30 @@ def test_a_converter_with_no_current_fails():
 
 
 def test_trim_error_is_against_160_mhz():
-    wave = waves(offset=0.0)
-    wave["clk_out"] = np.where((np.arange(wave["time"].size) * 25e-12 * 161.6e6 + 0.3) % 1.0 < 0.4,
-                               VDD, 0.0)
-    figures, _, _ = loop.measure(wave, VDD, 4e-6, BAND, CODE)
+    wave = waves(offset=0.0, frequency=lambda time: np.full(time.size, 161.6e6))
+    figures, _, _ = loop.measure_settling(wave, VDD, 4e-6, BAND, CODE)
     assert figures["trim_error_pct"] == pytest.approx(1.0, rel=0.01)
 
 
 def test_a_late_step_shows_in_the_hold_error():
-    figures, _, _ = loop.measure(waves(slow_until=3.7e-6, offset=0.01), VDD, 4e-6, BAND, CODE)
+    figures, _, _ = loop.measure_settling(waves(slow_until=3.7e-6, offset=0.01), VDD, 4e-6, BAND, CODE)
     assert figures["hold_error_pct"] > 0.5
 
 
 def test_a_run_that_stopped_early_fails():
     with pytest.raises(edges.MeasurementError):
-        loop.measure(waves(stop=3e-6, lock_at=np.inf), VDD, 4e-6, BAND, CODE)
+        loop.measure_settling(waves(stop=3e-6, lock_at=np.inf), VDD, 4e-6, BAND, CODE)
 
 
 def test_a_run_that_stopped_at_lock_is_complete():
-    figures, _, _ = loop.measure(waves(stop=3.5e-6, lock_at=3.49e-6), VDD, 6e-6, BAND, CODE)
+    figures, _, _ = loop.measure_settling(waves(stop=3.5e-6, lock_at=3.49e-6), VDD, 6e-6, BAND, CODE)
     assert figures["lock_flag"] == 1
 
 
 def test_no_lock_reads_zero():
     wave = waves()
     wave["lock"] = np.zeros(wave["time"].size)
-    figures, _, _ = loop.measure(wave, VDD, 4e-6, BAND, CODE)
+    figures, _, _ = loop.measure_settling(wave, VDD, 4e-6, BAND, CODE)
     assert figures["lock_flag"] == 0
 
 
@@ -114,10 +170,13 @@ def test_entry_is_the_start_of_the_run():
     assert loop.entry_time(wave, VDD, BAND, CODE) == wave["time"][0]
 
 
-def test_the_bridges_start_is_not_read():
+def test_a_glitch_at_the_start_fails():
+    # the blocks take their reset levels from sources of their own until the
+    # bridges hold the logic's, so nothing of the start may go unread
     wave = waves()
     wave["en"] = np.where(wave["time"] < 0.4e-9, 0.0, VDD)
-    assert loop.entry_time(wave, VDD, BAND, CODE) == wave["time"][0]
+    with pytest.raises(edges.MeasurementError, match="en"):
+        loop.entry_time(wave, VDD, BAND, CODE)
 
 
 @pytest.mark.parametrize("name, level", [("en", 0.0), ("start", VDD), ("park", VDD),
@@ -125,7 +184,7 @@ def test_the_bridges_start_is_not_read():
 def test_entry_needs_manual_entry_from_the_start(name, level):
     wave = waves()
     early = wave["time"] < 0.3e-6
-    wave[name] = np.where(early & (wave["time"] > loop.BRIDGE_START), level, wave[name])
+    wave[name] = np.where(early & (wave["time"] > loop.HANDOVER), level, wave[name])
     with pytest.raises(edges.MeasurementError, match=name):
         loop.entry_time(wave, VDD, BAND, CODE)
 
@@ -235,10 +294,10 @@ def test_vc_for_inverts_the_ring_curve():
 
 
 def test_supply_that_takes_power_back_fails():
-    wave = waves()
+    wave = lock_wave()
     wave["i_vdd"] = -wave["i_vdd"]
     with pytest.raises(edges.MeasurementError, match="supply"):
-        loop.measure(wave, VDD, 4e-6, BAND, CODE)
+        loop.measure_lock(wave, VDD, 1.2e-6, BAND, CODE, 160e6)
 
 
 def running_states(cycles=80, band=1):
@@ -356,9 +415,42 @@ def test_initial_lines_hold_the_preset_and_the_logic_levels():
     values = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
     assert values["xdut.vc"] == values["xdut.xcomparator.cc"] == 0.85
     assert values["xdut.xconverter.x"] == 0.5 and values["clk10"] == 0.1
-    assert values["en"] == values["en_drive"] == VDD and values["start"] == 0.0
+    assert values["en"] == VDD and values["start"] == 0.0
+    assert not any(name.endswith("_drive") for name in values)
     assert values["band1"] == VDD and values["band0"] == 0.0
     assert values["trim0"] == values["trim6"] == VDD and values["trim1"] == 0.0
+
+
+def test_initial_lines_keep_the_lead_of_cc_over_vc():
+    lines = loop.initial_lines({}, VDD, 0.85, 64, 1, cc_offset=0.004)
+    values = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert values["xdut.vc"] == 0.85
+    assert values["xdut.xcomparator.cc"] == pytest.approx(0.854)
+
+
+def test_the_settling_top_swaps_the_ring_and_dividers_for_the_oscillator():
+    top = loop.settling_top((loop.ROOT / "circuits" / "mekref.spice").read_text())
+    lines = top.splitlines()
+    assert lines[0].split()[1] == "mekref_settling" and "clk_out" not in lines[0].split()
+    names = {line.split()[0] for line in lines[1:] if line.strip()}
+    assert not names & set(loop.BEHAVIOURAL)
+    assert "xoscillator vdd vss vc clk10 oscillator" in lines
+    with pytest.raises(RuntimeError):
+        loop.settling_top(top)
+
+
+def test_the_oscillator_table_is_the_fitted_curve():
+    from mekref.model import Loop
+
+    params = straight_params()
+    text = loop.oscillator_model(params, 1, VDD)
+    cntl = [float(v) for v in text.split("cntl_array=[")[1].split("]")[0].split()]
+    freq = [float(v) for v in text.split("freq_array=[")[1].split("]")[0].split()]
+    model = Loop(params)
+    assert cntl[0] == 0.0 and cntl[-1] == VDD and 0.9 in cntl
+    for vc in (0.2, 0.7, 1.1, 1.6):
+        assert float(np.interp(vc, cntl, freq)) == pytest.approx(model.ring_hz(vc, 1) / 32, rel=1e-6)
+    assert f"init_phase={180 - 360 * loop.LEAD:g}" in text
 
 
 def test_the_wrapper_takes_code_and_band(tmp_path):
@@ -371,3 +463,10 @@ def test_the_wrapper_takes_code_and_band(tmp_path):
     result = subprocess.run(["vvp", str(logic)], cwd=tmp_path, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, timeout=60)
     assert "manual entry from reset, code 77, band 2" in result.stdout
+
+
+def test_a_settling_run_whose_supply_takes_power_back_fails():
+    wave = waves()
+    wave["i_vdd"] = -wave["i_vdd"]
+    with pytest.raises(edges.MeasurementError, match="supply"):
+        loop.measure_settling(wave, VDD, 4e-6, BAND, CODE)
