@@ -60,7 +60,7 @@ positive coefficient like res_generic_po's, so no ratio of the two cancels
 selects a tap of a resistor string through a tree of two-way nfet pass cells
 nested in seven levels, so alpha, and with it the frequency, steps by about
 0.495% a code, and the typical part trims to code 58 or 59, which lie almost
-equally far from the target (code 58 in CI 84d0423).
+equally far from the target (code 58 in CI 84d0423 and d8532fe).
 
 The ring is seven lvt inverters on a rail of their own (vr), which a pfet
 mirror feeds from vdd. The current of the mirror's diode is set by vc
@@ -415,8 +415,9 @@ The run names are defined under Results.
      - 37 by 60 um (2,244 um2), 172 fF of wiring capacitance
      - CI d656277, extracted layout
 
-The analog power comes from the transistor loop run and covers the analog
-macro and its pin load. The logic runs in d_cosim in that run and draws
+The analog power comes from the loop bench's lock run, every block on
+transistors over ten clk10 cycles with the ring started 1% fast, and covers
+the analog macro and its pin load. The logic runs in d_cosim in that run and draws
 nothing from vdd, so the figure excludes the logic. The specification's
 power row is judged at tt; the ss and ff figures are printed by the same
 loop bench.
@@ -660,7 +661,7 @@ CI d656277
    ended SIGNOFF OPEN, so every failing item is on the list of open items.
    ``signoff/converter.toml`` passed DRC in KLayout and Magic, LVS and the
    extraction, and its layout fault was caught by LVS. The figures of the
-   table not named under CI a478859 or CI 84d0423 come from this run.
+   table not named under CI a478859, CI 84d0423 or CI d8532fe come from this run.
 
 CI a478859
    The clean-clone run of ``.ci/run`` of revision a478859 on the same
@@ -671,10 +672,21 @@ CI a478859
 CI 84d0423
    The clean-clone run of ``.ci/run`` of revision 84d0423 on the same
    machine, after the cheaper fits and converter bench. The rows of the
-   loop bench and of the model bench (trim, lock_time, bandwidth, jitter
-   and jitter_period) come from it. Its logic bench again read 2 failed
-   checks in 58 cases with no unknown output. The table's other rows were
-   not updated from it.
+   model bench (trim, lock_time, bandwidth, jitter and jitter_period) come
+   from it. Its logic bench again read 2 failed checks in 58 cases with no
+   unknown output. The table's other rows were not updated from it.
+
+CI d8532fe
+   The clean-clone run of ``.ci/run`` of revision d8532fe on the same
+   machine, with the loop bench in the specification's two-run form. The
+   rows of the loop bench come from it, each from the run that the bench's
+   log names: the settling run (bias, comparator, window, converter and
+   non-overlap generator on transistors, the ring and dividers as a
+   behavioural oscillator on the corner's fitted curve, the logic in
+   d_cosim) or the lock run (ten clk10 cycles with every block on
+   transistors, from the settling run's lock with the ring 1% fast). Its
+   model bench printed the model rows of CI 84d0423 to the digits shown,
+   and its logic bench the same 2 failed checks in 58 cases.
 
 a83d127
    ``make plots`` of revision a83d127, the ring bench at tt that drew the
@@ -698,14 +710,16 @@ worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
    :header: "Row", "Limit", "Bench", "Source", "tt", "ss", "ff", "Status"
    :widths: 16, 10, 9, 15, 11, 11, 11, 17
 
-   "lock_typical, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.017%", "n/a", "n/a", "met"
-   "lock, hold error", "at most 0.2%", "loop", "transistors, converter extracted", "0.017%", "0.122%", "0.017%", "met"
-   "start_offset", "at least 10%", "loop", "transistors, converter extracted", "11.60%", "12.41%", "11.43%", "met"
-   "lock_detect", "at least 1", "loop", "transistors with the logic in d_cosim", "1", "1", "1", "met"
-   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "transistors, converter extracted", "0.254% (code 58)", "n/a", "n/a", "met"
-   "duty at the loaded pin", "48% to 52%", "loop", "transistors, converter extracted", "49.98%", "49.82%", "49.64%", "met"
-   "power", "at most 1.5 mW", "loop", "transistors, converter extracted", "0.417 mW", "(0.385 mW)", "(0.469 mW)", "met"
-   "model_agreement, settling time", "at most 20%", "loop and model", "transistors and model, converter extracted", "19.17%", "33.11%", "0.66%", "missed at ss (open)"
+   "lock_typical, hold error", "at most 0.2%", "loop", "settling run: ring and dividers behavioural, the rest transistors, converter extracted", "0.029%", "n/a", "n/a", "met"
+   "lock, hold error", "at most 0.2%", "loop", "settling run", "0.029%", "0.131%", "0.024%", "met"
+   "start_offset", "at least 10%", "loop", "settling run", "11.73%", "12.37%", "11.59%", "met"
+   "lock_detect", "at least 1", "loop", "settling run, the logic in d_cosim", "1", "1", "1", "met"
+   "trim_loop, error at the trimmed code", "at most 0.5%", "loop", "settling run", "0.249% (code 58)", "n/a", "n/a", "met"
+   "duty at the loaded pin", "48% to 52%", "loop", "lock run: every block on transistors, converter extracted", "49.94%", "49.68%", "49.70%", "met"
+   "power", "at most 1.5 mW", "loop", "lock run", "0.420 mW", "(0.389 mW)", "(0.470 mW)", "met"
+   "model_agreement, settling time", "at most 20%", "loop and model", "settling run and model", "6.60%", "32.90%", "11.42%", "missed at ss (open)"
+   "lock_count (own row)", "0", "loop", "lock run", "0", "0", "0", "met"
+   "lock_correction (own row)", "at least 10%", "loop", "lock run (the model's share in brackets)", "89.9% (90.5%)", "58.8% (60.3%)", "90.2% (95.0%)", "met"
    "trim, after the search at 27 C and 1.8 V", "at most 0.5%", "model", "model with the RTL, converter extracted", "0.280% (code 58)", "0.022% (code 120)", "0.085% (code 10)", "met"
    "lock_time from en", "at most 8 us", "model", "model with the RTL, converter extracted", "5.32 us", "6.08 us", "5.65 us", "met"
    "bandwidth", "at most 1000 kHz", "model", "model, converter extracted", "233 kHz", "200 kHz", "326 kHz", "met"
@@ -730,7 +744,7 @@ worse of the flow's own slow corner (ss, 100 C, 1.60 V) and fast corner
    "ceff_supply, drawn converter", "at most 0.5%", "converter", "extracted layout", "0.186%", "0.181%", "0.164%", "met"
    "converter_start, after the bias (own row)", "at most 1.0 us", "converter", "extracted layout", "0.562 us", "0.063 us", "1.190 us", "pending, missed at ff"
    "comparator_output (own row)", "at most 0.1%", "comparator", "schematic", "0.028%", "0.048%", "0.026%", "met"
-   "period_spread (own row)", "at most 0.5%", "loop", "transistors, converter extracted", "0.449%", "0.104%", "0.283%", "met"
+   "period_spread (own row)", "at most 0.5%", "loop", "lock run", "0.496%", "0.176%", "0.208%", "met"
    "ring_start, vc = 0 (own row)", "at least 10 MHz", "ring", "schematic", "178 MHz", "146 MHz", "223 MHz", "met"
    "narrow_overlap (own row)", "at least 4%", "ring", "schematic", "16.6%", "12.3%", "18.2%", "met"
    "drift_margin (own row)", "at least 0 mV", "ring", "schematic", "49.5 mV", "44.1 mV", "4.7 mV", "met"
@@ -748,10 +762,17 @@ above the stretch row's 1.2% at tt and ss. drift_margin is read in
 fractions of each run's vdd, because the window's thresholds are
 ratiometric.
 
-In the same run the transistor loop took 2240, 3316 and 2301 s of CPU at
-tt, ss and ff, beside the other runs of CI, so the ss run lies over the
-30 minutes a corner past which the specification asks for the loop's
-two-run form (open item loop_two_run).
+The one-run transistor loop took 2598, 2693 and 2916 s of CPU at tt, ss
+and ff beside the other runs of CI 84d0423, over the 30 minutes a corner
+past which the specification asks for its two-run form. In CI d8532fe the
+two-run form's transistor runs took 1377, 1389 and 1508 s: 542, 571 and
+656 s in the settling run with its reference preset, and 836, 818 and
+852 s in the lock run with its oscillator run. The lock run counts 32 ring
+and 16 pin cycles in each of its ten clk10 cycles at every corner.
+lock_correction is the share of the 1% step that the ten cycles remove; a
+correction of the wrong sign reads below zero. period_spread at tt (0.496%)
+is read while the step is being corrected, whose trend adds to the
+periods' own alternation.
 
 ``signoff/mekref.toml`` holds three planted faults (logic_lock_count,
 model_cc_area and comparator_cascode_bias), each a patch applied to a copy
@@ -782,15 +803,15 @@ Plots
 .. figure:: img/lock_transient_tt.png
    :width: 80%
 
-   Lock in band 1 from a start 11.6% off, the whole transistor loop at tt
-   started at manual entry from preset node states at the trimmed code 58,
-   with the converter and the non-overlap generator extracted and the logic
-   in d_cosim. Drawn by the loop bench of CI 84d0423 and copied from its run
-   folder. ``make loop`` on a clean clone of the same code (revision
-   2d02489, whose later commits change only documents) printed the same
-   figures and drew the same plot. The upper trace is clk_out averaged over each
-   clk10 period against the final frequency's +/-0.2% band, the lower one
-   vc and the time of manual entry.
+   Lock in band 1 from a start 11.7% off at the trimmed code 58, the loop
+   bench's settling run at tt: bias, comparator, window, converter and
+   non-overlap generator on transistors (the converter and the non-overlap
+   generator extracted), the ring and dividers as a behavioural oscillator
+   on the corner's fitted curve, the logic in d_cosim, started at manual
+   entry from preset node states. Drawn by the loop bench of CI d8532fe
+   and copied from its run folder. The upper trace is clk_out averaged
+   over each clk10 period (16 over the clk10 period) against the final
+   frequency's +/-0.2% band, the lower one vc and the time of manual entry.
 
 .. figure:: img/converter_layout.png
    :width: 90%
@@ -851,15 +872,6 @@ Each item below stands on the list of open items with its reason, shortened.
        CI (1.299%, 1.359% and 1.043% with the converter extracted, CI
        d656277; 1.18%, 1.16% and 1.00%
        on the schematic).
-   * - loop_two_run
-     - The transistor loop starts at manual entry from preset node states
-       and took 2598, 2693 and 2916 s of CPU at tt, ss and ff beside the
-       other runs of CI 84d0423, over the 30 minutes a corner past which
-       the specification asks for its two-run form. The two-run form
-       (behavioural oscillator and dividers fitted at the corner, then ten
-       reference cycles on transistors from lock) is not built. A first
-       attempt, with the reference path on transistors in the settling run,
-       used over 25 minutes of CPU at tt in each of three step settings.
    * - cold_start
      - The run is not built. It is a short transistor start of the whole
        loop from vc at 0 V through the sequencer. The converter reaches 1% of
@@ -949,14 +961,15 @@ Each item below stands on the list of open items with its reason, shortened.
      - The fault's row logic_bench already misses, so the faults check finds
        no item that goes from pass to fail.
    * - model_agreement
-     - From manual entry the transistors settle at ss with a slow tail that
-       the model lacks, and the figure reads 33.1% against 20% (19.2% at tt,
-       0.64% at ff, CI a478859). The converter's pole is fitted at 10 MHz
-       alone.
+     - In the loop's settling run the loop at ss settles from 13% below with
+       a slow tail that the model lacks, and the figure reads 32.9% against
+       20% (6.6% at tt, 11.4% at ff, CI d8532fe). The converter's pole is
+       fitted at 10 MHz alone.
    * - ci_time
      - A clean-clone CI run takes longer than 45 minutes of wall time and
-       3.5 hours of CPU on 8 cores: 5088 s and 608 minutes for revision
-       84d0423 (design notes, CI time).
+       3.5 hours of CPU on 8 cores: 5305 s and 562 minutes for revision
+       d8532fe, whose longest path is the refpath bench under signoff and
+       then the faults check (design notes, CI time).
 
 Integration notes
 -----------------

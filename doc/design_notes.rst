@@ -262,7 +262,9 @@ Loop run from manual entry
    point overflowed under KLU at ss (an error from a body-resistor
    expression), so that deck runs with the default solver. The d_cosim
    bridges start low for about 0.35 ns before they take the logic's reset
-   levels, so the entry search ignores the first nanosecond. The run still
+   levels, so the entry search ignored the first nanosecond; that start
+   also reached the blocks and moved cc, and is now kept from them (see
+   the two-run form). The run still
    took 2983, 3100 and 3246 s of CPU at tt, ss and ff in that CI run, the
    reference preset 396 to 480 s of it, over 30 minutes a corner.
 
@@ -347,6 +349,58 @@ Two-run form
      comparator's 0.4 nA offset, and with it the hold window read 0.029% at
      tt and 0.024% at ff, whose final frequency moved by 1 kHz. The settling
      run then took about 300 s of CPU at tt and 330 s at ff.
+
+   The lock run read correction_pct 172%, 101% and 230% at tt, ss and ff
+   with the bridges' start in it, and 56.2% at ss and 94.3% at ff after
+   the mend, against 60.3% and 95.0% for the model from the same step
+   (``model_correction``). At ff it first stopped on a timestep too small at
+   the same body node of the comparator's replicas, and a tt run without
+   ``rshunt`` had used 20 minutes of CPU, against 559 s before the mend,
+   when it was stopped, so the lock deck has ``rshunt=1e12`` too. In lock,
+   cc runs 3.9 to 5.0 mV above vc at the preset's phase (what it has
+   integrated since the last sample); the lock run starts with the same
+   lead rather than with cc equal to vc.
+
+   The loop bench in the clean-clone CI run of revision d8532fe (signoff's
+   model set, converter and non-overlap generator extracted):
+
+   ==================== ============= ============= =============
+   Figure               tt            ss            ff
+   ==================== ============= ============= =============
+   settling run
+   start_offset_pct     11.73         12.37         11.59
+   hold_error_pct       0.029         0.131         0.024
+   settle_us            1.751         2.622         1.596
+   final_mhz            159.601       151.395       165.523
+   trim_error_pct       0.249         (5.378)       (3.452)
+   agreement_pct        6.60          32.90         11.42
+   lock run
+   count_error          0             0             0
+   correction_pct       89.9 (90.5)   58.8 (60.3)   90.2 (95.0)
+   period_spread_pct    0.496         0.176         0.208
+   duty_pct             49.94         49.68         49.70
+   power_mw             0.420         (0.389)       (0.470)
+   CPU, s
+   settling run, preset 542           571           656
+   lock run, oscillator 836           818           852
+   transistor loop      1377          1389          1508
+   fits                 791           861           926
+   ==================== ============= ============= =============
+
+   The model's share of the same step stands in brackets beside
+   correction_pct; a bracketed trim or power figure is printed at a corner
+   where its row is not judged. The transistor runs now take 23 to 25
+   minutes of CPU a corner beside the other runs of CI, against 43 to 49
+   for the one-run form. Without the bridges' start the transistors
+   settle later at tt and ff, where they start above the lock point and the
+   start's push on cc had helped them down (1.751 against 1.567 us, and
+   1.596 against 1.326 us), so agreement_pct reads 6.6% at tt (19.2%
+   before) and 11.4% at ff (0.66%); ss, which starts below, still misses
+   with its slow tail (32.9% against 33.1%). period_spread_pct at tt,
+   0.496% against the row's 0.5%, is read while the step is being
+   corrected, whose trend (up to 0.2% of the frequency a cycle) adds to the
+   solution's own alternation of the periods (0.34% in the locked hold
+   window of the one-run form).
 
 ring
 ----
@@ -1999,51 +2053,58 @@ CI time
 
 CI is to finish in under 45 minutes of wall time and 3.5 hours of CPU on 8
 cores. It does not yet. The clean-clone run of ``.ci/run`` of revision
-84d0423 on this machine (8 cores, empty HOME) took 5088 s of wall time and
-608 minutes of CPU (user and system time of the run's processes), against
-7124 s and 890 minutes for revision a478859, and ended SIGNOFF OPEN on both
-configurations. Each configuration's wall time and each bench run's CPU
-seconds are printed by the run (``mekref.cpu_report`` reads them from the
-run logs; deck benches without a ``rusage`` line print none). CPU seconds
-rise with the load as well as with the work, and the machine ran at a load
-of 10 to 21 for most of the run.
+d8532fe on this machine (8 cores, empty HOME) took 5305 s of wall time and
+562 minutes of CPU (user and system time of the run's processes), against
+5088 s and 608 minutes for revision 84d0423 and 7124 s and 890 minutes for
+a478859, and ended SIGNOFF OPEN on both configurations. Each
+configuration's wall time and each bench run's CPU seconds are printed by
+the run (``mekref.cpu_report`` reads them from the run logs; deck benches
+without a ``rusage`` line print none). CPU seconds rise with the load as
+well as with the work, and the machine ran at a load of 6 to 23 for most of
+the run.
 
-Where the CPU of the two runs went, in seconds:
+Where the CPU of the three runs went, in seconds:
 
-============================================ ================== ==================
-Runs                                         a478859            84d0423
-============================================ ================== ==================
-transistor loop, tt, ss and ff               2983, 3100, 3246   2598, 2693, 2916
-the loop bench's own fits, tt, ss and ff     964, 1744, 1888    695, 703, 813
-model bench at tt, ss and ff                 1116, 1888, 2054   746, 838, 899
-model bench at 27 C and 1.8 V, tt, ss, ff    1091, 1073, 1160   784, 743, 814
-logic bench with its three fits              2874               1773
-refpath bench under signoff, tt, ss and ff   2092, 2297, 2219   1993, 1946, 2001
-refpath on the primary set, tt, ss and ff    1620, 1665, 1955   1601, 1645, 1944
-converter bench, tt, ss and ff               4301, 4325, 4339   1836, 1722, 1836
-converter fault rerun, tt, ss and ff         1503, 1635, 1602   1022, 990, 991
-model fault rerun (model_cc_area)            947, 1564, 1611    599, 637, 606
-logic fault rerun (logic_lock_count)         2183               1417
-============================================ ================== ==================
+============================================ ================== ================== ==================
+Runs                                         a478859            84d0423            d8532fe
+============================================ ================== ================== ==================
+transistor loop, tt, ss and ff               2983, 3100, 3246   2598, 2693, 2916   1377, 1389, 1508
+the loop bench's own fits, tt, ss and ff     964, 1744, 1888    695, 703, 813      791, 861, 926
+model bench at tt, ss and ff                 1116, 1888, 2054   746, 838, 899      873, 956, 1040
+model bench at 27 C and 1.8 V, tt, ss, ff    1091, 1073, 1160   784, 743, 814      884, 844, 890
+logic bench with its three fits              2874               1773               1564
+refpath bench under signoff, tt, ss and ff   2092, 2297, 2219   1993, 1946, 2001   1866, 1829, 1804
+refpath on the primary set, tt, ss and ff    1620, 1665, 1955   1601, 1645, 1944   1463, 1528, 2011
+converter bench, tt, ss and ff               4301, 4325, 4339   1836, 1722, 1836   2385, 2359, 2384
+converter fault rerun, tt, ss and ff         1503, 1635, 1602   1022, 990, 991     559, 528, 558
+model fault rerun (model_cc_area)            947, 1564, 1611    599, 637, 606      707, 714, 913
+logic fault rerun (logic_lock_count)         2183               1417               1795
+============================================ ================== ================== ==================
 
-The converter bench and the fits gave most of the saving (see the
-converter's bench length and the model's fit cost): their converter runs
-now take ngspice's own step at trtol 2 under a 5 ns cap, the ring's drift
-conditions run on a step and dwells sized from the fit's own condition,
-and the fit for the factory trim leaves out the drift runs that a model at
-27 C and 1.8 V never reads. The drawn converter's configuration took 2894 s
-of wall time against 6000 s.
+In d8532fe the loop bench runs the specification's two-run form (see the
+two-run form), and its transistor runs took about half the CPU of the
+one-run loop. The converter bench and the fault reruns ran the same decks
+as in 84d0423 at a different load, which moved their CPU seconds by up to
+a third either way. Before that, the converter bench and the fits gave
+most of the saving from a478859 (see the converter's bench length and the
+model's fit cost): their converter runs take ngspice's own step at trtol 2
+under a 5 ns cap, the ring's drift conditions run on a step and dwells
+sized from the fit's own condition, and the fit for the factory trim leaves
+out the drift runs that a model at 27 C and 1.8 V never reads.
 
-Two parts did not shrink. The refpath bench keeps its 0.5 ns step and the
-logic's binary search, because every faster setting tried moved its
-readings by more than the gap between codes 58 and 59 at tt or stopped a run
-(see the refpath bench's trim trials). The transistor loop's deck keeps its
-62.5 ps step, which period_spread needs, so only its reference preset got
-cheaper (see the loop run from manual entry). The loop at ff, with its fits
-first, is now the longest path of the spec check (4097 s), and the faults
-check, which starts after it, took 921 s more. The two-run form of the loop
-(behavioural oscillator and dividers in the settling run, then ten reference
-cycles on transistors from lock) is the next step; it would take about 1 us
-of the present deck at each corner in place of 3.5 to 3.9 us. No row,
-corner, fault or sample was dropped.
-
+The loop is no longer the longest path. In d8532fe the loop runs ended
+41 to 44 minutes after the spec check of ``signoff/mekref.toml`` began; the
+refpath runs under signoff, which signoff starts after the model runs that
+the rows ask first, began 18 minutes in at niceness 5 and ended after 47
+to 49 minutes of wall time each (1804 to 1866 s of CPU), so the spec check
+took 4054 s. The faults check after it took 1149 s, most of it the logic
+bench's rerun with its three fits (1144 s of wall time), and the refpath
+own check on the primary set, at niceness 10 beside both, took 4774 s. The
+refpath bench keeps its 0.5 ns step and the logic's binary search, because
+every faster setting tried moved its readings by more than the gap between
+codes 58 and 59 at tt or stopped a run (see the refpath bench's trim
+trials), and each of its corners powers the reference path up five times,
+once a temperature. A cheaper reach of each temperature from the 27 C
+run's state, and a logic bench whose fault rerun, which makes its three
+fits again, takes less, are what remain; on 2 cores this run's 562 minutes of CPU would take over
+4.5 hours. No row, corner, fault or sample was dropped.

@@ -517,10 +517,11 @@ named.
        oscillator run and a reference-path run in the same bench run, with
        vc 13% off the lock point. It still took 2983, 3100 and 3246 s of
        CPU at tt, ss and ff in CI a478859, and 2598, 2693 and 2916 s in CI
-       84d0423 with the reference preset at a 1 ns step cap, so the two-run
-       form is still needed.
+       84d0423 with the reference preset at a 1 ns step cap. The bench now
+       runs the specification's two-run form (see E4), 1377, 1389 and
+       1508 s in CI d8532fe.
      - the loop's cpu_s at each corner
-     - fixed, with the loop's CPU open (pending, loop_two_run)
+     - closed
    * - D15
      - 156 flops on an ungated clk10 and a heavy clock tree took about 77%
        of the logic's 151 uW at the flow's slow corner, against 50 uW.
@@ -548,9 +549,15 @@ named.
      - The registers and the sequencer have reset-value parameters that
        give manual entry with en high out of reset, kept at the product's
        defaults. Only the loop's d_cosim wrapper sets them, to the
-       trimmed code and the planned band, and the loop log says so.
-     - the loop bench's log and its converter_start_pct (first-cycle
-       current within 0.2% of the preset's running current)
+       trimmed code and the planned band, and the loop log says so. The
+       d_cosim bridges themselves still started low for about 0.4 ns (en
+       low, the trim code 0), which put about 65 fC on cc in the second
+       cycle; each control input now takes its reset level from a source of
+       its own until 2 ns, and the entry check reads every point from t = 0
+       (design notes, two-run form).
+     - the loop bench's log, its entry check and its converter_start_pct
+       (first-cycle current within 0.2% of the preset's running current),
+       and tests/test_loop_measure.py
      - closed
    * - E2
      - The jitter cap used 1.6 times the crossover as the noise bandwidth,
@@ -570,11 +577,20 @@ named.
        high and at -40 C, 1.89 V with R and C low.
      - the logic bench's log
      - closed
+   * - E4
      - Starting at manual entry shortens the ss run to about 4.7 us, still
        near 30 minutes of CPU.
      - moderate
-     - The run from manual entry is built, and it still takes over 30
-       minutes of CPU at every corner (2598, 2693 and 2916 s in CI
-       84d0423). The two-run form is not built.
-     - the loop's cpu_s at each corner
-     - open (pending, loop_two_run)
+     - The run from manual entry took over 30 minutes of CPU at every
+       corner (2598, 2693 and 2916 s in CI 84d0423), so the loop bench runs
+       the two-run form: a settling run with the ring and dividers as a
+       d_osc on the corner's fitted curve and the rest on transistors, then
+       ten clk10 cycles on transistors alone from its lock with the ring
+       preset 1% fast, which show the dividers' count (row lock_count) and
+       a correction of the right sign (lock_correction: 89.9%, 58.8% and
+       90.2% of the step at tt, ss and ff, the model 90.5%, 60.3% and
+       95.0%). Each figure's log line names its run. The transistor runs
+       took 1377, 1389 and 1508 s of CPU in CI d8532fe.
+     - the loop's cpu_s, lock_count and lock_correction at each corner, and
+       tests/test_loop_measure.py
+     - closed

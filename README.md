@@ -34,7 +34,7 @@ their first-order temperature coefficients on the kit's primary models) and
 an effective Cs of 0.967 pF at tt on the extracted layout (cap_mim_m3_1). The trim code selects a tap of a
 resistor string, so alpha and the frequency step by 0.495% per code, and the
 typical part trims to code 58 or 59, which lie almost equally far from the
-target (code 58 in CI 84d0423).
+target (code 58 in CI 84d0423 and d8532fe).
 
 ## Results
 
@@ -52,7 +52,8 @@ says which bench gave each figure and what it simulates: transistors (the
 whole loop at transistor level), model (the fitted loop model), schematic,
 extracted layout, or the routed logic. The table was not updated after
 d656277; the datasheet's results table carries the loop, model, logic and
-flow rows of the later clean-clone runs a478859 and 84d0423. Rows marked pending are on
+flow rows of the later clean-clone runs a478859, 84d0423 and d8532fe, the
+last with the loop in the specification's two-run form. Rows marked pending are on
 `signoff/pending`; stretch rows are printed and gate nothing.
 
 | Row | Limit | Source | tt | ss | ff | Status |
@@ -105,9 +106,13 @@ tt. In the same run the routed logic drew 151 uW at the slow corner and
 against the 50 uW of the plan's budget (open item logic_power). The model's
 drift case, the trimmed part swept over -40 to 125 C at each corner, took
 no band step and kept vc at least 235, 260 and 248 mV inside the wide
-thresholds at tt, ss and ff. The transistor loop took 2240, 3316 and 2301 s
-of CPU at tt, ss and ff, beside the other runs of CI (open item
-loop_two_run).
+thresholds at tt, ss and ff. In that run the transistor loop ran whole, from
+power-up. The loop bench now runs the specification's two-run form: a
+settling run with the ring and dividers as a behavioural oscillator on the
+corner's fitted curve and the rest on transistors, then ten clk10 cycles
+with every block on transistors from its lock, which show the dividers'
+count and a correction of the right sign. Its transistor runs took 1377,
+1389 and 1508 s of CPU at tt, ss and ff in CI d8532fe.
 
 The drawn converter measures 215 by 214 um (46,048 um2) with 919 fF of
 extracted wiring capacitance, and the non-overlap generator 37 by 60 um
@@ -116,7 +121,7 @@ Magic, LVS matches, and the layout fault converter_layout_cascode is caught
 by LVS; the configuration stands SIGNOFF OPEN on converter_start at ff and
 the converter_boost_inputs fault that hangs on it. The plots are drawn by
 that run and copied from its run folders, but for the lock transient at tt (`doc/img/lock_transient_tt.png`,
-transistor loop from manual entry with the converter extracted), which CI 84d0423 drew and the phase noise by source
+the loop's settling run from manual entry with the converter extracted), which CI d8532fe drew and the phase noise by source
 at ss (`doc/img/phase_noise_ss.png`, model estimate). The layout
 (`doc/img/converter_layout.png`) is drawn from the GDS by `make
 layout-plot`, and the tuning curves at tt (`doc/img/ring_tuning.png`,
@@ -150,7 +155,7 @@ layout fault and the converter's circuit fault belong to `signoff/converter.toml
 | divbuf | deck | div2, div16 and the buffer into 200 fF, duty at the pin, 20 mismatch samples |
 | refpath | command | bias, converter and comparator trimmed at 27 C and 1.8 V, then swept over -40 to 125 C and 1.71 to 1.89 V at that code |
 | model | command | short block runs at the corner, the fit, and the sampled model with the RTL in Icarus: lock time from en, trim, bandwidth, phase margin, overshoot, lock only inside 0.2%, and the temperature drift case |
-| loop | command | the same fit, the trim search on it, then the whole transistor loop from a 10%-off start in manual entry at the trimmed code with the logic in d_cosim, and the comparison with the model |
+| loop | command | the same fit, the trim search on it, then the loop in the specification's two-run form at the trimmed code with the logic in d_cosim: the settling run from a 13%-off start in manual entry with the ring and dividers behavioural, the comparison with the model, and ten clk10 cycles on transistors alone from its lock with the ring 1% fast |
 | logic | command, no corners | cocotb bench of the RTL around the model's tt, ss and ff parameter sets, and the reset test |
 | flow | command, no corners | the logic through the stock OpenROAD flow on sky130hd, at its slow and fast corners with a 5% derate: routing and report violations, worst setup and hold slack, and the logic's power |
 
@@ -186,8 +191,8 @@ on `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with
 ngspice, Icarus Verilog, Yosys, the SKY130 PDK and `signoff` on the path).
-The first runs the typical transistor loop, prints its figures and writes
-`doc/img/lock_transient_tt.png`. It exits 0 once the run is complete,
+The first runs the typical transistor loop in its two-run form, prints its
+figures and writes the settling run's `doc/img/lock_transient_tt.png`. It exits 0 once the run is complete,
 whatever rows stand unmet, and fails when the run itself fails. The second
 runs what CI runs: the Python tests, then the refpath bench on the primary
 set and `signoff run` on every configuration in `signoff/`, all side by side,
@@ -196,13 +201,13 @@ that signoff's runs, which have time-outs, keep their cores. Every bench that us
 folder (the model and loop benches at their corner, and at 27 C and 1.8 V
 for the trim, the logic bench at tt, ss and ff), and no fit is kept between
 runs or read by another bench. Each fit's log names the decks it ran.
-A clean-clone run of `.ci/run` of revision 84d0423 on this machine (8
-cores), with an empty HOME, took 5088 s of wall time and 608 minutes of CPU
+A clean-clone run of `.ci/run` of revision d8532fe on this machine (8
+cores), with an empty HOME, took 5305 s of wall time and 562 minutes of CPU
 and ended SIGNOFF OPEN on both configurations. That is over the 45 minutes
 and 3.5 hours that CI is to take (design notes, CI time). The spec and
-faults checks of `signoff/mekref.toml` took 5019 s, the drawn converter's
-configuration 2894 s at niceness 5 and the refpath own check 4920 s at
-niceness 10. The run prints
+faults checks of `signoff/mekref.toml` took 4054 s and 1149 s, the drawn
+converter's configuration 2982 s at niceness 5 and the refpath own check
+4774 s at niceness 10. The run prints
 each configuration's wall time and the CPU seconds of each bench run.
 
 ```
