@@ -45,12 +45,10 @@ OUTPUT_PER_CYCLE = RING_PER_CYCLE // 2
 SETTLED = 0.002
 HOLD_PERIODS = 10
 
-# preset planned on the model: the offset leaves room for the first
-# sample and for the model's ring error, and the transistor ring must land
-# between the two limits
+# preset planned on the model: the settling run starts this far off the
+# lock point, which leaves the first measured period, after the first
+# sample's correction, above the start_offset row's 10%
 PRESET_OFFSET = 0.13
-LEAST_OFFSET = 0.12
-MOST_OFFSET = 0.15
 LEAST_MARGIN = 0.02
 PLAN_CYCLES = 80
 SETTLE_MARGIN = 1.2
@@ -59,7 +57,6 @@ SETTLE_MARGIN = 1.2
 START_CYCLES = 20
 RELEASE_CYCLES = 2
 LOCK_SAMPLES = 32
-LOGIC_DELAY = 5e-9
 # the bridges start low and take the logic's reset levels after its 300 ps
 # delay and their 100 ps edge; until HANDOVER the blocks' control inputs take
 # the reset levels from sources of their own, so that start does not reach
@@ -658,10 +655,6 @@ def lock_deck(models, vdd, code, band, stop):
         # the analog part nearly halves the time points against XSPICE's 1
         *run_control(vdd, stop, ["wrdata lock.dat " + " ".join(LOCK_VECTORS)], trtol=7),
     ])
-
-
-def level_edges(time, value, vdd, edge):
-    return edges.crossings(time, value, vdd / 2, edge)
 
 
 def entry_time(wave, vdd, band, code):

@@ -403,6 +403,29 @@ def test_raw_file_and_snapshot(tmp_path):
         loop.snapshot(names, values, 2e-9, ("xconverter",), (), ())
 
 
+def binary_raw(values):
+    """RAW's header and values as ngspice writes them with filetype=binary."""
+    head = RAW.split("Values:")[0].replace("No. Points: 2", f"No. Points: {len(values)}")
+    return head.encode() + b"Binary:\n" + np.asarray(values, dtype="<f8").tobytes()
+
+
+def test_a_binary_raw_file_reads_as_the_ascii_one(tmp_path):
+    rows = [[0.0, 0.4, 0.5, 1.8, 0.0, -1e-4], [1e-9, 0.6, 0.7, 1.8, 1.8, -1e-4]]
+    (tmp_path / "ascii.raw").write_text(RAW)
+    (tmp_path / "binary.raw").write_bytes(binary_raw(rows))
+    names, values = loop.read_raw(tmp_path / "binary.raw")
+    ascii_names, ascii_values = loop.read_raw(tmp_path / "ascii.raw")
+    assert names == ascii_names
+    assert values == pytest.approx(ascii_values)
+
+
+def test_a_truncated_binary_raw_file_fails(tmp_path):
+    path = tmp_path / "preset.raw"
+    path.write_bytes(binary_raw([[0.0, 0.4, 0.5, 1.8, 0.0, -1e-4]] * 2)[:-8])
+    with pytest.raises(edges.MeasurementError, match="bytes"):
+        loop.read_raw(path)
+
+
 def test_a_truncated_raw_file_fails(tmp_path):
     path = tmp_path / "preset.raw"
     path.write_text(RAW[:-6])
