@@ -809,7 +809,10 @@ Plots
    generator extracted), the ring and dividers as a behavioural oscillator
    on the corner's fitted curve, the logic in d_cosim, started at manual
    entry from preset node states. Drawn by the loop bench of CI d8532fe
-   and copied from its run folder. The upper trace is clk_out averaged
+   and copied from its run folder. ``make loop`` on a clean clone of
+   revision b3342d3, whose loop code differs only by unused names removed,
+   exited 0 after 43 minutes, printed the same figures and drew the same
+   plot byte for byte. The upper trace is clk_out averaged
    over each clk10 period (16 over the clk10 period) against the final
    frequency's +/-0.2% band, the lower one vc and the time of manual entry.
 
