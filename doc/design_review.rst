@@ -594,3 +594,147 @@ named.
      - the loop's cpu_s, lock_count and lock_correction at each corner, and
        tests/test_loop_measure.py
      - closed
+
+Review of the logic's second revision
+-------------------------------------
+
+The design was read again after the logic's second revision landed, from a
+clean-clone CI run of revision 98f0e91 on an idle 8-core machine (1834 s of
+wall time, 199 minutes of CPU) and three runs of the one-run loop of
+revision 84d0423 side by side on the same machine. G1 to G9 came from three
+independent reads (the loop bench and the model, the logic, CI's cost). A
+further read of the plan's changes for the spread-spectrum mode, the park
+per band step, the one-run loop and CI's budget found H1 to H5, which were
+fixed in the plan before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - CI's cost was logged while other simulations shared the machine, and
+       the loop's two-run form was chosen on those figures. On an idle
+       machine the one-run loop of revision 84d0423 took 891, 923 and
+       958 s of CPU at tt, ss and ff, under the 30 minutes a corner past
+       which the specification allows two runs.
+     - serious
+     - The one-run loop, every block on transistors, back as the loop
+       bench, with CPU figures only from idle runs. Not built yet.
+     - the loop bench's cpu_s at each corner in a clean-clone CI run
+     - open (pending, loop_one_run)
+   * - G2
+     - The model's converter delivers 0.965 to 0.986 of the dump per cycle
+       in the ss settling run where the transistors deliver 0.985 to
+       0.998, so the model lags more and agreement misses at ss.
+     - serious
+     - The converter's dynamics fitted independently (D16), then the loop
+       compared again in the band it holds.
+     - model_agreement, phase_margin
+     - open (pending, mekref:spec:model_agreement)
+   * - G3
+     - The settling run stops two clk10 cycles after lock, while the ss
+       hold window still rises 0.23% across its ten cycles.
+     - serious
+     - The run lasts until the hold window's first half and second half
+       differ by under 0.05%, and every error refers to that end. Not
+       built yet.
+     - lock, model_agreement
+     - open (pending, loop_settled_end)
+   * - G4
+     - lock_correction is one +1% step with a floor and no ceiling, so a
+       20 nA leak on vc inside the ring reads 110% at ss and a halved ring
+       gain 32.8%.
+     - serious
+     - Steps of both signs judged against the model's correction within
+       15 points wherever a lock run remains. Not built yet.
+     - the loop bench
+     - open (pending, loop_one_run)
+   * - G5
+     - A down-step re-search parks at 0.4 vdd and runs 2.9%, 5.7% and 7.7%
+       fast out of bands 1, 2 and 3 at tt (model), because neighbouring
+       bands overlap by 40% to 59%.
+     - serious
+     - A park level set per step from the ring's band table, and the
+       relock case run out of every band and judged at 1% fast. Not built
+       yet.
+     - the logic bench and the model's re-search case
+     - open (pending, mekref:spec:logic_bench and research_overclock)
+   * - G6
+     - When the search keeps the lower code, the count registers still hold
+       the upper neighbour's count.
+     - moderate
+     - Store the kept code's count, with a logic case that reads it. Not
+       built yet.
+     - the logic bench
+     - open (pending, count_registers)
+   * - G7
+     - The Icarus reset test never starts a trim, never resets during a
+       search and never checks the manual-entry reset values.
+     - moderate
+     - Unknown checks through a search, after a reset in mid-search and
+       with the wrapper's reset values. Not built yet.
+     - logic_reset
+     - open (pending, reset_test_coverage)
+   * - G8
+     - The README's table marked logic_bench and model_agreement met while
+       both were on the pending list.
+     - moderate
+     - The README's table carries one clean-clone CI run, each status as
+       that run printed it.
+     - reading the README against the run it names
+     - closed
+   * - G9
+     - mekref.cpu_report sums ngspice's analysis time, which is elapsed
+       time, and every fit runs drift runs that its bench never reads.
+     - moderate
+     - The process's CPU in the report, fits with only the drift their
+       bench reads, faults aimed at short benches, each refpath
+       temperature reached from the settled 27 C state. Not built yet.
+     - CI's figures on an idle machine
+     - open (pending, ci_time and cpu_report_elapsed)
+   * - H1
+     - The spread's rate row failed at ss and ff, because clk10 is itself
+       swept and the ss and ff parts run at 151.8 and 165.4 MHz after trim
+       under signoff's model set.
+     - serious
+     - The row judged after the trim at 27 C and 1.8 V, and a period of
+       320 (1 - d/2) clk10 cycles.
+     - spread_rate
+     - fixed in the plan, the mode not built (pending, spread_mode)
+   * - H2
+     - The spread's jitter row could not pass at ff, and against the
+       unshifted triangle the loop's lag alone reads 64 to 86 ps.
+     - serious
+     - The row at ss, against a triangle fitted for delay and depth.
+     - spread_jitter
+     - fixed in the plan, the mode not built (pending, spread_mode)
+   * - H3
+     - A 2% sweep moves vc 18 to 24 mV where the drift leaves 8.6 mV at ss
+       and 4.7 mV at ff, so lock drops at every triangle bottom.
+     - serious
+     - While spread runs the lower wide threshold moves down by the
+       largest swing, a loss of lock freezes the triangle, and lock is
+       judged through the drift sweep.
+     - spread_lock
+     - fixed in the plan, the mode not built (pending, spread_mode)
+   * - H4
+     - The one-run loop and the drawn ring add CPU that would take a
+       2-core machine past 120 minutes.
+     - serious
+     - The budget is paid by G9's cuts in the same change.
+     - CI's figures on an idle machine
+     - open (pending, ci_time)
+   * - H5
+     - A park at 4/11 vdd into band 1 leaves 7 mV for the park circuit,
+       which parks 11.8 mV high slow and cold.
+     - moderate
+     - 0.35 vdd into bands 0 and 1, and headroom for the pull-down
+       replica.
+     - the relock case at the slow and cold crossing
+     - open (pending, research_overclock)
