@@ -35,15 +35,15 @@ cw_copy_source copy_source vss 3f $ wire
 
 * pfet diode
 * the degeneration is light here, because the pfet drains need their 0.3 v at the window top
-xmpd pdiode_foot pgate pdiode_source vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ regular vt keeps ro at 0.3 v, wide so pgate stays clear of the copy cascode slow and cold
+xmpd pdiode_foot pgate pdiode_source vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ regular vt keeps ro at 0.3 v, w/l=16 keeps pgate clear of the copy cascode slow and cold, l=2 keeps pgate light
 xrpd vdd pdiode_source vss sky130_fd_pr__res_high_po w=1 l=27 $ 9.5k, 0.05 v
 xmpdc pgate vbp pdiode_foot vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide cascode for gain
-cw_pgate pgate vss 8f $ wire
+cw_pgate pgate vss 5f $ wire
 cw_pdiode_foot pdiode_foot vss 2f $ wire
 cw_pdiode_source pdiode_source vss 2f $ wire
 
 * iref source into cc
-xmps source_foot pgate psource_source vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as pfet diode
+xmps source_foot pgate psource_source vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as pfet diode
 xrps vdd psource_source vss sky130_fd_pr__res_high_po w=1 l=27 $ as pfet diode
 xmpsc source_out vbp source_foot vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as diode cascode
 cw_source_foot source_foot vss 2f $ wire

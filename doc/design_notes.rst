@@ -1161,7 +1161,7 @@ Planted fault on the nfet cascode bias
    on the schematic of revision c193ed7, with and without the patch).
    comparator_output catches it at every corner in a bench of a few seconds.
    With the degenerated mirrors (below) the same patch reads 3.04%, 2.61%
-   and 3.83% at tt, ss and ff against 0.026%, 0.049% and 0.026% without it
+   and 3.83% at tt, ss and ff against 0.027%, 0.053% and 0.027% without it
    (``signoff sim signoff/mekref.toml comparator`` at each corner, schematic).
 
 Output current noise dominated the reference path's jitter
@@ -1174,22 +1174,27 @@ Output current noise dominated the reference path's jitter
    icnv at or below the plain diodes' voltage at every corner and at the
    slow and cold crossing (0.682 V against 0.683 V at ss, -40 C, 1.71 V with
    R and C high), which is what the converter's output cascode must reach.
-   The pfets stay regular pfet_01v8 (w = 64, l = 4) on 9.5 kOhm, because the
+   The pfets stay regular pfet_01v8 (w = 32, l = 2) on 9.5 kOhm, because the
    low-Vt pfets lost their output resistance at the drain voltage that the
    window top leaves, and the source cascode's foot rose to 0.35 V to hold
-   their drain voltage. The noise now reads 1.84, 1.92 and 1.77 pA/rtHz
-   averaged (2.77, 2.75 and 2.85 at 1 kHz), and most of what is left is the
+   their drain voltage. The noise now reads 1.87, 1.95 and 1.80 pA/rtHz
+   averaged (3.74, 3.63 and 3.91 at 1 kHz), and most of what is left is the
    resistors' thermal noise. These figures come from a .noise of the
    schematic on signoff's set with vc forced mid-window and the hold closed,
    where every poly resistor was replaced by a plain resistor of its
    operating-point value, because res_xhigh_po is silent in ngspice .noise.
 
    Degeneration lowers each mirror's transconductance, so the icnv mirror's
-   pole falls from 31.7 to 24.5 MHz at tt and from 21.7 to 15.4 MHz at ss,
+   pole falls from 31.7 to 25.2 MHz at tt and from 21.7 to 16.7 MHz at ss,
    and its phase lag at 330 kHz grows from 1.58 to 1.81 degrees at tt and
    from 2.36 to 2.80 degrees at ss. The icnv devices keep l = 1 for that
-   reason. The iref path lies outside the loop, and its pole moves from
-   14.1 to 5.8 MHz at tt.
+   reason. The iref path lies outside the loop, but the model's fit reads
+   Cc from a step of Iref, so the iref path's lag enters Cc. With pfets of
+   w = 64, l = 4 that path lagged 6.7 degrees at 330 kHz at tt, and the fit
+   read 2.63 and 3.12 pF at tt and ss where a step of Icnv reads 2.37 and
+   2.64 pF. The pfets are w = 32, l = 2 for that reason, the path now lags
+   3.2 degrees (4.1 before), and the fit reads 2.375 and 2.669 pF against
+   2.410 and 2.721 pF before.
 
 Pull-down replica starved when slow and cold
    At ss, -40 C and 1.71 V with R and C high (primary set), gate_down fell to
