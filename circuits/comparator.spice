@@ -130,7 +130,7 @@ cw_vc vc vss 3f $ wire
 * park divider, on only while parked
 * switched at the bottom alone, so mid rests at vdd in run mode, where the
 * replica pfet's drain junction to its own well at mid stays off
-xrdt vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.108 $ 37k, 24 ua while parked, so the replicas' mismatch moves mid little; 1.8% short of the bottom, which puts the tap 0.0045 vdd high against the followers' pull down
+xrdt vdd mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.048 $ 37k, 24 ua while parked, so the replicas' mismatch moves mid little; 3% short of the bottom, so the tap sits 0.0075 vdd high against the pull-down followers' excess
 xrdb mid divider_foot vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.2 $ as top
 xmdn divider_foot parked vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, its drop shifts mid
 cw_mid mid vss 3f $ wire
@@ -138,8 +138,8 @@ cw_divider_foot divider_foot vss 1f $ wire
 
 * low park level
 * two more units across the bottom put mid at 0.4 vdd, the window's lower narrow tap
-xrdl1 mid low_leg vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.935 $ shortened with the top, so the low tap stays at 0.4 vdd
-xrdl2 low_leg low_foot vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.935 $ as xrdl1
+xrdl1 mid low_leg vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.770 $ shortened with the top, so the low tap stays at 0.4 vdd
+xrdl2 low_leg low_foot vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.770 $ as xrdl1
 xmdl low_foot low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the bottom switch, in series with twice its resistance
 cw_low_leg low_leg vss 1f $ wire
 cw_low_foot low_foot vss 1f $ wire
@@ -156,9 +156,9 @@ cw_nbias nbias vss 3f $ wire
 xmps_up up_supply run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, small drop
 xmpt1 gate_up pbias up_supply vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two copies of reference, to slew the follower gates within the park cycle
 xmpt2 gate_up pbias up_supply vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two copies of reference
-xmnd gate_up gate_up mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of pull-up follower, w=3 keeps gate_up low enough for its copies
+xmnd gate_up gate_up mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of pull-up follower, w=3 keeps gate_up low enough for its copies, l=0.25 so its followers gain with drain voltage as the pull-down's do
 * own nwell at mid removes the body effect that leaves no headroom
-xmpdn gate_down gate_down mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of pull-down follower, short and wide so gate_down keeps about 90 mv at 0.4 vdd slow and cold
+xmpdn gate_down gate_down mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of pull-down follower, short and wide so gate_down keeps 120 mv at 0.4 vdd and 47 mv at 0.35 vdd slow and cold
 xmnbt1 gate_down nbias down_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two copies of reference, as the pfet copies
 xmnbt2 gate_down nbias down_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two copies of reference
 xmns_down down_return parked vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide switch, small drop
@@ -171,10 +171,10 @@ cw_gate_down gate_down vss 3f $ wire
 
 * park followers onto cc
 * each is two devices of its replica's size, because a wider device falls in another model bin and offsets cc
-xmfu1 vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica size, two for quiescent current
-xmfu2 vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica size
+xmfu1 vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica size, two for quiescent current
+xmfu2 vdd gate_up cc vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica size
 * own nwell at cc, like its replica
-xmfd1 vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica size, two for quiescent current
-xmfd2 vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica size
+xmfd1 vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica size, two for quiescent current
+xmfd2 vss gate_down cc cc sky130_fd_pr__pfet_01v8_lvt w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica size
 
 .ends comparator

@@ -1201,30 +1201,36 @@ Pull-down replica starved when slow and cold
    49 mV at the low park level, the narrow reference copies ran in triode,
    the pull-down replica carried 0.42 uA against the pull-up's 0.71 uA, and
    Cc parked 18 mV above 0.4 vdd. The pull-down replica and its followers
-   are now w = 6, l = 0.45 (Vsg about 60 mV lower), and the nbias mirror is
+   are now w = 6, l = 0.4 (Vsg about 80 mV lower), and the nbias mirror is
    w = 4 so its copies stay saturated near 0.1 V. gate_down then keeps
-   89 mV and Cc parks 3.9 mV high. The shorter pfet draws more current in
-   the followers than in the replica, because their drains sit lower, so
-   mid-window parked up to 10 mvdd low. The pull-up copies were widened to
-   w = 8 and the pull-up replica and followers to w = 3, which evens the two
-   replica currents, and the divider's top unit is 1.8% shorter (the low
-   leg with it), which puts the tap 4.5 mvdd high to centre the rest.
-   At 0.35 vdd slow and cold, gate_down still falls to 29 mV and Cc parks
-   19.5 mV high, inside the 27 mV that a 0.35 vdd park tolerates but not
-   within 5 mV.
+   120 mV and Cc parks 3.4 mV high. The shorter pfet draws more current in
+   its followers than in the replica, because their drains sit lower, and
+   more so when hot, where the replica's own drain voltage is small, so
+   mid-window parked up to 10 mvdd low at ff, 125 C, 1.71 V. Three changes
+   even it out. The pull-up copies are w = 8, so both replica currents
+   match under a high gate_up. The pull-up replica and followers are w = 3,
+   l = 0.25, so their current gains with drain voltage as the pull-down's
+   does. The divider's top unit is 3% shorter, with the low leg shortened
+   to keep 0.4 vdd, which puts the mid tap 7.5 mvdd high to centre what is
+   left. The short devices' mismatch is not simulated here.
 
-   Both park levels were read 380 ns after park on the primary set, Cc
+   Both park levels were read 380 ns after park on the primary set, with Cc
    started at 0.15 vdd for the low level and 0.85 vdd for mid-window:
 
    ====================  ===============  ===============
    condition             0.4 vdd          0.5 vdd
    ====================  ===============  ===============
-   tt, 27 C, 1.8 V       -0.7 mvdd        -1.3 mvdd
-   ss, 125 C, 1.71 V     -1.8 mvdd        -3.5 mvdd
-   ff, -40 C, 1.89 V     0.0 mvdd         -0.2 mvdd
-   ss, -40 C, 1.71 V     +2.3 mvdd        +1.3 mvdd
-   ff, 125 C, 1.71 V     -3.1 mvdd        -6.3 mvdd
+   tt, 27 C, 1.8 V       -0.4 mvdd        +1.0 mvdd
+   ss, 125 C, 1.71 V     -2.0 mvdd        -2.3 mvdd
+   ff, -40 C, 1.89 V     +0.8 mvdd        +2.7 mvdd
+   ss, -40 C, 1.71 V     +2.0 mvdd        +3.0 mvdd
+   ff, 125 C, 1.71 V     -3.1 mvdd        -3.7 mvdd
    ====================  ===============  ===============
+
+   With the low leg set for 0.35 vdd, Cc parks 7.5 mvdd (12.8 mV) high at
+   ss, -40 C, 1.71 V, with gate_down at 47 mV, inside the 27 mV that such a
+   park tolerates but not within 5 mV; tt and ff, 125 C read +2.4 and
+   -0.3 mvdd.
 
 window
 ------
