@@ -1229,8 +1229,8 @@ Pull-down replica starved when slow and cold
 
    With the low leg set for 0.35 vdd, Cc parks 7.5 mvdd (12.8 mV) high at
    ss, -40 C, 1.71 V, with gate_down at 47 mV, inside the 27 mV that such a
-   park tolerates but not within 5 mV; tt and ff, 125 C read +2.4 and
-   -0.3 mvdd.
+   park tolerates but not within 5 mV. At tt and at ff, 125 C it reads
+   +2.4 and -0.3 mvdd.
 
 window
 ------
