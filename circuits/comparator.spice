@@ -144,6 +144,11 @@ xmdl low_foot low vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 cw_low_leg low_leg vss 1f $ wire
 cw_low_foot low_foot vss 1f $ wire
 
+* divider feet held at vdd in run mode
+* behind their off switches they floated, and a dc sweep at ff found a false solution with them far above vdd
+xmhf divider_foot parked vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch
+xmhl low_foot parked vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min switch
+
 * park buffer reference current
 * left running at 1 ua, so the buffer starts within the park cycle
 xmpr pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom, l=4 so the copy tracks, wide so the copies hold their current under a high gate_up

@@ -1232,6 +1232,16 @@ Pull-down replica starved when slow and cold
    park tolerates but not within 5 mV. At tt and at ff, 125 C it reads
    +2.4 and -0.3 mvdd.
 
+False DC solution at ff from floating divider feet
+   With the shorter pull-down replica, the model bench's two-step sweep of
+   the output at ff read a conductance of 0.92 mS, and a sweep in steps of
+   0.05 vdd lost the operating point at 0.4 vdd: the divider's feet, which
+   float behind their off switches in run mode, settled near 180 V and mid
+   near -1.2 V. A minimum pfet now holds each foot at vdd in run mode, where
+   no current flows because mid rests at vdd too. The same sweep then reads
+   1.64 nS at ff, and the sweeps at tt, ss, ff and both crossings read 0.027%
+   to 0.053%.
+
 window
 ------
 
