@@ -11,7 +11,7 @@ cw_vbn vbn vss 3f $ wire
 cw_nfoot_bias nfoot_bias vss 1f $ wire
 
 * pfet cascode bias
-xrfp vdd pfoot_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=48 $ 0.34 v at 1 ua, so the degenerated pfets keep near 0.3 v across them
+xrfp vdd pfoot_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=48 $ 0.34 v at 1 ua, so the degenerated pfets keep about 0.25 v across them
 xmbp vbp vbp pfoot_bias vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode replica at 1 ua
 xrbp vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=49 $ about 1 ua from vbp
 cw_vbp vbp vss 3f $ wire

@@ -1176,8 +1176,8 @@ Output current noise dominated the reference path's jitter
    R and C high), which is what the converter's output cascode must reach.
    The pfets stay regular pfet_01v8 (w = 32, l = 2) on 9.5 kOhm, because the
    low-Vt pfets lost their output resistance at the drain voltage that the
-   window top leaves, and the source cascode's foot rose to 0.35 V to hold
-   their drain voltage. The noise now reads 1.87, 1.95 and 1.80 pA/rtHz
+   window top leaves, and the pfet cascode bias's foot resistor is 14%
+   longer, so the pfets keep about 0.25 V across them at tt. The noise now reads 1.87, 1.95 and 1.80 pA/rtHz
    averaged (3.74, 3.63 and 3.91 at 1 kHz), and most of what is left is the
    resistors' thermal noise. These figures come from a .noise of the
    schematic on signoff's set with vc forced mid-window and the hold closed,
