@@ -34,8 +34,8 @@ cw_copy_foot copy_foot vss 2f $ wire
 cw_copy_source copy_source vss 3f $ wire
 
 * pfet diode
-* the degeneration is light here, because the pfet drains need their 0.3 v at the window top
-xmpd pdiode_foot pgate pdiode_source vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ regular vt keeps ro at 0.3 v, w/l=16 keeps pgate clear of the copy cascode slow and cold, l=2 keeps pgate light
+* the degeneration is light here, because the pfets keep only about 0.25 v of drain voltage under the window top
+xmpd pdiode_foot pgate pdiode_source vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ regular vt keeps its ro at 0.25 v, w/l=16 keeps pgate clear of the copy cascode slow and cold, l=2 keeps pgate light
 xrpd vdd pdiode_source vss sky130_fd_pr__res_high_po w=1 l=27 $ 9.5k, 0.05 v
 xmpdc pgate vbp pdiode_foot vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide cascode for gain
 cw_pgate pgate vss 5f $ wire
