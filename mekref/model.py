@@ -34,6 +34,27 @@ class ParamsError(ValueError):
     pass
 
 
+def filter_shares(period, delay, tau):
+    """Shares of the converter's owed charge and of a fresh dump that are
+    still owed at the end of a cycle, as (kept, late_kept)."""
+    delay = min(delay, period)
+    return math.exp(-period / tau), math.exp(-(period - delay) / tau)
+
+
+def cycle_charges(periods, dump, delay, tau, steady):
+    """Charge that the converter draws in each cycle of a run of cycle
+    lengths, dumping at the start of each, from its running state at the
+    steady cycle length."""
+    kept, late_kept = filter_shares(steady, delay, tau)
+    owed = dump * late_kept / (1 - kept)
+    drawn = np.empty(len(periods))
+    for index, period in enumerate(periods):
+        kept, late_kept = filter_shares(period, delay, tau)
+        drawn[index] = owed * (1 - kept) + dump * (1 - late_kept)
+        owed = owed * kept + dump * late_kept
+    return drawn
+
+
 class ConditionError(RuntimeError):
     """A temperature or supply outside what the fit covers. Not a ValueError,
     so that a search over bands or codes does not pass it over."""
@@ -300,10 +321,7 @@ class Loop:
         return self.params.ceff * self.params.vr
 
     def _filter(self, period):
-        p = self.params
-        delay = min(p.filter_delay, period)
-        return (math.exp(-period / p.filter_tau),
-                math.exp(-(period - delay) / p.filter_tau))
+        return filter_shares(period, self.params.filter_delay, self.params.filter_tau)
 
     def thresholds(self, narrow):
         pair = self.params.narrow if narrow else self.params.wide
