@@ -130,18 +130,21 @@ def log(message):
 
 
 def run_ngspice(deck, folder, name):
+    """Runs the deck, and returns the CPU seconds of its ngspice process."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", str(path)], cwd=folder,
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0:
+    with open(folder / f"{name}.log", "w") as output:
+        job = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
+                               stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(job.pid, 0)
+        job.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / f"{name}.log").read_text()
+    if job.returncode != 0:
         raise RuntimeError(f"ngspice failed on {path}, see {name}.log")
     # a stop condition of the deck's own halts the run with the same words
     # that an interrupted run prints
     stopped = False
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         lowered = line.strip().lower()
         if "condition met: stop" in lowered:
             stopped = True
@@ -150,6 +153,7 @@ def run_ngspice(deck, folder, name):
                 or ("simulation interrupted" in lowered and not stopped)
                 or (lowered.startswith("instance:") and "mismatched" in lowered)):
             raise RuntimeError(f"ngspice reported '{line.strip()}' in {name}.log")
+    return usage.ru_utime + usage.ru_stime
 
 
 def model_lines(corner, header, netlist):
@@ -944,13 +948,19 @@ def trim_fit(folder, models, corner):
                            drift=False)
 
 
-def fits(folder, models, corner, vdd):
-    """The corner's fit and the trim's fit, run side by side: (params, trim params)."""
+def fits(folder, models, corner, vdd, drift=True):
+    """The corner's fit and the trim's fit, run side by side: (params, trim params).
+
+    The corner's fit reads the converter's dynamics from the clock
+    modulation, because both benches read the loop's dynamics from it. The
+    drift runs can be left out where the bench never moves the model from
+    the corner's own temperature and supply."""
     from concurrent.futures import ThreadPoolExecutor
     from mekref import model_bench
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        own = pool.submit(model_bench.fit, folder / "fit", models, corner, vdd)
+        own = pool.submit(model_bench.fit, folder / "fit", models, corner, vdd,
+                          drift=drift, dynamics=True)
         trim = pool.submit(trim_fit, folder, models, corner)
         params, trimmed = own.result(), trim.result()
     return params, trimmed if trimmed is not None else params
@@ -1186,7 +1196,8 @@ def main():
         figures = model_bench.run(folder, models, args.corner, vdd)
     else:
         before = ngspice_cpu()
-        params, trim = fits(folder, models, args.corner, vdd)
+        # the transistor loop reads the model at the corner's own condition alone
+        params, trim = fits(folder, models, args.corner, vdd, drift=False)
         fit_cpu = ngspice_cpu() - before
         figures = transistor_loop(folder, models, params, trim, args.corner, vdd,
                                   args.stop_us, args.ring_node)

@@ -55,10 +55,10 @@ BIAS_STEP, BIAS_MAX_STEP = 0.5e-9, 2e-9
 HOLD_STEP, HOLD_MAX_STEP = 0.2e-9, 1e-9
 WINDOW_STEP, WINDOW_MAX_STEP = 0.5e-9, 5e-9
 
-# at tt and at -40 C on the ff models, the start run's current at 4 us is
-# within 3e-5 of its value at 5 us, and the free run is inside its 1% band
-# by 1.9 us
-CONVERTER_STOP = 4e-6
+# the start run stops this long after start falls: with start released at
+# 2.1 us, at tt and at -40 C on the ff models, its current at 4 us was within
+# 3e-5 of its value at 5 us, and the free run was inside its 1% band by 1.9 us
+CONVERTER_AFTER_RELEASE = 1.9e-6
 CONVERTER_FREE_STOP = 3.5e-6
 EN_AT = 100e-9
 
@@ -76,6 +76,28 @@ DRIFT_WINDOW = 0.5e-6
 CONVERTER_MAX_STEP = 5e-9
 
 SWEEP_CYCLES = 2000
+
+# the clock modulation of a fit that reads the loop's dynamics: three tones of
+# 0.5% of the period each, running 1, 2 and 3 times over a record of 70
+# cycles (143, 286 and 429 kHz at 10 MHz), so that each falls on its own
+# bin. The record's last 20 cycles also run ahead of it, over which the
+# converter's slow settling from the onset dies, so the record is read in
+# its periodic state. The modulation begins 0.5 us after start falls, and
+# the record's mean charge stands for the settled dump. The tones fix the
+# converter's lag but hardly how it divides between delay and pole, so the
+# delay is held at the 10 MHz fundamental's and the pole is fitted.
+MODULATION_CYCLES = 70
+MODULATION_LEAD = 20
+MODULATION_TONES = (1, 2, 3)
+MODULATION_DEPTH = 0.005
+MODULATION_AFTER_RELEASE = 0.5e-6
+# a tone's charge response must stand this far above the residual's other
+# bins, and the fitted transfer of the converter come this close to the
+# measured one at every tone
+TONE_RESOLVED = 10.0
+MODULATION_TRANSFER_ERROR = 0.05
+CLOCK_EDGE = 200e-12
+CLOCK_DELAY = 20e-9
 
 
 def log(message):
@@ -161,6 +183,119 @@ def filter_fit(time, current, dumps, cycles=5):
     if delay < 0:
         delay += period
     return tau, delay, period
+
+
+def modulated_periods(period, cycles=MODULATION_CYCLES, tones=MODULATION_TONES,
+                      depth=MODULATION_DEPTH, lead=MODULATION_LEAD):
+    """Cycle lengths of the clock modulation: the record's last lead cycles,
+    then the record, in which tone n runs n times."""
+    index = np.arange(cycles)
+    swing = sum(np.sin(2 * math.pi * tone * index / cycles) for tone in tones)
+    record = period * (1 + depth * swing)
+    return np.concatenate([record[cycles - lead:], record])
+
+
+def clock_source(name, node, periods, first=CLOCK_DELAY, edge=CLOCK_EDGE):
+    """A pwl clock of even duty whose rising edges begin at first and follow
+    the given cycle lengths."""
+    points = ["0 0"]
+    begin = first
+    for period in periods:
+        points.append(f"{begin:.10g} 0 {begin + edge:.10g} {{vdd}} "
+                      f"{begin + period / 2:.10g} {{vdd}} {begin + period / 2 + edge:.10g} 0")
+        begin += period
+    return [f"{name} {node} 0 pwl(", *(f"+ {point}" for point in points), "+ )"]
+
+
+def modulation_fit(periods, charges, steady, delay, tones=MODULATION_TONES,
+                   lead=MODULATION_LEAD):
+    """Pole of the converter from its cycle charges under a clock modulation,
+    after the given delay.
+
+    periods and charges run from the first modulated cycle, the converter
+    running steadily at the cycle length steady before it; the record is
+    all but the first lead cycles and holds whole cycles of each tone. The
+    model's charges for the same cycle lengths are compared with the
+    measured ones at the tones. Returns the delay and pole, the misfit
+    relative to the measured charge response, the largest error of the
+    converter's transfer (the response over the running current), the
+    measured and fitted responses (charge over cycle length at each tone),
+    each tone's margin over the residual's other bins, and the record's mean
+    charge."""
+    from scipy.optimize import least_squares
+    from mekref.model import cycle_charges
+
+    periods = np.asarray(periods, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    tones = list(tones)
+    if periods.ndim != 1 or periods.shape != charges.shape:
+        raise edges.MeasurementError("cycle lengths and charges must be matching records")
+    if not (np.all(np.isfinite(periods)) and np.all(np.isfinite(charges))):
+        raise edges.MeasurementError("the modulation record holds a value that is not finite")
+    if not math.isfinite(steady) or steady <= 0:
+        raise edges.MeasurementError(f"steady cycle length {steady:.4g} s is out of range")
+    if not math.isfinite(delay) or not 0 <= delay < steady:
+        raise edges.MeasurementError(f"delay {delay:.4g} s is outside the cycle")
+    cycles = periods.size - lead
+    if lead < 0 or min(tones) < 1 or cycles < 2 * max(tones) + 2:
+        raise edges.MeasurementError(f"{periods.size} cycles cannot carry tones {tones} "
+                                     f"after {lead} lead cycles")
+    if np.any(np.abs(periods / steady - 1) > 0.2):
+        raise edges.MeasurementError("the cycle lengths stray more than 20% from the steady one")
+    dump = float(np.mean(charges[lead:]))
+    if dump <= 0 or np.any(np.abs(charges / dump - 1) > 0.2):
+        raise edges.MeasurementError("the cycle charges stray more than 20% from their mean")
+
+    record = periods[lead:]
+    spectrum_in = np.fft.rfft(record - record.mean())
+    spectrum_out = np.fft.rfft(charges[lead:] - dump)
+    others = [bin for bin in range(1, spectrum_in.size) if bin not in tones]
+    level_in = float(np.sqrt(np.mean(np.abs(spectrum_in[others]) ** 2))) if others else 0.0
+    for tone in tones:
+        if abs(spectrum_in[tone]) <= TONE_RESOLVED * level_in or spectrum_in[tone] == 0:
+            raise edges.MeasurementError(f"tone {tone} is not in the cycle lengths")
+    measured = spectrum_out[tones] / spectrum_in[tones]
+    scale = float(np.sqrt(np.mean(np.abs(measured) ** 2)))
+    if scale == 0:
+        raise edges.MeasurementError("the charges do not follow the modulation")
+
+    def model(tau):
+        return cycle_charges(periods, dump, delay, tau, steady)
+
+    def response(tau):
+        return np.fft.rfft(model(tau)[lead:] - dump)[tones] / spectrum_in[tones]
+
+    def misfit(values):
+        error = (response(math.exp(values[0])) - measured) / scale
+        return np.concatenate([error.real, error.imag])
+
+    # a coarse grid first, because the misfit can also fall toward poles far
+    # longer than the cycle
+    grid = np.log(np.geomspace(1e-9, 10e-6, 41))
+    first = min(grid, key=lambda value: float(np.sum(misfit([value]) ** 2)))
+    result = least_squares(misfit, [first], bounds=([math.log(1e-9)], [math.log(1e-5)]),
+                           xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise edges.MeasurementError(f"the modulation fit did not converge: {result.message}")
+    tau = math.exp(result.x[0])
+    if not 1.01e-9 < tau < 0.99e-5:
+        raise edges.MeasurementError(f"the modulation fit ran to the end of its range ({tau:.3g} s)")
+    fitted = response(tau)
+    relative = float(np.sqrt(np.mean(np.abs(fitted - measured) ** 2)) / scale)
+    transfer = float(np.max(np.abs(fitted - measured)) * steady / dump)
+
+    residual = np.fft.rfft(charges[lead:] - model(tau)[lead:])
+    noise = float(np.sqrt(np.mean(np.abs(residual[others]) ** 2))) if others else 0.0
+    margins = np.abs(spectrum_out[tones]) / noise if noise > 0 else np.full(len(tones), np.inf)
+    for tone, margin in zip(tones, margins):
+        if margin < TONE_RESOLVED:
+            raise edges.MeasurementError(
+                f"tone {tone} stands {margin:.3g} times above the residual, under {TONE_RESOLVED:g}")
+    if transfer > MODULATION_TRANSFER_ERROR:
+        raise edges.MeasurementError(
+            f"delay and pole miss the converter's transfer by {100 * transfer:.1f}% at a tone")
+    return {"delay": delay, "tau": tau, "misfit": relative, "transfer": transfer,
+            "measured": measured, "fitted": fitted, "margins": margins, "dump": dump}
 
 
 def cycle_means(time, current, marks):
@@ -254,6 +389,7 @@ class Bench:
         self.signoff = bool(os.environ.get("SIGNOFF_HEADER"))
         self.set_name = ("signoff's set ($SIGNOFF_HEADER)" if self.signoff
                          else "the combined set at the corner's FETs, R and C")
+        self.cpu = {}
 
     def _temp(self):
         temp = os.environ.get("SIGNOFF_TEMP")
@@ -289,8 +425,8 @@ class Bench:
         ])
         began = time.monotonic()
         log(f"deck {name}: {self.folder / (name + '.sp')}")
-        loop.run_ngspice(deck, self.folder, name)
-        log(f"deck {name}: {time.monotonic() - began:.0f} s")
+        self.cpu[name] = loop.run_ngspice(deck, self.folder, name)
+        log(f"deck {name}: {time.monotonic() - began:.0f} s, {self.cpu[name]:.1f} s of CPU")
         text = (self.folder / f"{name}.log").read_text()
         for line in text.splitlines():
             lowered = line.lower()
@@ -455,12 +591,15 @@ class Bench:
 
     # converter
 
-    def converter_body(self, vr, start):
+    def converter_body(self, vr, start, length=None, periods=None):
         period = 1 / CLOCK_HZ
+        release = EN_AT + (START_CYCLES * period if length is None else length)
         start_line = (f"vstart start_drive 0 pwl(0 0 {EN_AT:.6g} 0 {EN_AT + 0.2e-9:.6g} {{vdd}} "
-                      f"{EN_AT + START_CYCLES * period:.6g} {{vdd}} "
-                      f"{EN_AT + START_CYCLES * period + 0.2e-9:.6g} 0)"
+                      f"{release:.6g} {{vdd}} {release + 0.2e-9:.6g} 0)"
                       if start else "vstart start_drive 0 0")
+        clock = ([f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4g} {CLOCK_EDGE:.4g} "
+                  f"{CLOCK_EDGE:.4g} {period / 2 - CLOCK_EDGE:.5g} {period:.5g})"]
+                 if periods is None else clock_source("vclk", "clk_drive", periods))
         return [
             "vdd vdd 0 {vdd}",
             f"vvr vr_drive 0 {vr:.6g}",
@@ -468,7 +607,7 @@ class Bench:
             "cvr vr 0 5f",
             start_line,
             "rstart start_drive start 1k",
-            f"vclk clk_drive 0 pulse(0 {{vdd}} 20n 200p 200p {period / 2 - 200e-12:.5g} {period:.5g})",
+            *clock,
             "rclk clk_drive clk 1k",
             "xnonoverlap vdd 0 clk ph1 ph1b ph2 ph2b sample nonoverlap",
             "xconverter vdd 0 vr ph1 ph1b ph2 ph2b start converter_out converter",
@@ -482,29 +621,69 @@ class Bench:
             ".options trtol=2",
         ]
 
-    def converter(self, vr, start):
+    def converter(self, vr, start, length=None, dynamics=False):
+        """Start or free run of the converter from en. length is how long
+        start is held, 20 nominal cycles if None. With dynamics the start
+        run goes on under the clock modulation, whose record also gives the
+        settled current."""
         name = "converter_start" if start else "converter_free"
-        stop = CONVERTER_STOP if start else CONVERTER_FREE_STOP
-        self.run(name, self.converter_body(vr, start),
-                 [f"tran 2n {stop:.4g} 0 {CONVERTER_MAX_STEP:.4g}",
+        period = 1 / CLOCK_HZ
+        if start:
+            length = START_CYCLES * period if length is None else length
+            stop = EN_AT + length + CONVERTER_AFTER_RELEASE
+        else:
+            stop = CONVERTER_FREE_STOP
+        periods = None
+        if dynamics:
+            if not start:
+                raise ValueError("the clock modulation follows the start run")
+            steady = math.ceil((EN_AT + length + MODULATION_AFTER_RELEASE - CLOCK_DELAY) / period)
+            periods = np.concatenate([np.full(steady, period), modulated_periods(period),
+                                      np.full(2, period)])
+            stop = CLOCK_DELAY + float(np.sum(periods))
+        self.run(name, self.converter_body(vr, start, length, periods),
+                 [f"tran 2n {stop:.6g} 0 {CONVERTER_MAX_STEP:.4g}",
                   f"wrdata {name} i(vmeas) v(ph1)"])
         wave = self.wave(name, ["icnv", "ph1"])
         time = wave["time"]
         if time[-1] < 0.999 * stop:
             raise edges.MeasurementError(f"{name} ended early")
         dumps = edges.crossings(time, wave["ph1"], self.vdd / 2)
+
+        modulation = None
+        if dynamics:
+            begin = CLOCK_DELAY + steady * period
+            everything = dumps
+            dumps = dumps[dumps <= begin]
+        fit = filter_fit(time, wave["icnv"], dumps) if start else None
+        if dynamics:
+            modulation = self.modulation(time, wave["icnv"], everything, begin, fit[1])
+            modulation["points"] = float(np.mean(time > begin))
+            modulation["cpu"] = self.cpu.get(name, 0.0)
         means = cycle_means(time, wave["icnv"], dumps)
-        final = float(np.mean(means[-5:]))
+        period = float(np.mean(np.diff(dumps[-6:])))
+        final = modulation["dump"] / period if dynamics else float(np.mean(means[-5:]))
         if final <= 0:
             raise edges.MeasurementError(f"{name}: the converter draws no current")
         ends = dumps[1:] - EN_AT
         after = ends > 0
         delay, settle = start_fit(ends[after], means[after] / final, 0.01)
         initial = float(means[np.flatnonzero(after)[0]] / final)
-        fit = filter_fit(time, wave["icnv"], dumps) if start else None
-        period = float(np.mean(np.diff(dumps[-6:])))
         return {"final": final, "delay": delay, "settle": settle, "initial": initial,
-                "filter": fit, "clock": 1 / period}
+                "filter": fit, "clock": 1 / period, "modulation": modulation}
+
+    def modulation(self, time, current, dumps, begin, delay):
+        """Cycle charges under the clock modulation that begins with the clock
+        edge at begin, and the pole they give after the delay."""
+        cycles = MODULATION_LEAD + MODULATION_CYCLES
+        # each dump follows its clock edge by the non-overlap delay
+        first = int(np.searchsorted(dumps, begin))
+        if first < 6 or first + cycles >= dumps.size or dumps[first] - begin > 0.5 / CLOCK_HZ:
+            raise edges.MeasurementError("the run holds no whole modulation record")
+        marks = dumps[first:first + cycles + 1]
+        charges = cycle_means(time, current, marks) * np.diff(marks)
+        steady = float(np.mean(np.diff(dumps[first - 6:first + 1])))
+        return modulation_fit(np.diff(marks), charges, steady, delay)
 
     def converter_drift(self, name, models, conditions):
         """Running converter current at each (temp, vdd, vr), started as the sequencer does."""
@@ -697,22 +876,24 @@ class Bench:
         return levels
 
 
-def fit(folder, models, corner, vdd, temp=None, drift=True):
+def fit(folder, models, corner, vdd, temp=None, drift=True, dynamics=False):
     """fit_runs in folder, saved there as fit.json."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = fit_runs(folder, models, corner, vdd, temp, drift=drift)
+    params = fit_runs(folder, models, corner, vdd, temp, drift=drift, dynamics=dynamics)
     params.save(folder / "fit.json")
     return params
 
 
-def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
+def fit_runs(folder, models, corner, vdd, temp=None, drift=True, dynamics=False):
     """Block runs at the corner and the model parameters they give. temp
     stands in for the run's own temperature where the lines were moved.
 
     Without drift the ring runs at the fit's own condition alone and the
     reference has no drift runs, so the model holds that one condition and
-    refuses any other."""
+    refuses any other. With dynamics the converter's delay and pole come
+    from the clock modulation, and otherwise from the 10 MHz fundamental of
+    the start run, which is enough for a bench that reads no loop dynamics."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench = Bench(folder, models, corner, vdd, temp, drift)
     log(f"fit at {corner}, {bench.temp:g} C, {vdd:g} V"
@@ -734,7 +915,15 @@ def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
 
         values, bias_start = bias_job.result()
         vr = values["vr_64"]
-        start_job = pool.submit(bench.converter, vr, True)
+        # start is held for as many cycles of the clk10 that the ring gives
+        # parked in band 1 at mid-window as the sequencer counts
+        park_mid = comparator_jobs[1].result()["park_mid"]
+        _, _, fractions, freqs, _ = ring_jobs[1].result()[0]
+        order = np.argsort(fractions)
+        parked_hz = float(np.interp(park_mid, np.asarray(fractions)[order],
+                                    np.asarray(freqs)[order])) / RING_PER_CYCLE
+        start_length = START_CYCLES / parked_hz
+        start_job = pool.submit(bench.converter, vr, True, start_length, dynamics)
         free_job = pool.submit(bench.converter, vr, False)
         if drift:
             supply_job = pool.submit(
@@ -787,6 +976,10 @@ def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
         supplies, supply_factor = [vdd], [1.0]
 
     tau, delay, period = started["filter"]
+    modulation = started["modulation"]
+    if dynamics:
+        fundamental = (tau, delay)
+        tau, delay = modulation["tau"], modulation["delay"]
     ceff = started["final"] / (started["clock"] * vr)
     data = {
         "generated_by": "",
@@ -808,6 +1001,9 @@ def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
         },
         "converter": {
             "filter_tau": tau, "filter_delay": delay,
+            "filter_source": ("charge response to the clock modulation" if dynamics
+                              else "10 MHz fundamental of the start run"),
+            "start_length_s": start_length,
             "start_s": max(started["settle"], period),
             "start_delay_s": started["delay"],
             "free_s": max(free["settle"], period),
@@ -828,6 +1024,26 @@ def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
                                   comparator["offset"] * 1e9))
     log("Iref {:.5g} uA at code 64, Ceff {:.5g} pF, Vr {:.5g} V, filter {:.4g} ns "
         "after {:.4g} ns".format(iref_nominal * 1e6, ceff * 1e12, vr, tau * 1e9, delay * 1e9))
+    if dynamics:
+        tones = ", ".join(
+            f"{tone * CLOCK_HZ / MODULATION_CYCLES / 1e3:.0f} kHz {abs(measured) * 1e6:.4g} "
+            f"and {abs(fitted) * 1e6:.4g} pC/us at {math.degrees(cmath.phase(measured)):.1f} "
+            f"and {math.degrees(cmath.phase(fitted)):.1f} deg ({margin:.0f} times the residual)"
+            for tone, measured, fitted, margin in zip(
+                MODULATION_TONES, modulation["measured"], modulation["fitted"],
+                modulation["margins"]))
+        log(f"converter from the clock modulation: pole {tau * 1e9:.4g} ns after the 10 MHz "
+            f"fundamental's delay of {delay * 1e9:.4g} ns (the fundamental alone gives a pole "
+            f"of {fundamental[0] * 1e9:.4g} ns); residual {100 * modulation['misfit']:.2f}% of "
+            f"the charge response over the tones, the converter's transfer within "
+            f"{100 * modulation['transfer']:.2f}% at every tone")
+        log(f"charge response, measured and fitted: {tones}")
+        cpu = modulation["cpu"]
+        log(f"clock modulation: {MODULATION_LEAD + MODULATION_CYCLES} cycles after the start "
+            f"run, {100 * modulation['points']:.0f}% of its time points and of its "
+            f"{cpu:.1f} s of CPU, about {cpu * modulation['points']:.1f} s")
+    log(f"start held {start_length * 1e6:.4g} us, {START_CYCLES} cycles of clk10 at "
+        f"{parked_hz / 1e6:.4g} MHz from the ring parked in band 1 at mid-window")
     log("start from en: bias {:.3g} us, converter {:.3g} us with start, {:.3g} us "
         "without".format(bias_start[1] * 1e6, started["settle"] * 1e6, free["settle"] * 1e6))
     log("window " + ", ".join(f"{k} {v:.4f} vdd" for k, v in window.items())

@@ -2,10 +2,12 @@
 
 import threading
 
+import pytest
+
 from mekref import loop, model_bench
 
 
-def fake_fits(monkeypatch, tmp_path, temp, vdd):
+def fake_fits(monkeypatch, tmp_path, temp, vdd, drift=True):
     header = tmp_path / "header.spice"
     header.write_text(f"* run\n.temp {temp}\n.param vdd={vdd}\n.include models.spice\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -13,14 +15,14 @@ def fake_fits(monkeypatch, tmp_path, temp, vdd):
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
     calls, lock = [], threading.Lock()
 
-    def fit(folder, models, corner, supply, temp=None, drift=True):
+    def fit(folder, models, corner, supply, temp=None, drift=True, dynamics=False):
         with lock:
-            calls.append((folder.name, list(models), corner, supply, temp))
+            calls.append((folder.name, list(models), corner, supply, temp, drift, dynamics))
         return {"folder": folder.name, "temp": temp}
 
     monkeypatch.setattr(model_bench, "fit", fit)
     models = [f".include {header}", ".include cells.spice"]
-    return loop.fits(tmp_path, models, "ss", vdd), calls
+    return loop.fits(tmp_path, models, "ss", vdd, drift=drift), calls
 
 
 def test_corner_away_from_27c_fits_twice(monkeypatch, tmp_path):
@@ -34,6 +36,14 @@ def test_corner_away_from_27c_fits_twice(monkeypatch, tmp_path):
     # the trim's temperature is passed, and the environment is left alone
     import os
     assert os.environ["SIGNOFF_TEMP"] == "125"
+
+
+@pytest.mark.parametrize("drift", [True, False])
+def test_only_the_corner_fit_reads_the_dynamics(monkeypatch, tmp_path, drift):
+    _, calls = fake_fits(monkeypatch, tmp_path, 125, 1.71, drift=drift)
+    flags = {call[0]: call[5:] for call in calls}
+    # the trim's fit is read at one condition and for its balance alone
+    assert flags == {"fit": (drift, True), "fit_trim": (False, False)}
 
 
 def test_corner_at_27c_uses_its_own_fit(monkeypatch, tmp_path):
@@ -54,7 +64,7 @@ class FakeParams:
 def test_every_fit_is_made_in_its_own_folder(monkeypatch, tmp_path):
     runs = []
 
-    def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
+    def fit_runs(folder, models, corner, vdd, temp=None, drift=True, dynamics=False):
         runs.append(folder)
         return FakeParams({"made_in": folder.parent.name})
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from mekref import edges, model_bench
-from mekref.model import ConditionError, Loop, Params, ParamsError
+from mekref.model import ConditionError, Loop, Params, ParamsError, cycle_charges
 
 PERIOD = 100e-9
 DUMP = 0.5e-12
@@ -384,6 +384,7 @@ class FakeDecks:
 
     def __init__(self, monkeypatch):
         self.drift_decks = []
+        self.converter_runs = []
         bench = model_bench.Bench
         monkeypatch.setattr(bench, "bias", self.bias)
         monkeypatch.setattr(bench, "primary_bias", lambda bench: self.primary_bias(bench))
@@ -394,11 +395,20 @@ class FakeDecks:
         monkeypatch.setattr(bench, "window", lambda self: {
             "narrow_low": 0.4, "narrow_high": 0.6, "wide_low": 0.3, "wide_high": 0.7})
         monkeypatch.setattr(bench, "ring", self.ring)
-        monkeypatch.setattr(bench, "converter", lambda self, vr, start: {
-            "final": 5e-6, "delay": 0.1e-6, "settle": 1e-6, "initial": 0.5,
-            "filter": (100e-9, 20e-9, 100e-9) if start else None, "clock": 10e6})
+        monkeypatch.setattr(bench, "converter", lambda bench, *args, **options:
+                            self.converter(bench, *args, **options))
         monkeypatch.setattr(bench, "converter_drift", lambda bench, name, models, conditions:
                             self.converter_drift(bench, name, models, conditions))
+
+    def converter(self, bench, vr, start, length=None, dynamics=False):
+        self.converter_runs.append((start, length, dynamics))
+        modulation = ({"delay": 20e-9, "tau": 40e-9, "misfit": 0.1, "transfer": 0.01,
+                       "measured": np.ones(3, complex), "fitted": np.ones(3, complex),
+                       "margins": np.full(3, 100.0), "dump": 0.5e-12, "points": 0.7,
+                       "cpu": 30.0} if dynamics else None)
+        return {"final": 5e-6, "delay": 0.1e-6, "settle": 1e-6, "initial": 0.5,
+                "filter": (100e-9, 20e-9, 100e-9) if start else None, "clock": 10e6,
+                "modulation": modulation}
 
     @staticmethod
     def bias(bench):
@@ -471,3 +481,136 @@ def test_step_frequencies_with_a_dwell_for_each_step():
     assert found == pytest.approx([200e6, 400e6], rel=0.01)
     with pytest.raises(edges.MeasurementError):
         model_bench.step_frequencies(time, wave, 0.9, [0, 40e-9], [10e-9, 30e-9], 8e-9)
+
+
+@pytest.mark.parametrize("dynamics", [True, False])
+def test_the_filter_comes_from_the_modulation_in_a_dynamics_fit(monkeypatch, tmp_path, dynamics):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    decks = FakeDecks(monkeypatch)
+    models = [".temp 27", f".include {model_bench.ROOT / 'circuits' / 'ring.spice'}"]
+    params = model_bench.fit(tmp_path, models, "tt", 1.8, 27.0, drift=False, dynamics=dynamics)
+
+    # band 1 runs at (200 + 400 x 0.5) x 1.1 = 440 MHz at the park level
+    length = model_bench.START_CYCLES * 32 / 440e6
+    assert sorted(decks.converter_runs, key=str) == sorted(
+        [(True, pytest.approx(length, rel=1e-9), dynamics), (False, None, False)], key=str)
+    expected = (20e-9, 40e-9) if dynamics else (20e-9, 100e-9)
+    assert (params.filter_delay, params.filter_tau) == pytest.approx(expected)
+    assert params.data["converter"]["start_length_s"] == pytest.approx(length, rel=1e-9)
+
+
+# the clock modulation
+
+STEADY = 100e-9
+DUMP_CHARGE = 0.5e-12
+
+
+def modulated_run(delay, tau, noise=0.0, seed=1):
+    periods = model_bench.modulated_periods(STEADY)
+    charges = cycle_charges(periods, DUMP_CHARGE, delay, tau, STEADY)
+    charges += np.random.default_rng(seed).normal(0, noise * DUMP_CHARGE, charges.size)
+    return periods, charges
+
+
+def test_modulated_periods_put_each_tone_on_its_own_bin():
+    lead, cycles = model_bench.MODULATION_LEAD, model_bench.MODULATION_CYCLES
+    periods = model_bench.modulated_periods(STEADY)
+    assert periods.size == lead + cycles
+    assert list(periods[:lead]) == list(periods[-lead:])
+    spectrum = np.abs(np.fft.rfft(periods[lead:] - STEADY))
+    tones = list(model_bench.MODULATION_TONES)
+    expected = model_bench.MODULATION_DEPTH * STEADY * cycles / 2
+    assert spectrum[tones] == pytest.approx([expected] * len(tones), rel=1e-9)
+    others = [bin for bin in range(spectrum.size) if bin not in tones]
+    assert np.max(spectrum[others]) < 1e-9 * expected
+
+
+def test_clock_source_edges_follow_the_periods():
+    lines = model_bench.clock_source("vclk", "clk", [100e-9, 90e-9], first=20e-9, edge=0.2e-9)
+    points = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("{vdd}", "1").split()
+    values = np.array(points, dtype=float).reshape(-1, 2)
+    rising = values[1:, 0][0::4]
+    assert rising == pytest.approx([20e-9, 120e-9])
+    assert values[1:, 0][2::4] == pytest.approx([70e-9, 165e-9])
+    assert np.all(np.diff(values[:, 0]) > 0)
+
+
+def test_cycle_charges_hold_the_dump_on_a_steady_clock():
+    periods = np.full(30, STEADY)
+    assert cycle_charges(periods, DUMP_CHARGE, 30e-9, 200e-9, STEADY) == pytest.approx(
+        np.full(30, DUMP_CHARGE), rel=1e-12)
+    # what a longer cycle takes early, the next cycles give back
+    periods[10] *= 1.05
+    charges = cycle_charges(np.concatenate([periods, np.full(200, STEADY)]), DUMP_CHARGE,
+                            30e-9, 200e-9, STEADY)
+    assert charges[10] > DUMP_CHARGE
+    assert np.sum(charges) == pytest.approx(charges.size * DUMP_CHARGE, rel=1e-12)
+
+
+@pytest.mark.parametrize("delay, tau", [(31e-9, 60e-9), (31e-9, 255e-9), (60e-9, 20e-9)])
+def test_modulation_fit_finds_a_known_pole(delay, tau):
+    periods, charges = modulated_run(delay, tau)
+    result = model_bench.modulation_fit(periods, charges, STEADY, delay)
+    assert result["delay"] == delay
+    assert result["tau"] == pytest.approx(tau, rel=1e-3)
+    assert result["misfit"] < 1e-4 and result["transfer"] < 1e-5
+    assert result["dump"] == pytest.approx(DUMP_CHARGE, rel=1e-9)
+
+
+def test_modulation_fit_through_noise():
+    periods, charges = modulated_run(31e-9, 60e-9, noise=1e-6)
+    result = model_bench.modulation_fit(periods, charges, STEADY, 31e-9)
+    assert result["tau"] == pytest.approx(60e-9, rel=0.05)
+    assert np.all(result["margins"] > model_bench.TONE_RESOLVED)
+
+
+def test_modulation_fit_fails_on_swapped_input():
+    periods, charges = modulated_run(31e-9, 60e-9)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.modulation_fit(charges, periods, STEADY, 31e-9)
+
+
+def test_modulation_fit_fails_on_a_reversed_record():
+    periods, charges = modulated_run(31e-9, 60e-9)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.modulation_fit(periods[::-1], charges[::-1], STEADY, 31e-9)
+
+
+def test_modulation_fit_fails_where_the_delay_cannot_hold_the_lag():
+    # a lag of 120 ns cannot be met after a delay of 95 ns within the 5% asked
+    periods, charges = modulated_run(31e-9, 90e-9)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.modulation_fit(periods, charges, STEADY, 95e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "flat", "noise", "steady", "delay"])
+def test_modulation_fit_fails_on_garbled_input(garble):
+    periods, charges = modulated_run(31e-9, 60e-9)
+    steady, delay = STEADY, 31e-9
+    if garble == "nan":
+        charges[40] = np.nan
+    elif garble == "short":
+        charges = charges[:-1]
+    elif garble == "flat":
+        periods = np.full(periods.size, STEADY)
+    elif garble == "noise":
+        charges = DUMP_CHARGE * (1 + np.random.default_rng(3).normal(0, 1e-3, charges.size))
+    elif garble == "steady":
+        steady = 0.0
+    else:
+        delay = -1e-9
+    with pytest.raises(edges.MeasurementError):
+        model_bench.modulation_fit(periods, charges, steady, delay)
+
+
+def test_modulation_fit_fails_where_a_tone_is_lost():
+    periods, charges = modulated_run(31e-9, 60e-9)
+    lead = model_bench.MODULATION_LEAD
+    record = charges[lead:] - DUMP_CHARGE
+    spectrum = np.fft.rfft(record)
+    spectrum[2] = 0
+    charges[lead:] = DUMP_CHARGE + np.fft.irfft(spectrum, record.size)
+    with pytest.raises(edges.MeasurementError):
+        model_bench.modulation_fit(periods, charges, STEADY, 31e-9)
