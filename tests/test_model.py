@@ -614,3 +614,62 @@ def test_modulation_fit_fails_where_a_tone_is_lost():
     charges[lead:] = DUMP_CHARGE + np.fft.irfft(spectrum, record.size)
     with pytest.raises(edges.MeasurementError):
         model_bench.modulation_fit(periods, charges, STEADY, 31e-9)
+
+
+def converter_bench(tmp_path, monkeypatch, delay, tau, garble=None):
+    """A bench whose converter run writes a current of dumps through a known
+    delay and pole, one dump 9 ns after each clock edge of the deck's own source."""
+    models = [".temp 27", f".include {model_bench.ROOT / 'circuits' / 'converter.spice'}"]
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    bench = model_bench.Bench(tmp_path, models, "tt", 1.8)
+
+    def run(name, body, control, models=None):
+        start = next(index for index, line in enumerate(body) if line.startswith("vclk"))
+        points = []
+        for line in body[start + 1:]:
+            if not line.startswith("+ ") or line == "+ )":
+                break
+            points.append(line[2:].replace("{vdd}", "1.8").split())
+        rising = np.array([float(point[0]) for point in points if len(point) == 8])
+        stop = float(control[0].split()[2])
+        if garble == "early":
+            stop *= 0.9
+        dumps = rising + 9e-9
+        # a sample on each side of every step of the current, as ngspice's
+        # breakpoints place them
+        time = np.sort(np.concatenate([np.arange(0, stop + 0.25e-9, 0.5e-9),
+                                       dumps + delay - 1e-15, dumps + delay + 1e-15]))
+        current = np.zeros_like(time)
+        ph1 = np.zeros_like(time)
+        for dump in dumps:
+            late = time - dump - delay
+            current += np.where(late >= 0, DUMP_CHARGE / tau * np.exp(-np.clip(late, 0, None) / tau), 0)
+            # edges of 2 ns, so the crossings fall between samples
+            ph1 += 1.8 * (np.clip((time - dump) / 2e-9 + 0.5, 0, 1)
+                          - np.clip((time - dump - 40e-9) / 2e-9 + 0.5, 0, 1))
+        if garble == "swapped":
+            current, ph1 = ph1, current
+        np.savetxt(tmp_path / name, np.column_stack([time, current, time, ph1]))
+        return ""
+
+    monkeypatch.setattr(bench, "run", run)
+    return bench
+
+
+def test_converter_run_reads_the_modulation(tmp_path, monkeypatch):
+    bench = converter_bench(tmp_path, monkeypatch, 30e-9, 60e-9)
+    result = bench.converter(0.5, True, 1.8e-6, dynamics=True)
+    modulation = result["modulation"]
+    assert modulation["delay"] == pytest.approx(30e-9, abs=1e-9)
+    assert modulation["tau"] == pytest.approx(60e-9, rel=0.02)
+    assert modulation["transfer"] < 0.005
+    assert result["final"] == pytest.approx(DUMP_CHARGE / STEADY, rel=1e-3)
+    assert result["clock"] == pytest.approx(1 / STEADY, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["early", "swapped"])
+def test_converter_run_fails_on_a_garbled_run(tmp_path, monkeypatch, garble):
+    bench = converter_bench(tmp_path, monkeypatch, 30e-9, 60e-9, garble)
+    with pytest.raises(edges.MeasurementError):
+        bench.converter(0.5, True, 1.8e-6, dynamics=True)
