@@ -1424,6 +1424,94 @@ Fit cost
    against 5.656 us.
 
 
+Converter pole read at 10 MHz
+   The converter's delay and pole came from the 10 MHz fundamental of the
+   fit's start run (255.5 ns after 31.3 ns at ss). The regulator's zero near
+   0.2 MHz acts well below that, so the pole overstated the converter's lag
+   at the loop's crossover, where it gave about 20 of the 24 degrees past 90
+   (phase margin 66.3 degrees at ss, 200 kHz). The corner's fit of the model
+   and loop benches now runs its start run on under a modulated clock: a
+   pwl source with 200 ps edges through 1 kOhm drives the non-overlap
+   generator, with three tones of 0.5% of the period that run 1, 2 and 3
+   times over a record of 70 cycles (143, 286 and 429 kHz), led by the
+   record's own last 20 cycles. The cycle charges are read between ph1
+   edges, and the model's own cycle charges for the same cycle lengths are
+   fitted to them at the tones. A tone under ten times the residual's other
+   bins, a fit that does not converge or ends at its range, or a fitted
+   transfer more than 5% from the measured one at a tone stops the fit. The
+   trim's fit and the logic bench's fits read no loop dynamics and keep the
+   fundamental's pole.
+
+   In ``signoff sim signoff/mekref.toml model --corner ss`` and then
+   ``--corner tt,ff`` (``-j 1``, MEKREF_NGSPICE_JOBS=1, revision 30b3a33,
+   converter and non-overlap generator extracted), with the figures of the
+   committed run in parentheses:
+
+   ===================== ================ ================ ================
+   Figure                tt               ss               ff
+   ===================== ================ ================ ================
+   delay                 29.08 ns         31.41 ns         26.94 ns
+   pole, fundamental     186.7 ns         255.2 ns         131.1 ns
+   pole, modulation      46.06 ns         58.29 ns         35.93 ns
+   transfer within       4.21%            3.98%            4.04%
+   phase_margin          80.6 (68.4) deg  80.3 (66.3) deg  79.0 (66.6) deg
+   bandwidth             240 (233) kHz    209 (200) kHz    336 (326) kHz
+   overshoot             0 (1.41)%        0 (3.40)%        0 (2.31)%
+   lock_time             5.31 (5.33) us   6.09 (6.08) us   5.57 (5.66) us
+   jitter_acc            69.1 (74.7) ps   61.7 (67.9) ps   82.4 (89.3) ps
+   ===================== ================ ================ ================
+
+   The loop bench at ss (``signoff sim signoff/mekref.toml loop --corner
+   ss``, same revision) settles in 2.546 us on transistors against 2.646 us
+   in the model, an agreement of 3.94% against 32.9% before.
+
+Delay and pole not separable at the tones
+   Trial fits of both at ss ran to a delay of 0.85 to 0.94 of a cycle behind
+   a pole of 1.4 to 4.5 ns. There the model's split of each dump between
+   two cycles turns strongly nonlinear in the cycle length, and its own
+   products at bins 4 to 6 reached 0.6 of the first tone. The tones fix the
+   converter's lag (its transfer lags 4.0, 8.0 and 12.4 degrees at the
+   three tones at ss, about 78 ns) but hardly its split, so the delay is
+   held at the fundamental's and the pole alone is fitted.
+
+Modulation read from its onset
+   The first trials read the record from the start of the modulation, on a
+   steady clock before it. The regulator's slow settling from the onset
+   leaked into the tone bins, a record with Schroeder phases began with a
+   2% step of the period, and the fits missed by 7 to 9% with responses
+   that moved with the phases. The record's last 20 cycles now run ahead
+   of it, so it is read in its periodic state, where the residual's other
+   bins lie 150 to 1200 times under the tones.
+
+Residual of the pole fit
+   The charge response passes 90 degrees at 286 and 429 kHz at tt and ff
+   (91.7 and 94.9 degrees at tt, 97.6 and 100.6 at ff), so the converter's
+   transfer peaks 1 to 2% above one there, and at 143 kHz at ss a slow part
+   adds about 1.6% in phase. A delay and pole give neither, which is the
+   residual of 16% (ss), 22% (tt) and 30% (ff) of the charge response. As a
+   transfer it stays within 4.5% at every tone. Carrying the regulator's
+   zero takes a third state in the model's open loop.
+
+Start held 20 nominal cycles
+   The fit's start run held start for 2.0 us, 20 cycles of a 10 MHz clock,
+   where the sequencer holds it 20 cycles of the parked ring's clk10 (the
+   design review's D8). Each fit now holds it 20 cycles of the clk10 that
+   its own ring gives in band 1 at the park level: 1.774 us at tt, 2.242 us
+   at ss and 1.407 us at ff (2.092 and 1.508 us for the trim's fits at ss
+   and ff), and the run stops 1.9 us after start falls.
+
+Cost of the modulation
+   The modulation begins 0.5 us after start falls, where the run without
+   it goes on for 1.9 us, and the record's mean charge gives Ceff (1.08352
+   against 1.08347 pF at ss). At ss the start run took 55.5 s of CPU, about
+   42 s of it in the modulation, against 18 s before, and the model bench's
+   two fits 279 s (199.6 s and 79.4 s, each deck's own CPU) against 233 s
+   (159 s and 74 s, each deck's wall time with one other deck of the bench
+   running beside it). The loop bench's corner fit now leaves out the drift runs,
+   since the transistor loop reads the model at the corner's own condition
+   alone, and its two fits took 187.8 s of CPU at ss (fit_cpu_s). Each deck
+   of a fit now logs its ngspice process's own CPU.
+
 jitter estimate
 ---------------
 
