@@ -52,7 +52,10 @@ phase-noise: setup $(GDS)
 	signoff sim $(CONFIG) model --corner ss; \
 	test -s $$run/jitter/phase_noise.png || { echo "model run drew no phase noise plot" >&2; exit 1; }; \
 	for figure in jitter_acc_ps jitter_period_ps isf_gamma_rms isf_gamma_dc ring_flicker_corner_mhz \
-	    jitter_ring_white_pct jitter_ring_flicker_pct jitter_reference_pct jitter_hold_pct jitter_cpu_s; do \
+	    jitter_ring_white_pct jitter_ring_flicker_pct jitter_ring_source_pct jitter_reference_pct \
+	    jitter_converter_pct jitter_comparator_pct jitter_bias_pct jitter_resistors_pct jitter_hold_pct \
+	    converter_noise_pa_rthz comparator_noise_pa_rthz bias_noise_pa_rthz resistors_noise_pa_rthz \
+	    reference_noise_pa_rthz noise_bandwidth_khz jitter_cpu_s; do \
 	  grep -q "^$$figure = " $$run/command.log || { echo "model run printed no $$figure" >&2; exit 1; }; \
 	done; \
 	mkdir -p doc/img; \

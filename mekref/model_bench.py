@@ -849,20 +849,36 @@ def fit_runs(folder, models, corner, vdd, temp=None, drift=True):
 
 # figures
 
-def lock_band(model, code):
-    """Band the loop settles in: the one whose lock vc lies nearest mid-window."""
-    best = None
+def lock_bands(model, code):
+    """Bands whose balance at code lies inside the window that the lock
+    count takes: the narrow window, and the wide one past an end band's
+    outer threshold."""
+    found = []
     for band in range(BANDS):
         try:
             vc = model.balance_vc(code, band)
         except ValueError:
             continue
-        distance = abs(vc / model.vdd - model.params.park_mid)
-        if best is None or distance < best[0]:
-            best = (distance, band)
-    if best is None:
-        raise RuntimeError(f"no band balances code {code}")
-    return best[1]
+        if loop.balance_margin(model, vc, band) > 0:
+            found.append(band)
+    return found
+
+
+def worst_figures(figures):
+    """The worst of each loop figure over the bands, a dict of figures a
+    band, with the band that gives it."""
+    pick = {"bandwidth_khz": max, "phase_margin_deg": min, "overshoot_pct": max,
+            "kvco_mhz_per_v": max, "jitter_acc_ps": max, "jitter_period_ps": max}
+    if not figures:
+        raise RuntimeError("no band has loop figures")
+    worst = {}
+    for name, choose in pick.items():
+        missing = [band for band, values in figures.items() if name not in values]
+        if missing:
+            raise RuntimeError(f"band {missing[0]} has no {name}")
+        band = choose(figures, key=lambda band: figures[band][name])
+        worst[name] = (figures[band][name], band)
+    return worst
 
 
 def nearest_code(model, target):
@@ -895,25 +911,20 @@ def run(folder, models, corner, vdd):
     trim_model.temp, trim_model.vdd = TRIM_TEMP, TRIM_VDD
     code = nearest_code(trim_model, TARGET_RING_HZ)
     model = Loop(params)
-    band = lock_band(model, code)
-    figures = model.linear_figures(code, band)
-    log(f"linear figures at code {code}, band {band}: "
-        + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
-    for other in range(BANDS):
-        if other == band:
-            continue
-        try:
-            extra = model.linear_figures(code, other)
-        except ValueError:
-            continue
-        log(f"band {other}: bandwidth {extra['bandwidth_khz']:.4g} kHz, "
-            f"phase margin {extra['phase_margin_deg']:.4g} deg, "
-            f"overshoot {extra['overshoot_pct']:.3g}%")
+    bands = lock_bands(model, code)
 
     from mekref import rtl
     log("logic: running the RTL (mekref.rtl) in Icarus around the model")
     power_up = rtl.run("power_up", params_path, folder / "rtl", code=code)
     trim = rtl.run("trim", trim_path, folder / "rtl")
+    if "band" not in power_up:
+        raise RuntimeError("the RTL power-up case reports no band")
+    band = int(power_up["band"])
+    log(f"the balance at code {code} lies inside the lock window in band "
+        f"{', '.join(map(str, bands)) or 'none'}; the RTL's power-up search locks in band {band}")
+    if band not in bands:
+        log(f"band {band}, where the RTL locks, is judged too")
+        bands = sorted(set(bands) | {band})
     start = fast_end(model, code, band)
     stop = DRIFT_TEMPS[1] if start == DRIFT_TEMPS[0] else DRIFT_TEMPS[0]
     drift = rtl.run("drift", params_path, folder / "rtl", code=code, start_temp=start,
@@ -924,8 +935,24 @@ def run(folder, models, corner, vdd):
             log(f"RTL case {name} failed its own checks: {result['failed']}")
     log(f"drift case from {start:g} C to {stop:g} C over {SWEEP_CYCLES} cycles at {vdd:g} V")
 
+    # every band that can hold lock is judged, since which one the loop
+    # settles in depends on where the search starts
     from mekref import jitter
-    noise = jitter.estimate(folder / "jitter", models, model, code, band)
+    noise = jitter.estimate(folder / "jitter", models, model, code, bands)
+    figures = {}
+    for each in bands:
+        figures[each] = {**model.linear_figures(code, each), **noise[each]}
+        log(f"band {each}: bandwidth {figures[each]['bandwidth_khz']:.4g} kHz, phase margin "
+            f"{figures[each]['phase_margin_deg']:.4g} deg, overshoot "
+            f"{figures[each]['overshoot_pct']:.3g}%, jitter {figures[each]['jitter_acc_ps']:.4g} "
+            f"ps over 16 output cycles and {figures[each]['jitter_period_ps']:.3g} ps over one")
+    worst = worst_figures(figures)
+    log("worst over the bands: " + ", ".join(
+        f"{name} {value:.4g} in band {each}" for name, (value, each) in worst.items()))
+    noisiest = worst["jitter_acc_ps"][1]
+    per_band = {f"band{each}_{name}": figures[each][name] for each in bands
+                for name in ("bandwidth_khz", "phase_margin_deg", "overshoot_pct",
+                             "jitter_acc_ps", "jitter_period_ps")}
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
@@ -933,15 +960,15 @@ def run(folder, models, corner, vdd):
         "lock_early": power_up["lock_early"],
         "trim_code": trim["code"],
         "trim_error_pct": abs(trim["trim_error_pct"]),
-        "bandwidth_khz": figures["bandwidth_khz"],
-        "phase_margin_deg": figures["phase_margin_deg"],
-        "overshoot_pct": figures["overshoot_pct"],
-        "kvco_mhz_per_v": figures["kvco_mhz_per_v"],
+        **{name: value for name, (value, _) in worst.items()},
+        "lock_band": band,
         "drift_band_changes": drift["band_changes"],
         "drift_out_of_lock_us": drift["out_of_lock_us"],
         "drift_margin_mv": drift["least_margin_mv"],
         "drift_peak_mhz": drift["peak_mhz"],
-        **noise,
+        **{name: value for name, value in noise[noisiest].items()
+           if name not in ("jitter_acc_ps", "jitter_period_ps")},
+        **per_band,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }
 

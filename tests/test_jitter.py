@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -142,3 +143,231 @@ def test_hold_noise_carries_the_known_kt_over_c():
     area = np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(grid))
     assert area == pytest.approx(300e6 ** 2 * variance, rel=0.01)
     assert density[0] == pytest.approx(2 * 300e6 ** 2 * variance * 100e-9, rel=1e-3)
+
+
+# reference path and ring supply
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_first_order_noise_bandwidth_is_known():
+    corner, top = 1e5, 1e8
+    grid = np.linspace(1, top, 2000001)
+    transfer = 3.0 / (1 + 1j * grid / corner)
+    found = jitter.noise_bandwidth(grid, transfer, 3.0)
+    assert found == pytest.approx(corner * math.atan(top / corner), rel=1e-3)
+
+
+def test_garbled_transfer_has_no_noise_bandwidth():
+    grid = np.linspace(1, 1e6, 100)
+    with pytest.raises(edges.MeasurementError):
+        jitter.noise_bandwidth(grid[::-1], np.ones(100), 1.0)
+    with pytest.raises(edges.MeasurementError):
+        jitter.noise_bandwidth(grid, np.ones(99), 1.0)
+    with pytest.raises(edges.MeasurementError):
+        jitter.noise_bandwidth(grid, np.full(100, np.nan), 1.0)
+    with pytest.raises(edges.MeasurementError):
+        jitter.noise_bandwidth(grid, np.ones(100), 0.0)
+
+
+def test_band_average_weights_the_density_by_the_transfer():
+    grid = np.linspace(0, 2e6, 200001)
+    transfer = np.where(grid < 1e6, 2.0, 0.0)
+    density = np.where(grid < 5e5, 9e-24, 1e-24)
+    found = jitter.band_average(grid, density, transfer)
+    assert found == pytest.approx(math.sqrt(5e-24), rel=1e-3)
+    flat = jitter.band_average(grid, np.full(grid.size, 4e-24), 1 / (1 + 1j * grid / 1e5))
+    assert flat == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_garbled_density_has_no_band_average():
+    grid = np.linspace(1, 1e6, 100)
+    with pytest.raises(edges.MeasurementError):
+        jitter.band_average(grid[::-1], np.ones(100), np.ones(100))
+    with pytest.raises(edges.MeasurementError):
+        jitter.band_average(grid, -np.ones(100), np.ones(100))
+    with pytest.raises(edges.MeasurementError):
+        jitter.band_average(grid, np.ones(100), np.zeros(100))
+    with pytest.raises(edges.MeasurementError):
+        jitter.band_average(grid, np.ones(99), np.ones(100))
+
+
+def phases(first_high, gap, period=100e-9, cycles=4, vdd=1.8):
+    """ph1 high for first_high of each cycle from its start, then a gap, then
+    ph2 until a gap before the next cycle."""
+    time = np.linspace(0, cycles * period, 400001)
+    where = (time % period) / period
+    first = np.where(where < first_high, vdd, 0.0)
+    second = np.where((where >= first_high + gap) & (where < 1 - gap), vdd, 0.0)
+    return time, first, second
+
+
+def test_state_weights_of_known_phases():
+    time, first, second = phases(0.45, 0.02)
+    weights = jitter.state_weights(time, first, second, 0.9, 100e-9, 300e-9)
+    assert weights["ph1"] == pytest.approx(0.45, abs=1e-3)
+    assert weights["ph2"] == pytest.approx(0.51, abs=1e-3)
+    assert weights["gap"] == pytest.approx(0.04, abs=1e-3)
+    swapped = jitter.state_weights(time, second, first, 0.9, 100e-9, 300e-9)
+    assert swapped["ph1"] == pytest.approx(weights["ph2"])
+    assert swapped["ph2"] == pytest.approx(weights["ph1"])
+
+
+def test_overlapping_or_stuck_phases_fail():
+    time, first, second = phases(0.45, 0.02)
+    with pytest.raises(edges.MeasurementError):
+        jitter.state_weights(time, first, np.maximum(second, first), 0.9, 100e-9, 300e-9)
+    with pytest.raises(edges.MeasurementError):
+        jitter.state_weights(time, first, np.zeros(time.size), 0.9, 100e-9, 300e-9)
+    with pytest.raises(edges.MeasurementError):
+        jitter.state_weights(time, first, np.full(time.size, np.nan), 0.9, 100e-9, 300e-9)
+    with pytest.raises(edges.MeasurementError):
+        jitter.state_weights(time, first, second, 0.9, 100e-9, 500e-9)
+
+
+def test_supply_sensitivity_of_known_edges():
+    before = np.arange(20) / 300e6
+    after = 1e-6 + np.arange(20) / 303e6
+    assert jitter.supply_sensitivity(before, after, 0.5e-6) == pytest.approx(6e12, rel=1e-6)
+    assert jitter.supply_sensitivity(after, before, -0.5e-6) == pytest.approx(6e12, rel=1e-6)
+
+
+def test_a_supply_step_that_moves_nothing_or_too_much_fails():
+    before = np.arange(20) / 300e6
+    with pytest.raises(edges.MeasurementError):
+        jitter.supply_sensitivity(before, 1e-6 + before, 0.5e-6)
+    with pytest.raises(edges.MeasurementError):
+        jitter.supply_sensitivity(before, 1e-6 + np.arange(20) / 400e6, 0.5e-6)
+    with pytest.raises(edges.MeasurementError):
+        jitter.supply_sensitivity(before[:2], before[:2], 0.5e-6)
+
+
+def test_noisy_share_of_a_thermal_resistor_is_one():
+    thermal = math.sqrt(4 * jitter.BOLTZMANN * 300.15 * 1e5)
+    assert jitter.noisy_share(thermal, 0.1, 1e-6, 27) == pytest.approx(1.0)
+    assert jitter.noisy_share(0.05 * thermal, 0.1, 1e-6, 27) == pytest.approx(0.0025)
+    with pytest.raises(edges.MeasurementError):
+        jitter.noisy_share(thermal, 0.1, 0.0, 27)
+    with pytest.raises(edges.MeasurementError):
+        jitter.noisy_share(thermal, -0.1, 1e-6, 27)
+
+
+def test_noise_raw_file_reads_and_splits_by_block():
+    # .noise of node a: a res_generic_po instance x1 beside a plain 100 kOhm
+    # r2, and a res_high_po x3 from a to a capacitor (ngspice-45)
+    names, values = jitter.read_noise_raw(CASES / "noise_spectrum.raw")
+    assert names[0] == "frequency" and len(names) == 18
+    assert values[:, 0] == pytest.approx([1e3, 1e4, 1e5])
+    frequency, groups = jitter.split_noise(names, values, {"x1"})
+    column = names.index("onoise_r.x1.rsky130_fd_pr__res_generic_po")
+    assert groups[("x1", "resistors")] == pytest.approx(values[:, column] ** 2)
+    assert groups[("x1", "resistors")] + groups[("testbench", "devices")] == pytest.approx(
+        values[:, -1] ** 2, rel=1e-6)
+    order = list(reversed(range(1, len(names))))
+    _, again = jitter.split_noise([names[0]] + [names[k] for k in order],
+                                  values[:, [0] + order], {"x1"})
+    assert again[("x1", "resistors")] == pytest.approx(groups[("x1", "resistors")])
+
+
+def test_truncated_or_missing_noise_raw_fails(tmp_path):
+    text = (CASES / "noise_spectrum.raw").read_text().splitlines()
+    cut = tmp_path / "cut.raw"
+    cut.write_text("\n".join(text[:-5]) + "\n")
+    with pytest.raises(edges.MeasurementError):
+        jitter.read_noise_raw(cut)
+    with pytest.raises(edges.MeasurementError):
+        jitter.read_noise_raw(tmp_path / "none.raw")
+
+
+def test_contributions_that_do_not_add_up_fail():
+    names, values = jitter.read_noise_raw(CASES / "noise_spectrum.raw")
+    keep = [k for k in range(len(names)) if not names[k].startswith("onoise_r2")]
+    with pytest.raises(edges.MeasurementError):
+        jitter.split_noise([names[k] for k in keep], values[:, keep], {"x1"})
+
+
+def test_bsim_generators_count_once_under_their_device():
+    names = ["frequency", "onoise.m.xb.m1", "onoise.m.xb.m1.id", "onoise.m.xb.m1.1overf",
+             "onoise_r.xb.rx1_op", "onoise_r.xb.rx1_op_thermal", "onoise_spectrum"]
+    values = np.array([[1e3, 3e-12, 2e-12, 2.2e-12, 4e-12, 4e-12, 5e-12],
+                       [1e4, 3e-12, 2e-12, 2.2e-12, 4e-12, 4e-12, 5e-12]])
+    _, groups = jitter.split_noise(names, values, {"xb"})
+    assert groups[("xb", "devices")] == pytest.approx([9e-24, 9e-24])
+    assert groups[("xb", "resistors")] == pytest.approx([16e-24, 16e-24])
+
+
+NETLIST = """* cells
+.subckt top vdd vss out
+xa vdd mid vss sky130_fd_pr__res_xhigh_po_0p35 l=2 $ part of a serpentine
+xb mid out vss sky130_fd_pr__res_xhigh_po w=0.69
++ l=4
+xc out vss sky130_fd_pr__res_generic_po w=0.5 l=10
+xd out inner vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt other a b
+xe a b 0 sky130_fd_pr__res_xhigh_po w=0.69 l=4
+.ends
+"""
+
+
+def test_resistor_instances_and_their_replacement():
+    lines = jitter.netlist_lines(NETLIST)
+    assert "xb mid out vss sky130_fd_pr__res_xhigh_po w=0.69 l=4" in lines
+    found = jitter.resistor_instances(lines, ["sky130_fd_pr__res_xhigh_po"], ["top"])
+    assert [(r.cell, r.name, r.nodes) for r in found] == [
+        ("top", "xa", ["vdd", "mid", "vss"]), ("top", "xb", ["mid", "out", "vss"])]
+    text = jitter.replace_resistors(lines, {("top", "xa"): 1.5e3, ("top", "xb"): 2e4})
+    assert "rxa_op vdd mid 1500" in text and "rxb_op mid out 20000" in text
+    assert "xc out vss sky130_fd_pr__res_generic_po" in text
+    assert "xe a b 0" in text
+
+
+def test_a_replacement_without_its_instance_or_value_fails():
+    lines = jitter.netlist_lines(NETLIST)
+    with pytest.raises(RuntimeError):
+        jitter.replace_resistors(lines, {("top", "xz"): 1e3})
+    with pytest.raises(RuntimeError):
+        jitter.replace_resistors(lines, {("top", "xa"): 0.0})
+    with pytest.raises(RuntimeError):
+        jitter.netlist_lines("+ l=4\n")
+    with pytest.raises(RuntimeError):
+        jitter.resistor_instances(jitter.netlist_lines(".subckt s a\nxa a 0 m w = 1\n.ends\n"),
+                                  ["m"], ["s"])
+
+
+def test_a_resistor_below_the_cells_fails():
+    nested = NETLIST.replace("xd out inner", "xf mid out other\nxd out inner")
+    with pytest.raises(RuntimeError):
+        jitter.resistor_instances(jitter.netlist_lines(nested),
+                                  ["sky130_fd_pr__res_xhigh_po"], ["top"])
+
+
+def test_flat_node_names():
+    ports = ["vdd", "vss", "out"]
+    assert jitter.flat_node("OUT", ports, "xtop", ["vdd", "0", "y"]) == "y"
+    assert jitter.flat_node("vss", ports, "xtop", ["vdd", "0", "y"]) == "0"
+    assert jitter.flat_node("mid", ports, "xtop", ["vdd", "0", "y"]) == "xtop.mid"
+
+
+RING = """.subckt ring vdd vss vc band0 band1 out
+xpc1 vr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+""" + "".join(
+    f"xp{k} n{k} n{k - 1 if k > 1 else 7} vr vr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\n"
+    f"xn{k} n{k} n{k - 1 if k > 1 else 7} vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3\n"
+    for k in range(1, 8)) + """xpr n8 n7 vr vr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+.ends
+"""
+
+
+def test_ring_nodes_find_the_supply_and_what_it_feeds():
+    kicked, driving, supply, fed = jitter.ring_nodes(jitter.netlist_lines(RING))
+    assert (kicked, driving, supply) == ("xring.n1", "xring.n7", "xring.vr")
+    assert fed == sorted(f"xring.n{k}" for k in range(1, 9))
+
+
+def test_a_ring_that_is_not_a_loop_fails():
+    with pytest.raises(RuntimeError):
+        jitter.ring_nodes(jitter.netlist_lines(RING.replace("xp3 n3 n2", "xp3 n3 n9")
+                                               .replace("xn3 n3 n2", "xn3 n3 n9")))
+    with pytest.raises(RuntimeError):
+        jitter.ring_nodes(jitter.netlist_lines(RING.replace(".subckt ring", ".subckt other")))

@@ -313,10 +313,31 @@ def test_fast_end_is_the_faster_temperature(cold, hot, expected):
     assert loop.ring_hz(0.9, 1) == pytest.approx(320e6 * (1 + (cold - 1) * 27 / 67))
 
 
-def test_lock_band_is_the_one_nearest_mid_window():
+def test_lock_bands_are_those_that_balance_inside_the_lock_window():
+    # bands 0, 1 and 2 balance at 0.574, 0.5 and 0.426 vdd, band 3 at 0.352
     loop = Loop(Params(linear_params()))
-    assert model_bench.lock_band(loop, 64) == 1
+    assert model_bench.lock_bands(loop, 64) == [0, 1, 2]
     assert loop.balance_vc(64, 1) == pytest.approx(0.9, abs=1e-6)
+
+
+def test_worst_figures_take_each_figure_from_its_own_band():
+    figures = {1: {"bandwidth_khz": 200, "phase_margin_deg": 60, "overshoot_pct": 3,
+                   "kvco_mhz_per_v": 250, "jitter_acc_ps": 70, "jitter_period_ps": 6},
+               2: {"bandwidth_khz": 150, "phase_margin_deg": 70, "overshoot_pct": 5,
+                   "kvco_mhz_per_v": 200, "jitter_acc_ps": 80, "jitter_period_ps": 5}}
+    worst = model_bench.worst_figures(figures)
+    assert worst["bandwidth_khz"] == (200, 1)
+    assert worst["phase_margin_deg"] == (60, 1)
+    assert worst["overshoot_pct"] == (5, 2)
+    assert worst["jitter_acc_ps"] == (80, 2)
+    assert model_bench.worst_figures(dict(reversed(list(figures.items())))) == worst
+
+
+def test_worst_figures_fail_on_a_missing_figure_or_band():
+    with pytest.raises(RuntimeError):
+        model_bench.worst_figures({})
+    with pytest.raises(RuntimeError):
+        model_bench.worst_figures({1: {"bandwidth_khz": 200}})
 
 
 @pytest.mark.parametrize("low, accepted", [(0.998, True), (0.95, False)])
@@ -358,7 +379,7 @@ def test_a_fit_at_one_condition_refuses_another(temp, vdd):
     with pytest.raises(ConditionError):
         loop.balance_hz(64)
     with pytest.raises(ConditionError):
-        model_bench.lock_band(loop, 64)
+        model_bench.lock_bands(loop, 64)
     with pytest.raises(ConditionError):
         loop.step(en=1, band=1, code=64)
 
