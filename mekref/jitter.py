@@ -42,6 +42,7 @@ LEAST_SHARE, MOST_SHARE = 0.005, 0.05
 # gives the mean sensitivity that the supply's common source sees
 SUPPLY_STEP = 0.5e-6
 SUPPLY_SHIFT = (1e-3, 0.1)
+RING_SHARED = 0.005
 
 # .noise at the bias points of one cycle
 NOISE_POINTS = 16
@@ -829,35 +830,68 @@ def comparator_noise(decks, model, code, bands, current):
 
 # ring
 
-def ring_estimate(decks, model, code, band):
-    """Impulse sensitivity, stage noise over one cycle and the supply's
-    common source of the ring at the loop's balance in band."""
+def ring_supply(decks, model, code, band):
+    """Period, supply level and supply sensitivity of the ring at the loop's
+    balance in band, and the current noise of the supply's common source."""
     bench = decks.bench
-    folder = bench.folder
     vdd = model.vdd
-    kicked_node, input_node, supply, fed = ring_nodes(decks.lines)
+    kicked_node, _, supply, fed = ring_nodes(decks.lines)
     vc = model.balance_vc(code, band)
     f0 = model.ring_hz(vc, band)
-    charge = KICK_SHARE * NODE_GUESS * vdd
     step = 1 / (f0 * STEPS_PER_CYCLE)
     lead = LEAD_CYCLES / f0
-    tag = f"band{band}"
-    log(f"ring, {tag}: vc {vc:.4f} V, {f0 / 1e6:.1f} MHz on the model; {KICKS} kicks of "
-        f"{charge * 1e15:.3g} fC on {kicked_node}")
-
-    # the kicks are spaced by the ring's own period, because a fitted
-    # frequency off by a few tenths of a percent would bunch their phases
-    name = f"isf_period_{tag}"
+    name = f"ring_period_band{band}"
     bench.run(name, ring_body(vdd, vc, band) + [
         f".ic v({kicked_node})=0",
         f"isupply 0 {supply} pwl(0 0 {lead:.6g} 0 {lead + 10e-12:.6g} {SUPPLY_STEP:g})"],
-        [f"tran {step:.4g} {2 * lead:.4g} 0 {step:.4g}", f"wrdata {name} v(ring_out)"])
-    wave = bench.wave(name, ["out"])
+        [f"tran {step:.4g} {2 * lead:.4g} 0 {step:.4g}", f"wrdata {name} v(ring_out) v({supply})"])
+    wave = bench.wave(name, ["out", "supply"])
+    if wave["time"][-1] < 0.999 * 2 * lead:
+        raise edges.MeasurementError(f"{name} ended early")
     rising = edges.crossings(wave["time"], wave["out"], vdd / 2)
     running = edges.window(rising, lead / 2, lead)
     period = float(np.mean(edges.periods(running, least=5)))
     sensitivity = supply_sensitivity(running, edges.window(rising, 1.5 * lead, 2 * lead),
                                      SUPPLY_STEP)
+    level = edges.time_average(wave["time"], wave["supply"], running[0], running[-1])
+
+    # every device fed from the ring's supply held off, drain and gate at
+    # the supply's level, so that only the common source reaches it
+    body = ring_body(vdd, vc, band, held=True) + [
+        f"vsupply {supply} 0 {level:.6g}", "hmeas nmeas 0 vsupply 1"]
+    body += [f"vfed{index} {node} 0 {level:.6g}" for index, node in enumerate(fed)]
+    cells = {"ring": "xring"}
+    name = f"ring_source_band{band}"
+    (values,), _ = decks.values(name, body, [["op"]], cells)
+    frequency, groups = decks.noise(name, body, ["op"], values, "nmeas",
+                                    REFERENCE_NOISE_BAND, cells)
+    density = sum(groups.values())
+    at_1mhz = math.sqrt(float(np.interp(6, np.log10(frequency), density)))
+    log(f"ring, band {band}: vc {vc:.4f} V, {1e-6 / period:.2f} MHz ({f0 / 1e6:.1f} MHz on "
+        f"the model); the supply's common source (mirror, followers and their resistors) "
+        f"gives {at_1mhz * 1e12:.3g} pA/rtHz at 1 MHz into {supply} held at {level:.4f} V, and "
+        f"{SUPPLY_STEP * 1e6:g} uA into it moves the ring by {sensitivity * 1e-12:.4g} MHz/uA")
+    return {"band": band, "vc": vc, "model_hz": f0, "period": period,
+            "supply_hz_per_a": sensitivity, "supply_level": level,
+            "source_frequency": frequency, "source_density": density}
+
+
+def ring_cycle(decks, model, code, band, period):
+    """Impulse sensitivity and stage noise over one cycle of the ring at
+    the loop's balance in band, with kicks spaced by its measured period."""
+    bench = decks.bench
+    folder = bench.folder
+    vdd = model.vdd
+    kicked_node, input_node, supply, _ = ring_nodes(decks.lines)
+    vc = model.balance_vc(code, band)
+    charge = KICK_SHARE * NODE_GUESS * vdd
+    step = period / STEPS_PER_CYCLE
+    lead = LEAD_CYCLES * period
+    tag = f"band{band}"
+    log(f"ring, band {band}: {KICKS} kicks of {charge * 1e15:.3g} fC on {kicked_node}")
+
+    # the kicks are spaced by the ring's own period, because a fitted
+    # frequency off by a few tenths of a percent would bunch their phases
     kicks = [lead + index * (KICK_GAP + 1 / KICKS) * period for index in range(KICKS)]
     stop = kicks[-1] + KICK_GAP * period
     transient = [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
@@ -883,10 +917,9 @@ def ring_estimate(decks, model, code, band):
     start, end = rises[-2], rises[-1]
     instants = start + (end - start) * np.arange(NOISE_POINTS) / NOISE_POINTS
     levels = {key: np.interp(instants, time, quiet[key]) for key in ("node", "input", "supply")}
-    supply_mean = edges.time_average(time, quiet["supply"], start, end)
 
     # the ring's supply is held at each point, so that the stage noise
-    # leaves out the common source, which is counted once below
+    # leaves out the common source, which is counted once
     points = [[f"alter vforce dc = {level_in:.6g}", f"alter vhold dc = {level_out:.6g}",
                f"alter vsupply dc = {level_supply:.6g}"]
               for level_in, level_out, level_supply in zip(
@@ -902,17 +935,6 @@ def ring_estimate(decks, model, code, band):
     control, count = noise_control(f"ring_noise_{tag}_", points, "nmeas", RING_NOISE_BAND)
     bench.run(f"ring_noise_{tag}", body, control)
 
-    # the common source: every device fed from the ring's supply held off,
-    # drain and gate at the supply's mean, so only the source reaches it
-    body = ring_body(vdd, vc, band, held=True) + [
-        f"vsupply {supply} 0 {supply_mean:.6g}", "hmeas nmeas 0 vsupply 1"]
-    body += [f"vfed{index} {node} 0 {supply_mean:.6g}" for index, node in enumerate(fed)]
-    cells = {"ring": "xring"}
-    (values,), _ = decks.values(f"ring_source_{tag}", body, [["op"]], cells)
-    source_frequency, groups = decks.noise(f"ring_source_{tag}", body, ["op"], values, "nmeas",
-                                           REFERENCE_NOISE_BAND, cells)
-    source_density = sum(groups.values())
-
     # impulse sensitivity
     out_quiet = edges.crossings(quiet["time"], quiet["out"], vdd / 2)
     out_kicked = edges.crossings(kicked["time"], kicked["out"], vdd / 2)
@@ -920,7 +942,7 @@ def ring_estimate(decks, model, code, band):
     measured = float(np.mean(np.diff(edges.window(out_quiet, kicks[0] - 10 * period, stop))))
     phases, delays = kick_response(out_quiet, out_kicked, node_kicked, kicks, measured)
     _, later = kick_response(out_quiet, out_kicked, node_kicked, kicks, measured, KICK_GAP - 1)
-    log(f"ring, {tag}: delays read {KICK_GAP - 1} periods after the kicks differ from those "
+    log(f"ring, band {band}: delays read {KICK_GAP - 1} periods after the kicks differ from those "
         f"read {KICK_SKIP} after by "
         f"{100 * np.sqrt(np.mean((later - delays) ** 2) / np.mean(delays ** 2)):.2g}% rms")
 
@@ -950,10 +972,9 @@ def ring_estimate(decks, model, code, band):
             f"the kicks leave {widest / (2 * math.pi):.2f} of the cycle between two of them")
     gamma = isf(delays, measured, charge, qmax)
     gamma_rms, gamma_dc = gamma_figures(phases, gamma)
-    supply_gamma = qmax * 2 * math.pi * sensitivity
-    log(f"ring, {tag}: {1e-6 / measured:.2f} MHz unkicked, node {capacitance * 1e15:.3g} fF, "
+    log(f"ring, band {band}: {1e-6 / measured:.2f} MHz unkicked, node {capacitance * 1e15:.3g} fF, "
         f"qmax {qmax * 1e15:.3g} fC, kick {100 * share:.2g}% of qmax")
-    log(f"ring, {tag}: impulse sensitivity of n1 rms {gamma_rms:.4f}, mean {gamma_dc:.4f}, "
+    log(f"ring, band {band}: impulse sensitivity of n1 rms {gamma_rms:.4f}, mean {gamma_dc:.4f}, "
         f"from {gamma.min():.3f} to {gamma.max():.3f}")
 
     # stage noise over the cycle
@@ -969,25 +990,16 @@ def ring_estimate(decks, model, code, band):
     white_term = float(np.mean(gamma_at ** 2 * whites))
     flicker_term = float(np.mean(gamma_at * np.sqrt(flickers)) ** 2)
     corner_hz = float(np.mean(flickers) / np.mean(whites))
-    log(f"ring, {tag}: stage noise over the cycle with the supply held, white "
+    log(f"ring, band {band}: stage noise over the cycle with the supply held, white "
         f"{np.sqrt(whites.min()) * 1e12:.3g} to {np.sqrt(whites.max()) * 1e12:.3g} pA/rtHz, "
         f"flicker corner of the mean {corner_hz / 1e6:.3g} MHz; effective sensitivity white "
         f"{math.sqrt(white_term / np.mean(whites)):.4f} rms, flicker "
         f"{math.sqrt(flicker_term / np.mean(flickers)):.4f} mean")
-    at_1mhz = math.sqrt(float(np.interp(6, np.log10(source_frequency), source_density)))
-    log(f"ring, {tag}: the supply's common source (mirror, followers and their resistors) gives "
-        f"{at_1mhz * 1e12:.3g} pA/rtHz at 1 MHz into {supply} held at {supply_mean:.4f} V; a "
-        f"{SUPPLY_STEP * 1e6:g} uA step moves the ring by {sensitivity * 1e-12:.4g} MHz/uA, a "
-        f"mean sensitivity of {supply_gamma:.4f} against a stage's qmax, and it is carried "
-        "once through that mean, not once a stage")
-    return {"band": band, "vc": vc, "model_hz": f0, "ring_hz": 1 / measured,
-            "charge": charge, "node_capacitance": capacitance, "qmax": qmax,
-            "phases": phases, "gamma": gamma, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
-            "white": whites, "flicker": flickers, "white_term": white_term,
-            "flicker_term": flicker_term, "corner_hz": corner_hz,
-            "supply_hz_per_a": sensitivity, "supply_gamma_dc": supply_gamma,
-            "supply_mean": supply_mean,
-            "source_frequency": source_frequency, "source_density": source_density}
+    return {"band": band, "ring_hz": 1 / measured, "charge": charge,
+            "node_capacitance": capacitance, "qmax": qmax, "phases": phases, "gamma": gamma,
+            "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "white": whites,
+            "flicker": flickers, "white_term": white_term, "flicker_term": flicker_term,
+            "corner_hz": corner_hz}
 
 
 # the estimate
@@ -996,7 +1008,7 @@ def on_grid(grid, frequency, density):
     return np.interp(np.log(grid), np.log(frequency), density)
 
 
-def band_figures(model, code, band, ring, reference, folder):
+def band_figures(model, code, band, ring, supply, reference, folder):
     """Timing noise of each source through the loop in band, its share of
     the accumulated variance, and each reference source's current noise
     averaged over the loop's noise bandwidth."""
@@ -1013,8 +1025,9 @@ def band_figures(model, code, band, ring, reference, folder):
     sources["ring white"] = STAGES * ring["white_term"] / (qmax ** 2 * omega ** 2) * shaping
     sources["ring flicker"] = (STAGES * ring["flicker_term"] / (qmax ** 2 * omega ** 2 * grid)
                                * shaping)
-    sources["ring source"] = (ring["supply_hz_per_a"] ** 2 / grid ** 2 * shaping
-                              * on_grid(grid, ring["source_frequency"], ring["source_density"]))
+    sources["ring source"] = (supply["supply_hz_per_a"] ** 2 / grid ** 2 * shaping
+                              * on_grid(grid, supply["source_frequency"], supply["source_density"]))
+    supply_gamma = qmax * 2 * math.pi * supply["supply_hz_per_a"]
     sources["hold"] = hold_noise(model, kvco, cycle, grid) * shaping / grid ** 2
 
     to_time = 1 / (2 * math.pi * f0) ** 2
@@ -1055,21 +1068,25 @@ def band_figures(model, code, band, ring, reference, folder):
     log(f"{tag}: jitter {jitter_acc * 1e12:.4g} ps over {OUTPUT_CYCLES} output cycles, "
         f"{jitter_period * 1e12:.4g} ps over one")
 
-    record = {"code": code, "band": band, "lock_hz": lock_hz, "vc": ring["vc"],
-              "model_hz": ring["model_hz"], "ring_hz": f0, "charge": ring["charge"],
+    log(f"{tag}: the supply's common source is carried once through the supply's mean "
+        f"sensitivity, Gamma_dc {supply_gamma:.4f} against a stage's qmax, the ring's impulse "
+        f"sensitivity and stage noise from band {ring['band']}")
+    record = {"code": code, "band": band, "lock_hz": lock_hz, "vc": supply["vc"],
+              "model_hz": supply["model_hz"], "ring_hz": f0, "cycle_band": ring["band"],
+              "charge": ring["charge"],
               "node_capacitance": ring["node_capacitance"], "qmax": qmax,
               "phases": ring["phases"].tolist(), "gamma": ring["gamma"].tolist(),
               "gamma_rms": ring["gamma_rms"], "gamma_dc": ring["gamma_dc"],
               "white": ring["white"].tolist(), "flicker": ring["flicker"].tolist(),
-              "corner_hz": ring["corner_hz"], "supply_hz_per_a": ring["supply_hz_per_a"],
-              "supply_gamma_dc": ring["supply_gamma_dc"], "noise_bandwidth_hz": bandwidth,
+              "corner_hz": ring["corner_hz"], "supply_hz_per_a": supply["supply_hz_per_a"],
+              "supply_gamma_dc": supply_gamma, "noise_bandwidth_hz": bandwidth,
               "averaged_a_rthz": averaged, "shares_pct": shares,
               "jitter_acc_ps": jitter_acc * 1e12, "jitter_period_ps": jitter_period * 1e12}
     (folder / f"jitter_band{band}.json").write_text(json.dumps(record, indent=1) + "\n")
 
     figures = {"jitter_acc_ps": jitter_acc * 1e12, "jitter_period_ps": jitter_period * 1e12,
                "isf_gamma_rms": ring["gamma_rms"], "isf_gamma_dc": ring["gamma_dc"],
-               "ring_supply_gamma_dc": ring["supply_gamma_dc"],
+               "ring_supply_gamma_dc": supply_gamma,
                "ring_flicker_corner_mhz": ring["corner_hz"] / 1e6,
                "noise_bandwidth_khz": bandwidth / 1e3}
     for name, value in shares.items():
@@ -1107,10 +1124,29 @@ def estimate(folder, models, model, code, bands):
         converter_job = pool.submit(converter_noise, decks, model, vr, conductance,
                                     conductance * vr)
         comparator_job = pool.submit(comparator_noise, decks, model, code, bands, current)
-        ring_jobs = {band: pool.submit(ring_estimate, decks, model, code, band) for band in bands}
+        supply_jobs = {band: pool.submit(ring_supply, decks, model, code, band) for band in bands}
+
+        # the ring runs at the loop's balance in every band, so a band whose
+        # balance lies as close as RING_SHARED to one whose cycle is run
+        # shares its impulse sensitivity and stage noise, which the band
+        # does not set; only its supply's source differs
+        supplies, cycle_jobs, served = {}, {}, {}
+        for band in bands:
+            supplies[band] = supply_jobs[band].result()
+            period = supplies[band]["period"]
+            near = [other for other in cycle_jobs
+                    if abs(supplies[other]["period"] / period - 1) < RING_SHARED]
+            if near:
+                served[band] = near[0]
+                log(f"ring, band {band}: runs within "
+                    f"{100 * abs(supplies[near[0]]['period'] / period - 1):.2g}% of band "
+                    f"{near[0]}'s frequency, whose impulse sensitivity and stage noise serve it")
+            else:
+                served[band] = band
+                cycle_jobs[band] = pool.submit(ring_cycle, decks, model, code, band, period)
         converter_frequency, converter_groups = converter_job.result()
         comparators = comparator_job.result()
-        rings = {band: job.result() for band, job in ring_jobs.items()}
+        cycles = {band: job.result() for band, job in cycle_jobs.items()}
 
     # the converter's sampling: each opening of a switch leaves kT Ceff on
     # Cs, twice a cycle, which .noise cannot see
@@ -1137,8 +1173,8 @@ def estimate(folder, models, model, code, bands):
                              for _, groups, block in spectra),
         }
         reference = {name: (bias_frequency, density) for name, density in reference.items()}
-        results[band], plots[band] = band_figures(model, code, band, rings[band], reference,
-                                                  folder)
+        results[band], plots[band] = band_figures(model, code, band, cycles[served[band]],
+                                                  supplies[band], reference, folder)
 
     worst = max(bands, key=lambda band: results[band]["jitter_acc_ps"])
     grid, sources, shares = plots[worst]
@@ -1170,8 +1206,8 @@ def plot(path, grid, sources, shares, corner, band):
     axes.set_ylim(top - 150, top + 10)
     axes.set_xlabel("offset from 160 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"clk_out phase noise at {corner}, band {band}, estimate from ISF and "
-                   ".noise (model); share of the accumulated variance in brackets", fontsize=8)
+    axes.set_title(f"clk_out phase noise at {corner} in band {band}, estimate from ISF and "
+                   ".noise (model)\nshare of the accumulated variance in brackets", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
