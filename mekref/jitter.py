@@ -62,10 +62,13 @@ CHECK_HZ = 1e5
 SILENT_SHARE = 0.5
 # a copy of a resistor that carries no current gets this much across it
 OFFSET_VOLTS = 1e-3
+RAIL_MARGIN = 0.1
 REFERENCE_CELLS = {"bias": "xbias", "converter": "xconverter", "comparator": "xcomparator"}
 
-# switch states over the converter's cycle, (ph1, ph2)
-CONVERTER_STATES = {"ph1": (1, 0), "ph2": (0, 1), "gap": (0, 0)}
+# switch states over the converter's cycle, (ph1, ph2); the gap between the
+# phases joins ph2, since x sees Cs through neither switch, and held with both
+# open Cs's top floats and leaves the op to a false solution (ff)
+CONVERTER_STATES = {"ph1": (1, 0), "ph2": (0, 1)}
 # one whole clock cycle after the first
 PHASE_STEP = 0.02e-9
 PHASE_MAX_STEP = 0.2e-9
@@ -686,6 +689,12 @@ class Decks:
         copies, control, names = [], ["op"], []
         for index in range(len(states)):
             volts = {node: read[f"node{index}_{number}"] for number, node in enumerate(nodes)}
+            outside = [node for node, level in volts.items()
+                       if not -RAIL_MARGIN <= level <= self.bench.vdd + RAIL_MARGIN]
+            if outside:
+                raise edges.MeasurementError(
+                    f"{name}: the operating point of state {index} puts {outside[0]} at "
+                    f"{volts[outside[0]]:.4g} V, a false solution")
             volts["0"] = 0.0
             for number, resistor in enumerate(resistors):
                 levels = [volts[node_of(resistor, node)] for node in resistor.nodes]
@@ -790,6 +799,7 @@ def converter_noise(decks, model, vr, conductance, expected):
     cells = {"converter": "xconverter"}
     values, _ = decks.values("converter_noise", body, states, cells)
     result, currents = {}, []
+    weights = {"ph1": weights["ph1"], "ph2": weights["ph2"] + weights["gap"]}
     for state, alters, replaced in zip(CONVERTER_STATES, states, values):
         weight = weights[state]
         frequency, groups = decks.noise(f"converter_{state}", body, alters, replaced, "nmeas",
@@ -805,8 +815,8 @@ def converter_noise(decks, model, vr, conductance, expected):
             result[key] = result.get(key, 0.0) + weight * density
     log("converter: switches held in each state at its operating point, x loaded by a "
         f"noiseless {conductance * 1e6:.4g} uS (f Ceff), the spectra weighted by the "
-        "states' shares of the cycle from a run of the non-overlap generator: "
-        + ", ".join(currents))
+        "states' shares of the cycle from a run of the non-overlap generator, the gap "
+        "between the phases with ph2: " + ", ".join(currents))
     return frequency, result
 
 
