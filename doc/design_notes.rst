@@ -1433,20 +1433,31 @@ sensitivities and device noise (``mekref/jitter.py``). No figure comes from a
 noisy transient, and the bench prints a note line that says so beside
 ``jitter_acc_ps`` and ``jitter_period_ps``.
 
-The ring is simulated at the vc that holds 320 MHz on the corner's fitted
-curves, in the band whose vc lies nearest mid-window, loaded by div2 and fed
-through 1 kOhm and 0.2 pF as on the ring bench. The loop is taken at the
-trimmed code in its lock band, the point of the model bench's bandwidth
-figure. Note that at ss the trimmed code balances at 303.4 MHz, mostly
-because signoff's model set gives Rn no temperature coefficient (see
-res_xhigh_po above). The estimate reads the ring's stage nodes n1 and n7
-by name, and the ring subcircuit must have exactly seven stages.
+The estimate is made in every band whose balance at the trimmed code lies
+inside the window that the lock count takes (the narrow window, and the wide
+one past an end band's outer threshold), because the band that the loop
+settles in depends on where the search starts. The band in which the RTL's
+power-up search locks is added if it is not among them. Each band gets its
+own bandwidth, phase margin, overshoot and jitter (``band1_jitter_acc_ps``
+and so on), and the rows read the worst of each over the bands, with the
+band named in the log. The ring is simulated at the loop's balance vc in each
+band, loaded by div2 and fed through 1 kOhm and 0.2 pF as on the ring bench.
+The bias, the converter and the resistor check do not depend on the band and
+run once. The ring runs at the loop's balance frequency in every band, on
+nearly the same supply voltage, so its impulse sensitivity and stage noise
+run once for bands whose balance lies within 0.5% in frequency, and only
+its supply's source and sensitivity run in each band. Note that at ss the
+trimmed code balances at 303.5 MHz, mostly because signoff's model set
+gives Rn no temperature coefficient (see res_xhigh_po above). The ring's loop of seven stages is checked in its
+netlist through each instance's drain and gate.
 
 Impulse sensitivity
-   A 14-cycle run first measures the ring's period over its second half,
-   and the kicks are spaced by it, because a fitted frequency off by 0.3%
-   bunched the phases of the kicks into half of the cycle at tt. Two
-   transients of about 120 cycles at 200 points a cycle follow. One has 20 current pulses of about
+   A 28-cycle run in each band first measures the ring's period over cycles
+   7 to 14, and the kicks are spaced by it, because a fitted frequency off by 0.3%
+   bunched the phases of the kicks into half of the cycle at tt. The same
+   run steps 0.5 uA into the ring's own supply (vr) after cycle 14 and reads
+   the frequency again over cycles 21 to 28. Two transients of about 120
+   cycles at 200 points a cycle follow. One has 20 current pulses of about
    0.2 fC (2 ps rise, 8 ps flat, 2 ps fall, against a stage delay near
    220 ps) into n1, the first stage's output, and the other has the same
    source at zero, so that both share their breakpoints. The kicks are
@@ -1460,124 +1471,172 @@ Impulse sensitivity
    Gamma_dc are taken over the cycle from the 20 points, resampled on a
    uniform phase grid.
 
-Device noise
+Stage noise
    Sixteen points of one cycle of the unkicked run give the bias. At each,
-   a .noise holds n7 (stage 1's input) and n1 at their transient voltages,
-   and reads the noise current into n1 through a zero-volt source and a
-   current-controlled voltage source, from 1 kHz to 1 GHz. Each spectrum
+   a .noise holds n7 (stage 1's input), n1 and vr at their transient
+   voltages, and reads the noise current into n1 through a zero-volt source
+   and a current-controlled voltage source, from 1 kHz to 1 GHz. Holding vr
+   keeps the supply's common source out of the stage noise. Each spectrum
    is fitted as W + F / f. The noise is cyclostationary, so the white part
    is weighted by Gamma^2 and the flicker part by Gamma sqrt(F) at its own
    bias point, and the sum is taken seven times, once a stage.
 
+The ring's supply source
+   The pfet mirror, the followers and their resistors feed vr, which the
+   seven stages share, so their noise is one source and not seven. A .noise
+   holds vr at its mean over the cycle, and the drain and gate of every
+   device that vr feeds (the stages and the output's first inverter) at the
+   same level, which leaves those devices off, and reads the current into
+   vr. The step of current into vr gives df/dI, the supply's mean
+   sensitivity (Gamma_dc of vr is 2 pi qmax df/dI against a stage's qmax,
+   ``ring_supply_gamma_dc``), and the source's phase noise is
+   (df/dI)^2 S_I / f^2, counted once.
+
+Reference path
+   Each block's current noise comes from a .noise at its operating point,
+   from 100 Hz to 100 MHz, split by device with ngspice's output for each
+   noise generator. Noise of the testbench's own devices is left out, and
+   the log gives its share where it exceeds 1%.
+
+   * The bias drives a copy of the comparator's input device at the trimmed
+     code. The converter's dump follows vr, so the output is
+     Iref - f Ceff v(vr), formed by a noiseless B source, and the part of
+     the string's noise that moves Iref and vr alike cancels as it does at
+     Cc. The vr path is taken flat, although in the loop it also passes the
+     converter's pole.
+   * The extracted converter is held with ph1 high and with ph2 high, with
+     vr from an ideal source and the average dump drawn from x by a G element of f Ceff,
+     which is noiseless and lets the regulator carry its running current.
+     The two spectra are weighted by the states' shares of the cycle, read
+     from one clock cycle of the non-overlap generator driving the converter,
+     and the gap in which both phases are low counts with ph2 (45% and 55%
+     at ss). The sampling of Cs, which .noise cannot see,
+     adds 4kT f Ceff, white.
+   * The comparator's output current flows into vc held at each band's
+     balance, with both inputs from ideal current sources.
+   * The poly resistors of the three blocks are counted as one source of
+     their own.
+
+   In signoff's model set res_xhigh_po's body is a resistor whose value is
+   an expression of its terminal voltages, which ngspice makes a noiseless
+   source. A check deck at the start of every estimate gives each poly
+   resistor kind 1 uA and compares its .noise with 4kTR (at ss res_xhigh_po
+   gives 0.24%, from its heads, and res_high_po and res_generic_po 100%).
+   In the noise decks alone, each instance of a silent kind in the blocks'
+   included netlists (the extraction, for the converter) becomes a plain
+   resistor of its resistance at the deck's own operating point. That value
+   is read from copies of the kit device held at the voltages that the
+   instance sees in an op of the unchanged deck, with 1 mV across where the
+   instance carries no current.
+
 Through the loop
    The ring's phase noise, ``S = 7 / (qmax^2 w^2) (mean(Gamma^2 W) +
    mean(Gamma sqrt(F))^2 / f)`` in rad^2/Hz single-sided (Hajimiri and Lee,
-   A general theory of phase noise in electrical oscillators), is shaped by
-   ``|1 / (1 + L)|^2`` from the model's sampled loop gain. The reference path
-   is the current noise of the bias (its output at the trimmed code into a
-   copy of the comparator's input device) and of the comparator (its output
-   current with both inputs from ideal current sources and vc held at the
-   lock point), each from .noise, carried to the ring's frequency by the
-   model's closed-loop transfer from a current at Cc. The hold adds kT/C:
-   each opening leaves a thermal charge between Cc and the hold side,
-   kT Cc / (Ch (Cc + Ch)) in vc, held for one cycle. Above half the
-   converter rate the loop is taken as open. The accumulated jitter is
-   sigma^2(tau) = 4 int S_x(f) sin^2(pi f tau) df, with
+   A general theory of phase noise in electrical oscillators), and the
+   supply source's are shaped by ``|1 / (1 + L)|^2`` from the model's
+   sampled loop gain. The reference sources are carried to the ring's
+   frequency by the model's closed-loop transfer T from a current at Cc.
+   The hold adds kT/C: each opening leaves a thermal charge between Cc and
+   the hold side, kT Cc / (Ch (Cc + Ch)) in vc, held for one cycle. Above
+   half the converter rate the loop is taken as open. The accumulated
+   jitter is sigma^2(tau) = 4 int S_x(f) sin^2(pi f tau) df, with
    S_x = S / (2 pi f_ring)^2, from 1 kHz to ten times the ring frequency
    and a 1/f^2 tail beyond, at tau = 100 ns (16 output cycles) and 6.25 ns
    (one output period). Wander slower than 1 kHz is taken as frequency
-   error, which the accuracy rows hold.
+   error, which the accuracy rows hold. Each reference source is also
+   given as its current noise averaged over T's noise bandwidth B_n
+   (rms weighted by |T|^2 from 1 kHz, ``converter_noise_pa_rthz`` and so
+   on), the measure of the plan's cap near 3.5 pA/rtHz at 5 uA.
 
 Results from the model, with its block runs on the schematic ring, bias and
 comparator and the extracted converter and non-overlap generator
-(``signoff sim signoff/mekref.toml model --corner ss``, and tt and ff, at
-revision d9ae01d; the ss run is the one of ``make phase-noise``).
-Shares are of the accumulated variance. The row is judged at ss alone.
+(``signoff sim -j 1 signoff/mekref.toml model --corner ss``, and tt and ff,
+at revision 535a493). The bands are those that can hold lock at the trimmed
+code, the worst first. Shares are of the accumulated variance and the
+averaged current noise is over the noise bandwidth, both in the worst band.
+The row is judged at ss alone.
 
-====================================== ============ ============ ============
-Figure                                 ss           tt           ff
-====================================== ============ ============ ============
-jitter_acc_ps (16 output cycles)       58.8         72.4         95.6
-jitter_period_ps (one output period)   5.66         5.75         6.74
-Gamma_rms                              0.437        0.431        0.469
-Gamma_dc                               0.0008       -0.0032      -0.0022
-stage flicker corner (MHz)             1.74         2.04         2.16
-ring white share (%)                   9.4          4.2          1.8
-ring flicker share (%)                 2.3          1.0          0.3
-reference path share (%)               87.4         93.7         96.3
-hold kT/C share (%)                    1.0          1.1          1.5
-jitter_acc_ps from 100 Hz              60.6         74.6         97.9
-free ring, one / 32 ring periods (ps)  3.14 / 21.4  2.57 / 17.6  2.16 / 14.5
-node C (fF), kick share of qmax (%)    4.97, 2.4    5.29, 2.3    5.98, 2.0
-loop bandwidth (kHz)                   147          222          377
-CPU of the estimate (s)                67           65           64
-====================================== ============ ============ ============
+================================ ===================== ===================== ============
+Figure                           ss                    tt                    ff
+================================ ===================== ===================== ============
+trimmed code, Iref (uA)          120, 4.88             59, 4.85              10, 4.65
+band of the RTL's power-up lock  1                     1                     0
+jitter_acc_ps by band            133.7 (2) / 113.8 (1) 144.7 (1) / 122.4 (0) 139.3 (0)
+jitter_period_ps by band         9.85 / 8.56           10.63 / 9.17          10.34
+bandwidth (kHz) by band          200 / 165             281 / 233             326
+phase margin (deg) by band       66.3 / 70.3           64.1 / 68.4           66.7
+overshoot (%) by band            3.38 / 0.61           5.21 / 1.40           2.30
+noise bandwidth B_n (kHz)        493                   724                   791
+converter share (%), pA/rtHz     66.1, 7.56            65.0, 7.07            61.4, 6.32
+comparator share (%), pA/rtHz    24.3, 4.42            25.4, 4.23            28.1, 4.04
+bias share (%), pA/rtHz          4.6, 1.92             4.6, 1.80             5.3, 1.74
+resistors share (%), pA/rtHz     1.8, 1.24             1.9, 1.20             2.1, 1.14
+reference path together, pA/rtHz 9.05                  8.51                  7.78
+ring white, flicker share (%)    1.1, 0.00             1.1, 0.01             1.2, 0.03
+ring supply source share (%)     1.6                   1.5                   1.4
+hold kT/C share (%)              0.5                   0.5                   0.5
+Gamma_rms, Gamma_dc of n1        0.525, 0.327          0.785, 0.527          0.962, 0.664
+Gamma_dc of the supply           0.633                 0.989                 1.219
+CPU of the estimate (s)          48                    48                    44
+================================ ===================== ===================== ============
 
-The jitter row is set at ss and is met there with 58.8 ps against 80 ps. At
-ff the same estimate reads 95.6 ps, and at tt 72.4 ps. Those corners are not
-judged by the row, but they show how little room the reference path
-leaves: at ff the loop's bandwidth is 2.6 times that at ss, so more of the
-reference's noise reaches the ring. A quieter reference path (mirrors in
-strong inversion in the comparator, whose current noise falls with gm at
-the same current) or a lower bandwidth would lower the figure at every
-corner. The period row, a stretch row, is met at every corner.
+With every reference source counted the jitter row misses at ss, where
+both bands that can hold lock read well above 80 ps, and the estimate is
+above 80 ps at tt and ff as well. Before the converter, the bias's vr, the
+poly resistors and the ring's supply source were counted, the estimate read
+74.7, 67.9 and 89.3 ps at tt, ss and ff (model bench of the CI run of
+revision d656277). The converter gives about two thirds of the variance at
+every corner and the comparator about a quarter. The per-device output of
+the ss run shows where the noise comes from: in the converter the op amp's
+folded-cascode sinks (xms1 and xms2) give about 80% of its output noise at
+1 kHz, 100 kHz and 1 MHz, in the comparator its four nfet input mirrors
+(xmnr, xmnc, xmnv and xmns) about 90%, and in the bias the op amp's nfet
+load mirror 85% at 1 kHz, with the pfet output mirror ahead above 100 kHz.
+The reference path's current noise averaged over B_n is two to three times
+the plan's cap near 3.5 pA/rtHz at 5 uA, so its noise power must fall about
+five- to seven-fold, or the bandwidth with it. The ring's own share, with
+its supply source counted once, stays under 3%. The period row, a stretch
+row, sits near its 10 ps in the worst band at every corner.
 
-The figures above are those of the first ring. With the ring's second
-revision the estimate reads 74.7, 67.9 and 89.3 ps over 16 output cycles
-and 6.27, 5.56 and 7.20 ps over one output period at tt, ss and ff (model
-bench of the clean-clone CI run of revision d656277, as of revision
-e7eb12e); at ss the reference path gives 93.3% of the accumulated
-variance, the ring's white noise 5.0%, the hold's sampling 1.6% and the
-ring's flicker noise 0.2%, with Gamma_rms 0.507 and a stage flicker corner
-of 1.21 MHz.
+Converter held with both switches open
+   The first estimate held the converter in three states, the gap between
+   the phases among them. With both switches open Cs's top floats, and at
+   ff the op of that state put src2 at -45.8 kV, res_xhigh_po's false
+   solution, which the copy of the device reported as a negative
+   resistance. x sees Cs through neither switch in the gap and in ph2, whose
+   spectra agreed within one part in a million at ss and tt, so the gap now
+   joins ph2, and a resistor op that puts a node beyond the rails fails by
+   name.
 
-The phase noise of clk_out by source at ss is in ``doc/img/phase_noise_ss.png``,
-drawn with the second ring by the model bench at ss of that CI run.
+The phase noise of clk_out by source at ss is in
+``doc/img/phase_noise_ss.png``, drawn in the worst band by the model bench
+at ss of the run above, with each source's share in its legend.
 ``mekref/jitter.py`` draws it in the run folder, and ``make phase-noise``
 runs the bench at ss and copies it.
 
 .. image:: img/phase_noise_ss.png
 
-The reference path sets the accumulated figure. Within the loop's bandwidth
-(147 kHz at ss) the ring follows the reference current, so the comparator's
-and the bias's current noise (3.9 and 1.7 pA/rtHz white at ss, each with a
-flicker corner of tens of kHz, against Iref near 5 uA) is frequency noise that
-the loop passes, and it integrates to timing error. The ring's white noise
-sets the period figure. The free-running ring alone gives 3.1 ps a ring
-period and 21 ps over 32 at ss, above the plan's budget of about 1 ps and
-10 ps, but inside the loop the ring's share of the accumulated figure is 12%
-at ss.
 
 Limits of the estimate:
 
-* The converter's own noise (its op amp, switches and output mirror) is not
-  included, because it is a switched circuit and a .noise at one static
-  point carries none of its running current. Its kT/C alone, 4kT fcnv Cs at
-  125 C and 1 pF, is 0.47 pA/rtHz, and its output mirror is degenerated,
-  so its share is likely smaller than the comparator's.
-* In the combined model set res_xhigh_po's body is a resistor whose value
-  is an expression of its terminal voltages, and such a resistor gave no
-  noise in a .noise test deck here. Rn in the bias, the comparator's
-  cascode bias resistors and the converter's degeneration are therefore
-  silent.
-  Rn's thermal noise, 4kT Rn / R^2 with Rn 40% of R, is about 0.3 pA/rtHz
-  at ss.
-* The ring's pfet mirror (vbp) is shared by all stages, but its noise is
-  counted in each stage's and taken as seven independent sources.
+* The converter's states are held and their spectra weighted by time,
+  which stands for a periodic noise analysis only where the noise changes
+  slowly against the 10 MHz cycle. The regulator's noise near its own
+  crossover (1 to 2 MHz, where the held spectra peak) is the least certain
+  part.
+* The bias's vr reaches Cc through the converter's pole in the loop but is
+  taken flat, which overstates it above about 0.6 MHz.
 * div2 and the output buffer add jitter of their own, which is not included.
 * Below 1 kHz the reference's flicker noise adds to the accumulated figure
-  without bound. From 100 Hz the figure reads 60.6 ps at ss, 1.8 ps more.
-* The sensitivity rests on one kick size, about 2.4% of qmax. Delays read
-  five periods after the kicks differ from those read three after by
-  2.5% to 4.7% rms over the corners.
+  without bound (see ``from 100 Hz`` in the log).
+* The sensitivity rests on one kick size, about 1.3% of qmax. Delays read
+  four periods after the kicks differ from those read three after by under
+  3% rms.
 * C is read from the few kicks that land at a rail, so it moves by a few
-  percent when the kicks' phases move (4.97 fF here, 5.12 fF at ss before
-  the kicks were spaced by the measured period). Gamma scales with C, but
-  the jitter does not, since the noise is divided by qmax^2. With 20 kicks
-  in place of 32, 8 land at a rail at tt in place of 13, C reads 9.01 fF
-  against 9.65 fF, and isf_gamma_rms and isf_gamma_dc read 0.689 and 0.460
-  against 0.736 and 0.491, while jitter_acc_ps reads 74.76 against 74.75 ps
-  (``signoff sim signoff/mekref.toml model --corner tt``).
+  percent when the kicks' phases move. Gamma scales with C, but the jitter
+  does not, since the noise is divided by qmax^2.
+* The supply's sensitivity is read from one step of 0.5 uA, which moves
+  the ring by about 1%.
 
 logic
 -----
