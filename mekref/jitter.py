@@ -86,7 +86,6 @@ SMOOTH_CYCLES = 50
 TOP_RATIO = 10
 
 REFERENCE_SOURCES = ("converter", "comparator", "bias", "resistors")
-RING_SOURCES = ("ring white", "ring flicker", "ring source", "hold")
 
 NOTE = ("note: jitter_acc_ps and jitter_period_ps are estimates from the ring's impulse "
         "sensitivity function (charge kicks in one transient) and .noise at the bias points "
