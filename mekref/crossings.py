@@ -56,7 +56,7 @@ FIGURES = {
     "comparator": ["iout_change_pct", "iout_offset_pct"],
     "divbuf": ["duty_pct", "clk10_mhz"],
     "converter": ["start_us", "bias_us", "converter_us", "icnv_ua", "ceff_pf", "ceff_shift_pct"],
-    "refpath": ["trim_code", "trim_balance_mhz", "balance_low_mhz", "balance_mid_mhz",
+    "refpath": ["start_us", "trim_code", "trim_balance_mhz", "balance_low_mhz", "balance_mid_mhz",
                 "balance_high_mhz", "supply_shift_pct", "iref_ua"],
 }
 
@@ -297,8 +297,8 @@ def refpath_short(folder, crossing, model_set):
     paths = [bias] + [cell_path(cell) for cell in refpath.CELLS[1:]]
     lines = models(crossing, model_set) + [f".include {path}" for path in paths]
     folder.mkdir(parents=True, exist_ok=True)
-    bench = refpath.Bench(folder, lines, bias.read_text())
-    figures = {}
+    bench = refpath.Bench(folder, lines, bias.read_text(), temp, vdd)
+    figures = {"start_us": 1e6 * bench.start}
     try:
         code = KNOWN_CODES.get((fets, passives)) if model_set == "primary" else None
         guess = lambda _: refpath.TARGET

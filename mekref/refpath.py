@@ -22,7 +22,7 @@ import numpy as np
 from mekref import edges, kit
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "converter", "comparator", "nonoverlap"]
+CELLS = ["bias", "converter", "comparator", "nonoverlap", "ring", "div2"]
 # the drawn cells, as `signoff extract signoff/converter.toml` writes them
 EXTRACTED = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("converter", "nonoverlap")}
 
@@ -34,11 +34,22 @@ SUPPLIES = [1.71, 1.80, 1.89]
 BITS = 7
 
 EN_AT = 20e-9
-START_LENGTH = 1.4e-6
 EDGE = 100e-12
 CLOCK_DELAY = 5e-9
 STEP = 0.5e-9
 PAIR_VOLTS = 0.5
+
+# start is held for START_CYCLES of clk10 with the ring parked in its start
+# band at mid-window, so its length comes from the corner's own ring
+START_CYCLES = 20
+RING_PER_CYCLE = 32
+START_BAND = 1
+PARK_FRACTION = 0.5
+RING_STEP = 25e-12
+# the ring starts from its operating point and takes a few periods to swing
+RING_LEAD = 30e-9
+RING_SPAN = 40e-9
+RING_LEAST = 8
 
 # a reading counts once two windows of WINDOW periods agree within TOLERANCE.
 # the converter's current kicks for one period about every 0.8 us after a
@@ -103,6 +114,14 @@ def period_means(time, value, start, period, count):
         raise edges.MeasurementError("the periods asked for lie outside the waveform")
     bounds[-1] = min(bounds[-1], time[-1])
     return np.diff(charge_at(time, value, bounds)) / period
+
+
+def start_length(time, ring_out, level, begin, cycles=START_CYCLES, least=RING_LEAST):
+    """Length of cycles clk10 periods from the ring's rising edges after begin."""
+    rising = edges.window(edges.crossings(time, ring_out, level), start=begin)
+    if cycles < 1:
+        raise edges.MeasurementError("needs at least one clk10 cycle")
+    return cycles * RING_PER_CYCLE / edges.frequency(rising, least=least)
 
 
 def balance(frequency, error_current, converter_current):
@@ -327,10 +346,11 @@ class Ngspice:
 
 # bench
 
-def source_levels(vdd, frequency=None):
-    """Alter commands that put every level source at vdd, and the clock at frequency."""
+def source_levels(vdd, start, frequency=None):
+    """Alter commands that put every level source at vdd, start high for start
+    seconds after en, and the clock at frequency."""
     on = EN_AT + EDGE
-    off = EN_AT + START_LENGTH
+    off = EN_AT + start
     commands = [
         f"alter vsupply dc={vdd}",
         f"alter @ven[pwl] = [ 0 0 {EN_AT:g} 0 {on:g} {vdd} ]",
@@ -349,7 +369,7 @@ def code_levels(vdd, code):
     return [f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(BITS)]
 
 
-def deck(models, pair):
+def deck(models, pair, start):
     trims = []
     for bit in range(BITS):
         trims += [f"vtrim{bit} trim{bit}_drive 0 0", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
@@ -360,7 +380,7 @@ def deck(models, pair):
         f"ven en_drive 0 pwl(0 0 {EN_AT:g} 0 {EN_AT + EDGE:g} 1.8)",
         "ren en_drive en 1k",
         f"vstart start_drive 0 pwl(0 0 {EN_AT:g} 0 {EN_AT + EDGE:g} 1.8 "
-        f"{EN_AT + START_LENGTH:g} 1.8 {EN_AT + START_LENGTH + EDGE:g} 0)",
+        f"{EN_AT + start:g} 1.8 {EN_AT + start + EDGE:g} 0)",
         "rstart start_drive start 1k",
         "vpark park_drive 0 0",
         "rpark park_drive park 1k",
@@ -405,15 +425,37 @@ def deck(models, pair):
     ]) + "\n"
 
 
+def ring_deck(models, vdd):
+    return "\n".join([
+        "* ring parked in its start band at mid-window, into div2",
+        *models,
+        f"vsupply vdd 0 {vdd:g}",
+        f"vvc vc 0 {PARK_FRACTION * vdd:.6g}",
+        f"vband0 band0 0 {vdd if START_BAND & 1 else 0:g}",
+        f"vband1 band1 0 {vdd if START_BAND >> 1 else 0:g}",
+        "xring vdd 0 vc band0 band1 ring_out ring",
+        "xdiv2 vdd 0 ring_out clk160 clk160b div2",
+        "",
+        "* wires as in the top netlist",
+        "cw_ring_out ring_out 0 3f",
+        "cw_clk160 clk160 0 5f",
+        "cw_clk160b clk160b 0 3f",
+        ".options method=trap",
+        ".end",
+    ]) + "\n"
+
+
 class Bench:
     """One session. A run starts at power-up at one temperature; codes and
-    supplies then step within it, each reading taken once settled."""
+    supplies then step within it, each reading taken once settled.
 
-    def __init__(self, folder, models, netlist_text):
+    The session first runs the ring parked in its start band at the
+    corner's temp and vdd, and holds start for 20 clk10 cycles of it.
+    """
+
+    def __init__(self, folder, models, netlist_text, temp, vdd):
         self.folder = folder
         self.session = Ngspice(folder / "ngspice.log")
-        path = folder / "refpath.sp"
-        path.write_text(deck(models, pair_copy(netlist_text)))
         # the shared library skips the start-up file that signoff points the program at
         folder_init = os.environ.get("SPICE_USERINIT_DIR")
         init = Path(folder_init) / ".spiceinit" if folder_init else None
@@ -422,8 +464,30 @@ class Bench:
                 if line.strip() and not line.lstrip().startswith("*"):
                     self.session.command(line.strip())
         self.session.command("set num_threads=1")
+        self.start, self.ring_hz = self._start_length(models, temp, vdd)
+        log(f"start held {1e6 * self.start:.4f} us: {START_CYCLES} clk10 cycles of the ring "
+            f"in band {START_BAND} at {PARK_FRACTION:g} vdd, {self.ring_hz / 1e6:.2f} MHz "
+            f"at {temp:g} C and {vdd:g} V")
+        path = folder / "refpath.sp"
+        path.write_text(deck(models, pair_copy(netlist_text), self.start))
         self.session.command(f"source {path}")
         self.points = []
+
+    def _start_length(self, models, temp, vdd):
+        path = self.folder / "ring.sp"
+        path.write_text(ring_deck(models, vdd))
+        self.session.command(f"source {path}")
+        self.session.command(f"option temp={temp:g}")
+        self.session.command("save time v(ring_out)")
+        stop = RING_LEAD + RING_SPAN
+        self.session.command(f"tran {RING_STEP:g} {stop:g} 0 {RING_STEP:g}")
+        time = self.session.vector("time")
+        if time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"the ring run ended at {time[-1]:.4g} s, before {stop:.4g} s")
+        length = start_length(time, self.session.vector("v(ring_out)"), vdd / 2, RING_LEAD)
+        self.session.command("destroy all")
+        self.session.command("remcirc")
+        return length, START_CYCLES * RING_PER_CYCLE / length
 
     def _advance(self, stop, first=False):
         # delete also drops the save list, which a new run must then get again,
@@ -490,14 +554,14 @@ class Bench:
         self.session.command(f"alterparam vdd={vdd}")
         self.session.command("reset")
         self.session.command(f"option temp={temp}")
-        for command in source_levels(vdd, TARGET) + code_levels(vdd, code):
+        for command in source_levels(vdd, self.start, TARGET) + code_levels(vdd, code):
             self.session.command(command)
         self.temp, self.vdd, self.code = temp, vdd, code
         # the clock's first edge comes at CLOCK_DELAY, so its period can still be set here
         self._advance(0.2 * CLOCK_DELAY, first=True)
         self.frequency = guess(self._pair_ohm())
-        self.session.command(source_levels(vdd, self.frequency)[-1])
-        self.since = EN_AT + START_LENGTH + EDGE
+        self.session.command(source_levels(vdd, self.start, self.frequency)[-1])
+        self.since = EN_AT + self.start + EDGE
 
     def set_code(self, code):
         if code == self.code:
@@ -509,7 +573,7 @@ class Bench:
         self.since = self.session.vector("time")[-1] + CODE_SETTLE
 
     def set_supply(self, vdd):
-        for command in source_levels(vdd, self.frequency) + code_levels(vdd, self.code):
+        for command in source_levels(vdd, self.start, self.frequency) + code_levels(vdd, self.code):
             self.session.command(command)
         self.vdd = vdd
         # a code step just before keeps its own wait
@@ -566,13 +630,13 @@ def sweep_run(bench, temp, supplies, code, guess):
 
 def run_corner(folder, models, netlist_text, corner_temp, corner_vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    bench = Bench(folder, models, netlist_text)
+    bench = Bench(folder, models, netlist_text, corner_temp, corner_vdd)
     others = [vdd for vdd in SUPPLIES if vdd != corner_vdd]
     try:
         # trim at 27 C and 1.8 V with the logic's search, then the supplies of that run
         bench.power_up(TRIM_TEMP, TRIM_VDD, 64, lambda _: TARGET)
         code, trimmed = trim(bench)
-        settle_us = bench.points[0]["settled_us"] + 1e6 * (START_LENGTH + EDGE)
+        settle_us = bench.points[0]["settled_us"] + 1e6 * (bench.start + EDGE)
         readings = {(TRIM_TEMP, TRIM_VDD): trimmed}
         supplies = [corner_vdd] + (others if corner_temp == TRIM_TEMP else [])
         for vdd in supplies:
@@ -608,6 +672,7 @@ def run_corner(folder, models, netlist_text, corner_temp, corner_vdd):
         "supply_shift_pct": edges.span_pct([supplies[v]["balance"] for v in supplies]),
         "pair_span_pct": pair_span,
         "pair_tc_ppm": pair_tc,
+        "start_us": 1e6 * bench.start,
         "settle_us": settle_us,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }

@@ -219,3 +219,45 @@ def test_rows_and_corners_from_the_limits():
     corners = refpath.corners_of(refpath.LIMITS)
     assert corners["ss"] == (125.0, 1.71)
     assert corners["ff"] == (-40.0, 1.89)
+
+
+def ring_wave(frequency, stop=70e-9, step=10e-12, lead=30e-9, vdd=1.8):
+    """A ring output that idles at half supply through its lead, then swings."""
+    time = np.arange(0, stop, step)
+    wave = np.where((time * frequency) % 1 < 0.5, vdd, 0.0)
+    wave[time < 0.5 * lead] = vdd / 2 + 0.05 * np.sin(2 * np.pi * 3e9 * time[time < 0.5 * lead])
+    return time, wave
+
+
+def test_start_length_of_a_known_ring():
+    time, wave = ring_wave(350e6)
+    length = refpath.start_length(time, wave, 0.9, 30e-9)
+    assert length == pytest.approx(20 * 32 / 350e6, rel=1e-3)
+    assert refpath.start_length(time, wave, 0.9, 30e-9, cycles=10) == pytest.approx(length / 2)
+
+
+def test_start_length_skips_the_lead():
+    # the idle wobble before the lead would read 3 GHz
+    time, wave = ring_wave(270e6)
+    assert refpath.start_length(time, wave, 0.9, 30e-9) == pytest.approx(640 / 270e6, rel=1e-3)
+
+
+def test_start_length_fails_on_reversed_garbled_or_short_runs():
+    time, wave = ring_wave(350e6)
+    with pytest.raises(MeasurementError):
+        refpath.start_length(time[::-1], wave[::-1], 0.9, 30e-9)
+    garbled = wave.copy()
+    garbled[4000] = np.nan
+    with pytest.raises(MeasurementError):
+        refpath.start_length(time, garbled, 0.9, 30e-9)
+    with pytest.raises(MeasurementError):
+        refpath.start_length(time, wave, 0.9, 60e-9)
+    with pytest.raises(MeasurementError):
+        refpath.start_length(time, np.full_like(time, 0.9), 0.9, 30e-9)
+
+
+def test_ring_deck_parks_band_one_at_mid_window():
+    text = refpath.ring_deck([".include models.spice"], 1.71)
+    assert "vvc vc 0 0.855" in text
+    assert "vband0 band0 0 1.71" in text and "vband1 band1 0 0" in text
+    assert "xring vdd 0 vc band0 band1 ring_out ring" in text
