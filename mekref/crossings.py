@@ -51,8 +51,7 @@ DRAWN = {"converter", "nonoverlap"}
 FIGURES = {
     "ring": ["band_span", "band_overlap_pct", "target_margin_pct", "narrow_overlap_pct",
              "drift_margin_mv", "vc0_mhz", "kvco_mhz_per_v"],
-    "bias": ["trim_low_pct", "trim_high_pct", "trim_step_pct", "iref_ua", "vr_v"],
-    "bias_rload": ["trim_low_pct", "trim_high_pct", "trim_step_pct", "iref_ua", "vr_v"],
+    "bias": ["trim_low_pct", "trim_high_pct", "trim_step_pct", "iref_ua", "vr_v", "balance_pct"],
     "comparator": ["iout_change_pct", "iout_offset_pct"],
     "divbuf": ["duty_pct", "clk10_mhz"],
     "converter": ["start_us", "bias_us", "converter_us", "icnv_ua", "ceff_pf", "ceff_shift_pct"],
@@ -89,20 +88,8 @@ def run_folder(bench, crossing, model_set):
     return BUILD / crossing / (bench if model_set == "primary" else f"{bench}.{model_set}")
 
 
-# the bias bench with a resistor in place of its nfet load, which keeps the
-# operating points from converging when cold on the primary set
-LOAD = "xload diode diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-DEVICE = "let device = @m.xload.msky130_fd_pr__nfet_01v8[id]"
-
-
 def bench_lines(bench):
-    if bench != "bias_rload":
-        return (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
-    text = (ROOT / "benches" / "bias.sp").read_text()
-    if LOAD not in text or DEVICE not in text:
-        raise RuntimeError("the bias bench's load is not the one that bias_rload replaces")
-    text = text.replace(LOAD, "rload diode 0 150k").replace(DEVICE, "let device = v(diode) / 150k")
-    return text.splitlines()[1:]
+    return (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
 
 
 def deck_text(bench, crossing, model_set):
@@ -235,11 +222,13 @@ def revision():
 def bias_settled_text(crossing, model_set, code):
     fets, passives, temp, vdd = CROSSINGS[crossing]
     head = deck_text("bias", crossing, model_set).split(".control", 1)[0]
-    for bit in range(refpath.BITS):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        head = head.replace(f"vt{bit} drive{bit} 0 0", f"vt{bit} drive{bit} 0 {level}")
-    head = head.replace("vsup vdd 0 {vdd}", "vsup vdd 0 pwl(0 0 1u {vdd})")
-    head = head.replace("ven enable 0 {vdd}", "ven enable 0 pwl(0 0 1u {vdd})")
+    edits = [("vcode code 0 0", f"vcode code 0 {code}"),
+             ("vsup vdd 0 {vdd}", "vsup vdd 0 pwl(0 0 1u {vdd})"),
+             ("ven enable 0 {vdd}", "ven enable 0 pwl(0 0 1u {vdd})")]
+    for old, new in edits:
+        if old not in head:
+            raise RuntimeError(f"the bias bench has no line '{old}' to set")
+        head = head.replace(old, new)
     control = f"""
 .control
 tran 5n 30u 0 20n uic

@@ -79,3 +79,19 @@ def test_combined_set_takes_each_passive_corner():
 def test_unknown_model_file_fails():
     with pytest.raises(RuntimeError, match="missing model file"):
         kit.model_lines("ss", "res_odd__cap_odd", 27, 1.8)
+
+
+def test_bias_settled_sets_the_code_and_ramps(monkeypatch):
+    bench = "\n".join(crossings.bench_lines("bias"))
+    monkeypatch.setattr(crossings, "deck_text", lambda *args: "* head\n" + bench)
+    text = crossings.bias_settled_text("slow_cold", "primary", 77)
+    assert "vcode code 0 77" in text
+    assert "vsup vdd 0 pwl(0 0 1u {vdd})" in text and "ven enable 0 pwl(0 0 1u {vdd})" in text
+    assert "echo \"code = 77\"" in text and "setplot const" not in text
+
+
+def test_bias_settled_fails_on_a_bench_without_its_code_source(monkeypatch):
+    bench = "\n".join(crossings.bench_lines("bias")).replace("vcode code 0 0", "vcode code 0 5")
+    monkeypatch.setattr(crossings, "deck_text", lambda *args: "* head\n" + bench)
+    with pytest.raises(RuntimeError, match="vcode"):
+        crossings.bias_settled_text("slow_cold", "primary", 3)
