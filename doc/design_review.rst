@@ -398,10 +398,14 @@ named.
        locks in the first band inside the narrow window (band 1 at tt,
        where the figures read 281 kHz, 64.1 deg, 5.22% and 83.1 ps).
      - serious
-     - None yet. Figures in every band that can hold lock, the worst
-       printed with its band.
-     - model bench rows
-     - open (pending, model_lock_band)
+     - The model bench takes bandwidth, phase margin, overshoot and the
+       jitter estimate in every band whose balance at the trimmed code
+       lies inside the narrow window, adds the band that the RTL's
+       power-up case locks in if it is not among them, prints each band's
+       figures and judges the worst, naming its band in the log.
+     - model bench rows (bandwidth, phase_margin, overshoot, jitter),
+       tests/test_model.py
+     - closed
    * - D3
      - Both window latches evaluate as clk10 rises and the flags move 0.22
        to 0.47 ns later, while the sequencer and the lock detector sample
@@ -476,9 +480,15 @@ named.
        starves its pull-down replica and Cc parks 22 mV above the 0.40 vdd
        tap, about 1.7% fast.
      - moderate
-     - None yet. Headroom for the replica.
-     - comparator park level at the crossings, model peak frequency
-     - open (pending, comparator_park_cold)
+     - Wider nbias copies and a shorter, wider lvt pull-down replica and
+       followers give the replica headroom (gate_down 120 mV in place of
+       49 mV slow and cold), with the pull-up followers and the divider
+       tap evened against it. Cc parks 3.4 mV above 0.40 vdd slow and cold
+       on the kit's primary set (design notes, comparator). A park at
+       0.35 vdd still reads 12.8 mV high there (H5).
+     - the model bench's park levels at tt, ss and ff; the park levels at
+       the crossings are a one-off deck run recorded in the design notes
+     - closed for 0.40 vdd
    * - D10
      - band_span misses slow and cold, because the ring's floor returns to
        a diode whose Vsg shrinks when cold.
@@ -497,9 +507,15 @@ named.
      - The bias bench is loaded by an nfet diode that is not its next stage,
        and that load loses the operating point at the cold crossings.
      - moderate
-     - None yet. The bias is to be loaded by the comparator.
-     - bias bench at the crossings
-     - open (pending, bias_bench_cold)
+     - The bias bench is loaded by the comparator in run mode, with its
+       icnv input fed a copy of iref, and each code is judged by the
+       comparator's balance. The cold failures came from the solve, not
+       the load: five fixed gmin steps failed from code 82 up when cold,
+       and ngspice's dynamic gmin steps, tried first, converge at every
+       crossing (design notes, bias).
+     - the bias bench's rows at tt, ss and ff, and at every crossing
+       (mekref.crossings)
+     - closed
    * - D13
      - The model and loop benches kept their fits in a shared folder and
        read one another's.
@@ -537,10 +553,17 @@ named.
      - The phase margin rests on a converter pole and delay fitted at
        10 MHz alone, while the regulator has a zero near 0.2 MHz.
      - moderate
-     - None yet. The converter's response to a modulation of the clock
-       period near 100 to 300 kHz is to be fitted.
-     - phase_margin, model_agreement
-     - open (pending, converter_pole_fit)
+     - The corner fits of the model and loop benches drive the converter
+       with a three-tone modulation of the clock period (143, 286 and
+       429 kHz, 0.5% deep) after its start run, and fit the pole to the
+       cycle charges at the tones. The delay stays the fundamental's,
+       because the tones fix the total lag but not its split. The
+       regulator's peaking (the zero) is not carried, and leaves a
+       residual of 16% to 30% of the charge response (design notes,
+       model).
+     - phase_margin, model_agreement, and tests/test_model.py on a
+       synthetic run of known delay and pole
+     - fixed in part, the zero open (pending, converter_zero)
    * - E1
      - A loop run that starts at manual entry still left reset with enable
        low, so the comparator parked Cc and the bias was off for three or
