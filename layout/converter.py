@@ -443,8 +443,8 @@ def converter():
         ("xrs1", "res", 0.69, [4], "vdd", "src1"),
         ("xrs2", "res", 0.69, [4], "vdd", "src2"),
         ("xrb", "res", 0.69, [5.65, 5.65], "degen", "vss"),
-        ("xrta", "res", 0.69, [20, 20], "boost_top", "boost_a"),
-        ("xrtb", "res", 0.69, [20, 20], "boost_top", "boost_b"),
+        ("xrta", "res", 0.69, [10, 10], "boost_top", "boost_a"),
+        ("xrtb", "res", 0.69, [10, 10], "boost_top", "boost_b"),
         ("xrc", "res", 0.69, [22.5, 22.5, 22.5], "vdd", "top_cas"),
         ("xrz", "res", 0.69, [25] * 6, "gate", "comp"),
         ("xrf", "res", 0.35, [22] * 4, "gate", "gate_sense"),
@@ -453,21 +453,21 @@ def converter():
 
     # op amp pair in its own well, on its tail
     leaf.row(bulk={"p": "tail"}, items=[
-        ("first", "p", 1, 2, "tail", "tail", "tail"),
-        ("xma", "p", 1, 2, "fold1", "x", "tail"),
-        ("xmb", "p", 1, 2, "fold2", "vr", "tail"),
-        ("xmb", "p", 1, 2, "fold2", "vr", "tail"),
-        ("xma", "p", 1, 2, "fold1", "x", "tail"),
-        ("last", "p", 1, 2, "tail", "tail", "tail"),
+        ("first", "p", 2, 1, "tail", "tail", "tail"),
+        ("xma", "p", 2, 1, "fold1", "x", "tail"),
+        ("xmb", "p", 2, 1, "fold2", "vr", "tail"),
+        ("xmb", "p", 2, 1, "fold2", "vr", "tail"),
+        ("xma", "p", 2, 1, "fold1", "x", "tail"),
+        ("last", "p", 2, 1, "tail", "tail", "tail"),
     ], lvt=[("first", "last")])
 
     leaf.row([
-        ("dummy", "n", 1.5, 2, "vss", "vss", "vss"),
-        ("xms1", "n", 1.5, 2, "fold1", "nbias", "vss"),
-        ("xms2", "n", 1.5, 2, "fold2", "nbias", "vss"),
-        ("xms2", "n", 1.5, 2, "fold2", "nbias", "vss"),
-        ("xms1", "n", 1.5, 2, "fold1", "nbias", "vss"),
-        ("dummy", "n", 1.5, 2, "vss", "vss", "vss"),
+        ("dummy", "n", 3, 4, "vss", "vss", "vss"),
+        ("xms1", "n", 3, 4, "fold1", "nbias", "vss"),
+        ("xms2", "n", 3, 4, "fold2", "nbias", "vss"),
+        ("xms2", "n", 3, 4, "fold2", "nbias", "vss"),
+        ("xms1", "n", 3, 4, "fold1", "nbias", "vss"),
+        ("dummy", "n", 3, 4, "vss", "vss", "vss"),
         ("xmnc1", "n", 1, 1, "mirror", "vbnc", "fold1"),
         ("xmnc2", "n", 1, 1, "gate", "vbnc", "fold2"),
         ("xmbn", "n", 0.42, 2, "vbnc", "vbnc", "vss"),
@@ -482,12 +482,28 @@ def converter():
         ("xmu1", "n", 0.42, 1, "pbias", "kick", "vss"),
         ("xmu3", "n", 2, 1, "kick", "nbias", "vss"),
         ("xmon", "n", 0.42, 0.15, "boost_off", "start", "vss"),
+        ("xmbd", "n", 0.42, 8, "boost_top", "boost_off", "boost_drain"),
+        ("xmbe", "n", 0.42, 8, "boost_drain", "boost_off", "vss"),
         ("xmout", "n", 0.42, 0.15, "comp", "start", "boost_out"),
+        ("xmgb", "n", 0.42, 0.15, "boost_gb", "start", "comp"),
+        ("xmga", "n", 0.42, 0.15, "boost_ga", "start", "gate_sense"),
         ("dummy", "n", 2, 2, "vss", "vss", "vss"),
-        ("xmla", "n", 2, 2, "boost_d", "boost_d", "vss"),
-        ("xmlb", "n", 2, 2, "boost_out", "boost_d", "vss"),
-        ("xmlb", "n", 2, 2, "boost_out", "boost_d", "vss"),
-        ("xmla", "n", 2, 2, "boost_d", "boost_d", "vss"),
+        ("xmla", "n", 2, 2, "boost_na", "boost_d", "vss"),
+        ("xmlb", "n", 2, 2, "boost_nb", "boost_d", "vss"),
+        ("xmlb", "n", 2, 2, "boost_nb", "boost_d", "vss"),
+        ("xmla", "n", 2, 2, "boost_na", "boost_d", "vss"),
+        ("xmla", "n", 2, 2, "boost_na", "boost_d", "vss"),
+        ("xmlb", "n", 2, 2, "boost_nb", "boost_d", "vss"),
+        ("xmlb", "n", 2, 2, "boost_nb", "boost_d", "vss"),
+        ("xmla", "n", 2, 2, "boost_na", "boost_d", "vss"),
+        ("xmqa", "n", 2, 1, "boost_d", "vbnc", "boost_na"),
+        ("xmqb", "n", 2, 1, "boost_out", "vbnc", "boost_nb"),
+        ("xmqb", "n", 2, 1, "boost_out", "vbnc", "boost_nb"),
+        ("xmqa", "n", 2, 1, "boost_d", "vbnc", "boost_na"),
+        ("xmqa", "n", 2, 1, "boost_d", "vbnc", "boost_na"),
+        ("xmqb", "n", 2, 1, "boost_out", "vbnc", "boost_nb"),
+        ("xmqb", "n", 2, 1, "boost_out", "vbnc", "boost_nb"),
+        ("xmqa", "n", 2, 1, "boost_d", "vbnc", "boost_na"),
         ("dummy", "n", 2, 2, "vss", "vss", "vss"),
     ])
 
@@ -514,8 +530,18 @@ def converter():
         ("xmpb", "p", 2.5, 1, "pbias", "pbias", "vdd"),
         ("xmpa", "p", 2.5, 1, "nbias", "pbias", "vdd"),
         ("dummy", "p", 2.5, 1, "vdd", "vdd", "vdd"),
-        ("xmia", "p", 1, 1, "boost_d", "gate_sense", "boost_a"),
-        ("last", "p", 1, 1, "boost_out", "comp", "boost_b"),
+        ("xmia", "p", 1, 1, "boost_ma", "boost_ga", "boost_a"),
+        ("xmib", "p", 1, 1, "boost_mb", "boost_gb", "boost_b"),
+        ("xmca", "p", 2, 0.5, "boost_d", "boost_ga", "boost_ma"),
+        ("xmcb", "p", 2, 0.5, "boost_out", "boost_gb", "boost_mb"),
+        ("xmcb", "p", 2, 0.5, "boost_out", "boost_gb", "boost_mb"),
+        ("xmca", "p", 2, 0.5, "boost_d", "boost_ga", "boost_ma"),
+        ("xmca", "p", 2, 0.5, "boost_d", "boost_ga", "boost_ma"),
+        ("xmcb", "p", 2, 0.5, "boost_out", "boost_gb", "boost_mb"),
+        ("xmcb", "p", 2, 0.5, "boost_out", "boost_gb", "boost_mb"),
+        ("xmca", "p", 2, 0.5, "boost_d", "boost_ga", "boost_ma"),
+        ("xmib", "p", 1, 1, "boost_mb", "boost_gb", "boost_b"),
+        ("last", "p", 1, 1, "boost_ma", "boost_ga", "boost_a"),
     ], lvt=[("first", "last")])
 
     leaf.row([
@@ -525,12 +551,15 @@ def converter():
         ("xmp2", "p", 4, 1, "d2", "gate", "src2"),
         ("xmp1", "p", 4, 1, "d1", "gate", "src1"),
         ("dummy", "p", 4, 1, "vdd", "vdd", "vdd"),
-        ("dummy", "p", 1, 2, "vdd", "vdd", "vdd"),
-        ("xml1", "p", 1, 2, "load1", "mirror", "vdd"),
-        ("xml2", "p", 1, 2, "load2", "mirror", "vdd"),
-        ("dummy", "p", 1, 2, "vdd", "vdd", "vdd"),
+        ("dummy", "p", 2, 4, "vdd", "vdd", "vdd"),
+        ("xml1", "p", 2, 4, "load1", "mirror", "vdd"),
+        ("xml2", "p", 2, 4, "load2", "mirror", "vdd"),
+        ("dummy", "p", 2, 4, "vdd", "vdd", "vdd"),
         ("xmu2", "p", 0.42, 8, "kick", "nbias", "vdd"),
         ("xmop", "p", 0.42, 0.15, "off_top", "start", "vdd"),
+        ("xmoutp", "p", 0.42, 0.15, "comp", "off_top", "boost_out"),
+        ("xmgbp", "p", 0.42, 0.15, "boost_gb", "off_top", "comp"),
+        ("xmgap", "p", 0.42, 0.15, "boost_ga", "off_top", "gate_sense"),
         ("xmbs", "p", 1, 0.5, "boost_top", "boost_off", "vdd"),
     ])
 
@@ -548,14 +577,14 @@ def converter():
     x = leaf.array(0.0, y, 3, 4, 15.235, 15.235, "top", "vss", core=[(1, 1), (1, 2)])
     x = leaf.array(x + 3.0, y, 1, 1, 7, 7, "gate_sense", "vss")
     x = leaf.array(x + 3.0, y, 1, 1, 10, 10, "boost_off", "vss")
-    x = leaf.array(x + 3.0, y, 1, 1, 28, 28, "comp", "vdd")
+    x = leaf.array(x + 3.0, y, 1, 1, 39.6, 39.6, "comp", "vdd")
     leaf.array(x + 3.0, y, 3, 3, 21, 21, "x", "vss")
 
     # the loop's quiet nodes on the outside, shielded by the supplies and the
     # bias lines from the start boost
     leaf.finish(["vr", "vss", "icnv", "vdd", "start", "ph1", "ph1b", "ph2", "ph2b"],
                 inner=["x", "comp", "gate"],
-                order=["start", "off_top", "boost_off", "boost_top", "boost_a", "boost_b", "boost_d",
+                order=["start", "off_top", "boost_off", "boost_top", "boost_a", "boost_b", "boost_ga", "boost_gb", "boost_d",
                        "boost_out", "kick", "vss", "gate_sense", "src1", "src2", "degen", "d1", "d2",
                        "load1", "load2", "fold1", "fold2", "tail", "mirror", "top_cas", "vbnc", "pbias",
                        "nbias", "vcas", "comp", "vdd", "gate", "x"])
