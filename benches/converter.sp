@@ -6,11 +6,13 @@ vclk clk_drive 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
 rclk clk_drive clk 1k
 cw_clk clk 0 15f
 
-* sequencer outputs: en two clk10 cycles after the clock starts, start for 1.4 us (20 cycles of the fastest parked clk10, 14 MHz at ff)
-* after en, park held so the comparator keeps vc mid-window
+* sequencer outputs: en two clk10 cycles after the clock starts, start for 20 cycles of
+* the parked clk10 after en (hold, measured below), park held so the comparator keeps vc
+* mid-window
+.param hold = 1.4u
 ven en_drive 0 pulse(0 {vdd} 200n 100p 100p 1 2)
 ren en_drive en 1k
-vstart start_drive 0 pulse(0 {vdd} 200n 100p 100p 1.4u 1)
+vstart start_drive 0 pulse(0 {vdd} 200n 100p 100p {hold} 1)
 rstart start_drive start 1k
 vpark park_drive 0 {vdd}
 rpark park_drive park 1k
@@ -47,12 +49,24 @@ cw_icnv icnv_load 0 8f
 xcomparator vdd 0 en park parklow sample iref_load icnv_load vc comparator
 cw_vc vc 0 10f
 
+* the ring parked in band 1 at mid-window with div2 as its load, on its own supply, which
+* is cut once its period is measured
+.param ring_supply = 0
+vring ring_vdd 0 {ring_supply}
+vring_vc ring_vc 0 {ring_supply / 2}
+vring_band0 ring_band0 0 {ring_supply}
+vring_band1 ring_band1 0 0
+xring ring_vdd 0 ring_vc ring_band0 ring_band1 ring_out ring
+xring_div ring_vdd 0 ring_out ring_half ring_halfb div2
+cw_ring_half ring_half 0 5f
+cw_ring_halfb ring_halfb 0 5f
+
 * power-up state of the converter: cb discharged, and comp and gate at vdd because
 * cc hangs from vdd. an operating point holds the phases still instead and leaves x
 * near 1.3 v, which only a stopped clock gives.
 .ic v(xconverter.x)=0 v(xconverter.comp)={vdd} v(xconverter.gate)={vdd}
 
-.save v(vdd) v(vr) i(vmref) i(vmcnv)
+.save v(vdd) v(vr) i(vmref) i(vmcnv) v(ring_vdd) v(ring_half)
 
 * trtol=2 tightens the truncation error check. at the default of 7, the period means of
 * icnv scatter by up to 1% with 2 ns steps and 0.2% with 1 ns steps, which the start band
@@ -63,6 +77,41 @@ cw_vc vc 0 10f
 
 .control
 set num_threads=1
+
+* start's length, 20 clk10 cycles of 16 div2 periods each, from the ring alone at the
+* corner's supply with the rest of the deck and its initial conditions at 0 v, which
+* the start from all nodes at 0 needs
+let supply_now = @vdd[dc]
+set supply_text = "$&supply_now"
+alterparam ring_supply = $&supply_now
+alterparam vdd = 0
+reset
+tran 20p 160n 0 20p uic
+let ring_level = v(ring_vdd)[0] / 2
+let ring_span = -1
+meas tran ring_span trig v(ring_half) val=$&ring_level rise=3 targ v(ring_half) val=$&ring_level rise=11
+if ring_span le 0
+  echo "error: the parked ring did not run"
+  quit 1
+end
+let hold = 20 * 16 * ring_span / 8
+let clk10_mhz = 1e-6 / (16 * ring_span / 8)
+if clk10_mhz lt 5
+  echo "error: parked clk10 at $&clk10_mhz MHz"
+  quit 1
+end
+if clk10_mhz gt 20
+  echo "error: parked clk10 at $&clk10_mhz MHz"
+  quit 1
+end
+let hold_us = 1e6 * hold
+set hold_text = "$&hold_us"
+set clk10_text = "$&clk10_mhz"
+alterparam hold = $&hold
+alterparam ring_supply = 0
+alterparam vdd = $supply_text
+reset
+destroy all
 
 * clk10 period and en time, as in vclk and ven, and the run lengths, the corner's as in .tran
 * a 4 us corner's run still reads start with the swapped boost inputs fault, whose icnv
@@ -230,6 +279,10 @@ let bias_us = $bias_text
 let converter_us = $converter_text
 let icnv_ua = $icnv_text
 let ceff_pf = $ceff_text
+let hold_us = $hold_text
+let clk10_mhz = $clk10_text
+echo "parked_clk10_mhz = $&clk10_mhz"
+echo "start_hold_us = $&hold_us"
 echo "start_us = $&start_us"
 echo "bias_us = $&bias_us"
 echo "converter_us = $&converter_us"

@@ -27,12 +27,19 @@ def step_current(name, level, *steps):
 
 
 def run(tmp_path, supply=1.8, slope=0.0, bow=0.0, ref_steps=((0.5e-6, 1),),
-        cnv_steps=((1.5e-6, 1), (1.8e-6, 1.03), (1.9e-6, 1)), stop="4u", meter="vmcnv"):
+        cnv_steps=((1.5e-6, 1), (1.8e-6, 1.03), (1.9e-6, 1)), stop="4u", meter="vmcnv",
+        half_period=5.5e-9):
     # icnv is ceff vr f, with ceff moved by the supply through slope and bow
     ceff = f"({CEFF}*(1+{slope}*(vdd-1.8)/0.09+{bow}*((vdd-1.8)/0.09)**2))"
     current = f"({ceff}*0.278*vdd*10e6)"
     lines = ["converter measurement on known currents", f".param vdd={supply}",
-             "vdd vdd 0 {vdd}", "vvr vr 0 {0.278*vdd}"]
+             "vdd vdd 0 {vdd}", "vvr vr 0 {0.278*vdd}",
+             ".param ring_supply = 0", ".param hold = 1.4u", "vring ring_vdd 0 {ring_supply}"]
+    # div2's output as a square wave of the given period, or held low
+    if half_period:
+        lines.append(f"vhalf ring_half 0 pulse(0 {{ring_supply}} 3n 10p 10p {half_period / 2:g} {half_period:g})")
+    else:
+        lines.append("vhalf ring_half 0 0")
     lines += step_current("ref", "5u", *ref_steps)
     lines += step_current("cnv", current, *cnv_steps)
     lines[-1] = lines[-1].replace("vmcnv", meter)
@@ -57,6 +64,13 @@ def test_known_start_and_capacitance(tmp_path):
     assert figures["ceff_pf"] == pytest.approx(0.97, rel=1e-3)
     assert figures["icnv_ua"] == pytest.approx(0.97e-12 * 0.5004 * 10e6 * 1e6, rel=1e-3)
     assert figures["ceff_shift_pct"] < 0.01
+
+
+def test_start_length_from_the_parked_ring(tmp_path):
+    code, figures = run(tmp_path, half_period=4.5e-9)
+    assert code == 0
+    assert figures["parked_clk10_mhz"] == pytest.approx(1e-6 / (16 * 4.5e-9), rel=1e-3)
+    assert figures["start_hold_us"] == pytest.approx(20 * 16 * 4.5e-3, rel=1e-3)
 
 
 def test_converter_first_reads_zero(tmp_path):
@@ -85,6 +99,8 @@ def test_shift_peaking_mid_range(tmp_path):
     {"stop": "3u"},
     {"meter": "vmother"},
     {"ref_steps": ()},
+    {"half_period": None},
+    {"half_period": 40e-9},
 ])
 def test_bad_input_fails(tmp_path, case):
     code, figures = run(tmp_path, **case)
