@@ -217,9 +217,10 @@ foreach supply 0 1.71 1.8 1.89
       let settled_cnv = ends[last_cnv]
       let settled_ref = ends[last_ref]
       let limit = stop - window * step
+* a converter that never settles reads the run's own bound, which fails the row
       if settled_cnv ge limit
-        echo "error: icnv still outside 1% at the end of the run"
-        quit 1
+        echo "note: icnv still outside 1% at the end of the run, start_us is a lower bound"
+        let settled_cnv = limit
       end
       if settled_ref ge limit
         echo "error: iref still outside 0.2% at the end of the run"

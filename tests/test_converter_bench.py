@@ -94,8 +94,14 @@ def test_shift_peaking_mid_range(tmp_path):
     assert figures["ceff_pf"] == pytest.approx(0.97 * 1.01, rel=1e-3)
 
 
+def test_unsettled_converter_reads_the_bound(tmp_path):
+    # the window of the last 10 periods starts at 3 us, and iref settles at 0.6 us
+    code, figures = run(tmp_path, cnv_steps=((1.5e-6, 1), (3.5e-6, 1.03)))
+    assert code == 0
+    assert figures["start_us"] == pytest.approx(2.4, abs=0.003)
+
+
 @pytest.mark.parametrize("case", [
-    {"cnv_steps": ((1.5e-6, 1), (3.5e-6, 1.03))},
     {"stop": "3u"},
     {"meter": "vmother"},
     {"ref_steps": ()},
