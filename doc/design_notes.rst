@@ -991,7 +991,7 @@ Singular matrix between short resistor segments
    at tt, 125 C and 1.71 V at ss, -40 C at ff) and trimmed to codes 58,
    120 and 10.
 
-Start at ff on the extraction (open)
+Start at ff on the extraction
    On the extraction the converter reaches 1% of its running current
    0.60 us after the bias at tt and 0.28 us at ss, but 1.19 us at ff,
    against 0.33 us on the schematic (converter bench's first supply run in
@@ -1021,7 +1021,93 @@ Start at ff on the extraction (open)
    comp moved 10 mV, and icnv swung -1.7% and +3.0%. After these attempts
    the row stands on the pending list with its figure; the offset itself
    (the pair's drains and the mirror diode at -40 C) is where the next
-   attempt starts.
+   attempt starts. The entries below give the cause that was found and the
+   fix.
+
+Offset of the start boost
+   The boost pair's diode drain sat one nfet Vgs above vss while its output
+   drain sat at comp, so the pair and the mirror each copied with an error
+   that followed the difference. A DC sweep of the boost alone (tail from
+   vdd, comp and gate_sense tied, primary set) read about 4 mV of offset
+   per 100 mV of drain difference, from +30 mV at comp = 0.35 V to -12 mV
+   at 0.95 V slow and cold. Each pair device now has a self-cascode of eight
+   times its width on its own gate, and the mirror is cascoded on vbnc, the
+   sinks' cascode bias, so both mirror drains sit at one voltage. The same
+   sweep then reads +3.1 mV to -1.9 mV slow and cold. At ff the static
+   offset was not what made the release step: in the converter bench's
+   first supply run of the extraction the boost still rang when start
+   fell.
+
+Gate charge of the fading boost
+   With start held for 20 parked clk10 cycles (1.77 us at tt) the
+   converter had settled before start fell, and the release then moved
+   icnv by +1.2% at tt about 0.4 us later (extracted converter, scratch
+   copy of the converter bench's first supply run). As the tail faded, the
+   pair gave back its gate charge, a few fC, to gate_sense and comp, and it
+   ended on Cc. With the tail held on (an edited copy of the extracted
+   netlist) start_us read 0.90 us at ff, and with a five times larger
+   fade capacitor 0.77 us, where the release alone had left 1.22 us. The
+   pair's gates are now cut from gate_sense and comp by two switches that
+   open with the output switch, so that charge stays on the cut gates.
+
+Start edge onto comp
+   The three switches put the falling edge of start onto comp and
+   gate_sense: 1.5 fF of wiring to comp and 0.9 fF to gate_sense in the
+   extraction, and their own overlap. That stepped comp by about 1 mV at
+   the release and icnv by 1.0% at ff. Each switch now has a pfet beside it
+   on off_top, which rises as start falls, and the release step fell to
+   -0.8% at tt and +0.7% at ff (same runs).
+
+Floating boost after power-up
+   With the mirror's input on a cascode, nothing held the boost's nodes
+   while its tail was off and the converter's bias had not started. At the
+   operating point of the slow and cold crossing at 1.89 V, ngspice put
+   boost_top near -1100 V, where the voltage-dependent body of xrta and
+   xrtb is nearly open, and the boost never recovered: comp ran to vss
+   during start and ceff read 9.5% high (mekref.crossings, primary set).
+   A long nfet on boost_off now holds the faded tail at vss. At l = 4 um it
+   pulled the tail down within 0.15 us, and the cascodes' gate charge on
+   vbnc then moved icnv by 0.8% at the fast and hot crossing (start_us
+   1.49 us); at l = 20 um the tail fades over about a microsecond (0.262 us at the
+   same crossing), but one nfet of l = 20 um stopped the ring's run at
+   ss at its first time point, so the pull-down is two nfets of l = 8 um
+   in series.
+
+   At the crossings (mekref.crossings, converter bench, primary set,
+   extracted converter with the pull-down at l = 4 um unless said) the row
+   reads 0.810 us slow and cold, 0.612 us ss with R and C low at -40 C,
+   0.195 us at 125 C, 0.291 us ff with R and C high at 125 C, 0.262 us fast
+   and hot at 1.71 V with the pull-down at l = 20 um, and 1.258 us ff with
+   R and C high at -40 C and 1.80 V with the pull-down at l = 20 um, where
+   start is held 1.70 us and the converter comes within 1% only 2.08 us
+   after en, after the release; that crossing is still open. With the pull-down at l = 4 um the
+   ss crossing with R and C low at 125 C read a ceff shift of 1.05%, which
+   was not run again.
+
+Output current noise
+   A static .noise of the converter at ss (switches held in ph1, Cs loaded
+   by a noiseless G of 92.3 kOhm, res_xhigh_po replaced by plain
+   resistors of equal value because ngspice gives it no noise, icnv into a
+   source at 0.6 V) read 17.5, 6.8 and 3.6 pA/rtHz at 1, 10 and 100 kHz
+   and 4.7 pA/rtHz as the power average over 1 to 400 kHz. The op amp's
+   sinks gave 3.0 pA/rtHz each, flicker and thermal noise in equal parts,
+   because their gm was three times the pair's. The sinks and the load
+   pfets now have four times their area at the same W/L, and the pair has
+   four times its W/L at the same area, which doubles its gm. Cc is
+   doubled to 3.2 pF, which keeps the integral gain and halves the kick of
+   every charge onto comp, and the boost's tail and devices are doubled so
+   that its slew onto Cc is kept. Rz stays at 470 kOhm, so the zero moves
+   from 0.2 to 0.1 MHz and the proportional gain doubles. Halving Rz as
+   well kept both, but then the op amp's 1.1 uA output limit reached only
+   half the gate-to-comp step, and the extracted converter settled at tt
+   0.35 us later than with 470 kOhm (start_us 0.90 us); with 235 kOhm and
+   1.6 pF it rang (-43% and +3.4%, 0.89 us). The same .noise then reads 8.2, 3.2 and
+   2.0 pA/rtHz and 2.5 pA/rtHz averaged at ss; the sinks still give most
+   of it (1.3 pA/rtHz each), then the regulating pfets and their source
+   resistors. A further step is held back by headroom: slow and cold the
+   fold nodes sit at 95 mV and the pfet gate at 0.36 V, so neither the
+   sinks nor xrs1 and xrs2 can take more degeneration, and the sinks at
+   l = 8 um fell into triode (x 1.5 mV off Vr).
 
 Bench length
    The converter bench ran 5 us at each supply. Only the run at the
@@ -1058,6 +1144,21 @@ Bench length
    analysis time against 63,334 and 1338 s, with the cores shared. With the
    boost's inputs swapped (the converter_boost_inputs fault, on a copy) the
    ff run still reads start_us 1.84 us and fails converter_start.
+
+Start length from the parked ring
+   The sequencer holds start for 20 clk10 cycles with the ring parked in
+   band 1 at mid-window, where the bench held it for a fixed 1.4 us. The
+   bench now runs the ring and div2 first on their own supply, with the
+   rest of the deck and its initial conditions at 0 V, measures eight div2
+   periods, and sets start from them: 1.77, 2.23 and 1.40 us at tt, ss and
+   ff (parked clk10 11.30, 8.96 and 14.25 MHz). The ring's supply is then
+   cut, so the converter's runs carry no 350 MHz node.
+   A converter that is still outside 1% at the end of its run now reads
+   the run's own bound as start_us (the start of the last ten periods
+   less the bias's time), which fails the row, where the bench stopped
+   without a figure. With the boost's inputs swapped the tt and ss runs
+   never settle, and signoff's faults check needs a figure that goes from
+   pass to fail at each corner.
 
 comparator
 ----------

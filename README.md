@@ -96,8 +96,8 @@ last with the loop in the specification's two-run form. Rows marked pending are 
 | flow_violations | 0 | flow, routed logic | 0 | | | met |
 | flow_setup, worst slack at the slow and fast corners | at least 0 ns | flow, routed logic (OpenRCX) | 75.10 ns | | | met |
 | flow_hold, worst slack at the slow and fast corners | at least 0 ns | flow, routed logic (OpenRCX) | 0.098 ns | | | met |
-| ceff_supply, drawn converter | at most 0.5% | converter, extracted layout | 0.186% | 0.181% | 0.164% | met |
-| converter_start, after the bias (own row) | at most 1.0 us | converter, extracted layout | 0.562 us | 0.063 us | 1.190 us | pending, missed at ff |
+| ceff_supply, drawn converter | at most 0.5% | converter, extracted layout | 0.128% | 0.182% | 0.101% | met |
+| converter_start, after the bias (own row) | at most 1.0 us | converter, extracted layout | 0.331 us | 0.506 us | 0.438 us | met |
 
 The flow bench's columns are its own slow corner (ss, 100 C, 1.60 V) and
 fast corner (ff, -40 C, 1.95 V) taken together; signoff runs it once, under
@@ -114,12 +114,13 @@ with every block on transistors from its lock, which show the dividers'
 count and a correction of the right sign. Its transistor runs took 1377,
 1389 and 1508 s of CPU at tt, ss and ff in CI d8532fe.
 
-The drawn converter measures 215 by 214 um (46,048 um2) with 919 fF of
+The drawn converter measures 228 by 230 um (52,526 um2) with 1,275 fF of
 extracted wiring capacitance, and the non-overlap generator 37 by 60 um
-(2,244 um2) with 172 fF. In CI d656277 both are DRC clean in KLayout and
-Magic, LVS matches, and the layout fault converter_layout_cascode is caught
-by LVS; the configuration stands SIGNOFF OPEN on converter_start at ff and
-the converter_boost_inputs fault that hangs on it. The plots are drawn by
+(2,244 um2) with 172 fF. The two converter rows above, the size and the
+capacitance come from `signoff run signoff/converter.toml` of revision
+2d4e43a, where both cells are DRC clean in KLayout and Magic, LVS matches,
+and the layout fault converter_layout_cascode is caught by LVS; the other
+rows of the table predate that converter. The plots are drawn by
 that run and copied from its run folders, but for the lock transient at tt (`doc/img/lock_transient_tt.png`,
 the loop's settling run from manual entry with the converter extracted), which CI d8532fe drew and the phase noise by source
 at ss (`doc/img/phase_noise_ss.png`, model estimate). The layout
