@@ -1101,8 +1101,18 @@ Output current noise
    well kept both, but then the op amp's 1.1 uA output limit reached only
    half the gate-to-comp step, and the extracted converter settled at tt
    0.35 us later than with 470 kOhm (start_us 0.90 us); with 235 kOhm and
-   1.6 pF it rang (-43% and +3.4%, 0.89 us). The same .noise then reads 8.2, 3.2 and
-   2.0 pA/rtHz and 2.5 pA/rtHz averaged at ss; the sinks still give most
+   1.6 pF it rang (-43% and +3.4%, 0.89 us).
+
+   ======== ============================ ============================
+   Corner   Before (1k, 10k, 100k, avg)  After (1k, 10k, 100k, avg)
+   ======== ============================ ============================
+   tt       15.0, 5.8, 3.0, 3.8          8.2, 3.1, 1.8, 2.2
+   ss       17.5, 6.8, 3.6, 4.7          8.2, 3.2, 2.0, 2.5
+   ff       13.2, 5.0, 2.5, 3.1          8.5, 3.1, 1.7, 2.0
+   ======== ============================ ============================
+
+   Figures are in pA/rtHz from that .noise on the schematic, with the load
+   at 1/(f Ceff) of each corner's bench. At ss the sinks still give most
    of it (1.3 pA/rtHz each), then the regulating pfets and their source
    resistors. A further step is held back by headroom: slow and cold the
    fold nodes sit at 95 mV and the pfet gate at 0.36 V, so neither the
