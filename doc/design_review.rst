@@ -463,18 +463,29 @@ named.
        which the integrator must walk off at the release. This is why
        converter_start misses at ff and at five crossings.
      - serious
-     - None yet. A boost mirror that does not follow its drain voltage.
-     - converter_start at every corner and at the crossings, the fault
-       converter_boost_inputs
-     - open (pending, converter:spec:converter_start)
+     - Each device of the boost pair carries a self-cascode eight times
+       its width and the nfet mirror is cascoded on vbnc, so the boost's
+       offset is +3.1 to -1.9 mV over comp at 0.35 to 0.95 V slow and cold
+       (+30 to -12 mV before). The pair's gates are cut from gate_sense
+       and comp at release by complementary switches whose kicks cancel,
+       and the faded tail is held at vss (design notes, converter).
+     - converter_start at tt, ss and ff on the extraction (0.331, 0.506
+       and 0.438 us), the fault converter_boost_inputs, and the crossings
+       (mekref.crossings), where ff with R and C high at -40 C and 1.80 V
+       still reads 1.258 us
+     - closed at the corners, one crossing open (pending,
+       crossing_converter_start)
    * - D8
      - The benches hold start for 1.4 us, where the sequencer holds it for
        20 parked clk10 cycles (1.82, 2.32 and 1.43 us at tt, ss and ff).
      - moderate
-     - None yet. Each bench is to take start's length from the corner's
-       parked ring.
-     - converter_start, refpath
-     - open (pending, start_length)
+     - The converter bench, the refpath bench (under signoff and on the
+       primary set) and the model's fit each run the corner's ring and
+       div2 parked in band 1 at mid-window in their own run and hold start
+       for 20 of its clk10 cycles (1.77, 2.23 and 1.40 us at tt, ss and ff
+       on the converter bench).
+     - converter_start, the refpath bench's start_us, the fit's log
+     - closed
    * - D9
      - Slow and cold with R and C high, the comparator's low park level
        starves its pull-down replica and Cc parks 22 mV above the 0.40 vdd

@@ -74,6 +74,9 @@ DRIFT_WINDOW = 0.5e-6
 # filter's pole by 0.03% and its delay by 0.08 ns at tt; with trtol 2 the free
 # run at ff, 27 C and 1.8 V settles in 1.827 us against 1.83 us before
 CONVERTER_MAX_STEP = 5e-9
+# under a 5 ns cap at tt the step grid beat with the cycle and left the first
+# tone only 9.8 times above the cycle charges' scatter, and 212 times under 2.5 ns
+MODULATION_MAX_STEP = 2.5e-9
 
 SWEEP_CYCLES = 2000
 
@@ -642,7 +645,7 @@ class Bench:
                                       np.full(2, period)])
             stop = CLOCK_DELAY + float(np.sum(periods))
         self.run(name, self.converter_body(vr, start, length, periods),
-                 [f"tran 2n {stop:.6g} 0 {CONVERTER_MAX_STEP:.4g}",
+                 [f"tran 2n {stop:.6g} 0 {MODULATION_MAX_STEP if dynamics else CONVERTER_MAX_STEP:.4g}",
                   f"wrdata {name} i(vmeas) v(ph1)"])
         wave = self.wave(name, ["icnv", "ph1"])
         time = wave["time"]
