@@ -847,23 +847,6 @@ Each item below stands on the list of open items with its reason, shortened.
 
    * - Item
      - Reason
-   * - converter_start
-     - The extracted converter reaches 1% of its running current 1.190 us
-       after the bias at ff (0.562 us at tt and 0.063 us at ss, CI d656277,
-       converter bench on the extraction; 0.33 us at ff on the schematic). While start is high the boost holds comp 4.7 mV above
-       gate_sense, where the loop alone holds it 1.2 mV above, so at the
-       release icnv swings -1.1% and +1.4% over three periods. Four attempts
-       failed (a stronger boost tail, a larger bias current, a switched
-       resistor in place of the transconductor, which came within 1% only
-       2.1 us after en, and the boost held connected while its tail fades,
-       which gave -1.7% and +3.0%). The boost's own offset at -40 C is the
-       next step.
-   * - converter_boost_inputs (fault)
-     - Its row converter_start already misses at ff on the extracted
-       converter, so the faults check finds no item that goes from pass to
-       fail. The faults check of the CI run of revision 2d3533c (schematic)
-       found the row failed with the boost's inputs swapped. The entry stands
-       until converter_start passes.
    * - temp_span
      - tool: in the combined model set that signoff loads, ngspice drops
        res_xhigh_po's temperature coefficient, because its body law is an
@@ -897,32 +880,14 @@ Each item below stands on the list of open items with its reason, shortened.
        Each refpath sample costs 20 to 24 minutes of CPU, too long for CI,
        and no make target runs it yet.
    * - jitter_corners
-     - With the ring's second revision the accumulated-jitter estimate reads
-       74.7 ps at tt and 89.3 ps at ff against the 80 ps that the
-       specification sets at ss, where it reads 67.9 ps (model bench of CI
-       d656277, estimate from the impulse sensitivity function and
-       ``.noise``). The reference path's current noise, mostly the
-       comparator's, gives most of it, and the wider loop bandwidth at ff
-       lets more through. The ring's current source, common to its seven
-       stages, is not carried as one source (about 14 ps at ss by a separate
-       ``.noise`` estimate), nor are the converter's own noise and Rn's
-       (res_xhigh_po is silent in ``.noise``).
+     - The accumulated-jitter estimate at tt and ff, where the row is not
+       judged, is printed by the model bench at each corner and stands here
+       until it is met (design notes, jitter estimate).
    * - crossing_converter_start
-     - The extracted converter misses converter_start (1.0 us after the
-       bias) at five crossings on the kit's primary set: 1.298 us slow and
-       cold, 1.138 us fast and hot at 1.71 V, 1.268 us at ss with R and C low
-       at -40 C, 1.041 us the same at 125 C, 1.213 us at ff with R and C high
-       at -40 C, and 1.216 us slow and cold on the combined set
-       (``mekref.crossings``). The cause is that of the ff miss above, not
-       mended.
-   * - bias_bench_cold
-     - The bias bench's nfet load (w = 2, l = 2) leaves ngspice without an
-       operating point at every cold crossing on the kit's primary set (slow
-       and cold, ss with R and C low, ff with R and C high at -40 C, ff at
-       -40 C and 1.80 V, and the ff corner), while the block regulates
-       there. With a resistor load every one converges with a trim step of
-       0.493% to 0.495%, but slow and cold, which fails on one code. The
-       bench's load is not changed yet.
+     - The extracted converter misses converter_start at one crossing on the
+       kit's primary set, 1.258 us at ff with R and C high, -40 C and 1.80 V,
+       and the crossings were not run again on the final pull-down of the
+       boost's tail.
    * - crossing_not_run
      - Not run at the crossings: the refpath's five-point temperature sweep
        (temp_span), the divider's 20 mismatch samples (duty_mismatch, of
@@ -963,16 +928,46 @@ Each item below stands on the list of open items with its reason, shortened.
    * - logic_lock_count (fault)
      - The fault's row logic_bench already misses, so the faults check finds
        no item that goes from pass to fail.
-   * - model_agreement
-     - In the loop's settling run the loop at ss settles from 13% below with
-       a slow tail that the model lacks, and the figure reads 32.9% against
-       20% (6.6% at tt, 11.4% at ff, CI d8532fe). The converter's pole is
-       fitted at 10 MHz alone.
    * - ci_time
      - A clean-clone CI run takes longer than 45 minutes of wall time and
        3.5 hours of CPU on 8 cores: 5305 s and 562 minutes for revision
        d8532fe, whose longest path is the refpath bench under signoff and
        then the faults check (design notes, CI time).
+
+   * - jitter
+     - With every reference-path source counted the estimate reads 87.7 ps at
+       ss (band 2) against 80 ps. The converter's op amp gives 73% of the
+       variance, and its sinks and output pfets have no headroom left for
+       more degeneration slow and cold.
+   * - ring_layout
+     - The ring is not drawn, so ring_target_extracted is not run.
+   * - spread_mode
+     - The spread-spectrum mode is not built, and its locked limits are in no
+       configuration.
+   * - loop_one_run
+     - The loop bench runs the two-run form. The one-run loop on transistors
+       and a lock_correction judged for steps of both signs are not back
+       (design review G1, G4).
+   * - loop_settled_end
+     - The settling run stops two clk10 cycles after lock, before the hold
+       window's trend is under 0.05% (design review G3).
+   * - research_overclock
+     - A down-step re-search parks at 0.4 vdd and runs up to 7.7% fast in the
+       model. The park level per band step is not built (design review G5,
+       H5).
+   * - count_registers
+     - The count registers keep the upper neighbour's count when the search
+       keeps the lower code (design review G6).
+   * - reset_test_coverage
+     - The Icarus reset test runs no search, no reset in mid-search and not
+       the wrapper's reset values (design review G7).
+   * - cpu_report_elapsed
+     - mekref.cpu_report sums ngspice's analysis time, which is elapsed time
+       (design review G9).
+   * - converter_zero
+     - The model carries the converter as a delay and a pole fitted to a
+       three-tone clock modulation. The regulator's zero is not carried and
+       leaves 16% to 30% of the charge response as residual.
 
 Integration notes
 -----------------

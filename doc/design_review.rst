@@ -388,10 +388,18 @@ named.
        1 kHz as the comparator's, and the ss estimate would read 78 to
        120 ps against 80 ps.
      - serious
-     - None yet. Every reference-path source is to be counted and the
-       reference path's noise brought down.
-     - jitter at ss, and the project's own rows at tt and ff once met
-     - open (pending, jitter_reference_sources)
+     - The estimate counts the converter (held in each switch state, with
+       a noiseless conductance f Ceff for the dump, weighted over its
+       cycle), the comparator, the bias with the converter's copy of vr,
+       and the poly resistors, with res_xhigh_po replaced by a plain
+       resistor of equal value in the noise decks alone; the ring's supply
+       source is counted once through its mean sensitivity. The
+       comparator's mirrors are degenerated (its share fell from 24% to
+       3%), and the converter's op amp sinks and loads have four times
+       their area. With every source counted the ss estimate reads 87.7 ps,
+       mostly the converter's noise (design notes, jitter estimate).
+     - jitter at ss, with each source's share printed by the model bench
+     - fixed in the estimate, the row open (pending, mekref:spec:jitter)
    * - D2
      - The model reports bandwidth, phase margin, overshoot and jitter in
        the band whose balance lies nearest mid-window, while the sequencer
@@ -597,10 +605,12 @@ named.
      - The jitter cap used 1.6 times the crossover as the noise bandwidth,
        where the model's transfer from Cc gives 2.3 to 2.6 times.
      - serious
-     - The plan's cap is now near 3.5 pA/rtHz. The estimate is not yet
-       rebuilt on it.
-     - jitter at ss
-     - open (pending, jitter_reference_sources)
+     - The plan's cap is now near 3.5 pA/rtHz. The model bench prints each
+       reference source's current noise averaged over the noise bandwidth
+       of the model's transfer from Cc (399 kHz in band 2 at ss), 6.95
+       pA/rtHz together at ss.
+     - jitter at ss, reference_noise_pa_rthz
+     - fixed in the estimate, the row open (pending, mekref:spec:jitter)
    * - E3
      - A logic bench with no corners gets only the tt header and no
        netlist, so it cannot fit ss and ff on the extracted converter.
@@ -719,10 +729,10 @@ fixed in the plan before any of it was built.
      - The README's table marked logic_bench and model_agreement met while
        both were on the pending list.
      - moderate
-     - The README's table carries one clean-clone CI run, each status as
-       that run printed it.
+     - The README's table is to carry one clean-clone CI run, each status
+       as that run printed it. Not done yet.
      - reading the README against the run it names
-     - closed
+     - open (pending, readme_table)
    * - G9
      - mekref.cpu_report sums ngspice's analysis time, which is elapsed
        time, and every fit runs drift runs that its bench never reads.
