@@ -1920,6 +1920,28 @@ Limits of the estimate:
 * The supply's sensitivity is read from one step of 0.5 uA, which moves
   the ring by about 1%.
 
+On the merged revision 25e0672, with the comparator's degenerated mirrors and the
+converter's larger op amp sinks and loads, the model bench at ss
+(``signoff sim -j 1 signoff/mekref.toml model --corner ss``, converter
+extracted) reads 87.7 ps in band 2 and 73.9 ps in band 1 over 16 output
+cycles, and 7.62 ps over one output period. The reference path's current
+noise averaged over the noise bandwidth is 6.26 pA/rtHz from the converter,
+1.94 from the bias, 2.02 from the poly resistors and 1.14 from the
+comparator, 6.95 pA/rtHz together. The converter gives 72.6% of the
+variance, the resistors 8.8%, the bias 8.5%, the ring's supply source 3.6%,
+the comparator 2.9%, the ring's stages 2.6% and the hold 1.1%. The row
+misses, and the next step is the converter's op amp, whose sinks and output
+pfets have no headroom left for more degeneration slow and cold.
+
+Modulation run at tt
+   In the loop bench of revision 25e0672 the tt fit stopped, because the first
+   tone stood 9.81 times above the cycle charges' scatter, under the fit's
+   10. The scatter came from the step grid beating with the cycle under the
+   5 ns cap: the same run read 213 times at 2.5 ns and 17 times at 1 ns,
+   and 117 and 45 times at ss and ff at 2.5 ns, with the pole within 0.2%
+   of the 5 ns value (33.6 ns at tt). The modulation run now has a 2.5 ns
+   cap, about 66 s of CPU against 75 s.
+
 logic
 -----
 

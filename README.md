@@ -56,6 +56,19 @@ flow rows of the later clean-clone runs a478859, 84d0423 and d8532fe, the
 last with the loop in the specification's two-run form. Rows marked pending are on
 `signoff/pending`; stretch rows are printed and gate nothing.
 
+The table predates the reference path's second revision. With every
+reference-path source counted and the comparator and converter quieter, the
+model bench at ss (`signoff sim -j 1 signoff/mekref.toml model --corner ss`,
+revision 25e0672, converter extracted) reads jitter
+87.7 ps in band 2 against 80 ps, so the row is pending, and phase margin
+82.3 deg, bandwidth 213 kHz and overshoot 0% with the converter's pole
+fitted to a clock modulation. The converter bench on the extraction reads
+converter_start 0.331, 0.506 and 0.438 us at tt, ss and ff (`signoff run
+signoff/converter.toml` of revision 2d4e43a), and the loop bench of revision
+25e0672 reads model_agreement 8.06% at ss and 0.07% at ff; its tt run stopped
+on the modulation fit's tone check, mended since by a 2.5 ns step cap on the
+modulation run (design notes, model).
+
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | lock_typical and lock, hold error | at most 0.2% | loop, transistors, converter extracted | 0.027% | 0.016% | 0.049% | met |
