@@ -252,10 +252,37 @@ def test_noisy_share_of_a_thermal_resistor_is_one():
         jitter.noisy_share(thermal, -0.1, 1e-6, 27)
 
 
-def test_noise_raw_file_reads_and_splits_by_block():
-    # .noise of node a: a res_generic_po instance x1 beside a plain 100 kOhm
-    # r2, and a res_high_po x3 from a to a capacitor (ngspice-45)
-    names, values = jitter.read_noise_raw(CASES / "noise_spectrum.raw")
+def write_noise_raw(path, points=3):
+    """An ASCII raw file of ngspice's .noise layout: a res_generic_po x1
+    beside a plain r2, and a res_high_po x3 whose body and head generators
+    stand apart, written with flat thermal densities of known size."""
+    parts = {"onoise_r.x1.rsky130_fd_pr__res_generic_po": 1.955e-8,
+             "onoise_r.x3.rbody": 3.2e-12, "onoise_r.x3.rhead": 5.9e-13,
+             "onoise_r2": 1.05e-8, "onoise_rdummy": 0.0}
+    names = ["frequency", "inoise_spectrum"]
+    for name in parts:
+        names += [name, f"{name}_1overf", f"{name}_thermal"]
+    names.append("onoise_spectrum")
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    lines = ["Title: * noise raw", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        row = [10.0 ** (3 + point), 221.9]
+        for value in parts.values():
+            row += [value, 0.0, value]
+        row.append(total)
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_noise_raw_file_reads_and_splits_by_block(tmp_path):
+    names, values = jitter.read_noise_raw(write_noise_raw(tmp_path / "noise.raw"))
     assert names[0] == "frequency" and len(names) == 18
     assert values[:, 0] == pytest.approx([1e3, 1e4, 1e5])
     frequency, groups = jitter.split_noise(names, values, {"x1"})
@@ -270,7 +297,7 @@ def test_noise_raw_file_reads_and_splits_by_block():
 
 
 def test_truncated_or_missing_noise_raw_fails(tmp_path):
-    text = (CASES / "noise_spectrum.raw").read_text().splitlines()
+    text = write_noise_raw(tmp_path / "noise.raw").read_text().splitlines()
     cut = tmp_path / "cut.raw"
     cut.write_text("\n".join(text[:-5]) + "\n")
     with pytest.raises(edges.MeasurementError):
@@ -279,8 +306,8 @@ def test_truncated_or_missing_noise_raw_fails(tmp_path):
         jitter.read_noise_raw(tmp_path / "none.raw")
 
 
-def test_contributions_that_do_not_add_up_fail():
-    names, values = jitter.read_noise_raw(CASES / "noise_spectrum.raw")
+def test_contributions_that_do_not_add_up_fail(tmp_path):
+    names, values = jitter.read_noise_raw(write_noise_raw(tmp_path / "noise.raw"))
     keep = [k for k in range(len(names)) if not names[k].startswith("onoise_r2")]
     with pytest.raises(edges.MeasurementError):
         jitter.split_noise([names[k] for k in keep], values[:, keep], {"x1"})

@@ -237,7 +237,7 @@ def test_start_length_of_a_known_ring():
 
 
 def test_start_length_skips_the_lead():
-    # the idle wobble before the lead would read 3 GHz
+    # the idle wobble before the settling time would read 3 GHz
     time, wave = ring_wave(270e6)
     assert refpath.start_length(time, wave, 0.9, 30e-9) == pytest.approx(640 / 270e6, rel=1e-3)
 
