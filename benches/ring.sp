@@ -1,6 +1,6 @@
 ring tuning: frequency against vc in each band, and drift of the vc that holds 320 MHz
 
-* supplies, div2 on its own rail so i(vdd) is the ring alone
+* supplies, the dividers and buffer on their own rail so i(vdd) is the ring alone
 vdd vdd 0 {vdd}
 vdiv vddiv 0 {vdd}
 
@@ -12,6 +12,7 @@ vfrac frac 0 pwl(0n 0.00 30n 0.00 30.1n 0.20 50n 0.20 50.1n 0.25 70n 0.25 70.1n 
 bvc vcs 0 v=v(frac)*v(vdd)
 rvc vcs vc 1k
 chold vc 0 0.2p
+cw_vc vc 0 10f
 
 * band code at full swing
 vsel0 sel0 0 0
@@ -20,14 +21,23 @@ bband0 bs0 0 v=v(sel0)*v(vdd)
 bband1 bs1 0 v=v(sel1)*v(vdd)
 rband0 bs0 band0 1k
 rband1 bs1 band1 1k
+cw_band0 band0 0 6f
+cw_band1 band1 0 6f
 
 * temperature probe for the files and for restoring the corner
 btemp tprobe 0 v=temper
 
+* loaded as the top level loads it, with its wires
 xring vdd 0 vc band0 band1 out ring
-xdiv vddiv 0 out q qb div2
-cq q 0 5f
-cqb qb 0 5f
+xdiv2 vddiv 0 out clk160 clk160b div2
+xdiv16 vddiv 0 clk160b clk10 div16
+xbuffer vddiv 0 clk160 clk_out buffer
+cw_out out 0 3f
+cw_clk160 clk160 0 5f
+cw_clk160b clk160b 0 3f
+cw_clk10 clk10 0 15f
+cpin clk_out 0 200f
+cclk10 clk10 0 30f
 
 .control
 set num_threads=1

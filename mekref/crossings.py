@@ -34,6 +34,9 @@ CROSSINGS = {
     "ff_rc_high_cold": ("ff", "res_high__cap_high", -40.0, 1.80),
     # ff with its own R and C at mid supply, where the model's fit read Iref low
     "ff_cold_mid": ("ff", "res_low__cap_low", -40.0, 1.80),
+    # typical and fast transistors with nominal R and C, cold at the low supply
+    "tt_cold_low": ("tt", "res_typical__cap_typical", -40.0, 1.71),
+    "ff_cold_low": ("ff", "res_typical__cap_typical", -40.0, 1.71),
     # the signoff corners themselves, to part the crossing from the model set
     "corner_ss": ("ss", "res_high__cap_high", 125.0, 1.71),
     "corner_ff": ("ff", "res_low__cap_low", -40.0, 1.89),
