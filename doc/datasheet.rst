@@ -450,9 +450,9 @@ ring's current source as one source common to its seven stages (open item
 jitter_corners).
 
 The ring reaches these frequencies, in MHz, at vc of 0.30 and 0.70 vdd
-(the wide thresholds) with div2 as its load. They come from the ring bench on
-the schematic (``signoff sim signoff/mekref.toml ring``, revision 6b61c44),
-the ring's second revision.
+(the wide thresholds), loaded as the top level loads it. They come from the
+ring bench on the schematic (``signoff sim signoff/mekref.toml ring``,
+revision 4d0182d), the ring's second revision.
 
 ====== ============ ============ ============ ============
 Corner band 0       band 1       band 2       band 3
@@ -463,11 +463,20 @@ ff     257 to 494   312 to 586   363 to 662   408 to 725
 ====== ============ ============ ============ ============
 
 In the same run, at the vc that holds 320 MHz, the gain from vc is 338,
-246 and 360 MHz/V at tt, ss and ff, and the ring draws 51.8, 57.2 and
-51.3 uA from vdd. At that fixed vc the frequency moves 3.3% to 3.5%, 3.4%
+246 and 360 MHz/V at tt, ss and ff, and the ring draws 53.4, 58.8 and
+52.9 uA from vdd. At that fixed vc the frequency moves 3.1% to 3.5%, 3.4%
 to 3.9% and 2.7% to 3.4% over 1.71 to 1.89 V, and 2.5% to 2.7%, 1.4% to
 1.9% and 4.9% to 5.3% over -40 to 125 C, and the loop takes the moves up
 through vc.
+
+The bands hold 2:1 at the signoff corners but not when cold at 1.71 V.
+With typical transistors and nominal R and C at -40 C and 1.71 V band 0
+runs 176 to 371 MHz (span 2.105) and band 1 214 to 442 MHz (2.061), and
+band 0 spans 2.009 with fast transistors there, 2.267 slow and cold and
+2.194 with slow transistors and low R and C (ring bench at the crossings,
+combined model set, revision 4d0182d, open item crossing_ring_band_span).
+Every band still overlaps its neighbours and a band holds 320 MHz with
+over 20% of margin there.
 
 Start-up and lock
 -----------------
@@ -475,7 +484,7 @@ Start-up and lock
 The ring runs as soon as vdd is up, because the floor resistor feeds the
 mirror with vc at 0 V, and the comparator holds vc mid-window while en is
 low. In the slowest band with vc at 0 V the ring runs 178, 146 and 223 MHz at
-tt, ss and ff (ring bench, schematic, revision 6b61c44). clk10 therefore runs
+tt, ss and ff (ring bench, schematic, revision 4d0182d). clk10 therefore runs
 before the bias, and rst_n can release. After reset the logic rests with en,
 park, parklow, start, lock and cal_error low, narrow high, band 1 and code 64.
 
@@ -570,7 +579,10 @@ the runs named.
        bench, CI a478859, converter extracted)
 
 The model carries the measured start times of the bias and the converter, so
-its lock time includes them.
+its lock time includes them. lock_time is counted from the rise of en. The
+specification's 8 us from power-up holds when the SoC releases rst_n, writes
+the code and sets enable within 1.9 us of vdd reaching 1.71 V (8 us less the
+6.08 us at ss).
 
 Lock loss and re-search
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -692,10 +704,10 @@ a83d127
    ``make plots`` of revision a83d127, the ring bench at tt that drew the
    tuning curves. Its ring is that of CI d656277.
 
-6b61c44
-   The ring bench's drift runs of revision 6b61c44, read for the ring's
-   frequency shift at a fixed vc, and its band table. Its ring is that of
-   CI d656277.
+4d0182d
+   The ring bench of revision 4d0182d, with the ring loaded as the top level
+   loads it, read for the band table, the ring's frequency shift at a fixed
+   vc and its crossings. Its ring is that of CI d656277.
 
 A row marked "n/a" at a corner is judged at tt or at ss only, with the
 reason given in the limits. duty_mismatch names no corners in the limits,
@@ -895,22 +907,32 @@ Each item below stands on the list of open items with its reason, shortened.
        and refpath at ff with -40 C and 1.80 V, and the loop, model and logic
        benches. The window comparator has no bench of its own.
    * - ring_drift_budget
-     - At fixed vc the second-revision ring moves 3.3% to 3.5%, 3.4% to
+     - At fixed vc the second-revision ring moves 3.1% to 3.5%, 3.4% to
        3.9% and 2.7% to 3.4% over 1.71 to 1.89 V, and 2.5% to 2.7%, 1.4% to
        1.9% and 4.9% to 5.3% over -40 to 125 C at tt, ss and ff (ring bench
-       drift runs, revision 6b61c44), against the plan's 3% and 5%.
-       drift_margin is met (49.5, 44.1 and 4.7 mV). Three recorded attempts
+       drift runs, revision 4d0182d), against the plan's 3% and 5%.
+       drift_margin is met (48.8, 44.1 and 4.7 mV). Three recorded attempts
        (followers' resistors in res_generic_po, in res_high_po, and a
        switched floor) did not bring the supply share under 3%. Its cause is
        the floor resistor's return to the mirror's diode and the followers'
        drains.
    * - crossing_ring_band_span
-     - The second-revision ring misses band_span (at most 2.0) at two
-       crossings on signoff's model set, 2.256 slow and cold (ss, R and C
-       high, -40 C, 1.71 V) and 2.188 at ss with R and C low at -40 C and
-       1.71 V, both in band 0, and reads 2.028 on the kit's primary set at
-       the ff corner (``mekref.crossings``, revisions 540f73d and 6b61c44).
-       Not mended.
+     - The second-revision ring misses band_span (at most 2.0) in band 0 at
+       four crossings on signoff's model set, each at -40 C and 1.71 V:
+       2.267 with slow transistors and high R and C, 2.194 with slow
+       transistors and low R and C, 2.105 with typical transistors and
+       nominal R and C (band 1 there 2.061), and 2.009 with fast transistors
+       and nominal R and C (ring bench at the crossings, revision 4d0182d).
+       It reads 2.028 on the kit's primary set at the ff corner (revision
+       6b61c44). Three recorded attempts did not mend it (design notes,
+       corner crossings).
+   * - crossing_ring_drift_margin
+     - drift_margin misses at two crossings on signoff's model set, -59.0 mV
+       at ff with R and C high, -40 C and 1.80 V, and -22.2 mV at ff with
+       nominal R and C, -40 C and 1.71 V (ring bench at the crossings,
+       revision 4d0182d). Band 0 holds 320 MHz there at a higher vc than
+       at the ff corner, and its lock voltage moves more than the 0.10 vdd
+       gap over temperature and supply. Not mended.
    * - logic_power
      - The routed logic draws 76.8 uW at the flow's slow corner (ss, 100 C,
        1.60 V) and 108 uW at its fast corner (ff, -40 C, 1.95 V) with the
@@ -978,8 +1000,8 @@ Supply
    voltage source, and the supply rows are static shifts over 1.71 to
    1.89 V. No supply ripple, supply step or decoupling case has been run, so
    no decoupling requirement is given here. The ring's rail is fed from
-   vdd through the pfet mirror, and at a fixed vc the ring still moves 3.3%
-   to 3.9% over 1.71 to 1.89 V (ring bench drift runs, schematic, revision 6b61c44,
+   vdd through the pfet mirror, and at a fixed vc the ring still moves 3.1%
+   to 3.9% over 1.71 to 1.89 V (ring bench drift runs, schematic, revision 4d0182d,
    open item ring_drift_budget), which the loop takes up through vc. Note
    also that after a supply step the converter current jumps by about 0.4%
    for one clock period roughly every 0.8 us for a while (design notes,
@@ -1020,7 +1042,10 @@ Start from a stored code
    bench does, so the band search runs at the trimmed reference. The
    sequencer starts in band 1 whatever the code. clk_out and clk10 run off
    frequency until lock is asserted, so a consumer of clk_out should wait
-   for lock.
+   for lock. lock_time is counted from the rise of en. The specification's
+   8 us from power-up holds when the SoC releases rst_n, writes the code and
+   sets enable within 1.9 us of vdd reaching 1.71 V (8 us less the 6.08 us
+   at ss).
 
 Trim
    The search is started at 27 C and 1.8 V, with the loop enabled and locked
@@ -1047,8 +1072,9 @@ Lock loss
    drift_margin is met with 49.5, 44.1 and 4.7 mV at tt, ss and ff (ring
    bench of CI d656277, schematic), so a part locked at one end of the
    temperature and supply range stays inside the wide thresholds at the
-   other end at the signoff corners, with little room at ff. The margin at
-   the crossings of the corners was read in volts, before the bench took
-   the lock voltage in fractions of vdd (design notes, Corner crossings),
-   so it is not known there. The SoC should
+   other end at the signoff corners, with little room at ff. At two
+   crossings of the corners, fast transistors with nominal or high R and C
+   when cold, the margin is negative (-22.2 and -59.0 mV, open item
+   crossing_ring_drift_margin), so a part locked cold there can cross a
+   wide threshold when it warms and search again. The SoC should
    still treat clk_out as off frequency while lock is low.

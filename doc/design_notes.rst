@@ -418,7 +418,9 @@ res_generic_po; both offset the ring, which runs slower when hot at a fixed
 current. A res_xhigh_po from the mirror's diode (vbp) to the native's
 source gives a floor current while the native is off, so the ring runs at
 vc = 0 (start-up case S1 of the design review) and the bottom of each band
-stays up, which keeps the span within 2:1.
+stays up, which keeps the span within 2:1 at the signoff corners but not
+when cold at the low supply (see "Band span over 2:1 when cold at 1.71 V"
+under Corner crossings).
 
 The mirror's diode is two units (pfet_01v8_lvt, w = 2, l = 1). Three units
 feed the rail always, band0 adds one and band1 two, so the bands run on 3,
@@ -442,9 +444,10 @@ out       ring clock at vdd swing, into div2
 ========= =====================================================
 
 What the ring reaches on the ring bench (``signoff sim signoff/mekref.toml
-ring --corner X``, schematic, revision 6b61c44, 76 s of CPU at tt and 151 s
-for ss and ff together). Frequencies are in MHz at vc of 0.30 and 0.70 vdd,
-with div2 as the load. The drift figures are the frequency moves at the vc
+ring --corner X``, schematic, revision 4d0182d). Frequencies are in MHz at vc
+of 0.30 and 0.70 vdd. The bench loads the ring as the top level does: div2,
+div16 with 30 fF on clk10, the buffer with 200 fF on clk_out, and the top
+level's wires. The drift figures are the frequency moves at the vc
 that holds 320 MHz at the corner, read from the bench's seven drift runs:
 over 1.71 to 1.89 V at each of -40, 27 and 125 C, and over -40 to 125 C at
 each of 1.71 and 1.89 V. The ring current is the supply current of the
@@ -457,17 +460,17 @@ band 0                207 to 385       173 to 299       257 to 494
 band 1                251 to 453       208 to 343       312 to 586
 band 2                290 to 506       239 to 374       363 to 662
 band 3                325 to 547       267 to 397       408 to 725
-band_span             1.860            1.726            1.923
+band_span             1.860            1.726            1.922
 band_overlap          53.4%            40.3%            58.7%
 band_target           21.5% (band 1)   16.9% (band 2)   19.6% (band 0)
 narrow_overlap        16.6%            12.3%            18.2%
 ring_start            178 MHz          146 MHz          223 MHz
-drift_margin          49.5 mV          44.1 mV          4.7 mV
+drift_margin          48.8 mV          44.1 mV          4.7 mV
 lock vc spread        52 mV            51 mV            94 mV
 Kvco                  338 MHz/V        246 MHz/V        360 MHz/V
-supply drift          3.3% to 3.5%     3.4% to 3.9%     2.7% to 3.4%
+supply drift          3.1% to 3.5%     3.4% to 3.9%     2.7% to 3.4%
 temperature drift     2.5% to 2.7%     1.4% to 1.9%     4.9% to 5.3%
-ring current at lock  51.8 uA          57.2 uA          51.3 uA
+ring current at lock  53.4 uA          58.8 uA          52.9 uA
 ===================== ================ ================ ================
 
 Every ring row is met at the three corners. The supply drift stands above
@@ -475,7 +478,11 @@ the plan's ring drift budget of 3% at every corner, and the temperature
 drift above its 5% at ff and 1.89 V; both are open entries below. The ring
 draws about 0.1 mW at lock against 0.057 mW for the first revision at tt
 (ring bench, revision c193ed7), so the power row keeps most of its margin;
-the loop bench gives the figure. Against revision 540f73d, whose native
+the loop bench gives the figure. The ring current includes the two vdd
+inverters that drive out, so the 3 fF of wire on out that the bench now
+carries adds about 1.7 uA (C V f) to the 51.8, 57.2 and 51.3 uA that
+revision 6b61c44 read with div2 alone. With that load the ring rows moved
+by 0.7 mV or less in drift_margin and by 0.001 or less in band_span. Against revision 540f73d, whose native
 follower was one device of w = 16, l = 0.8 um, the ring rows moved by
 1.5 mV or less in drift_margin, by 0.011 or less in band_span and by 1.3
 points or less in the overlap and target rows.
@@ -2144,6 +2151,8 @@ ff_rc_high      ff   high    125 C  1.89 V fast FETs carry the small currents of
 ss_rc_low_hot   ss   low     125 C  1.71 V the other temperature
 ff_rc_high_cold ff   high    -40 C  1.80 V the other temperature
 ff_cold_mid     ff   low     -40 C  1.80 V where the model's fit read Iref low
+tt_cold_low     tt   typical -40 C  1.71 V typical transistors, cold at the low supply
+ff_cold_low     ff   typical -40 C  1.71 V fast transistors, cold at the low supply
 corner_ss       ss   high    125 C  1.71 V the ss signoff corner on the same set
 corner_ff       ff   low     -40 C  1.89 V the ff signoff corner on the same set
 =============== ==== ======= ====== ====== ==================================================
@@ -2360,45 +2369,79 @@ Ring, second revision
 
 The ring's second revision turns vc into a current through a native and an
 lvt follower over poly resistors, and mirrors that current into the ring on
-its own rail. Its bench was run once at every crossing on revision dffdbb2,
-whose ring is that of 540f73d, with
-``python3 -m mekref.crossings --models combined --jobs 2 --run ring:slow_cold
-ring:fast_hot ring:ss_rc_low ring:ff_rc_high ring:ss_rc_low_hot
-ring:ff_rc_high_cold ring:corner_ss ring:corner_ff ring:ff_cold_mid`` and the
-same command with ``--models primary``. The figures come from the schematic of
-the ring and its div2 load. Each combined-set run took 48 to 53 s of CPU (one
-ngspice thread, two runs at a time).
+its own rail. Its bench was run once at every crossing with
+``python3 -m mekref.crossings --models combined --bench ring`` (circuits and
+benches of revision 4d0182d, six runs at a time), with the ring loaded as the
+top level loads it. The figures come from the schematic. drift_margin is read
+in fractions of each drift run's vdd. tt_cold_low and ff_cold_low pair
+typical and fast transistors with nominal R and C at -40 C and 1.71 V.
 
-=============== ======== ========= ============ =========== ============== ============ ========= =====================
-Crossing        Set      band_span band_overlap band_target narrow_overlap drift_margin vc0       Rows
-=============== ======== ========= ============ =========== ============== ============ ========= =====================
-slow_cold       combined 2.2556    84.2%        32.1%       24.8%          119.5 mV     128.1 MHz band_span missed
-fast_hot        combined 1.6635    36.5%        21.5%       10.1%          75.9 mV      193.2 MHz met
-ss_rc_low       combined 2.1877    72.9%        33.4%       23.3%          114.3 mV     155.7 MHz band_span missed
-ff_rc_high      combined 1.6784    38.4%        16.3%       9.5%           102.5 mV     179.5 MHz met
-ss_rc_low_hot   combined 1.6444    30.1%        16.7%       9.5%           114.3 mV     172.3 MHz met
-ff_rc_high_cold combined 1.9965    63.2%        24.6%       19.9%          40.5 mV      174.6 MHz met
-ff_cold_mid     combined 1.9558    61.1%        25.2%       19.6%          84.9 mV      210.6 MHz met
-corner_ss       combined 1.7154    39.7%        17.1%       11.4%          119.5 mV     145.9 MHz met
-corner_ff       combined 1.9225    58.7%        19.6%       18.7%          93.9 mV      222.7 MHz met
-every one       primary  none      none         none        none           none         none      failed, no model bin
-=============== ======== ========= ============ =========== ============== ============ ========= =====================
+=============== ========= ============ =========== ============== ============ ========= ===========================
+Crossing        band_span band_overlap band_target narrow_overlap drift_margin vc0       Rows
+=============== ========= ============ =========== ============== ============ ========= ===========================
+slow_cold       2.267     82.1%        31.9%       27.4%          44.1 mV      128.1 MHz band_span missed
+fast_hot        1.664     36.6%        21.5%       9.6%           4.3 mV       194.0 MHz met
+ss_rc_low       2.194     73.5%        33.4%       26.4%          40.9 mV      155.7 MHz band_span missed
+ff_rc_high      1.679     38.5%        16.3%       9.4%           16.0 mV      180.8 MHz met
+ss_rc_low_hot   1.653     30.9%        16.7%       10.5%          40.9 mV      172.6 MHz met
+ff_rc_high_cold 1.998     63.3%        24.5%       20.0%          -59.0 mV     174.9 MHz drift_margin missed
+ff_cold_mid     1.957     61.2%        25.3%       19.8%          4.5 mV       210.8 MHz met
+tt_cold_low     2.105     73.2%        33.0%       23.6%          46.3 mV      159.7 MHz band_span missed
+ff_cold_low     2.009     65.5%        26.2%       20.5%          -22.2 mV     179.2 MHz band_span, drift_margin missed
+corner_ss       1.726     40.3%        16.9%       12.3%          44.1 mV      146.4 MHz met, as signoff's ss
+corner_ff       1.922     58.7%        19.6%       18.2%          4.7 mV       223.0 MHz met, as signoff's ff
+=============== ========= ============ =========== ============== ============ ========= ===========================
 
-The drift_margin column was read in volts, before the bench took the lock
-voltage as a fraction of each run's vdd (see Drift margin read in volts
-under ring), so it overstates the margin; at the ff corner the fractions
-give 4.7 mV where the column reads 93.9 mV. The crossings were not run
-again with the fractions. The drift runs sweep -40 to 125 C and 1.71 to
-1.89 V whatever the crossing,
-so crossings with the same FETs and R and C read the same drift_margin where
-they pick the same band. At ff_rc_high_cold band_span is met within 0.2% of
-its limit.
+The drift runs sweep -40 to 125 C and 1.71 to 1.89 V whatever the
+crossing, so crossings with the same FETs and R and C read the same
+drift_margin where they pick the same band. Every ff crossing holds
+320 MHz best in band 0. With R nominal or high band 0 runs slower, so at
+ff_cold_low and ff_rc_high_cold it holds 320 MHz at 0.524 and 0.571 vdd at
+-40 C and 1.71 V, where the ff corner holds it at 0.473 vdd, and at 125 C
+the lock voltage rises to 0.571 and 0.636 vdd. The spread passes the
+0.10 vdd gap (pending, crossing_ring_drift_margin).
 
-Band span at slow FETs when cold (open)
-   At slow_cold band 0 runs 139.0 to 313.6 MHz over the window (0.3 to
-   0.7 vdd), a span of 2.26 against 2.0, and at ss_rc_low it runs 167.5 to
-   366.4 MHz, a span of 2.19. Every other ring row is met at both. The first
-   revision read 1.90 and 1.68 there. The cause was not analysed.
+Band span over 2:1 when cold at 1.71 V (open)
+   With typical transistors at -40 C and 1.71 V band 0 runs 176.4 to
+   371.2 MHz over the window, a span of 2.105, and band 1 214.3 to
+   441.6 MHz (2.061). Fast transistors there read 2.009, slow and cold
+   2.267 and ss with R and C low 2.194, all in band 0. Against tt at 27 C
+   and 1.8 V the bottom of band 0 falls 15% and its top 3.6%, and the
+   ring's supply current falls 22% at 0.3 vdd and 12% at 0.7 vdd, while the
+   ring's frequency per unit of current rises about 9% at both ends. At
+   0.3 vdd the native follower is off, because the floor holds its source
+   at 0.62 V (operating point at tt, vc at 0.54 V), so the bottom of each
+   band is the floor current, vbp over the floor and native resistors, plus
+   the lvt follower's share. Cold and at 1.71 V vbp falls 14% (vdd and the
+   diode's rising Vsg) and the lvt follower's source voltage at 0.3 vdd
+   halves. At 0.7 vdd the native runs in triode with its source 15 mV
+   under vbp, so the top also follows vbp, but without the lvt follower's
+   loss. Three attempts were run on the ring bench at the three corners and
+   on the crossings above:
+
+   - The lvt follower as a regular-Vt nfet_01v8 of the same size, so that
+     it carries less at 0.3 vdd: every bottom fell, band_span read 1.948 at
+     tt and 2.141 at tt_cold_low, and drift_margin -2.1 mV at ff.
+   - The floor resistor at 6 um in place of 10 um: every span came within
+     2.0 (1.998 slow and cold, 1.903 at tt_cold_low), but Kvco fell to
+     268 MHz/V at tt and drift_margin read -10.9 mV at tt and -36.6 mV at
+     ff.
+   - The floor in n diffusion (res_generic_nd, +1.42e-3/K), which raises
+     the floor when cold, at 220, 235 and 250 um. At 250 um every ring row
+     that held still held, drift_margin at ff rose to 13.5 mV, the model at
+     ss (jitter 87.5 ps), the loop at ff and the logic bench met what they
+     met before, and the spans fell to 2.035 at tt_cold_low, 1.998 at
+     ff_cold_low, 2.099 slow and cold and 2.075 at ss_rc_low. The larger
+     floor share when cold puts more of the lock current on vbp, so at tt
+     and -40 C the frequency at the lock voltage moved 4.12% over 1.71 to
+     1.89 V against 3.53%, a listed miss (ring_drift_budget) worse by more
+     than a tenth, and the resistor was not kept. At 220 and 235 um the tt
+     corner holds 320 MHz best in band 0, whose drift_margin read -10.1
+     and -8.8 mV.
+
+   The case stands on the pending list with the present ring's figures.
+   What is left is a floor whose rise when cold does not ride on vbp, or an
+   lvt share that does not vanish at 0.3 vdd without lowering the bottom.
 
 No ring run on the primary set (closed)
    Every primary-set run of revision 540f73d stops before its first analysis, because ngspice

@@ -510,10 +510,13 @@ named.
      - closed for 0.40 vdd
    * - D10
      - band_span misses slow and cold, because the ring's floor returns to
-       a diode whose Vsg shrinks when cold.
+       the mirror's diode, one lvt Vsg below vdd, and the lvt follower is
+       nearly off at 0.3 vdd when cold.
      - moderate
-     - None yet.
-     - band_span at the crossings
+     - None kept. It also misses at typical and fast transistors, -40 C,
+       1.71 V (2.105 and 2.009). Three attempts each broke a held row or
+       worsened the supply drift (design notes, corner crossings).
+     - band_span at the crossings, which now include those two
      - open (pending, crossing_ring_band_span)
    * - D11
      - The ring's estimated wire loads (4 fF a node) may be optimistic; at
