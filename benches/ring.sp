@@ -1,6 +1,6 @@
 ring tuning: frequency against vc in each band, and drift of the vc that holds 320 MHz
 
-* supplies, the dividers and buffer on their own rail so i(vdd) is the ring alone
+* supplies, div2 on its own rail so i(vdd) is the ring alone
 vdd vdd 0 {vdd}
 vdiv vddiv 0 {vdd}
 
@@ -27,17 +27,16 @@ cw_band1 band1 0 6f
 * temperature probe for the files and for restoring the corner
 btemp tprobe 0 v=temper
 
-* loaded as the top level loads it, with its wires
+* loaded as the top level loads it, with its wires; the buffer's and
+* div16's inputs are capacitors on div2's outputs, since the divbuf bench
+* runs them and they would double this deck's cost
 xring vdd 0 vc band0 band1 out ring
 xdiv2 vddiv 0 out clk160 clk160b div2
-xdiv16 vddiv 0 clk160b clk10 div16
-xbuffer vddiv 0 clk160 clk_out buffer
 cw_out out 0 3f
 cw_clk160 clk160 0 5f
 cw_clk160b clk160b 0 3f
-cw_clk10 clk10 0 15f
-cpin clk_out 0 200f
-cclk10 clk10 0 30f
+cbuffer clk160 0 2f
+cdiv16 clk160b 0 6f
 
 .control
 set num_threads=1
