@@ -452,19 +452,19 @@ jitter_corners).
 The ring reaches these frequencies, in MHz, at vc of 0.30 and 0.70 vdd
 (the wide thresholds), loaded as the top level loads it. They come from the
 ring bench on the schematic (``signoff sim signoff/mekref.toml ring``,
-revision 4d0182d), the ring's second revision.
+revision 1393e01), the ring's second revision.
 
 ====== ============ ============ ============ ============
 Corner band 0       band 1       band 2       band 3
 ====== ============ ============ ============ ============
-tt     207 to 385   251 to 453   290 to 506   325 to 547
+tt     207 to 385   251 to 454   290 to 506   325 to 547
 ss     173 to 299   208 to 343   239 to 374   267 to 397
-ff     257 to 494   312 to 586   363 to 662   408 to 725
+ff     257 to 495   312 to 586   363 to 662   408 to 725
 ====== ============ ============ ============ ============
 
 In the same run, at the vc that holds 320 MHz, the gain from vc is 338,
-246 and 360 MHz/V at tt, ss and ff, and the ring draws 53.4, 58.8 and
-52.9 uA from vdd. At that fixed vc the frequency moves 3.1% to 3.5%, 3.4%
+246 and 360 MHz/V at tt, ss and ff, and the ring draws 53.3, 58.8 and
+53.3 uA from vdd. At that fixed vc the frequency moves 3.1% to 3.5%, 3.4%
 to 3.9% and 2.7% to 3.4% over 1.71 to 1.89 V, and 2.5% to 2.7%, 1.4% to
 1.9% and 4.9% to 5.3% over -40 to 125 C, and the loop takes the moves up
 through vc.
@@ -474,7 +474,7 @@ With typical transistors and nominal R and C at -40 C and 1.71 V band 0
 runs 176 to 371 MHz (span 2.105) and band 1 214 to 442 MHz (2.061), and
 band 0 spans 2.009 with fast transistors there, 2.267 slow and cold and
 2.194 with slow transistors and low R and C (ring bench at the crossings,
-combined model set, revision 4d0182d, open item crossing_ring_band_span).
+combined model set, revision 1393e01, open item crossing_ring_band_span).
 Every band still overlaps its neighbours and a band holds 320 MHz with
 over 20% of margin there.
 
@@ -484,7 +484,7 @@ Start-up and lock
 The ring runs as soon as vdd is up, because the floor resistor feeds the
 mirror with vc at 0 V, and the comparator holds vc mid-window while en is
 low. In the slowest band with vc at 0 V the ring runs 178, 146 and 223 MHz at
-tt, ss and ff (ring bench, schematic, revision 4d0182d). clk10 therefore runs
+tt, ss and ff (ring bench, schematic, revision 1393e01). clk10 therefore runs
 before the bias, and rst_n can release. After reset the logic rests with en,
 park, parklow, start, lock and cal_error low, narrow high, band 1 and code 64.
 
@@ -704,8 +704,8 @@ a83d127
    ``make plots`` of revision a83d127, the ring bench at tt that drew the
    tuning curves. Its ring is that of CI d656277.
 
-4d0182d
-   The ring bench of revision 4d0182d, with the ring loaded as the top level
+1393e01
+   The ring bench of revision 1393e01, with the ring loaded as the top level
    loads it, read for the band table, the ring's frequency shift at a fixed
    vc and its crossings. Its ring is that of CI d656277.
 
@@ -910,8 +910,8 @@ Each item below stands on the list of open items with its reason, shortened.
      - At fixed vc the second-revision ring moves 3.1% to 3.5%, 3.4% to
        3.9% and 2.7% to 3.4% over 1.71 to 1.89 V, and 2.5% to 2.7%, 1.4% to
        1.9% and 4.9% to 5.3% over -40 to 125 C at tt, ss and ff (ring bench
-       drift runs, revision 4d0182d), against the plan's 3% and 5%.
-       drift_margin is met (48.8, 44.1 and 4.7 mV). Three recorded attempts
+       drift runs, revision 1393e01), against the plan's 3% and 5%.
+       drift_margin is met (48.9, 44.1 and 4.7 mV). Three recorded attempts
        (followers' resistors in res_generic_po, in res_high_po, and a
        switched floor) did not bring the supply share under 3%. Its cause is
        the floor resistor's return to the mirror's diode and the followers'
@@ -922,7 +922,7 @@ Each item below stands on the list of open items with its reason, shortened.
        2.267 with slow transistors and high R and C, 2.194 with slow
        transistors and low R and C, 2.105 with typical transistors and
        nominal R and C (band 1 there 2.061), and 2.009 with fast transistors
-       and nominal R and C (ring bench at the crossings, revision 4d0182d).
+       and nominal R and C (ring bench at the crossings, revision 1393e01).
        It reads 2.028 on the kit's primary set at the ff corner (revision
        6b61c44). Three recorded attempts did not mend it (design notes,
        corner crossings).
@@ -930,7 +930,7 @@ Each item below stands on the list of open items with its reason, shortened.
      - drift_margin misses at two crossings on signoff's model set, -59.0 mV
        at ff with R and C high, -40 C and 1.80 V, and -22.2 mV at ff with
        nominal R and C, -40 C and 1.71 V (ring bench at the crossings,
-       revision 4d0182d). Band 0 holds 320 MHz there at a higher vc than
+       revision 1393e01). Band 0 holds 320 MHz there at a higher vc than
        at the ff corner, and its lock voltage moves more than the 0.10 vdd
        gap over temperature and supply. Not mended.
    * - logic_power
@@ -1001,7 +1001,7 @@ Supply
    1.89 V. No supply ripple, supply step or decoupling case has been run, so
    no decoupling requirement is given here. The ring's rail is fed from
    vdd through the pfet mirror, and at a fixed vc the ring still moves 3.1%
-   to 3.9% over 1.71 to 1.89 V (ring bench drift runs, schematic, revision 4d0182d,
+   to 3.9% over 1.71 to 1.89 V (ring bench drift runs, schematic, revision 1393e01,
    open item ring_drift_budget), which the loop takes up through vc. Note
    also that after a supply step the converter current jumps by about 0.4%
    for one clock period roughly every 0.8 us for a while (design notes,

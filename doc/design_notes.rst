@@ -444,10 +444,10 @@ out       ring clock at vdd swing, into div2
 ========= =====================================================
 
 What the ring reaches on the ring bench (``signoff sim signoff/mekref.toml
-ring --corner X``, schematic, revision 4d0182d). Frequencies are in MHz at vc
+ring --corner X``, schematic, revision 1393e01). Frequencies are in MHz at vc
 of 0.30 and 0.70 vdd. The bench loads the ring as the top level does: div2,
-div16 with 30 fF on clk10, the buffer with 200 fF on clk_out, and the top
-level's wires. The drift figures are the frequency moves at the vc
+whose outputs carry the buffer's and div16's inputs as capacitors, and the
+top level's wires on out, vc and the band inputs. The drift figures are the frequency moves at the vc
 that holds 320 MHz at the corner, read from the bench's seven drift runs:
 over 1.71 to 1.89 V at each of -40, 27 and 125 C, and over -40 to 125 C at
 each of 1.71 and 1.89 V. The ring current is the supply current of the
@@ -456,21 +456,21 @@ ring interpolated at that vc.
 ===================== ================ ================ ================
 Figure                tt               ss               ff
 ===================== ================ ================ ================
-band 0                207 to 385       173 to 299       257 to 494
-band 1                251 to 453       208 to 343       312 to 586
+band 0                207 to 385       173 to 299       257 to 495
+band 1                251 to 454       208 to 343       312 to 586
 band 2                290 to 506       239 to 374       363 to 662
 band 3                325 to 547       267 to 397       408 to 725
-band_span             1.860            1.726            1.922
+band_span             1.860            1.726            1.923
 band_overlap          53.4%            40.3%            58.7%
 band_target           21.5% (band 1)   16.9% (band 2)   19.6% (band 0)
 narrow_overlap        16.6%            12.3%            18.2%
 ring_start            178 MHz          146 MHz          223 MHz
-drift_margin          48.8 mV          44.1 mV          4.7 mV
+drift_margin          48.9 mV          44.1 mV          4.7 mV
 lock vc spread        52 mV            51 mV            94 mV
 Kvco                  338 MHz/V        246 MHz/V        360 MHz/V
 supply drift          3.1% to 3.5%     3.4% to 3.9%     2.7% to 3.4%
 temperature drift     2.5% to 2.7%     1.4% to 1.9%     4.9% to 5.3%
-ring current at lock  53.4 uA          58.8 uA          52.9 uA
+ring current at lock  53.3 uA          58.8 uA          53.3 uA
 ===================== ================ ================ ================
 
 Every ring row is met at the three corners. The supply drift stands above
@@ -480,7 +480,7 @@ draws about 0.1 mW at lock against 0.057 mW for the first revision at tt
 (ring bench, revision c193ed7), so the power row keeps most of its margin;
 the loop bench gives the figure. The ring current includes the two vdd
 inverters that drive out, so the 3 fF of wire on out that the bench now
-carries adds about 1.7 uA (C V f) to the 51.8, 57.2 and 51.3 uA that
+carries adds 1.5 to 2.0 uA (about C V f) to the 51.8, 57.2 and 51.3 uA that
 revision 6b61c44 read with div2 alone. With that load the ring rows moved
 by 0.7 mV or less in drift_margin and by 0.001 or less in band_span. Against revision 540f73d, whose native
 follower was one device of w = 16, l = 0.8 um, the ring rows moved by
@@ -2371,8 +2371,8 @@ The ring's second revision turns vc into a current through a native and an
 lvt follower over poly resistors, and mirrors that current into the ring on
 its own rail. Its bench was run once at every crossing with
 ``python3 -m mekref.crossings --models combined --bench ring`` (circuits and
-benches of revision 4d0182d, six runs at a time), with the ring loaded as the
-top level loads it. The figures come from the schematic. drift_margin is read
+benches of revision 1393e01, seven runs at a time), with the ring's bench load
+described under ring. The figures come from the schematic. drift_margin is read
 in fractions of each drift run's vdd. tt_cold_low and ff_cold_low pair
 typical and fast transistors with nominal R and C at -40 C and 1.71 V.
 
@@ -2381,23 +2381,23 @@ Crossing        band_span band_overlap band_target narrow_overlap drift_margin v
 =============== ========= ============ =========== ============== ============ ========= ===========================
 slow_cold       2.267     82.1%        31.9%       27.4%          44.1 mV      128.1 MHz band_span missed
 fast_hot        1.664     36.6%        21.5%       9.6%           4.3 mV       194.0 MHz met
-ss_rc_low       2.194     73.5%        33.4%       26.4%          40.9 mV      155.7 MHz band_span missed
+ss_rc_low       2.194     73.4%        33.4%       26.4%          41.0 mV      155.7 MHz band_span missed
 ff_rc_high      1.679     38.5%        16.3%       9.4%           16.0 mV      180.8 MHz met
-ss_rc_low_hot   1.653     30.9%        16.7%       10.5%          40.9 mV      172.6 MHz met
+ss_rc_low_hot   1.653     30.9%        16.7%       10.5%          41.0 mV      172.5 MHz met
 ff_rc_high_cold 1.998     63.3%        24.5%       20.0%          -59.0 mV     174.9 MHz drift_margin missed
-ff_cold_mid     1.957     61.2%        25.3%       19.8%          4.5 mV       210.8 MHz met
-tt_cold_low     2.105     73.2%        33.0%       23.6%          46.3 mV      159.7 MHz band_span missed
+ff_cold_mid     1.956     61.2%        25.3%       19.8%          4.5 mV       210.8 MHz met
+tt_cold_low     2.105     73.2%        33.0%       23.6%          46.4 mV      159.7 MHz band_span missed
 ff_cold_low     2.009     65.5%        26.2%       20.5%          -22.2 mV     179.2 MHz band_span, drift_margin missed
 corner_ss       1.726     40.3%        16.9%       12.3%          44.1 mV      146.4 MHz met, as signoff's ss
-corner_ff       1.922     58.7%        19.6%       18.2%          4.7 mV       223.0 MHz met, as signoff's ff
+corner_ff       1.923     58.7%        19.6%       18.2%          4.7 mV       222.9 MHz met, as signoff's ff
 =============== ========= ============ =========== ============== ============ ========= ===========================
 
 The drift runs sweep -40 to 125 C and 1.71 to 1.89 V whatever the
 crossing, so crossings with the same FETs and R and C read the same
-drift_margin where they pick the same band. Every ff crossing holds
-320 MHz best in band 0. With R nominal or high band 0 runs slower, so at
-ff_cold_low and ff_rc_high_cold it holds 320 MHz at 0.524 and 0.571 vdd at
--40 C and 1.71 V, where the ff corner holds it at 0.473 vdd, and at 125 C
+drift_margin where they pick the same band. At ff_cold_low and
+ff_rc_high_cold band 0 holds 320 MHz best, as at the ff corner, but with R
+nominal or high it runs slower, so it holds 320 MHz at 0.524 and 0.571 vdd
+at -40 C and 1.71 V, where the ff corner holds it at 0.473 vdd, and at 125 C
 the lock voltage rises to 0.571 and 0.636 vdd. The spread passes the
 0.10 vdd gap (pending, crossing_ring_drift_margin).
 
@@ -2408,16 +2408,17 @@ Band span over 2:1 when cold at 1.71 V (open)
    2.267 and ss with R and C low 2.194, all in band 0. Against tt at 27 C
    and 1.8 V the bottom of band 0 falls 15% and its top 3.6%, and the
    ring's supply current falls 22% at 0.3 vdd and 12% at 0.7 vdd, while the
-   ring's frequency per unit of current rises about 9% at both ends. At
+   ring's frequency per unit of current rises 9% to 10% at both ends. At
    0.3 vdd the native follower is off, because the floor holds its source
    at 0.62 V (operating point at tt, vc at 0.54 V), so the bottom of each
    band is the floor current, vbp over the floor and native resistors, plus
    the lvt follower's share. Cold and at 1.71 V vbp falls 14% (vdd and the
    diode's rising Vsg) and the lvt follower's source voltage at 0.3 vdd
-   halves. At 0.7 vdd the native runs in triode with its source 15 mV
+   halves. At 0.7 vdd the native runs in triode with its source 14 mV
    under vbp, so the top also follows vbp, but without the lvt follower's
-   loss. Three attempts were run on the ring bench at the three corners and
-   on the crossings above:
+   loss. Three attempts were run on the ring bench, with div16 and the
+   buffer then on transistors, at the three corners and at eight of the
+   crossings above:
 
    - The lvt follower as a regular-Vt nfet_01v8 of the same size, so that
      it carries less at 0.3 vdd: every bottom fell, band_span read 1.948 at
