@@ -476,7 +476,9 @@ band 0 spans 2.009 with fast transistors there, 2.267 slow and cold and
 2.194 with slow transistors and low R and C (ring bench at the crossings,
 combined model set, revision 1393e01, open item crossing_ring_band_span).
 Every band still overlaps its neighbours and a band holds 320 MHz with
-over 20% of margin there.
+over 20% of margin there. The project's row band_span_cold runs the ring
+bench at -40 C and 1.71 V at the tt and ff corners, where it reads 2.1046
+and 1.9913 (open item band_span_cold).
 
 Start-up and lock
 -----------------
@@ -916,6 +918,11 @@ Each item below stands on the list of open items with its reason, shortened.
        switched floor) did not bring the supply share under 3%. Its cause is
        the floor resistor's return to the mirror's diode and the followers'
        drains.
+   * - band_span_cold
+     - The project's row at -40 C and 1.71 V reads 2.1046 at tt (band 0) and
+       1.9913 at ff against 2.0 (ring bench, revision 1393e01 with the row).
+       Three recorded attempts did not mend it (design notes, corner
+       crossings).
    * - crossing_ring_band_span
      - The second-revision ring misses band_span (at most 2.0) in band 0 at
        four crossings on signoff's model set, each at -40 C and 1.71 V:
