@@ -959,9 +959,9 @@ Each item below stands on the list of open items with its reason, shortened.
        no item that goes from pass to fail.
    * - ci_time
      - A clean-clone CI run takes longer than 45 minutes of wall time and
-       3.5 hours of CPU on 8 cores: 5305 s and 562 minutes for revision
-       d8532fe, whose longest path is the refpath bench under signoff and
-       then the faults check (design notes, CI time).
+       3.5 hours of CPU on 8 cores: 2781 s and 318 minutes for revision
+       f69f21a, alone on the machine, whose longest path is the signoff run
+       of mekref.toml (2734 s) (design notes, CI time).
 
    * - jitter
      - With every reference-path source counted the estimate reads 87.7 ps at

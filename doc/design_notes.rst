@@ -2462,7 +2462,12 @@ CI time
 -------
 
 CI is to finish in under 45 minutes of wall time and 3.5 hours of CPU on 8
-cores. It does not yet. The clean-clone run of ``.ci/run`` of revision
+cores. It does not yet. The clean-clone run of revision f69f21a, alone on
+the machine with an empty HOME, took 2781 s of wall time and 318 minutes of
+CPU, and ended SIGNOFF PASS on converter.toml (1761 s) and SIGNOFF OPEN on
+mekref.toml (2734 s), with the refpath own check on the primary set at
+2501 s beside them. The figures below come from earlier runs made while
+other simulations shared the machine. The clean-clone run of ``.ci/run`` of revision
 d8532fe on this machine (8 cores, empty HOME) took 5305 s of wall time and
 562 minutes of CPU (user and system time of the run's processes), against
 5088 s and 608 minutes for revision 84d0423 and 7124 s and 890 minutes for
