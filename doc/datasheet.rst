@@ -477,8 +477,8 @@ band 0 spans 2.009 with fast transistors there, 2.267 slow and cold and
 combined model set, revision 1393e01, open item crossing_ring_band_span).
 Every band still overlaps its neighbours and a band holds 320 MHz with
 over 20% of margin there. The project's row band_span_cold runs the ring
-bench at -40 C and 1.71 V at the tt and ff corners, where it reads 2.1046
-and 1.9913 (open item band_span_cold).
+bench at -40 C and 1.71 V at the tt and ff corners in every signoff run
+(open item band_span_cold).
 
 Start-up and lock
 -----------------
@@ -919,20 +919,17 @@ Each item below stands on the list of open items with its reason, shortened.
        the floor resistor's return to the mirror's diode and the followers'
        drains.
    * - band_span_cold
-     - The project's row at -40 C and 1.71 V reads 2.1046 at tt (band 0) and
-       1.9913 at ff against 2.0 (ring bench, revision 1393e01 with the row).
-       Three recorded attempts did not mend it (design notes, corner
-       crossings).
+     - The project's row at -40 C and 1.71 V reads 2.1046 at tt (band 0)
+       against 2.0, and 1.9913 at ff (CI run of revision f69f21a). Three
+       recorded attempts did not mend it (design notes, corner crossings).
    * - crossing_ring_band_span
-     - The second-revision ring misses band_span (at most 2.0) in band 0 at
-       four crossings on signoff's model set, each at -40 C and 1.71 V:
-       2.267 with slow transistors and high R and C, 2.194 with slow
-       transistors and low R and C, 2.105 with typical transistors and
-       nominal R and C (band 1 there 2.061), and 2.009 with fast transistors
-       and nominal R and C (ring bench at the crossings, revision 1393e01).
-       It reads 2.028 on the kit's primary set at the ff corner (revision
-       6b61c44). Three recorded attempts did not mend it (design notes,
-       corner crossings).
+     - Beside band_span_cold, band_span misses in band 0 at three crossings
+       on signoff's model set, each at -40 C and 1.71 V: 2.267 with slow
+       transistors and high R and C, 2.194 with slow transistors and low R
+       and C, and 2.009 with fast transistors and nominal R and C (ring bench
+       at the crossings, revision 1393e01). Typical transistors with nominal
+       R and C fail there too (2.105, the row's case). It reads 2.028 on the
+       kit's primary set at the ff corner (revision 6b61c44).
    * - crossing_ring_drift_margin
      - drift_margin misses at two crossings on signoff's model set, -59.0 mV
        at ff with R and C high, -40 C and 1.80 V, and -22.2 mV at ff with

@@ -2442,9 +2442,10 @@ Band span over 2:1 when cold at 1.71 V (open)
 
    The project's row band_span_cold judges the ring bench at -40 C and
    1.71 V at the tt and ff corners in every signoff run, which adds two
-   ring runs of about 90 s of CPU each to CI. It reads 2.1046 at tt and
-   1.9913 at ff (low R and C there), and stands on the pending list with
-   the crossings. What is left is a floor whose rise when cold does not ride on vbp, or an
+   ring runs to CI, each about 90 s of CPU (the crossings' ring runs, seven
+   at a time on 8 cores). It reads 2.1046 at tt and 1.9913 at ff (low R and
+   C there) in the CI run of revision f69f21a, and stands on the pending
+   list with the crossings. What is left is a floor whose rise when cold does not ride on vbp, or an
    lvt share that does not vanish at 0.3 vdd without lowering the bottom.
 
 No ring run on the primary set (closed)
